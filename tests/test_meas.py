@@ -1,0 +1,327 @@
+"""Tests of tools/meas.py: known answers, both orders where a worst is picked,
+and inputs that must fail."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+sys.path.insert(0, HERE)
+
+import meas  # noqa: E402
+import ideal_loop  # noqa: E402
+
+T = 195.3125e-9          # clock period at 5.12 MHz
+W = 95e-9                # phase width
+
+
+def write(tmp_path, names, cols, name="w.txt"):
+    p = tmp_path / name
+    with open(p, "w") as f:
+        f.write(" ".join(names) + "\n")
+        for row in zip(*cols):
+            f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    return str(p)
+
+
+def clock(t, rises, widths, vdd=1.8, edge=0.5e-9):
+    """A clock with high pulses at `rises` of `widths`, straight edges."""
+    v = np.zeros_like(t)
+    for r, w in zip(rises, widths):
+        up = np.clip((t - r) / edge + 0.5, 0, 1)
+        down = np.clip((t - (r + w)) / edge + 0.5, 0, 1)
+        v = np.maximum(v, up - down)
+    return vdd * v
+
+
+# ---------------------------------------------------------------- reading
+
+def test_read_missing_file_fails(tmp_path):
+    with pytest.raises(meas.MeasError, match="cannot read"):
+        meas.read_wrdata(str(tmp_path / "nothing.txt"))
+
+
+def test_read_garbled_fails(tmp_path):
+    p = tmp_path / "g.txt"
+    p.write_text("time vd\n0 1\n1e-9 abc\n")
+    with pytest.raises(meas.MeasError, match="not a number"):
+        meas.read_wrdata(str(p))
+    p.write_text("time vd\n0 1\n1e-9\n")
+    with pytest.raises(meas.MeasError, match="fields"):
+        meas.read_wrdata(str(p))
+    p.write_text("0 1\n1e-9 2\n")
+    with pytest.raises(meas.MeasError, match="header"):
+        meas.read_wrdata(str(p))
+    p.write_text("time vd\n2e-9 1\n1e-9 2\n")
+    with pytest.raises(meas.MeasError, match="does not increase"):
+        meas.read_wrdata(str(p))
+    p.write_text("")
+    with pytest.raises(meas.MeasError, match="empty"):
+        meas.read_wrdata(str(p))
+
+
+def test_missing_column_fails(tmp_path):
+    f = write(tmp_path, ["time", "a"], [np.arange(3.0), np.arange(3.0)])
+    with pytest.raises(meas.MeasError, match="no column 'vd'"):
+        meas.column(meas.read_wrdata(f), "vd")
+
+
+def test_cli_missing_file_prints_no_figure(tmp_path, capsys):
+    rc = meas.main(["settle", str(tmp_path / "none.txt")])
+    out = capsys.readouterr()
+    assert rc == 2
+    assert out.out == ""
+    assert "cannot read" in out.err
+
+
+# ---------------------------------------------------------------- settle
+
+def step_record(tau, step=0.45, overshoot=0.0, kick=0.0, stretch=2e-6):
+    """Phase-2 pulses at 100 + k T; the fourth is stretched; vd steps during
+    it as a first-order response of time constant tau, with an optional
+    overshoot bump and an opening kick the wrong way."""
+    t = np.arange(0, 4 * T + stretch + 100e-9, 0.1e-9)
+    rises = [100e-9 + k * T for k in range(4)]
+    widths = [W, W, W, stretch]
+    p2 = clock(t, rises, widths)
+    r = rises[3]
+    x = np.clip(t - r, 0, None)
+    vd = -0.2 + step * (1 - np.exp(-x / tau))
+    vd += overshoot * step * (x / (10 * tau)) * np.exp(1 - x / (10 * tau))
+    vd -= kick * step * (x / 1e-9) * np.exp(1 - x / 1e-9)
+    return t, vd, p2
+
+
+def test_settle_known_exponential():
+    tau = 20e-9
+    t, vd, p2 = step_record(tau)
+    err, ov, step = meas.settle(t, vd, p2)
+    expect = math.exp(-(W - 0.5e-9) / tau) * 100       # 0.887 %
+    assert err == pytest.approx(expect, rel=0.02)
+    assert ov == pytest.approx(0.0, abs=1e-6)
+    assert step == pytest.approx(0.45, abs=3e-3)
+    # twice the time constant must read very differently (factor of 2 caught)
+    err2, _, _ = meas.settle(*step_record(2 * tau))
+    assert err2 > 5 * err
+
+
+def test_settle_negative_step_same_error():
+    t, vd, p2 = step_record(20e-9)
+    err, _, step = meas.settle(t, -vd, p2)
+    assert step < 0
+    assert err == pytest.approx(math.exp(-(W - 0.5e-9) / 20e-9) * 100, rel=0.02)
+
+
+def test_settle_overshoot_known_and_kick_ignored():
+    # bump of 10 % of the step at its peak, plus a wrong-way kick of 50 %
+    t, vd, p2 = step_record(5e-9, overshoot=0.10, kick=0.5)
+    _, ov, _ = meas.settle(t, vd, p2)
+    # the peak of the bump sits where the exponential is fully settled
+    assert ov == pytest.approx(10.0, abs=0.3)
+    t, vd, p2 = step_record(5e-9, overshoot=0.10, kick=0.5)
+    _, ov_neg, _ = meas.settle(t, -vd, p2)
+    assert ov_neg == pytest.approx(ov, abs=1e-6)
+
+
+def test_settle_needs_stretched_phase():
+    t = np.arange(0, 6 * T, 0.1e-9)
+    p2 = clock(t, [100e-9 + k * T for k in range(5)], [W] * 5)
+    with pytest.raises(meas.MeasError, match="no stretched"):
+        meas.settle(t, np.zeros_like(t), p2)
+
+
+def test_settle_swapped_clock_polarity_is_caught():
+    # the complement of p2 has no stretched high pulse: it must not pass
+    t, vd, p2 = step_record(20e-9)
+    with pytest.raises(meas.MeasError):
+        meas.settle(t, vd, 1.8 - p2)
+
+
+# ---------------------------------------------------------------- overshoot
+
+def test_overshoot_known_both_signs():
+    t = np.linspace(0, 10e-6, 10001)
+    stim = np.where(t > 2e-6, 0.92, 0.90)
+    x = np.clip(t - 2e-6, 0, None)
+    wn, zeta = 2 * np.pi * 2e6, 0.5
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    resp = 1 - np.exp(-zeta * wn * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(wd * x))
+    expect = math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)) * 100   # 16.3 %
+    v = 0.9 + 0.02 * resp
+    ts = meas.step_time(t, stim)
+    assert ts == pytest.approx(2e-6, abs=2e-8)
+    ov = meas.overshoot_pct(t, v, ts, meas.value_at(t, v, ts), v[-1])
+    assert ov == pytest.approx(expect, rel=0.02)
+    v2 = 0.9 - 0.02 * resp
+    ov2 = meas.overshoot_pct(t, v2, ts, meas.value_at(t, v2, ts), v2[-1])
+    assert ov2 == pytest.approx(expect, rel=0.02)
+
+
+def test_overshoot_no_step_fails():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(meas.MeasError):
+        meas.step_time(t, np.full_like(t, 0.9))
+
+
+# ---------------------------------------------------------------- common mode
+
+def cm_record(devs):
+    """Phase ends at known times; vcm sits at 0.9 + devs[k] in phase k."""
+    n = len(devs) // 2
+    t = np.arange(0, (n + 2) * T, 0.1e-9)
+    p1 = clock(t, [T + k * T for k in range(n)], [W] * n)
+    p2 = clock(t, [T + T / 2 + k * T for k in range(n)], [W] * n)
+    vcm = np.full_like(t, 0.9)
+    for k, d in enumerate(devs):
+        start = T + k * T / 2
+        vcm[(t >= start) & (t < start + T / 2)] = 0.9 + d
+    stim = np.where(t > 0.5 * T, 1.0, 0.9)
+    return t, vcm, p1, p2, stim
+
+
+@pytest.mark.parametrize("devs", [
+    [0.01, -0.03, 0.07, 0.02, -0.01, 0.0],
+    [0.0, -0.01, 0.02, 0.07, -0.03, 0.01],
+    [0.0, -0.07, 0.02, 0.01, -0.03, 0.01],
+])
+def test_cm_worst_in_any_order_and_sign(devs):
+    t, vcm, p1, p2, stim = cm_record(devs)
+    worst, n = meas.cm_error(t, vcm, [p1, p2], meas.step_time(t, stim), 0.9)
+    assert worst == pytest.approx(0.07, abs=1e-6)
+    assert n == len(devs)
+
+
+# ---------------------------------------------------------------- gain
+
+def gain_curve(vo):
+    # 1/A = 1/300 + 0.084 u^2, u = vo / 0.9 (a second review's example)
+    u = vo / 0.9
+    return 1.0 / (1 / 300 + 0.084 * u ** 2)
+
+
+def integrate_vx(vo):
+    # vx such that -d(vo)/d(vx) = A(vo): vx = -integral dvo / A
+    g = gain_curve(vo)
+    vx = np.concatenate([[0.0], np.cumsum(-np.diff(vo) / (0.5 * (g[1:] + g[:-1])))])
+    return vx
+
+
+@pytest.mark.parametrize("up", [True, False])
+def test_gain_least_over_span_both_orders(up):
+    vo = np.linspace(-0.7, 0.7, 141)
+    vx = integrate_vx(vo)
+    if not up:
+        vo, vx = vo[::-1], vx[::-1]
+    g = meas.gain(vo, vx, 0.3, window=0.02)
+    expect = gain_curve(np.array([0.3]))[0]          # least at the ends: 38.3 dB
+    assert 20 * math.log10(g) == pytest.approx(20 * math.log10(expect), abs=0.15)
+    g7 = meas.gain(vo, vx, 0.65, window=0.02)
+    assert g7 < g
+
+
+def test_gain_non_inverting_and_short_range_fail():
+    vo = np.linspace(-0.7, 0.7, 141)
+    with pytest.raises(meas.MeasError, match="not an inverting"):
+        meas.gain(vo, +vo / 100, 0.3)
+    vo = np.linspace(-0.2, 0.7, 91)
+    with pytest.raises(meas.MeasError, match="covers"):
+        meas.gain(vo, -vo / 100, 0.3)
+
+
+# ---------------------------------------------------------------- density
+
+def test_density_r5_windows_ideal_loop():
+    # review finding R5: at +0.25 FS the ideal loop's windows of 200 cycles
+    # starting at cycles 1 and 3 read 1.00 % each
+    bits, u1 = ideal_loop.run(0.25, 260)
+    for start in (1, 3):
+        err, _ = meas.density(bits, 0.25, start, 200)
+        assert err == pytest.approx(1.00, abs=1e-9)
+        assert meas.corrected_density(bits, u1, 0.25, start, 200, 0.25) == \
+            pytest.approx(0.0, abs=1e-9)
+
+
+def test_density_known_answer_and_sign():
+    bits = np.array([1, 1, 1, 0] * 50)            # d = 0.75, 2d - 1 = 0.5
+    err, d = meas.density(bits, 0.5, 0, 200)
+    assert d == 0.75 and err == pytest.approx(0.0)
+    err, _ = meas.density(bits, 0.25, 0, 200)      # half the input: 25 % off
+    assert err == pytest.approx(25.0)
+    err, _ = meas.density(bits, -0.5, 0, 200)      # input of the wrong sign
+    assert err == pytest.approx(100.0)
+
+
+def test_density_bad_input_fails():
+    with pytest.raises(meas.MeasError, match="outside"):
+        meas.density(np.ones(100, int), 0.0, 20, 200)
+    with pytest.raises(meas.MeasError, match="not all 0 or 1"):
+        meas.density(np.array([0, 1, 2] * 100), 0.0, 0, 200)
+
+
+def test_density_cli_from_waveform(tmp_path, capsys):
+    # a bitstream pin driven by the ideal loop at +0.25 FS, one decision a
+    # cycle changing just after the rise of phase 1
+    n = 230
+    bits, u1 = ideal_loop.run(0.25, n)
+    t = np.arange(0, (n + 1) * T, 0.25e-9)
+    rises = [20e-9 + k * T for k in range(n)]
+    p1 = clock(t, rises, [W] * n)
+    k = np.clip(np.floor((t - 20e-9 - 5e-9) / T).astype(int), 0, n - 1)
+    bs = 1.8 * bits[k]
+    u1w = 0.9 * u1[np.clip(np.floor((t - 20e-9 - W - 10e-9) / T).astype(int) + 1, 0, n)]
+    vin = np.full_like(t, 0.25 * 0.9)
+    vref = np.full_like(t, 0.9)
+    f = write(tmp_path, ["time", "bs", "vin", "u1", "vref", "p1"], [t, bs, vin, u1w, vref, p1])
+    assert meas.main(["density", f, "--skip", "1", "--cycles", "200"]) == 0
+    out = capsys.readouterr().out
+    figs = dict(l.split(" = ") for l in out.strip().splitlines())
+    assert float(figs["density_err_pct"]) == pytest.approx(1.0, abs=1e-6)
+    assert float(figs["density_corr_err_pct"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_density_stuck_bitstream_fails(tmp_path, capsys):
+    t = np.arange(0, 230 * T, 1e-9)
+    p1 = clock(t, [20e-9 + k * T for k in range(229)], [W] * 229)
+    f = write(tmp_path, ["time", "bs", "vin", "vref", "p1"],
+              [t, np.full_like(t, 1.8), np.zeros_like(t), np.full_like(t, 0.9), p1])
+    assert meas.main(["density", f]) == 2
+    assert "stuck" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- currents, power, start-up
+
+def test_mean_over_cycles_known_average():
+    t = np.arange(0, 12 * T, 0.05e-9)
+    p1 = clock(t, [10e-9 + k * T for k in range(11)], [W] * 11)
+    # 40 uA flat plus a 1 mA spike of 10 ns at each rise: +51.2 uA on average
+    i = np.full_like(t, 40e-6)
+    for k in range(11):
+        i[(t >= 10e-9 + k * T) & (t < 20e-9 + k * T)] += 1e-3
+    m = meas.mean_over_cycles(t, i, p1, 2, 5)
+    assert m == pytest.approx(40e-6 + 1e-3 * 10e-9 / T, rel=2e-3)
+    with pytest.raises(meas.MeasError, match="rising edges"):
+        meas.mean_over_cycles(t, i, p1, 8, 5)
+
+
+def test_startup_settle_time_known():
+    t = np.arange(0, 60e-6, 1e-9)
+    n = int(59e-6 / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    vdd = np.clip(t / 1e-6, 0, 1) * 1.8
+    tau = 4e-6
+    vcm = 0.9 - 0.5 * np.exp(-t / tau)
+    st = meas.settle_time(t, vcm, p1, meas.crossings(t, vdd, 0.18, True)[0], 5e-3)
+    expect = tau * math.log(0.5 / 5e-3)             # 18.4 us from t = 0
+    assert st == pytest.approx(expect - 0.1e-6, abs=T + 1e-9)
+
+
+def test_startup_unsettled_fails():
+    t = np.arange(0, 20e-6, 1e-9)
+    n = int(19e-6 / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    with pytest.raises(meas.MeasError, match="not settled"):
+        meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3)
