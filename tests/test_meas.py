@@ -325,3 +325,22 @@ def test_startup_unsettled_fails():
     p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
     with pytest.raises(meas.MeasError, match="not settled"):
         meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3)
+
+
+# ---------------------------------------------------------------- trim
+
+def test_trim_code_known_and_clipped():
+    assert meas.trim_code(40.0, 40.0) == 8
+    assert meas.trim_code(36.0, 40.0) == 8 + 4        # 11.1 % low: 4.44 steps up
+    assert meas.trim_code(44.0, 40.0) == 8 - 4        # 9.1 % high: 3.64 steps down
+    assert meas.trim_code(20.0, 40.0) == 15           # clipped at the top
+    assert meas.trim_code(80.0, 40.0) == 0            # and at the bottom
+    with pytest.raises(meas.MeasError, match="no bias"):
+        meas.trim_code(0.0, 40.0)
+
+
+@pytest.mark.parametrize("vals", [[38.0, 45.0], [45.0, 38.0], [35.0, 42.0], [42.0, 35.0]])
+def test_worst_err_both_orders(vals):
+    far = max(vals, key=lambda v: abs(v - 40.0))
+    assert meas.worst(vals, 40.0) == far
+    assert meas.worst_err_pct(vals, 40.0) == pytest.approx(abs(far - 40) / 40 * 100)

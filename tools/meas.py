@@ -288,6 +288,30 @@ def mean_over_cycles(t, y, clk, first, count):
     return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
 
 
+def worst(values, nominal):
+    """The value farthest from nominal."""
+    if len(values) == 0:
+        raise MeasError("no values")
+    return max(values, key=lambda v: abs(v - nominal))
+
+
+def worst_err_pct(values, nominal):
+    """Largest |value - nominal| / nominal, in percent."""
+    if nominal <= 0:
+        raise MeasError("nominal must be positive")
+    return abs(worst(values, nominal) - nominal) / nominal * 100.0
+
+
+def trim_code(i8, inom, step=0.025, mid=8, top=15):
+    """Trim code predicted from the current at code `mid`: the output scales
+    as (0.8 + step code), so code = mid + round((inom / i8 - 1) / step),
+    clipped to 0..top. A current too low asks for a higher code."""
+    if not (i8 > 0 and math.isfinite(i8)):
+        raise MeasError(f"current at code {mid} is {i8}: no bias")
+    code = mid + int(math.floor((inom / i8 - 1.0) / step + 0.5))
+    return min(top, max(0, code))
+
+
 def settle_time(t, v, clk, t0, band):
     """Time from t0 until v, sampled at each falling edge of clk, enters and
     stays within +-band of its final value. The last quarter of the samples

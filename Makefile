@@ -1,0 +1,42 @@
+# sahdsm: second-order single-bit SC sigma-delta modulator on SKY130.
+#
+#   make            the main job: the whole modulator on transistors at tt on a
+#                   DC input of +0.25 FS; prints density and power
+#   make test       CI's check: the measurement tests, then `signoff run` on
+#                   every configuration in signoff/ (only a last line of
+#                   SIGNOFF PASS is signed off)
+#   make times      each bench's wall time per corner from the last signoff run
+#   make sweeps     the project benches kept outside CI (each block's shortest
+#                   bench at the crossings of the specification's ranges)
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all whole test unit signoff times sweeps clean
+
+all: whole
+
+whole:
+	signoff sim signoff/sahdsm.toml whole --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c; \
+	done
+
+test: unit signoff
+
+times:
+	$(PYTHON) tools/bench_times.py build/signoff
+
+sweeps:
+	$(PYTHON) tools/sweeps.py
+
+clean:
+	rm -rf build

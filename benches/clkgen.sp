@@ -1,0 +1,241 @@
+* clkgen bench: sahdsm_clkgen with its estimated switch loads
+* CLK: 5.12 MHz, 50 % duty, 1 ns edges, through 50 ohm. Loads: 1.5 pF on each of P1 P1B
+* P2 P2B, 0.8 pF on each of P1D P1DB P2D P2DB (gate capacitance of the integrators'
+* transmission gates, estimated). Prints, from cycles 3 and 4 (the first two settle):
+*   gap_min_ns    least non-overlap gap, 50 % points: from the last turn-off among one
+*                 phase's four signals (P fall, PB rise, PD fall, PDB rise) to the first
+*                 turn-on among the other phase's four (P rise, PB fall, PD rise, PDB fall)
+*   p1d_delay_ns  P1D fall after P1 fall (and p2d_delay_ns for phase 2), 50 % points
+*   skew_max_ns   largest distance between a phase and its complement crossing 50 %
+*   edge_max_ns   slowest 10-90 % edge at the loads, all eight signals, both edges
+*   power_uw      mean power from VDD over two whole cycles (load charging included)
+.param tclk = 195.3125n
+vdd vdd 0 {vdd}
+vclk clks 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 50
+xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 sahdsm_clkgen
+cl1  p1   0 1.5p
+cl1b p1b  0 1.5p
+cl2  p2   0 1.5p
+cl2b p2b  0 1.5p
+cd1  p1d  0 0.8p
+cd1b p1db 0 0.8p
+cd2  p2d  0 0.8p
+cd2b p2db 0 0.8p
+.control
+set num_threads=1
+save v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)
+tran 20p 1000n
+let tc = 195.3125e-9
+let bad = 0
+meas tran vsup find v(vdd) at=1n
+let vh = vsup/2
+let v10 = 0.1*vsup
+let v90 = 0.9*vsup
+let gapmin = 1
+let skewmax = 0
+let edgemax = 0
+let d1max = 0
+let d1min = 1
+let d2max = 0
+let d2min = 1
+let k = 3
+while k < 5
+  * ---- edge A: CLK rises, phase 2 turns off, phase 1 turns on
+  let ts = 10.5e-9 + k*tc - 20e-9
+  let m = -1
+  meas tran m when v(p2)=$&vh fall=1 td=$&ts
+  let t_p2 = m
+  let m = -1
+  meas tran m when v(p2b)=$&vh rise=1 td=$&ts
+  let t_p2b = m
+  let m = -1
+  meas tran m when v(p2d)=$&vh fall=1 td=$&ts
+  let t_p2d = m
+  let m = -1
+  meas tran m when v(p2db)=$&vh rise=1 td=$&ts
+  let t_p2db = m
+  let m = -1
+  meas tran m when v(p1)=$&vh rise=1 td=$&ts
+  let t_p1 = m
+  let m = -1
+  meas tran m when v(p1b)=$&vh fall=1 td=$&ts
+  let t_p1b = m
+  let m = -1
+  meas tran m when v(p1d)=$&vh rise=1 td=$&ts
+  let t_p1d = m
+  let m = -1
+  meas tran m when v(p1db)=$&vh fall=1 td=$&ts
+  let t_p1db = m
+  if t_p2 < 0 | t_p2b < 0 | t_p2d < 0 | t_p2db < 0 | t_p1 < 0 | t_p1b < 0 | t_p1d < 0 | t_p1db < 0
+    let bad = bad + 1
+  end
+  let off = t_p2
+  if t_p2b > off
+    let off = t_p2b
+  end
+  if t_p2d > off
+    let off = t_p2d
+  end
+  if t_p2db > off
+    let off = t_p2db
+  end
+  let on = t_p1
+  if t_p1b < on
+    let on = t_p1b
+  end
+  if t_p1d < on
+    let on = t_p1d
+  end
+  if t_p1db < on
+    let on = t_p1db
+  end
+  if on - off < gapmin
+    let gapmin = on - off
+  end
+  let d2 = t_p2d - t_p2
+  if d2 > d2max
+    let d2max = d2
+  end
+  if d2 < d2min
+    let d2min = d2
+  end
+  let sk = abs(t_p2b - t_p2)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p2db - t_p2d)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p1b - t_p1)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p1db - t_p1d)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  * ---- edge B: CLK falls, phase 1 turns off, phase 2 turns on
+  let ts = 10.5e-9 + k*tc + tc/2 - 20e-9
+  let m = -1
+  meas tran m when v(p1)=$&vh fall=1 td=$&ts
+  let t_p1 = m
+  let m = -1
+  meas tran m when v(p1b)=$&vh rise=1 td=$&ts
+  let t_p1b = m
+  let m = -1
+  meas tran m when v(p1d)=$&vh fall=1 td=$&ts
+  let t_p1d = m
+  let m = -1
+  meas tran m when v(p1db)=$&vh rise=1 td=$&ts
+  let t_p1db = m
+  let m = -1
+  meas tran m when v(p2)=$&vh rise=1 td=$&ts
+  let t_p2 = m
+  let m = -1
+  meas tran m when v(p2b)=$&vh fall=1 td=$&ts
+  let t_p2b = m
+  let m = -1
+  meas tran m when v(p2d)=$&vh rise=1 td=$&ts
+  let t_p2d = m
+  let m = -1
+  meas tran m when v(p2db)=$&vh fall=1 td=$&ts
+  let t_p2db = m
+  if t_p2 < 0 | t_p2b < 0 | t_p2d < 0 | t_p2db < 0 | t_p1 < 0 | t_p1b < 0 | t_p1d < 0 | t_p1db < 0
+    let bad = bad + 1
+  end
+  let off = t_p1
+  if t_p1b > off
+    let off = t_p1b
+  end
+  if t_p1d > off
+    let off = t_p1d
+  end
+  if t_p1db > off
+    let off = t_p1db
+  end
+  let on = t_p2
+  if t_p2b < on
+    let on = t_p2b
+  end
+  if t_p2d < on
+    let on = t_p2d
+  end
+  if t_p2db < on
+    let on = t_p2db
+  end
+  if on - off < gapmin
+    let gapmin = on - off
+  end
+  let d1 = t_p1d - t_p1
+  if d1 > d1max
+    let d1max = d1
+  end
+  if d1 < d1min
+    let d1min = d1
+  end
+  let sk = abs(t_p2b - t_p2)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p2db - t_p2d)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p1b - t_p1)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let sk = abs(t_p1db - t_p1d)
+  if sk > skewmax
+    let skewmax = sk
+  end
+  let k = k + 1
+end
+* ---- 10-90 % edges at the loads, cycle 4 (rising and falling of each signal)
+let ts = 10.5e-9 + 4*tc - 30e-9
+foreach s p1 p1b p1d p1db p2 p2b p2d p2db
+  let m = -1
+  meas tran m trig v($s) val=$&v10 rise=1 td=$&ts targ v($s) val=$&v90 rise=1 td=$&ts
+  if m < 0
+    let bad = bad + 1
+  end
+  if m > edgemax
+    let edgemax = m
+  end
+  let m = -1
+  meas tran m trig v($s) val=$&v90 fall=1 td=$&ts targ v($s) val=$&v10 fall=1 td=$&ts
+  if m < 0
+    let bad = bad + 1
+  end
+  if m > edgemax
+    let edgemax = m
+  end
+end
+* ---- power over cycles 3 and 4
+let ta = 10.5e-9 + 3*tc
+let tb = ta + 2*tc
+let m = 1
+meas tran m avg i(vdd) from=$&ta to=$&tb
+let pw = -m*vsup
+if bad = 0
+  let r = gapmin*1e9
+  echo "gap_min_ns = $&r"
+  let r = d1min*1e9
+  echo "p1d_delay_ns = $&r"
+  let r = d1max*1e9
+  echo "p1d_delay_max_ns = $&r"
+  let r = d2min*1e9
+  echo "p2d_delay_ns = $&r"
+  let r = skewmax*1e9
+  echo "skew_max_ns = $&r"
+  let r = edgemax*1e9
+  echo "edge_max_ns = $&r"
+  let r = pw*1e6
+  echo "power_uw = $&r"
+else
+  echo "clkgen bench: $&bad measurements failed, no figure printed"
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* startup: power-up of the whole modulator from zero charge, clock running
+* VDD ramps from 0 to the corner's supply in 5 us (VREF, from a reference buffer on the
+* same supply, follows it up to 0.9 V); every node starts at 0 V (uic, no .ic). The
+* stored bias must refresh itself up from nothing: settle_us is the time from the
+* supply ramp until the first integrator's output common mode enters and stays within
+* 5 mV of its final value, read at the end of every phase 1 (tools/meas.py startup).
+* Also printed: Iref (from the reference resistor's top node) and the int1 supply
+* current, at the end of the run. DC input 0 (INP = INN = 0.9 V through 1 kohm).
+.param tclk = 195.3125n
+.include spice/sahdsm.spice
+vdd   vdd   0 pwl(0 0 1u 0 6u {vdd})
+vrefs vrefs 0 pwl(0 0 1u 0 6u {vref})
+rref  vrefs vref 50
+vinp  inps  0 pwl(0 0 1u 0 6u 0.9)
+vinn  inns  0 pwl(0 0 1u 0 6u 0.9)
+rinp  inps  inp 1k
+rinn  inns  inn 1k
+vclk  clks  0 pulse(0 {vdd} 5n 1n 1n {tclk/2-1n} {tclk})
+rclk  clks  clk 50
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 pwl(0 0 1u 0 6u {vdd})
+cbs   bs    0 10f
+xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
+.control
+set num_threads=1
+save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) v(xdut.xbias.nr) i(vdd)
+tran 0.5n 60u 0 1n uic
+let vcm = (v(xdut.u1p) + v(xdut.u1n))/2
+let p1 = v(xdut.p1)
+let vddv = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vcm p1 vddv
+meas tran vnr_end avg v(xdut.xbias.nr) from=55u to=60u
+meas tran idd_end avg i(vdd) from=55u to=60u
+echo "vnr_v = $&vnr_end"
+let idd_ua = -idd_end*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

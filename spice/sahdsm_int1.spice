@@ -1,0 +1,180 @@
+* sahdsm_int1: first integrator. Pseudo-differential switched-capacitor integrator whose
+* amplifier is a cascoded inverter per half, biased by the switched-capacitor technique:
+* each input gate is AC-coupled to the summing node through a bias capacitor Cb, two sets a
+* gate used in alternate phases; the set out of service is refreshed in full every cycle to
+* (bias level - VSUM). The PMOS bias level is VBP, copied from the trimmed reference current
+* by a replica beside the inverters; the NMOS bias level is VNR, the output of a
+* switched-capacitor common-mode feedback: VNR = VBN + (Vout_cm - VREF).
+*
+* Ports: INP INN     input (differential full scale +-VREF), through 1 kohm each
+*        VREF        0.9 V reference (DAC level, output common-mode target)
+*        VSUM        ~0.4 V summing-node and top-plate reference (review finding R2)
+*        OUTP OUTN   integrator outputs u1 (common mode VREF)
+*        P1 P1B P1D P1DB P2 P2B P2D P2DB   non-overlapping phases, high = on;
+*                    P1D/P2D fall ~1 ns after P1/P2 (bottom plates open last)
+*        SELA SELAB SELB SELBB   DAC selects: SELA = P1D.!D + P2D.D, SELB = P1D.D + P2D.!D
+*        VBN VBP     replica inputs: 5.0 uA sourced into VBN, 5.0 uA sunk from VBP (code 8)
+*        VCN VCP     cascode-bias inputs: 2.5 uA sourced into VCN, 2.5 uA sunk from VCP
+*        VDD VSS
+*        VDDP VDDN   supplies of the P and N halves' inverters (joined to VDD in the top;
+*                    apart so that each inverter's quiescent current can be read)
+*
+* Charge per half (plan sections 1-2): Cs = Cdac = 2 pF share the top plate T; T <- VSUM in
+* P1, T <- summing node X in P2. Cs bottom <- own input on P1D, <- other input on P2D, so
+* Cs takes Cs (INP - INN), free of input common mode. Cdac bottom: P half VREF on SELA, VSS
+* on SELB; N half VREF on SELB, VSS on SELA. Cint = 16 pF: a1 = 2 Cs / Cint = 0.25 on the
+* differential output. OUTP rises with INP - INN and falls when D = 1.
+* Bias sets: set A in service (gate plate on the gate, other plate on X) during P1 and
+* refreshed during P2 (other plate to VSUM on P2, gate plate to the bias level on P2D);
+* set B the other way round.
+*
+* Figures: none yet; this header takes the bench figures once int1_step, int1_gain,
+* int1_cm and int1_noise have run (schematic, estimated wire loads).
+
+* ----------------------------------------------------------------- switches (own sizes)
+* Transmission gate, low-threshold, W 6/12: input, DAC VREF and gate-side bias switches
+* (mid-rail levels). Sized from the on-resistance sweep (switch_ron) at ss_cold: about
+* 1.5 kohm at 0.9 V, so Ron*C = 3 ns on 2 pF (bound 9.5 ns).
+.subckt sahdsm_int1_tgl A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, shortest L: least Ron at mid-rail
+xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt pfet takes L >= 0.35; 2x W for its lower mobility
+.ends sahdsm_int1_tgl
+
+* Transmission gate, low-threshold, W 2/4: common-mode feedback switches on 0.5 pF.
+.subckt sahdsm_int1_tgc A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~5 kohm at 0.9 V ss_cold: 2.5 ns on 0.5 pF
+xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the nfet width
+.ends sahdsm_int1_tgc
+
+* Transmission gate, standard threshold, W 2/4: levels near VSUM (0.4 V) or VSS: top plate
+* to VSUM, X-side bias switches, DAC VSS level. ~0.65 kohm at 0.4 V ss_cold.
+.subckt sahdsm_int1_tgs A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vgs = VDD - 0.4 V: well on
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the kicks above mid-rail
+.ends sahdsm_int1_tgs
+
+* Transmission gate, standard threshold, W 10/10: top plate to summing node, inside the
+* loop: Ron <= 250 ohm so that Ron (Cs + Cdac) <= 1 ns; ~120 ohm at 0.4 V ss_cold.
+.subckt sahdsm_int1_tgx A B EN ENB VDD VSS
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sets Ron at 0.4 V
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ conducts during the kick of the other half
+.ends sahdsm_int1_tgx
+
+* ----------------------------------------------------------------- one half
+* IN1 = own input (sampled on P1D), IN2 = other input (P2D); DR = DAC select to VREF,
+* DG = DAC select to VSS. Unit MIM 31.47 x 31.47 um = 2.0 pF.
+.subckt sahdsm_int1_half IN1 IN2 VREF VSUM OUT X P1 P1B P1D P1DB P2 P2B P2D P2DB
++ DR DRB DG DGB VBP VNR VCN VCP VDD VSS VDDI
+* sampling and DAC
+xs1  BS IN1 P1D P1DB VDD VSS sahdsm_int1_tgl $ own input on P1D
+xs2  BS IN2 P2D P2DB VDD VSS sahdsm_int1_tgl $ other input on P2D
+xd1  BD VREF DR DRB VDD VSS sahdsm_int1_tgl $ DAC VREF level: mid-rail, lvt
+xd0  BD VSS DG DGB VDD VSS sahdsm_int1_tgs $ DAC VSS level
+xt1  T VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ top plate reference, opens before bottom plates
+xt2  T X P2 P2B VDD VSS sahdsm_int1_tgx $ top plate to summing node, in the loop
+xcs  T BS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cs = 2 pF: kT/C (plan section 5) and a1
+xcd  T BD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cdac = Cs: full-scale feedback = VREF
+* Cint = 16 pF as eight units (a1 = 2 Cs / Cint = 0.25); top plate on the summing node
+xci1 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 1 of 8
+xci2 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 2 of 8
+xci3 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 3 of 8
+xci4 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 4 of 8
+xci5 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 5 of 8
+xci6 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 6 of 8
+xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 7 of 8
+xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 8 of 8
+* cascoded inverter, 40 uA at code 8 (set by VBP through the PMOS bias capacitors)
+xmp  SP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=183.3 ps=183.3 $ 80 um2 as one 16-finger device (one mismatch draw of its full area), alpha 0.84; gm/Id ~16: larger gm share, settling
+xmpc OUT VCP SP VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=74.3 ps=74.3 $ cascode, low Vdsat for +0.31 V swing at 1.7 V
+xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ cascode, low Vdsat for -0.31 V swing
+xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=3 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ 96 um2, alpha 0.78; long L: low flicker current, smaller gm share (R3)
+* PMOS bias capacitors: set A (service P1, refresh P2), set B (service P2, refresh P1)
+xcpa PGA PXA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF: alpha = Cb/(Cb+Cgate) >= 0.75 (R3)
+xpa1 PGA GP P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
+xpa2 PXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
+xpa3 PGA VBP P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VBP, opens last
+xpa4 PXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM, opens first
+xcpb PGB PXB sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set B
+xpb1 PGB GP P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
+xpb2 PXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
+xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VBP
+xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
+* NMOS bias capacitors, refreshed to VNR
+xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set A
+xna1 NGA GN P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
+xna2 NXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
+xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
+xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM
+xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set B
+xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
+xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
+xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
+xnb4 NXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
+* --- estimated wire loads: removed when the block is drawn ---
+Cw_X X VSS 30f $ summing node: Cint array, two switches, four bias capacitors
+Cw_T T VSS 20f $ top plates of Cs, Cdac and two switches
+Cw_OUT OUT VSS 30f $ output across the Cint array to the next stage
+Cw_BS BS VSS 10f $ Cs bottom plate, two switches
+Cw_BD BD VSS 10f $ Cdac bottom plate, two switches
+Cw_GP GP VSS 10f $ PMOS gate, next to the bias capacitors
+Cw_GN GN VSS 10f $ NMOS gate
+Cw_SP SP VSS 5f $ cascode node, local
+Cw_SN SN VSS 5f $ cascode node, local
+Cw_PGA PGA VSS 5f $ bias capacitor plates, local
+Cw_PGB PGB VSS 5f
+Cw_NGA NGA VSS 5f
+Cw_NGB NGB VSS 5f
+Cw_PXA PXA VSS 5f
+Cw_PXB PXB VSS 5f
+Cw_NXA NXA VSS 5f
+Cw_NXB NXB VSS 5f
+.ends sahdsm_int1_half
+
+* ----------------------------------------------------------------- the block
+.subckt sahdsm_int1 INP INN VREF VSUM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB
++ SELA SELAB SELB SELBB VBN VBP VCN VCP VDD VSS VDDP VDDN
+* halves: P samples INP then INN, DAC VREF on SELA; N samples INN then INP, VREF on SELB
+xhp INP INN VREF VSUM OUTP XP P1 P1B P1D P1DB P2 P2B P2D P2DB SELA SELAB SELB SELBB
++ VBP VNR VCN VCP VDD VSS VDDP sahdsm_int1_half
+xhn INN INP VREF VSUM OUTN XN P1 P1B P1D P1DB P2 P2B P2D P2DB SELB SELBB SELA SELAB
++ VBP VNR VCN VCP VDD VSS VDDN sahdsm_int1_half
+* replicas of the inverters' input devices, cascoded so that the replica sees the same
+* drain voltage as the inverter device (current copy without channel-length error)
+xrp  RPM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/8 of xmp fingers: 5 uA -> 40 uA
+xrpc VBP VCP RPM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/8 of xmpc
+xrn  RNM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of xmn fingers
+xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of xmnc
+* cascode-bias diodes, 2.5 uA: long devices whose extra overdrive leaves >= 100 mV beyond
+* saturation on the input devices at ss_cold with OUT at 0.9 +- 0.31 V
+xdp  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5: VSG = VSG(cascode) + ~0.2 V
+xdn  VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/10: VGS = VGS(cascode) + ~0.3 V
+* decoupling: each refresh draws charge from the bias node
+xkbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF to VDD: VSG held against supply
+xkcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
+xkbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+xkcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
+* common-mode feedback onto the stored NMOS bias: Cc1 from each output to VNR; Cc2 charged
+* to (VREF - VBN) in P2 and laid beside Cc1 in P1 (outputs hold): VNR = VBN + Vcm - VREF
+xcc1p VNR OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc1 = 0.5 pF: light load on the output
+xcc1n VNR OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc1 = 0.5 pF
+xcc2p C2TP C2BP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cc2 = 1 pF: VNR takes ~30 % of its error a cycle (CM loop damping)
+xcc2n C2TN C2BN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cc2 = 1 pF
+xf1p C2BP OUTP P1 P1B VDD VSS sahdsm_int1_tgc $ to output in P1 (hold)
+xf2p C2TP VNR P1 P1B VDD VSS sahdsm_int1_tgc
+xf3p C2BP VREF P2 P2B VDD VSS sahdsm_int1_tgc $ refresh to VREF - VBN in P2
+xf4p C2TP VBN P2 P2B VDD VSS sahdsm_int1_tgc
+xf1n C2BN OUTN P1 P1B VDD VSS sahdsm_int1_tgc
+xf2n C2TN VNR P1 P1B VDD VSS sahdsm_int1_tgc
+xf3n C2BN VREF P2 P2B VDD VSS sahdsm_int1_tgc
+xf4n C2TN VBN P2 P2B VDD VSS sahdsm_int1_tgc
+* --- estimated wire loads: removed when the block is drawn ---
+Cw_VNR VNR VSS 30f $ runs to both halves' NMOS refresh switches
+Cw_VBP VBP VSS 20f $ to both halves' PMOS refresh switches
+Cw_VBN VBN VSS 10f
+Cw_VCP VCP VSS 20f $ cascode gates of both halves
+Cw_VCN VCN VSS 20f
+Cw_C2TP C2TP VSS 5f
+Cw_C2TN C2TN VSS 5f
+Cw_C2BP C2BP VSS 5f
+Cw_C2BN C2BN VSS 5f
+.ends sahdsm_int1
