@@ -6,15 +6,16 @@
 #                   every configuration in signoff/ (only a last line of
 #                   SIGNOFF PASS is signed off)
 #   make times      each bench's wall time per corner from the last signoff run
-#   make sweeps     the project benches kept outside CI (each block's shortest
-#                   bench at the crossings of the specification's ranges)
+#   make review     the review's project benches kept outside CI (switch
+#                   on-resistance, bias reference against supply, int1 noise)
+#                   at the three corners; logs in build/signoff/review.sim.*
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times sweeps clean
+.PHONY: all whole test unit signoff times review clean
 
 all: whole
 
@@ -33,10 +34,15 @@ signoff:
 test: unit signoff
 
 times:
-	$(PYTHON) tools/bench_times.py build/signoff
+	$(PYTHON) tools/bench_times.py build/signoff/sahdsm
 
-sweeps:
-	$(PYTHON) tools/sweeps.py
+REVIEW_BENCHES := switch_ron bias_vdd int1_noise
+CORNERS        := tt ss_cold ff_hot
+review:
+	@set -e; for b in $(REVIEW_BENCHES); do for c in $(CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim benches/review.toml $$b --corner $$c; \
+	done; done
 
 clean:
 	rm -rf build

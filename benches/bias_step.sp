@@ -7,14 +7,17 @@
 * on the tail node (the pair carries the tail resistor's current less the injected
 * current), to show stability over a 2x spread of OTA current either way.
 * Prints (schematic):
-*   overshoot_pct         overshoot beyond the final value, % of the step (as built)
+*   overshoot_pct         (the post command, tools/meas.py overshoot on bias_step.txt)
+*                         overshoot beyond the final value, % of the step (as built)
+*   overshoot_check_pct   the same from the deck's own measures (final value = mean of
+*                         the last 1 us), a cross-check of the post command
 *   overshoot_half_pct    the same with the OTA current halved
 *   overshoot_double_pct  the same with the OTA current doubled
 *   tail_ua, tail_half_ua, tail_double_ua   OTA pair current in each run
 *   rise_ns               10-90 % rise time of v(nr) (as built)
 *   t_step_ns             time of the step
-* Writes bias_step.txt (time, vr = v(xdut.nr), as built) for the project's measurement
-* code, and bias_step_half.txt, bias_step_double.txt for the other two runs.
+* Writes bias_step.txt (time, vr = v(xdut.nr), vstim = VREF source, as built) for the
+* project's measurement code, and bias_step_half.txt, bias_step_double.txt for the other two runs.
 * Loads: the integrators' replica diodes stand in as an nfet_01v8 diode W/L 5/1 on each
 * VBN/VCN output and a pfet_01v8 diode W/L 10/1 on each VBP/VCP output. Trim code 8.
 
@@ -38,7 +41,7 @@ xlcp1 vcp1 vcp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xlbp2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlcp2 vcp2 vcp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(xdut.nr) v(xdut.ntail) @r.xdut.xrt.rbody[i]
+.save v(xdut.nr) v(vrefs) v(xdut.ntail) @r.xdut.xrt.rbody[i]
 
 .control
 set num_threads=1
@@ -66,6 +69,7 @@ foreach run 0 1 2
   alter itx dc = $&ix
   tran 1n 10u
   let vr = v(xdut.nr)
+  let vstim = v(vrefs)
   * sentinels: a measure that fails leaves its sentinel, caught below
   let v0 = -1
   let vf = -1
@@ -95,21 +99,21 @@ foreach run 0 1 2
     set itail0 = $&ir
     let rise = 1e9*(t90 - t10)
     let ts = 1e9*5e-6
-    echo "overshoot_pct = $&ov"
+    echo "overshoot_check_pct = $&ov"
     echo "tail_ua = $&ipair"
     echo "rise_ns = $&rise"
     echo "t_step_ns = $&ts"
-    wrdata bias_step.txt vr
+    wrdata bias_step.txt vr vstim
   end
   if $run = 1
     echo "overshoot_half_pct = $&ov"
     echo "tail_half_ua = $&ipair"
-    wrdata bias_step_half.txt vr
+    wrdata bias_step_half.txt vr vstim
   end
   if $run = 2
     echo "overshoot_double_pct = $&ov"
     echo "tail_double_ua = $&ipair"
-    wrdata bias_step_double.txt vr
+    wrdata bias_step_double.txt vr vstim
   end
   destroy all
 end

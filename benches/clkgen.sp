@@ -1,7 +1,9 @@
 * clkgen bench: sahdsm_clkgen with its estimated switch loads
-* CLK: 5.12 MHz, 50 % duty, 1 ns edges, through 50 ohm. Loads: 1.5 pF on each of P1 P1B
-* P2 P2B, 0.8 pF on each of P1D P1DB P2D P2DB (gate capacitance of the integrators'
-* transmission gates, estimated). Prints, from cycles 3 and 4 (the first two settle):
+* CLK: 5.12 MHz, 50 % duty, 1 ns edges, through 50 ohm. Loads: the switch gates that each
+* line drives in the top (int1, int2, comparator clock, dacsel inputs; gate capacitance
+* W L Cox + 2 W Cov summed from the netlists) plus ~0.15 pF of wire each: 0.3 pF on P1 P2,
+* 0.6 pF on P1B P2B, 0.25 pF on P1D P2D, 0.5 pF on P1DB P2DB. Prints, from cycles 3 and 4
+* (the first two settle), schematic:
 *   gap_min_ns    least non-overlap gap, 50 % points: from the last turn-off among one
 *                 phase's four signals (P fall, PB rise, PD fall, PDB rise) to the first
 *                 turn-on among the other phase's four (P rise, PB fall, PD rise, PDB fall)
@@ -14,14 +16,16 @@ vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
 xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 sahdsm_clkgen
-cl1  p1   0 1.5p
-cl1b p1b  0 1.5p
-cl2  p2   0 1.5p
-cl2b p2b  0 1.5p
-cd1  p1d  0 0.8p
-cd1b p1db 0 0.8p
-cd2  p2d  0 0.8p
-cd2b p2db 0 0.8p
+* switch-gate loads of both integrators, the comparator and the dacsel (summed from the
+* netlists: P 0.14-0.16 pF, PB 0.40-0.43, PD 0.09, PDB 0.31-0.33 pF) plus ~0.15 pF of wire
+cl1  p1   0 0.3p
+cl1b p1b  0 0.6p
+cl2  p2   0 0.3p
+cl2b p2b  0 0.6p
+cd1  p1d  0 0.25p
+cd1b p1db 0 0.5p
+cd2  p2d  0 0.25p
+cd2b p2db 0 0.5p
 .control
 set num_threads=1
 save v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)

@@ -1,7 +1,8 @@
 * comp bench: sahdsm_comp deciding +-1 mV, clocked as in the top
 * CLK (5.12 MHz, 1 ns edges, 50 ohm) drives the real sahdsm_clkgen with its estimated switch
-* loads; the comparator is clocked by P1 and its D/DB drive the real sahdsm_dacsel (with its
-* 0.6 pF select loads and the 60 fF BS load), as in the top. Each input is a source through
+* loads; the comparator is clocked by P1 and its D/DB drive the real sahdsm_dacsel (with the
+* dacsel bench's select loads, 0.15 pF on SELA/SELB and 0.25 pF on SELAB/SELBB, and 10 fF on
+* BS), as in the top. Each input is a source through
 * 10 kohm with 50 fF at the comparator pin (stand-in for an integrator output). Inputs move
 * in phase 2, with 10 ns ramps, to the next differential value; common mode 0.9 V.
 * Decisions (CLK rise k = 1..12, differential in mV):
@@ -20,14 +21,16 @@ vddd vddd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 sahdsm_clkgen
-cl1  p1   0 1.5p
-cl1b p1b  0 1.5p
-cl2  p2   0 1.5p
-cl2b p2b  0 1.5p
-cd1  p1d  0 0.8p
-cd1b p1db 0 0.8p
-cd2  p2d  0 0.8p
-cd2b p2db 0 0.8p
+* switch-gate loads of both integrators, the comparator and the dacsel (summed from the
+* netlists: P 0.14-0.16 pF, PB 0.40-0.43, PD 0.09, PDB 0.31-0.33 pF) plus ~0.15 pF of wire
+cl1  p1   0 0.3p
+cl1b p1b  0 0.6p
+cl2  p2   0 0.3p
+cl2b p2b  0 0.6p
+cd1  p1d  0 0.25p
+cd1b p1db 0 0.5p
+cd2  p2d  0 0.25p
+cd2b p2db 0 0.5p
 vsp sp 0 pwl(0.0000n 0.8995 138.1562n 0.8995 148.1562n 0.9005 333.4688n 0.9005 343.4688n 0.8995
 + 528.7812n 0.8995 538.7812n 0.9005 724.0938n 0.9005 734.0938n 0.8995 919.4062n 0.8995
 + 929.4062n 0.9005 1114.7188n 0.9005 1124.7188n 0.8995 1310.0312n 0.8995 1320.0312n 1.1500
@@ -44,11 +47,11 @@ cip inp 0 50f
 cin inn 0 50f
 xdut inp inn p1 d db vddk 0 sahdsm_comp
 xsel d db p1d p2d sela selab selb selbb bs vddd 0 sahdsm_dacsel
-csa  sela  0 0.6p
-csab selab 0 0.6p
-csb  selb  0 0.6p
-csbb selbb 0 0.6p
-cbs  bs    0 60f
+csa  sela  0 0.15p
+csab selab 0 0.25p
+csb  selb  0 0.15p
+csbb selbb 0 0.25p
+cbs  bs    0 10f
 .control
 set num_threads=1
 save v(vdd) v(p1) v(d) v(db) v(inp) v(inn) v(sp) v(sn) i(vddk)

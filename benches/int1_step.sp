@@ -1,114 +1,88 @@
-* int1_step: first-integrator full-scale step, settling and overshoot
+* int1_step: first integrator, full-scale step in a stretched phase 2 (settling, overshoot)
+*
+* The real clock generator (sahdsm_clkgen) makes every phase from CLK; the real bias
+* (sahdsm_bias, trim code 8) feeds VBN1 VBP1 VCN1 VCP1 and VSUM to int1 and VBN2..VCP2
+* to int2; the real DAC-select logic (sahdsm_dacsel) drives SELA.. from a D pattern that
+* stands in for the comparator (D changes 3 ns after CLK rises, as the latch does); the
+* real sahdsm_int2 loads int1's outputs. INP/INN come through 1 kohm each, CLK (1 ns
+* edges, 5.12 MHz, high = phase 1) and VREF (0.9 V) through 50 ohm each.
+*
+* Sequence: cycles 0..4 with x = 0 and D = 1, 0, 1, 0, 1 (u1 = -0.225, 0, -0.225, 0,
+* -0.225 V differential); cycle 5 with x = +FS (INP - INN = +VREF) and D = 0 (DAC at the
+* opposite level): u1 steps by a1 (1 - (-1)) VREF = +0.45 V, from -0.225 to +0.225 V. CLK
+* is held low for tstr after cycle 5's phase 1, so the clock generator holds P2 (the
+* stretched phase 2, five normal P2 pulses before it); CLK rises once more at the end.
+* The input moves 10 ns after CLK rises, after P2D of the cycle before has opened.
+*
+* Writes int1_step.txt: vd = v(outp) - v(outn) and p2 (the clock generator's P2).
+* tools/meas.py settle reads the error at the nominal end of phase 2 against the value
+* at the end of the stretched one, and the overshoot after the kick at the start of
+* phase 2 (review N2). Stored-bias, summing and output nodes start from .ic values near
+* their operating point; five cycles refresh every bias capacitor before the step.
 .param tclk = 195.3125n
-.param ncy = 8
-.param tstep = {ncy*tclk}
+.param tr0 = 5n
+.param ncy = 5
+.param tstep = {tr0 + ncy*tclk}
 .param tstr = 2u
+.param tend = {tstep + tclk + tstr}
 .param vcm = 0.9
 
-vdd vdd 0 {vdd}
+vdd   vdd   0 {vdd}
 vrefs vrefs 0 {vref}
-rref vrefs vref 50
-vsums vsums 0 0.4
-rsum vsums vsum 50
-ibp vbp 0 5u
-ibn vdd vbn 5u
-icp vcp 0 2.5u
-icn vdd vcn 2.5u
-
-* input: x = 0 for ncy cycles, then +FS (INP - INN = +VREF) from the start of cycle ncy
-* (the edge ends as P1 of that cycle begins, after P2D of the cycle before has opened)
-vinp inps 0 pwl(0 {vcm} {tstep-1n} {vcm} {tstep} {vcm+vref/2})
-vinn inns 0 pwl(0 {vcm} {tstep-1n} {vcm} {tstep} {vcm-vref/2})
+rref  vrefs vref 50
+* CLK: cycles 0..ncy as a pulse train, then held low through the stretch; one more rise
+vclk1 clks clkx pulse(0 {vdd} {tr0} 1n 1n {tclk/2-1n} {tclk} {ncy+1})
+vclk2 clkx 0 pwl(0 0 {tend} 0 {tend+1n} {vdd})
+rclk  clks clk 50
+* input: x = 0, then +FS from 10 ns into cycle ncy
+vinp inps 0 pwl(0 {vcm} {tstep+10n} {vcm} {tstep+11n} {vcm+vref/2})
+vinn inns 0 pwl(0 {vcm} {tstep+10n} {vcm} {tstep+11n} {vcm-vref/2})
 rinp inps inp 1k
 rinn inns inn 1k
+* D pattern (comparator stand-in): 1 in even cycles, 0 in odd ones, edges 3 ns after CLK
+* rises; (ncy+1)/2 pulses, so D stays 0 from cycle ncy on, through the stretched phase 2
+vd  ds  0 pulse(0 {vdd} {tr0+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {(ncy+1)/2})
+vdb dbs 0 pulse({vdd} 0 {tr0+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {(ncy+1)/2})
+rd  ds d 50
+rdb dbs db 50
+* trim code 8
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 {vdd}
 
-* phases (bench sources until the clock generator is wired): cycle n starts at n*tclk in
-* phase 1; P1 falls at 93 ns, P1D 1 ns later, P2 rises at 96.7 ns, falls at 189.7 ns, P2D
-* 1 ns later. P1 cycles 0..ncy; P2 cycles 0..ncy-1, then the stretched P2 of cycle ncy.
-.param tp2 = {tclk/2-1n}
-.param ts2 = {tstep+tp2}
-* P1, P1D: the first pulse (high at t = 0, so that the operating point is in phase 1) is a
-* pwl, then a train for cycles 1..ncy
-vp1 p1s p1x pulse(0 {vdd} {tclk-1n} 1n 1n 93n {tclk} {ncy})
-vp1x p1x 0 pwl(0 {vdd} 93n {vdd} 94n 0)
-vp1b p1bs p1bx pulse(0 {-vdd} {tclk-1n} 1n 1n 93n {tclk} {ncy})
-vp1bx p1bx 0 pwl(0 0 93n 0 94n {vdd})
-vp1d p1ds p1dx pulse(0 {vdd} {tclk-1n} 1n 1n 94n {tclk} {ncy})
-vp1dx p1dx 0 pwl(0 {vdd} 94n {vdd} 95n 0)
-vp1db p1dbs p1dbx pulse(0 {-vdd} {tclk-1n} 1n 1n 94n {tclk} {ncy})
-vp1dbx p1dbx 0 pwl(0 0 94n 0 95n {vdd})
-vp2 p2s p2x pulse(0 {vdd} {tp2} 1n 1n 92n {tclk} {ncy})
-vp2x p2x 0 pwl(0 0 {ts2} 0 {ts2+1n} {vdd} {ts2+1n+tstr} {vdd} {ts2+2n+tstr} 0)
-vp2b p2bs p2bx pulse(0 {-vdd} {tp2} 1n 1n 92n {tclk} {ncy})
-vp2bx p2bx 0 pwl(0 {vdd} {ts2} {vdd} {ts2+1n} 0 {ts2+1n+tstr} 0 {ts2+2n+tstr} {vdd})
-vp2d p2ds p2dx pulse(0 {vdd} {tp2} 1n 1n 93n {tclk} {ncy})
-vp2dx p2dx 0 pwl(0 0 {ts2} 0 {ts2+1n} {vdd} {ts2+2n+tstr} {vdd} {ts2+3n+tstr} 0)
-vp2db p2dbs p2dbx pulse(0 {-vdd} {tp2} 1n 1n 93n {tclk} {ncy})
-vp2dbx p2dbx 0 pwl(0 {vdd} {ts2} {vdd} {ts2+1n} 0 {ts2+2n+tstr} 0 {ts2+3n+tstr} {vdd})
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp1d p1ds p1d 50
-rp1db p1dbs p1db 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
-rp2d p2ds p2d 50
-rp2db p2dbs p2db 50
-* DAC selects, D toggling 0,1,0,1,... and D = 0 in cycle ncy (ncy even)
-* SELA = P1D in even cycles + P2D in odd cycles; SELB = P1D odd + P2D even (+ stretched)
-vsa1 sas sa1 pulse(0 {vdd} {2*tclk-1n} 1n 1n 94n {2*tclk} {ncy/2})
-vsa1x sa1 sa2 pwl(0 {vdd} 94n {vdd} 95n 0)
-vsa2 sa2 0 pulse(0 {vdd} {tclk+tp2} 1n 1n 93n {2*tclk} {ncy/2})
-vsab1 sabs sab1 pulse(0 {-vdd} {2*tclk-1n} 1n 1n 94n {2*tclk} {ncy/2})
-vsab1x sab1 sab2 pwl(0 {-vdd} 94n {-vdd} 95n 0)
-vsab2 sab2 sab3 pulse(0 {-vdd} {tclk+tp2} 1n 1n 93n {2*tclk} {ncy/2})
-vsab3 sab3 0 {vdd}
-vsb1 sbs sb2 pulse(0 {vdd} {tclk-1n} 1n 1n 94n {2*tclk} {ncy/2})
-vsb2 sb2 sb3 pulse(0 {vdd} {tp2} 1n 1n 93n {2*tclk} {ncy/2})
-vsb3 sb3 0 pwl(0 0 {ts2} 0 {ts2+1n} {vdd} {ts2+2n+tstr} {vdd} {ts2+3n+tstr} 0)
-vsbb1 sbbs sbb2 pulse(0 {-vdd} {tclk-1n} 1n 1n 94n {2*tclk} {ncy/2})
-vsbb2 sbb2 sbb3 pulse(0 {-vdd} {tp2} 1n 1n 93n {2*tclk} {ncy/2})
-vsbb3 sbb3 0 pwl(0 {vdd} {ts2} {vdd} {ts2+1n} 0 {ts2+2n+tstr} 0 {ts2+3n+tstr} {vdd})
-rsa sas sela 50
-rsab sabs selab 50
-rsb sbs selb 50
-rsbb sbbs selbb 50
+xclk  clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 sahdsm_clkgen
+xbias vref t0 t1 t2 t3 vbn1 vbp1 vcn1 vcp1 vbn2 vbp2 vcn2 vcp2 vsum vdd 0 sahdsm_bias
+xdsel d db p1d p2d sela selab selb selbb bs vdd 0 sahdsm_dacsel
+cbs   bs 0 10f
+xint1 inp inn vref vsum outp outn p1 p1b p1d p1db p2 p2b p2d p2db sela selab selb selbb
++ vbn1 vbp1 vcn1 vcp1 vdd 0 vdd vdd sahdsm_int1
+xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab selb selbb
++ vbn2 vbp2 vcn2 vcp2 vdd 0 sahdsm_int2
 
-xdut inp inn vref vsum outp outn p1 p1b p1d p1db p2 p2b p2d p2db sela selab selb selbb
-+ vbn vbp vcn vcp vdd 0 vdd vdd sahdsm_int1
-* next-stage load (stand-in until int2 is wired)
-cl1 outp 0 0.6p
-cl2 outn 0 0.6p
+* start near the operating point: stored gate levels and VNR as settled runs read them
+* at each corner, keyed by the corner's supply (1.7 V ss_cold, 1.8 V tt, 1.9 V ff_hot); the
+* bias capacitors are refreshed within a cycle, the common-mode feedback within about ten
+.param gp0 = {vdd < 1.75 ? 0.58 : (vdd > 1.85 ? 1.04 : 0.81)}
+.param gn0 = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.68 : 0.72)}
+.ic v(outp)=0.9 v(outn)=0.9 v(xint1.xp)=0.4 v(xint1.xn)=0.4 v(xint1.vnr)={gn0}
+.ic v(xint1.xhp.gp)={gp0} v(xint1.xhn.gp)={gp0} v(xint1.xhp.gn)={gn0} v(xint1.xhn.gn)={gn0}
+.ic v(u2p)=0.9 v(u2n)=0.9 v(xint2.xp)=0.4 v(xint2.xn)=0.4 v(xint2.vnr)=0.6
+.ic v(xint2.xhp.gp)=0.9 v(xint2.xhn.gp)=0.9 v(xint2.xhp.gn)=0.6 v(xint2.xhn.gn)=0.6
 
-.ic v(outp)=0.9 v(outn)=0.9 v(xdut.xp)=0.4 v(xdut.xn)=0.4 v(xdut.vnr)=0.9
-.ic v(xdut.xhp.gp)={vdd-1.1} v(xdut.xhn.gp)={vdd-1.1} v(xdut.xhp.gn)=0.9 v(xdut.xhn.gn)=0.9
-
-.csparam tstep = {tstep}
-.csparam tclk = {tclk}
-.csparam tstr = {tstr}
+.csparam tend = {tend}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(p2) v(xdut.xp) v(xdut.xn) v(xdut.vnr) v(vbp) v(vbn) v(vcp) v(vcn) i(vdd)
-let tstop = tstep + tclk/2 + tstr + 2n
+save v(outp) v(outn) v(p2) v(p1) v(p2d) v(p1d) v(xint1.xp) v(xint1.xn) v(xint1.vnr)
++ v(vbp1) v(vbn1) v(vcp1) v(vcn1) v(vsum) v(xint1.xhp.gp) v(xint1.xhp.gn) v(xint1.xhn.gp) v(xint1.xhn.gn) v(u2p) v(u2n) v(sela) v(selb) i(vdd)
+let tstop = tend + 20e-9
 tran 0.1n $&tstop 0 0.2n
 let vd = v(outp) - v(outn)
 let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 wrdata int1_step.txt vd p2
-let t0 = tstep + tclk/2 - 2n
-let tend_nom = tstep + tclk/2 - 1n + 93n
-let tend = tstep + tclk/2 + tstr
-meas tran vd0 find vd at=$&t0
-meas tran vdn find vd at=$&tend_nom
-meas tran vdf find vd at=$&tend
-meas tran vdmax max vd from=$&t0 to=$&tend
-let step = vdf - vd0
-let settle_err_pct = 100*abs(vdn - vdf)/abs(step)
-let overshoot_pct = 100*(vdmax - vdf)/step
-echo "int1_vd0 = $&vd0"
-echo "int1_step_v = $&step"
-echo "settle_err_pct = $&settle_err_pct"
-echo "overshoot_pct = $&overshoot_pct"
+wrdata int1_step_probe.txt vd p2 v(p1) v(p1d) v(p2d) v(xint1.xp) v(xint1.xn) v(xint1.vnr) v(vbp1) v(vbn1) v(vcp1) v(vcn1) v(vsum) v(xint1.xhp.gp) v(xint1.xhp.gn) v(xint1.xhn.gp) v(xint1.xhn.gn) v(outp) v(outn) v(u2p) v(u2n) v(sela) v(selb) i(vdd)
 .endc
 .end

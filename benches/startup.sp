@@ -4,8 +4,9 @@
 * stored bias must refresh itself up from nothing: settle_us is the time from the
 * supply ramp until the first integrator's output common mode enters and stays within
 * 5 mV of its final value, read at the end of every phase 1 (tools/meas.py startup).
-* Also printed: Iref (from the reference resistor's top node) and the int1 supply
-* current, at the end of the run. DC input 0 (INP = INN = 0.9 V through 1 kohm).
+* Also printed, as means over the last 5 us: Iref (the current of the bias block's
+* reference resistor), the P-half inverter current of int1 (its input device's drain
+* current) and the whole supply current. DC input 0 (INP = INN = 0.9 V through 1 kohm).
 .param tclk = 195.3125n
 .include spice/sahdsm.spice
 vdd   vdd   0 pwl(0 0 1u 0 6u {vdd})
@@ -25,7 +26,7 @@ cbs   bs    0 10f
 xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
 .control
 set num_threads=1
-save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) v(xdut.xbias.nr) i(vdd)
+save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) i(vdd) @r.xdut.xbias.xr1.rbody[i] @m.xdut.xint1.xhp.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 0.5n 60u 0 1n uic
 let vcm = (v(xdut.u1p) + v(xdut.u1n))/2
 let p1 = v(xdut.p1)
@@ -33,10 +34,14 @@ let vddv = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vcm p1 vddv
-meas tran vnr_end avg v(xdut.xbias.nr) from=55u to=60u
+meas tran iref_end avg @r.xdut.xbias.xr1.rbody[i] from=55u to=60u
+meas tran iinv_end avg @m.xdut.xint1.xhp.xmp.msky130_fd_pr__pfet_01v8[id] from=55u to=60u
 meas tran idd_end avg i(vdd) from=55u to=60u
-echo "vnr_v = $&vnr_end"
+let iref_ua = abs(iref_end)*1e6
+let iinv_ua = abs(iinv_end)*1e6
 let idd_ua = -idd_end*1e6
+echo "iref_ua = $&iref_ua"
+echo "iinv_ua = $&iinv_ua"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -67,10 +67,10 @@ xcs  T BS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cs2 = 0.5 pF: a2 = Cs2/Ci
 xcd  T BD sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756 $ Cdac2 = 0.125 pF: c = 2 Cdac2/Cs2 = 0.5
 xci  X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint2 = 1 pF
 * cascoded inverter, 10 uA at code 8: the int1 devices' finger sizes and current density
-xmp  SP GP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 fingers of int1's: same density, 2.5 uA a finger
-xmpc OUT VCP SP VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode, int1's density
-xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, int1's density
-xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half int1's finger width: int1's density at 2.5 uA a finger
+xmp  SP GP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32 $ 4 fingers of int1's 10 um: same density, 2.5 uA a finger; 20 um2, alpha ~0.8 on Cb2
+xmpc OUT VCP SP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ cascode, 2 of int1's 8 um fingers: same Vdsat
+xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ cascode, 2 of int1's 4 um fingers: same Vdsat
+xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 1/4 of int1's W at its L: int1's density; 24 um2, alpha ~0.75 on Cb2
 * PMOS bias capacitors (set A: service P1, refresh P2; set B the other way round)
 xcpa PGA PXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb2 = 0.5 pF: alpha ~0.8 on ~0.1 pF of gate
 xpa1 PGA GP P1 P1B VDD VSS sahdsm_int2_tgl $ gate side in service
@@ -78,21 +78,21 @@ xpa2 PXA X P1 P1B VDD VSS sahdsm_int2_tgs $ X side in service
 xpa3 PGA VBP P2D P2DB VDD VSS sahdsm_int2_tgl $ gate side to VBP, opens last
 xpa4 PXA VSUM P2 P2B VDD VSS sahdsm_int2_tgs $ X side to VSUM, opens first
 xcpb PGB PXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb2 = 0.5 pF, set B
-xpb1 PGB GP P2 P2B VDD VSS sahdsm_int2_tgl
-xpb2 PXB X P2 P2B VDD VSS sahdsm_int2_tgs
-xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int2_tgl
-xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int2_tgs
+xpb1 PGB GP P2 P2B VDD VSS sahdsm_int2_tgl $ gate side in service (set B, P2)
+xpb2 PXB X P2 P2B VDD VSS sahdsm_int2_tgs $ X side in service
+xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int2_tgl $ gate side to VBP, opens last
+xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int2_tgs $ X side to VSUM, opens first
 * NMOS bias capacitors, refreshed to VNR
 xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb2 = 0.5 pF, set A
-xna1 NGA GN P1 P1B VDD VSS sahdsm_int2_tgl
-xna2 NXA X P1 P1B VDD VSS sahdsm_int2_tgs
-xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int2_tgl
-xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int2_tgs
+xna1 NGA GN P1 P1B VDD VSS sahdsm_int2_tgl $ gate side in service (set A, P1)
+xna2 NXA X P1 P1B VDD VSS sahdsm_int2_tgs $ X side in service
+xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int2_tgl $ gate side to VNR, opens last
+xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int2_tgs $ X side to VSUM, opens first
 xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb2 = 0.5 pF, set B
-xnb1 NGB GN P2 P2B VDD VSS sahdsm_int2_tgl
-xnb2 NXB X P2 P2B VDD VSS sahdsm_int2_tgs
-xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int2_tgl
-xnb4 NXB VSUM P1 P1B VDD VSS sahdsm_int2_tgs
+xnb1 NGB GN P2 P2B VDD VSS sahdsm_int2_tgl $ gate side in service (set B, P2)
+xnb2 NXB X P2 P2B VDD VSS sahdsm_int2_tgs $ X side in service
+xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int2_tgl $ gate side to VNR, opens last
+xnb4 NXB VSUM P1 P1B VDD VSS sahdsm_int2_tgs $ X side to VSUM, opens first
 * --- estimated wire loads: removed when the block is drawn ---
 Cw_X X VSS 15f $ summing node: Cint2, two switches, four bias capacitors
 Cw_T T VSS 10f $ top plates of Cs2, Cdac2
@@ -116,16 +116,17 @@ Cw_NXB NXB VSS 3f
 * ----------------------------------------------------------------- the block
 .subckt sahdsm_int2 INP INN VREF VSUM OUTP OUTN P1 P1B P1D P1DB P2 P2B P2D P2DB
 + SELA SELAB SELB SELBB VBN VBP VCN VCP VDD VSS
+* P half: samples INP, DAC VREF on SELA; N half: samples INN, DAC VREF on SELB
 xhp INP BSP VREF VSUM OUTP XP P1 P1B P1D P1DB P2 P2B P2D P2DB SELA SELAB SELB SELBB
 + VBP VNR VCN VCP VDD VSS sahdsm_int2_half
 xhn INN BSN VREF VSUM OUTN XN P1 P1B P1D P1DB P2 P2B P2D P2DB SELB SELBB SELA SELAB
 + VBP VNR VCN VCP VDD VSS sahdsm_int2_half
 xsh BSP BSN P2D P2DB VDD VSS sahdsm_int2_tgl $ Cs2 bottom plates shorted in P2
 * replicas (1/4 of the input devices' fingers), cascoded as in int1
-xrp  RPM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/4 of xmp: 2.5 uA -> 10 uA
-xrpc VBP VCP RPM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/2 of xmpc: same drain voltage
-xrn  RNM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of xmn
-xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/2 of xmnc
+xrp  RPM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of xmp (1/4): 2.5 uA -> 10 uA
+xrpc VBP VCP RPM VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/4 of xmpc: same current density, same drain voltage
+xrn  RNM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of xmn (1/4): 2.5 uA -> 10 uA
+xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 of xmnc: same current density, same drain voltage
 * cascode-bias diodes at 1.25 uA: half int1's W/L at half its current
 xdp  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 1/4
 xdn  VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/20
@@ -140,13 +141,13 @@ xcc1n VNR OUTN sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756 $ Cc1 = 0.125 pF
 xcc2p C2TP C2BP sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cc2 = 0.25 pF
 xcc2n C2TN C2BN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cc2 = 0.25 pF
 xf1p C2BP OUTP P1 P1B VDD VSS sahdsm_int2_tgc $ to output in P1
-xf2p C2TP VNR P1 P1B VDD VSS sahdsm_int2_tgc
+xf2p C2TP VNR P1 P1B VDD VSS sahdsm_int2_tgc $ Cc2 top to VNR in P1
 xf3p C2BP VREF P2 P2B VDD VSS sahdsm_int2_tgc $ refresh to VREF - VBN in P2
-xf4p C2TP VBN P2 P2B VDD VSS sahdsm_int2_tgc
-xf1n C2BN OUTN P1 P1B VDD VSS sahdsm_int2_tgc
-xf2n C2TN VNR P1 P1B VDD VSS sahdsm_int2_tgc
-xf3n C2BN VREF P2 P2B VDD VSS sahdsm_int2_tgc
-xf4n C2TN VBN P2 P2B VDD VSS sahdsm_int2_tgc
+xf4p C2TP VBN P2 P2B VDD VSS sahdsm_int2_tgc $ Cc2 top to VBN in P2
+xf1n C2BN OUTN P1 P1B VDD VSS sahdsm_int2_tgc $ as xf1p, N output
+xf2n C2TN VNR P1 P1B VDD VSS sahdsm_int2_tgc $ as xf2p
+xf3n C2BN VREF P2 P2B VDD VSS sahdsm_int2_tgc $ as xf3p
+xf4n C2TN VBN P2 P2B VDD VSS sahdsm_int2_tgc $ as xf4p
 * --- estimated wire loads: removed when the block is drawn ---
 Cw_VNR VNR VSS 15f
 Cw_VBP VBP VSS 10f

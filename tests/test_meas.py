@@ -319,6 +319,25 @@ def test_startup_settle_time_known():
     assert st == pytest.approx(expect - 0.1e-6, abs=T + 1e-9)
 
 
+def test_startup_ripple_around_final_value():
+    # a settled common mode that ripples +-1.5 mV with the bit pattern: the final
+    # value is the tail's mean, and the time is that of the exponential alone
+    t = np.arange(0, 60e-6, 1e-9)
+    n = int(59e-6 / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    tau = 4e-6
+    ripple = 1.5e-3 * np.sign(np.sin(2 * np.pi * t / (16 * T)))
+    vcm = 0.9 - 0.5 * np.exp(-t / tau) + ripple
+    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3)
+    # inside 5 mV once the exponential is below 6.5 mV on the ripple's high half
+    # and below 3.5 mV on its low half: the time lies between the two
+    lo = tau * math.log(0.5 / 6.5e-3)               # 17.4 us
+    hi = tau * math.log(0.5 / 3.5e-3)               # 19.8 us
+    assert lo - T <= st <= hi + T
+    with pytest.raises(meas.MeasError, match="not settled"):
+        meas.settle_time(t, vcm + 2 * ripple, p1, 0.0, 5e-3)   # +-4.5 mV: > band/2
+
+
 def test_startup_unsettled_fails():
     t = np.arange(0, 20e-6, 1e-9)
     n = int(19e-6 / T)

@@ -314,15 +314,19 @@ def trim_code(i8, inom, step=0.025, mid=8, top=15):
 
 def settle_time(t, v, clk, t0, band):
     """Time from t0 until v, sampled at each falling edge of clk, enters and
-    stays within +-band of its final value. The last quarter of the samples
-    must itself lie within band/4 of the final value (settled by the end)."""
+    stays within +-band of its final value.
+
+    The final value is the mean of the last quarter of the samples (a common
+    mode that ripples with the bitstream's pattern has no single last value);
+    that last quarter must itself lie within band/2 of it (settled by the
+    end), else the run is too short and the measurement fails."""
     edges = [f for f in falling_edges(t, clk) if f > t0]
     if len(edges) < 8:
         raise MeasError(f"only {len(edges)} samples after start")
     s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
-    final = s[-1]
     tail = s[-max(2, len(s) // 4):]
-    if np.max(np.abs(tail - final)) > band / 4:
+    final = float(np.mean(tail))
+    if np.max(np.abs(tail - final)) > band / 2:
         raise MeasError(f"not settled by the end: last quarter spreads "
                         f"{np.ptp(tail)*1e3:.2f} mV")
     outside = np.nonzero(np.abs(s - final) > band)[0]
