@@ -9,8 +9,10 @@
 *
 * The differential input is 0 (both inputs at 0.9 V); after ncy cycles, in which the
 * common-mode feedback settles from the .ic start, both inputs rise by 100 mV with a 1 ns
-* edge 10 ns after CLK falls, inside phase 2: the worst instant, as P1 has sampled the
-* old level and P2 samples the new one (one cycle of common-mode charge, plan section 2).
+* edge 45 ns after CLK falls, in the middle of phase 2: P1 has sampled the old level and P2
+* samples the new one (the worst case: one cycle of common-mode charge, plan section 2),
+* and VREF at the block, which meas.py takes as the target at that instant, is quiet then
+* (its DAC kicks at the phase edges decay within a few ns).
 * The run goes on for nafter cycles.
 *
 * Writes int1_cm.txt: vcm = (v(outp) + v(outn))/2, vicm = (v(inps) + v(inns))/2 at the
@@ -23,7 +25,7 @@
 .param tr0 = 5n
 .param ncy = 20
 .param nafter = 8
-.param tstep = {tr0 + ncy*tclk + tclk/2 + 10n}
+.param tstep = {tr0 + ncy*tclk + tclk/2 + 45n}
 .param tend = {tr0 + (ncy + nafter)*tclk + 5n}
 .param vcm = 0.9
 
@@ -76,8 +78,7 @@ xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inps) v(inns) v(vref) v(p1) v(p2) v(xint1.xp) v(xint1.xn) v(xint1.vnr) v(vbn1) v(vbp1)
-+ v(xint1.xhp.gn) v(xint1.xhp.gp) v(vsum) i(vmv) i(vmp) i(vmn) v(vdd)
+save v(outp) v(outn) v(inps) v(inns) v(vref) v(p1) v(p2) i(vmv) i(vmp) i(vmn) v(vdd)
 tran 0.1n $&tend 0 0.2n
 let vcm = (v(outp) + v(outn))/2
 let vicm = (v(inps) + v(inns))/2
@@ -105,6 +106,5 @@ let pw_uw = 1e6*v(vdd)[0]*(iqp + iqn + iqv)
 echo "int1_iq_p_ua = $&iq_p_ua"
 echo "int1_iq_n_ua = $&iq_n_ua"
 echo "int1_power_uw = $&pw_uw"
-wrdata int1_cm_probe.txt vcm p1 p2 v(xint1.xp) v(xint1.xn) v(xint1.vnr) v(vbn1) v(vbp1) v(xint1.xhp.gn) v(xint1.xhp.gp) v(vsum) v(outp) v(outn)
 .endc
 .end

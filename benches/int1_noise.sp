@@ -59,6 +59,9 @@
 *   alpha_p_1k, _n_1k    the same at 1 kHz, lowered by the output's pull on the gates
 *   a1_meas, h_phi1      2 H(od) in phase 2, H(qs) in phase 1
 *   k_p, k_n             dX per volt of stored gate offset (phase 2, half P)
+*   state_*_v, vbp1_v, vbn1_v, vsum_v, x_phi2_v, u1p_phi2_v: the static states' levels
+*                        (the run stops unless the phase lines sit at the rails, X at
+*                        VSUM and u1 at VREF within 50 mV)
 *   vsum_noise_uv        noise at VSUM (phase 1, full band), and vsum_res_pct, the share
 *                        of the VSUM divider's res_high_po in it: shows that the kit's
 *                        resistors make noise in .noise
@@ -177,6 +180,9 @@ op
 let xp0 = v(xint1.xp)
 echo "state_phi2_p2_v = $&v(p2)"
 echo "state_phi2_p1_v = $&v(p1)"
+echo "vbp1_v = $&v(vbp1)"
+echo "vbn1_v = $&v(vbn1)"
+echo "vsum_v = $&v(vsum)"
 echo "x_phi2_v = $&xp0"
 echo "u1p_phi2_v = $&v(u1p)"
 set xp0s = $&xp0

@@ -74,8 +74,7 @@ xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(p2) v(p1) v(p2d) v(p1d) v(xint1.xp) v(xint1.xn) v(xint1.vnr)
-+ v(vbp1) v(vbn1) v(vcp1) v(vcn1) v(vsum) v(xint1.xhp.gp) v(xint1.xhp.gn) v(xint1.xhn.gp) v(xint1.xhn.gn) v(u2p) v(u2n) v(sela) v(selb) i(vdd)
+save v(outp) v(outn) v(p2)
 let tstop = tend + 20e-9
 tran 0.1n $&tstop 0 0.2n
 let vd = v(outp) - v(outn)
@@ -83,6 +82,5 @@ let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 wrdata int1_step.txt vd p2
-wrdata int1_step_probe.txt vd p2 v(p1) v(p1d) v(p2d) v(xint1.xp) v(xint1.xn) v(xint1.vnr) v(vbp1) v(vbn1) v(vcp1) v(vcn1) v(vsum) v(xint1.xhp.gp) v(xint1.xhp.gn) v(xint1.xhn.gp) v(xint1.xhn.gn) v(outp) v(outn) v(u2p) v(u2n) v(sela) v(selb) i(vdd)
 .endc
 .end

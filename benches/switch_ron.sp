@@ -12,11 +12,14 @@
 *
 * Levels passed (schematic levels at the three corners):
 *   near VSUM   0.3 - 0.5 V   top plate to VSUM and to X, X-side bias switches, (tgs, tgx)
-*   mid-rail    0.6 - 1.2 V   inputs 0.9 +- 0.225 V, u1 0.9 +- 0.3 V, VBP, VNR/VBN, VREF
+*   mid-rail    0.5 - 1.2 V   inputs 0.9 +- 0.225 V, u1 0.9 +- 0.3 V, VBP (0.57 V at
+*                             ss_cold to 1.03 V at ff_hot), VNR/VBN (0.70 - 0.76 V), VREF
 *                             (tgl); common-mode feedback 0.55 - 1.25 V (tgc)
-*   DAC         final levels VREF (tgl) and VSS (tgs, inside its 0 - 0.5 V window); the
-*               plate travels 0 .. VREF on the way, printed as *_dac_path_kohm (worst Ron
-*               on the way, not a bound: settling ends at the final level)
+*   DAC         0 .. VREF on the plate, but each DAC switch keeps one side at its own
+*               level, VREF (tgl, in the mid-rail window) or VSS (tgs, in 0 - 0.5 V), and
+*               its settling tail is at that level; early in a transition the side at
+*               VSS or VREF holds the switch's devices well on (current-limited, not
+*               resistive). The curves cover 0 .. VDD for reading.
 * Bounds on Ron C: phase/10 = 9.5 ns for sampling and refresh switches, 1 ns inside the
 * loop (top plate to X; an X-side bias switch in service, in series with Cb and the gate,
 * C = Cb in series with the gate: taken as Cb (1 - alpha) <= 0.5 pF in int1, 0.125 pF
@@ -87,18 +90,16 @@ let int2_tgx = 1e-3/abs(i(vm8))
 set wr_singlescale
 set wr_vecnames
 wrdata ron_curves.txt int1_tgl int1_tgc int1_tgs int1_tgx int2_tgl int2_tgc int2_tgs int2_tgx
-meas dc r1l max int1_tgl from=0.6 to=1.2
-meas dc r1ld max int1_tgl from=0 to=0.9
-meas dc r1c max int1_tgc from=0.55 to=1.25
-meas dc r1s max int1_tgs from=0 to=0.5
-meas dc r1sd max int1_tgs from=0 to=0.9
-meas dc r1x max int1_tgx from=0.3 to=0.5
-meas dc r2l max int2_tgl from=0.6 to=1.2
-meas dc r2ld max int2_tgl from=0 to=0.9
-meas dc r2c max int2_tgc from=0.55 to=1.25
-meas dc r2s max int2_tgs from=0 to=0.5
-meas dc r2sd max int2_tgs from=0 to=0.9
-meas dc r2x max int2_tgx from=0.3 to=0.5
+* largest Ron over each window (Ron > 0, so the curve masked to 0 outside the window)
+let lv = v(a)
+let r1l = vecmax(int1_tgl*(lv ge 0.5)*(lv le 1.2))
+let r1c = vecmax(int1_tgc*(lv ge 0.55)*(lv le 1.25))
+let r1s = vecmax(int1_tgs*(lv le 0.5))
+let r1x = vecmax(int1_tgx*(lv ge 0.3)*(lv le 0.5))
+let r2l = vecmax(int2_tgl*(lv ge 0.5)*(lv le 1.2))
+let r2c = vecmax(int2_tgc*(lv ge 0.55)*(lv le 1.25))
+let r2s = vecmax(int2_tgs*(lv le 0.5))
+let r2x = vecmax(int2_tgx*(lv ge 0.3)*(lv le 0.5))
 * Ron C in ns and the bounds
 let t1l = r1l*2e-12*1e9
 let t1c = r1c*1e-12*1e9
@@ -113,28 +114,20 @@ let t2x = r2x*0.625e-12*1e9
 let miss = (t1l gt 9.5) + (t1c gt 9.5) + (t1st gt 9.5) + (t1sx gt 1) + (t1x gt 1)
 let miss = miss + (t2l gt 9.5) + (t2c gt 9.5) + (t2st gt 9.5) + (t2sx gt 1) + (t2x gt 1)
 let k1l = r1l/1e3
-let k1ld = r1ld/1e3
 let k1c = r1c/1e3
 let k1s = r1s/1e3
-let k1sd = r1sd/1e3
 let k1x = r1x/1e3
 let k2l = r2l/1e3
-let k2ld = r2ld/1e3
 let k2c = r2c/1e3
 let k2s = r2s/1e3
-let k2sd = r2sd/1e3
 let k2x = r2x/1e3
 echo "ron_int1_tgl_kohm = $&k1l"
-echo "ron_int1_tgl_dac_path_kohm = $&k1ld"
 echo "ron_int1_tgc_kohm = $&k1c"
 echo "ron_int1_tgs_kohm = $&k1s"
-echo "ron_int1_tgs_dac_path_kohm = $&k1sd"
 echo "ron_int1_tgx_kohm = $&k1x"
 echo "ron_int2_tgl_kohm = $&k2l"
-echo "ron_int2_tgl_dac_path_kohm = $&k2ld"
 echo "ron_int2_tgc_kohm = $&k2c"
 echo "ron_int2_tgs_kohm = $&k2s"
-echo "ron_int2_tgs_dac_path_kohm = $&k2sd"
 echo "ron_int2_tgx_kohm = $&k2x"
 echo "tau_int1_tgl_ns = $&t1l"
 echo "tau_int1_tgc_ns = $&t1c"

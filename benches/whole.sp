@@ -6,6 +6,7 @@
 * (post command) and prints the state-corrected density beside the density (R5).
 * Written: whole.txt (bsig, vin, u1, vrefi, p1, supply currents and voltages).
 .param xin = 0.25
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 1
 .include benches/whole_body.sp
 .include benches/whole_ic.inc
 

@@ -4,6 +4,7 @@
 * t = 150 tclk, where CLK is low and the clock generator in phase 2, as at t = 0 of `whole`.
 * Only the last 50 ns are kept (tstart), so that saving every node costs little.
 .param xin = 0.25
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 1
 .include benches/whole_body.sp
 .control
 set num_threads=1

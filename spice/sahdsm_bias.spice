@@ -25,8 +25,15 @@
 *   start-up needs no help: with VREF present the OTA pulls ng down from any state.
 *   Unit devices of a matched group are separate instances (one mismatch draw each).
 *
-* Figures (schematic, signoff sim build/dev/bias.toml):
-*   (to be filled)
+* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml BENCH
+* --corner C), tt / ss_cold / ff_hot:
+*   bias_step (VREF +20 mV): overshoot_pct 0 / 0 / 0 % (limit 10 %), also 0 with the OTA
+*     current halved and doubled; rise 176 / 209 / 144 ns; OTA tail 3.5 / 2.8 / 4.3 uA
+*   bias_vdd (VDD 1.6, 1.7, 1.8, 1.9 V in one transient): |I(R) R / VREF - 1| at most
+*     0.043 / 0.028 / 0.072 %; pass-device VSD at least 0.70 V (at 1.6 V); VBN1 current
+*     moves at most 0.045 / 0.078 / 0.031 % over the supply range; VBN1 5.10 / 4.66 /
+*     5.71 uA at code 8 (R at its res corner, untrimmed); trim law within 0.36 / 0.58 /
+*     0.27 % of 0.8 + 0.025 code; power 99 / 90 / 112 uW with its stand-in loads
 *
 * Standard PMOS |Vt| is near 1 V at ss -40 C here, so every PMOS is low-threshold: the
 * pass gate then sits 0.8 V below VDD at ss_cold, inside the OTA's output range.

@@ -4,7 +4,7 @@
 * gate used in alternate phases; the set out of service is refreshed in full every cycle to
 * (bias level - VSUM). The PMOS bias level is VBP, copied from the trimmed reference current
 * by a replica beside the inverters; the NMOS bias level is VNR, the output of a
-* switched-capacitor common-mode feedback: VNR = VBN + (Vout_cm - VREF).
+* switched-capacitor common-mode feedback: VNR = VBN + (Vout_cm - VREF), updated in P1.
 *
 * Ports: INP INN     input (differential full scale +-VREF), through 1 kohm each
 *        VREF        0.9 V reference (DAC level, output common-mode target)
@@ -28,8 +28,25 @@
 * refreshed during P2 (other plate to VSUM on P2, gate plate to the bias level on P2D);
 * set B the other way round.
 *
-* Figures: none yet; this header takes the bench figures once int1_step, int1_gain,
-* int1_cm and int1_noise have run (schematic, estimated wire loads).
+* Figures: schematic with the estimated wire loads below, trim code 8, each run with
+* `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
+* bias, DAC selects and int2 as load), with the NMOS Cb at 2 pF; after the NMOS Cb went to
+* 2.5 pF, int1_step and int1_cm were run again at tt only (settle_err 0.0020 %, cm_err
+* 22.7 mV); the CI run's figures at every corner are in the README:
+*                                    tt        ss_cold   ff_hot    limit
+*   int1_step  settle_err_pct        0.0025    0.0116    0.00049   <= 0.1 (stretch 0.05)
+*   int1_step  overshoot_pct         3e-5      2e-5      8e-5      <= 5
+*   int1_gain  gain_db (+-0.3 V)     81.2      82.1      78.7      >= 38
+*   int1_gain  gain_db_650mv         78.6      80.6      78.4      (plan: >= 40)
+*   int1_cm    cm_err_mv             23.4      19.3      28.8      <= 100
+*   int1_cm    inverter current a half, uA     41.0/41.5 38.2/38.8 43.7/44.2 (40 nominal)
+*   int1_cm    int1 power from VDD, uW         162       143       183  (budget 200 at tt)
+* The kick at the start of a full-scale phase 2 takes the differential output from -0.23 V
+* to -1.22 V (tt), -1.10 V (ss_cold), -1.27 V (ff_hot) before it settles (review N2).
+* int1_noise (estimate from .noise, benches/int1_noise.sp, NMOS Cb 2.5 pF), tt / ss_cold /
+* ff_hot: flicker in band 7.92 / 6.96 / 8.64 uV, inverter thermal folded 5.44 / 4.02 /
+* 6.68 uV, all of int1 folded 11.3 / 9.5 / 12.9 uV at the input; gate-to-summing-node
+* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78.
 
 * ----------------------------------------------------------------- switches (own sizes)
 * Transmission gate, low-threshold, W 6/12: input, DAC VREF and gate-side bias switches
@@ -40,9 +57,9 @@ xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps
 xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt pfet takes L >= 0.35; 2x W for its lower mobility
 .ends sahdsm_int1_tgl
 
-* Transmission gate, low-threshold, W 2/4: common-mode feedback switches on 0.5 pF.
+* Transmission gate, low-threshold, W 2/4: common-mode feedback switches on Cc2 = 1 pF.
 .subckt sahdsm_int1_tgc A B EN ENB VDD VSS
-xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~5 kohm at 0.9 V ss_cold: 2.5 ns on 0.5 pF
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~5 kohm at 0.9 V ss_cold: 5 ns on 1 pF, ~18 tau in a phase
 xp A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the nfet width
 .ends sahdsm_int1_tgc
 
@@ -100,12 +117,12 @@ xpb2 PXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VBP
 xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
 * NMOS bias capacitors, refreshed to VNR
-xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set A
+xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3)
 xna1 NGA GN P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xna2 NXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set B
+xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set B
 xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
@@ -153,11 +170,14 @@ xkbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF to VDD: VSG held 
 xkcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 xkbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
 xkcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
-* common-mode feedback onto the stored NMOS bias: Cc1 from each output to VNR; Cc2 charged
-* to (VREF - VBN) in P2 and laid beside Cc1 in P1 (outputs hold): VNR = VBN + Vcm - VREF
-xcc1p VNR OUTP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc1 = 0.5 pF: light load on the output
-xcc1n VNR OUTN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc1 = 0.5 pF
-xcc2p C2TP C2BP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cc2 = 1 pF: VNR takes ~30 % of its error a cycle (CM loop damping)
+* common-mode feedback onto the stored NMOS bias, in discrete time: Cc2 is charged to
+* (VREF - VBN) in P2 and laid between each output and VNR in P1 (outputs hold), so VNR moves
+* toward VBN + Vcm - VREF by Cc2/(all on VNR) = 2/(2 + 1 + 5) ~ 0.25 of its error a cycle
+* (2 x Cc2, 2 x Ch, and the two NMOS Cb of 2.5 pF being refreshed). VNR is read only by the NMOS bias
+* refresh, so it needs no path to the outputs between updates: Ch holds it to VSS.
+xchp VNR VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ch = 0.5 pF: holds VNR; to VSS, not to an output (no load on OUT in P2, no P2-edge kick into VNR)
+xchn VNR VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ch = 0.5 pF, second unit beside Cc2 of the N side
+xcc2p C2TP C2BP sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cc2 = 1 pF: VNR takes ~25 % of its error a cycle (CM loop damping)
 xcc2n C2TN C2BN sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cc2 = 1 pF
 xf1p C2BP OUTP P1 P1B VDD VSS sahdsm_int1_tgc $ to output in P1 (hold)
 xf2p C2TP VNR P1 P1B VDD VSS sahdsm_int1_tgc
