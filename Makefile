@@ -6,6 +6,7 @@
 #                   every configuration in signoff/ (only a last line of
 #                   SIGNOFF PASS is signed off)
 #   make times      each bench's wall time per corner from the last signoff run
+#   make plots      the README's plots (docs/plots/*.png) from the last signoff run
 #   make review     the review's project benches kept outside CI (switch
 #                   on-resistance, bias reference against supply, int1 noise)
 #                   at the three corners; logs in build/signoff/review.sim.*
@@ -15,7 +16,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times review clean
+.PHONY: all whole test unit signoff times plots review clean
 
 all: whole
 
@@ -35,6 +36,9 @@ test: unit signoff
 
 times:
 	$(PYTHON) tools/bench_times.py build/signoff/sahdsm
+
+plots:
+	$(PYTHON) tools/plots.py build/signoff/sahdsm
 
 REVIEW_BENCHES := switch_ron bias_vdd int1_noise
 CORNERS        := tt ss_cold ff_hot

@@ -68,12 +68,12 @@ def main(argv):
     except (ValueError, OSError) as e:
         print(f"bench_times: {e}", file=sys.stderr)
         return 2
-    print(f"{'bench':<14} {'corner':<10} {'runs':>4} {'minutes':>8}")
+    print(f"{'bench':<14} {'corner':<12} {'runs':>4} {'minutes':>8}")
     total = 0.0
     for (bench, corner), (sec, n) in sorted(times.items()):
         total += sec
-        print(f"{bench:<14} {corner:<10} {n:>4} {sec/60:8.1f}")
-    print(f"{'all runs (core-minutes)':<30} {total/60:8.1f}")
+        print(f"{bench:<14} {corner:<12} {n:>4} {sec/60:8.1f}")
+    print(f"{'all runs (core-minutes)':<32} {total/60:8.1f}")
     return 0
 
 

@@ -35,10 +35,49 @@ cold, low-supply corner. A sinc3 decimator (to come) turns the bitstream into 22
 ## Results
 
 Schematic figures are from the transistor netlists with estimated wire loads; no block is
-drawn yet and there is no model yet. Each figure names its corner and the run that made it
-(`signoff run signoff/sahdsm.toml`, the CI run, unless another run is named).
+drawn yet and there is no model yet. Each figure names its corner and the run that made it.
 
-RESULTS_TABLE
+Run: `signoff run signoff/sahdsm.toml` as CI runs it (`.ci/run` on a clean clone, commit
+of 2026-12-23, 34 min on 8 cores), verdict SIGNOFF OPEN: every row that this landing
+builds is met at every corner; the model, decimator and layout rows are open in
+`signoff/pending`. All figures below are **schematic** (transistor netlists with
+estimated wire loads); none is extracted or from the model yet.
+
+| row (limit) | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.020 | 0.0059 | 0.015 |
+| — | whole.density_corr_err_pct (state-corrected, R5) | 0.021 | 0.0059 | 0.013 |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 306 | 290 | 436 |
+| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0020 | 0.0097 | 0.00036 |
+| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 3.3e-5 | 2.6e-5 | 8.6e-5 |
+| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.3 | 82.0 | 78.1 |
+| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.9 | 80.6 | 77.8 |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 22.7 | 19.4 | 28.4 |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 |
+| bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 5e-8 | 0 | 0 |
+| startup (≤ 50 µs) | startup.settle_us, from zero charge | 10.1 | 12.3 | 9.5 |
+| — | startup: Iref, int1 inverter current a half (µA) | 10.0, 39.8 | 9.2, 38.2 | 11.2, 44.2 |
+| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.54 (code 8) | 4.5 (code 12) | 4.4 (code 3) |
+| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.54 | 4.2 | 8.0 |
+| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.67 | | |
+| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 5.9 | | |
+| sndr, dr, model_agree | model | not built yet | | |
+| logic_*, flow_* | decimator | not built yet | | |
+
+Beside the rows, from the review's own benches (`make review`, bench runs, schematic; noise
+is an estimate from `.noise`): int1 noise at tt 11.3 µV rms at the input with sampled and
+folded white noise (flicker 7.9 µV, inverter thermal 5.4 µV against its 5 µV budget), gate
+divider ≥ 0.78 at every corner; every transmission gate within its Ron·C bound at every
+corner; bias reference I(R)·R/VREF within 0.08 % over VDD 1.6–1.9 V; comparator resolves
+±1 mV in 1.7 ns at ss_cold. Details and runs: `docs/review.md`.
+
+![whole modulator at tt](docs/plots/whole_tt.png)
+
+![int1 gain against output](docs/plots/int1_gain.png)
+
+Plots: `make plots` from the CI run above (schematic). Each bench's wall time per corner
+from that run: `make times` (whole 13–14 min a corner, startup 14–16 min, trim 2–8 min a
+corner or sample, the rest 0.3–5.4 min; 175 core-minutes in all).
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints; the review's findings and their runs are in `docs/review.md`, and the
@@ -57,7 +96,9 @@ the pending list.
 
 Other targets: `make times` prints each bench's wall time per corner from the last
 `signoff run` (review R4); `make review` runs the project benches of the review (switch
-on-resistance, bias against supply, int1 noise) at the three corners.
+on-resistance, bias against supply, int1 noise) at the three corners; `make plots` redraws
+the plots above (needs matplotlib); `tools/whole_ic.py` regenerates `benches/whole_ic.inc`,
+the stored state that `whole` and `trim` start from, after a circuit change.
 
 ## Layout of the repository
 
@@ -67,4 +108,5 @@ on-resistance, bias against supply, int1 noise) at the three corners.
   power, current, start-up); `tests/` their tests; `tests/faults/` planted faults
 - `signoff/` the sign-off configuration, the locked limits (a byte-equal copy) and
   `pending`
-- `docs/` the review table, design notes; `doc/design_review.rst` the second review's cases
+- `docs/` the review table, design notes, plots; `doc/design_review.rst` the second
+  review's cases
