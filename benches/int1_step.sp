@@ -60,15 +60,9 @@ xint1 inp inn vref vsum outp outn p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab selb selbb
 + vbn2 vbp2 vcn2 vcp2 vdd 0 sahdsm_int2
 
-* start near the operating point: stored gate levels and VNR as settled runs read them
-* at each corner, keyed by the corner's supply (1.7 V ss_cold, 1.8 V tt, 1.9 V ff_hot); the
-* bias capacitors are refreshed within a cycle, the common-mode feedback within about ten
-.param gp0 = {vdd < 1.75 ? 0.58 : (vdd > 1.85 ? 1.04 : 0.81)}
-.param gn0 = {vdd < 1.75 ? 0.76 : (vdd > 1.85 ? 0.68 : 0.72)}
-.ic v(outp)=0.9 v(outn)=0.9 v(xint1.xp)=0.4 v(xint1.xn)=0.4 v(xint1.vnr)={gn0}
-.ic v(xint1.xhp.gp)={gp0} v(xint1.xhn.gp)={gp0} v(xint1.xhp.gn)={gn0} v(xint1.xhn.gn)={gn0}
-.ic v(u2p)=0.9 v(u2n)=0.9 v(xint2.xp)=0.4 v(xint2.xn)=0.4 v(xint2.vnr)=0.6
-.ic v(xint2.xhp.gp)=0.9 v(xint2.xhn.gp)=0.9 v(xint2.xhp.gn)=0.6 v(xint2.xhn.gn)=0.6
+* start near the operating point (u1 = +0.00 V): benches/int1_start.inc
+.ic v(outp)=0.9 v(outn)=0.9
+.include benches/int1_start.inc
 
 .csparam tend = {tend}
 
