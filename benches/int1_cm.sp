@@ -10,9 +10,9 @@
 * The differential input is 0 (both inputs at 0.9 V); after ncy cycles, in which the
 * common-mode feedback settles from the .ic start, both inputs rise by 100 mV with a 1 ns
 * edge 45 ns after CLK falls, in the middle of phase 2: P1 has sampled the old level and P2
-* samples the new one (the worst case: one cycle of common-mode charge, plan section 2),
-* and VREF at the block, which meas.py takes as the target at that instant, is quiet then
-* (its DAC kicks at the phase edges decay within a few ns).
+* samples the new one (the worst case: one cycle of common-mode charge, plan section 2).
+* The target is VREF at the block, averaged by meas.py over the whole clock cycle before
+* the step, so that its DAC kicks at the phase edges do not set it.
 * The run goes on for nafter cycles.
 *
 * Writes int1_cm.txt: vcm = (v(outp) + v(outn))/2, vicm = (v(inps) + v(inns))/2 at the

@@ -195,6 +195,30 @@ def test_cm_worst_in_any_order_and_sign(devs):
     assert n == len(devs)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cm_target_is_last_cycle_mean_not_a_kick(sign):
+    # a target that ramps by 10 mV over a cycle, with a 50 mV kick of 5 ns
+    # right at the step: the target is the mean over the last whole cycle
+    # before the step (the ramp's midpoint there), not the kicked sample
+    n = 6
+    t = np.arange(0, (n + 1) * T, 0.1e-9)
+    p1 = clock(t, [0.2 * T + k * T for k in range(n)], [W] * n)
+    edges = meas.falling_edges(t, p1)
+    when = edges[3] + 20e-9
+    y = 0.9 + sign * 0.01 * (t - edges[2]) / T
+    y = y + sign * 0.05 * ((t >= when - 2.5e-9) & (t < when + 2.5e-9))
+    m = meas.mean_over_last_cycle(t, y, p1, when)
+    assert m == pytest.approx(0.9 + sign * 0.005, abs=2e-5)
+    assert abs(meas.value_at(t, y, when) - m) > 0.04     # the sample would be off
+
+
+def test_cm_target_needs_a_whole_cycle():
+    t = np.arange(0, 2 * T, 0.1e-9)
+    p1 = clock(t, [0.2 * T], [W])
+    with pytest.raises(meas.MeasError, match="whole cycle"):
+        meas.mean_over_last_cycle(t, np.full_like(t, 0.9), p1, 1.5 * T)
+
+
 # ---------------------------------------------------------------- gain
 
 def gain_curve(vo):
@@ -336,6 +360,19 @@ def test_startup_ripple_around_final_value():
     assert lo - T <= st <= hi + T
     with pytest.raises(meas.MeasError, match="not settled"):
         meas.settle_time(t, vcm + 2 * ripple, p1, 0.0, 5e-3)   # +-4.5 mV: > band/2
+
+
+def test_startup_late_drift_fails_either_sign():
+    # settled, then a 3 mV shift in the last eighth: the spread stays within
+    # band/2 of the tail's mean, but its halves differ by 3 mV > band/4
+    t = np.arange(0, 60e-6, 1e-9)
+    n = int(59e-6 / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    base = 0.9 - 0.5 * np.exp(-t / 4e-6)
+    for sign in (1, -1):
+        v = base + sign * 3e-3 * (t > 52.5e-6)
+        with pytest.raises(meas.MeasError, match="drifts"):
+            meas.settle_time(t, v, p1, 0.0, 5e-3)
 
 
 def test_startup_unsettled_fails():

@@ -20,7 +20,8 @@ Sub-commands (each names the bench and locked figure it serves):
             stretched phase 2 (settle_err_pct, overshoot_pct)
   overshoot bias_step: overshoot of a step response against its final value
   cm        int1_cm: largest distance of the output common mode from its
-            target, sampled at the end of every phase after a step
+            target (a number, or a column's mean over the cycle before the
+            step), sampled at the end of every phase after a step
   gain      int1_gain: open-loop gain seen at the summing node, least over a
             differential output range
   density   whole: mean bitstream density against a DC input, and the
@@ -204,6 +205,20 @@ def settle(t, vd, p2, margin=0.5e-9):
     return err, ov, step
 
 
+def mean_over_last_cycle(t, y, clk, when):
+    """Mean of y over the last whole cycle of clk before `when`: between the
+    last two falling edges of clk before it. A level read this way (the
+    common-mode target, VREF at the block) is not thrown off by a kick that
+    happens to fall on the instant `when`."""
+    edges = [f for f in falling_edges(t, clk) if f <= when]
+    if len(edges) < 2:
+        raise MeasError(f"{len(edges)} falling clock edges before "
+                        f"{when*1e9:.1f} ns: need a whole cycle")
+    t0, t1 = edges[-2], edges[-1]
+    grid = np.linspace(t0, t1, 2001)
+    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+
+
 def cm_error(t, vcm, clocks, t_step, target):
     """Largest |vcm - target| sampled at each falling edge of every clock in
     `clocks` after t_step (the end of each phase), in volts."""
@@ -317,18 +332,24 @@ def settle_time(t, v, clk, t0, band):
     stays within +-band of its final value.
 
     The final value is the mean of the last quarter of the samples (a common
-    mode that ripples with the bitstream's pattern has no single last value);
-    that last quarter must itself lie within band/2 of it (settled by the
-    end), else the run is too short and the measurement fails."""
+    mode that ripples with the bitstream's pattern has no single last value).
+    Settled by the end means both: the last quarter lies within band/2 of that
+    mean (ripple), and the means of its two halves differ by at most band/4
+    (no drift left); else the run is too short and the measurement fails."""
     edges = [f for f in falling_edges(t, clk) if f > t0]
     if len(edges) < 8:
         raise MeasError(f"only {len(edges)} samples after start")
     s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
-    tail = s[-max(2, len(s) // 4):]
+    tail = s[-max(4, len(s) // 4):]
     final = float(np.mean(tail))
     if np.max(np.abs(tail - final)) > band / 2:
         raise MeasError(f"not settled by the end: last quarter spreads "
                         f"{np.ptp(tail)*1e3:.2f} mV")
+    h = len(tail) // 2
+    drift = float(np.mean(tail[h:]) - np.mean(tail[:h]))
+    if abs(drift) > band / 4:
+        raise MeasError(f"not settled by the end: last quarter drifts "
+                        f"{drift*1e3:.2f} mV between its halves")
     outside = np.nonzero(np.abs(s - final) > band)[0]
     if outside.size == 0:
         return edges[0] - t0
@@ -424,8 +445,11 @@ def main(argv=None):
             emit("overshoot_pct", overshoot_pct(t, v, ts, v0, float(v[-1])))
         elif a.cmd == "cm":
             ts = step_time(t, column(tab, a.stimulus))
-            target = _number_or_column(tab, a.target, t, ts)
             clocks = [column(tab, c) for c in a.clocks.split(",")]
+            try:
+                target = float(a.target)
+            except ValueError:
+                target = mean_over_last_cycle(t, column(tab, a.target), clocks[0], ts)
             worst, n = cm_error(t, column(tab, a.signal), clocks, ts, target)
             emit("cm_err_mv", worst * 1e3)
         elif a.cmd == "gain":

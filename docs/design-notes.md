@@ -20,7 +20,10 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
   asked the last quarter to lie within a quarter of the 5 mV band of it.
 - Fix: the final value is the mean of the last quarter, which must lie within half the
   band of it (tools/meas.py `settle_time`, with a test of a rippling common mode); the
-  same run then reads settle_us = 17.4 µs.
+  same run then reads settle_us = 17.4 µs. That widened the ripple allowed in the last
+  quarter from a quarter of the band to half of it; so that a run still cut short is not
+  taken as settled, the means of the last quarter's two halves must also agree within a
+  quarter of the band (a test shifts the last eighth by ±3 mV and must fail).
 
 ## The stored bias needs many cycles from zero charge
 - What: a run of the whole modulator from zero charge (tt, 30 µs) showed VSUM overshooting
@@ -71,6 +74,11 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
   DC, open in band), a bench stand-in outside the circuit.
 - A probe net named `p1` in the noise bench collided with the phase net P1; `<` and `>`
   in an ngspice `let` are read as redirections (`lt`, `gt` instead).
+- The gate-to-summing-node ratio of `int1_noise` read low at 1 kHz, where the output pulls
+  the gates through the cascodes while the loop gain is high; the Cb divider is read at
+  100 kHz (flat from 10 kHz to 10 MHz), and the 1 kHz figure is printed beside it.
+- `switch_ron` stopped on "unknown subckt sahdsm_int1_tgl": the sign-off loads only the
+  cells that a deck instantiates; the deck holds unpowered int1 and int2 instances.
 
 ## int1 common-mode feedback capacitor on the outputs slowed settling
 - What: with Cc1 (0.5 pF) from each int1 output to VNR, `int1_step` at ss_cold read
@@ -96,7 +104,10 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
   supply, with five lead-in cycles: 0.021 %, then 0.0116 % with the fix above.
 - `int1_cm` read 78.6 mV where the settled figure was about 19 mV: the target, VREF at the
   block, was sampled on a DAC kick at the start of phase 2. The common-mode step now comes
-  in the middle of phase 2, and the stimulus is taken at the sources.
+  in the middle of phase 2, the stimulus is taken at the sources, and `tools/meas.py cm`
+  takes a target column's mean over the whole clock cycle before the step instead of one
+  sample (with a test of a kick at the step instant): 21.6 / 18.7 / 27.2 mV at tt /
+  ss_cold / ff_hot.
 - `int1_gain` read 78.0 dB instead of 81.4 dB and missed the ±0.65 V figure: with the
   default tolerance the summing node carried about 10 µV of numerical noise against
   170 µV of swing. The deck sets `reltol = 1e-4`.
