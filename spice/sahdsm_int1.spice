@@ -32,7 +32,8 @@
 * `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
 * bias, DAC selects and int2 as load), with the NMOS Cb at 2 pF; after the NMOS Cb went to
 * 2.5 pF, int1_step and int1_cm were run again at tt only (settle_err 0.0020 %, cm_err
-* 22.7 mV); the CI run's figures at every corner are in the README:
+* 22.7 mV with the target read as one sample, 21.6 mV once read as the mean over the cycle
+* before the step); the CI run's figures at every corner are in the README:
 *                                    tt        ss_cold   ff_hot    limit
 *   int1_step  settle_err_pct        0.0025    0.0116    0.00049   <= 0.1 (stretch 0.05)
 *   int1_step  overshoot_pct         3e-5      2e-5      8e-5      <= 5

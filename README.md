@@ -38,7 +38,7 @@ Schematic figures are from the transistor netlists with estimated wire loads; no
 drawn yet and there is no model yet. Each figure names its corner and the run that made it.
 
 Run: `signoff run signoff/sahdsm.toml` as CI runs it (`.ci/run` on a clean clone, commit
-of 2026-12-23, 34 min on 8 cores), verdict SIGNOFF OPEN: every row that this landing
+of 2026-12-23 after the measurement fixes, 28 min on 8 cores), verdict SIGNOFF OPEN: every row that this landing
 builds is met at every corner; the model, decimator and layout rows are open in
 `signoff/pending`. All figures below are **schematic** (transistor netlists with
 estimated wire loads); none is extracted or from the model yet.
@@ -52,7 +52,7 @@ estimated wire loads); none is extracted or from the model yet.
 | int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 3.3e-5 | 2.6e-5 | 8.6e-5 |
 | gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.3 | 82.0 | 78.1 |
 | — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.9 | 80.6 | 77.8 |
-| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 22.7 | 19.4 | 28.4 |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 21.6 | 18.7 | 27.2 |
 | int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 |
 | bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 5e-8 | 0 | 0 |
 | startup (≤ 50 µs) | startup.settle_us, from zero charge | 10.1 | 12.3 | 9.5 |
@@ -76,8 +76,8 @@ corner; bias reference I(R)·R/VREF within 0.08 % over VDD 1.6–1.9 V; comparat
 ![int1 gain against output](docs/plots/int1_gain.png)
 
 Plots: `make plots` from the CI run above (schematic). Each bench's wall time per corner
-from that run: `make times` (whole 13–14 min a corner, startup 14–16 min, trim 2–8 min a
-corner or sample, the rest 0.3–5.4 min; 175 core-minutes in all).
+from that run: `make times` (whole 11.5–12.3 min a corner, startup 11.9–12.5 min, trim
+1.6–7.0 min a corner or sample, the rest 0.3–4.9 min; 148 core-minutes in all).
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints; the review's findings and their runs are in `docs/review.md`, and the
