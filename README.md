@@ -108,5 +108,5 @@ the stored state that `whole` and `trim` start from, after a circuit change.
   power, current, start-up); `tests/` their tests; `tests/faults/` planted faults
 - `signoff/` the sign-off configuration, the locked limits (a byte-equal copy) and
   `pending`
-- `docs/` the review table, design notes, plots; `doc/design_review.rst` the second
+- `docs/` the review table, design notes, plots; `docs/design_review.rst` the second
   review's cases

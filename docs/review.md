@@ -1,7 +1,7 @@
 # sahdsm review table
 
 The plan's design review found R1 to R7 and the notes N1 and N2; a second review of the
-plan added the cases S1 and S2 (written up in `doc/design_review.rst`). Each row names the
+plan added the cases S1 and S2 (written up in `docs/design_review.rst`). Each row names the
 run that shows it mended and its status. Figures are schematic with estimated wire loads
 (no block is drawn yet); noise figures are estimates from `.noise`. "Bench runs" are
 `signoff sim CONFIG BENCH --corner C` runs of the named deck, made while designing; the
