@@ -8,15 +8,19 @@
 #   make times      each bench's wall time per corner from the last signoff run
 #   make plots      the README's plots (docs/plots/*.png) from the last signoff run
 #   make review     the review's project benches kept outside CI (switch
-#                   on-resistance, bias reference against supply, int1 noise)
-#                   at the three corners; logs in build/signoff/review.sim.*
+#                   on-resistance, bias reference against supply, clock generator,
+#                   comparator, DAC selects, int1 noise on the schematic) at the
+#                   three corners; logs in build/signoff/review.sim.*
+#   make crossings  each block's shortest bench at the crossings of the
+#                   specification's ranges (benches/crossings.toml), and trim at
+#                   the two passive crossings; logs in build/signoff/crossings.sim.*
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times plots review clean
+.PHONY: all whole test unit signoff times plots review crossings clean
 
 all: whole
 
@@ -40,13 +44,31 @@ times:
 plots:
 	$(PYTHON) tools/plots.py build/signoff/sahdsm
 
-REVIEW_BENCHES := switch_ron bias_vdd int1_noise
+REVIEW_BENCHES := switch_ron bias_vdd clkgen comp dacsel
 CORNERS        := tt ss_cold ff_hot
+# int1_noise probes int1's devices by name: it runs on the schematic (--schematic)
 review:
-	@set -e; for b in $(REVIEW_BENCHES); do for c in $(CORNERS); do \
+	@set -e; for c in $(CORNERS); do \
+	  for b in $(REVIEW_BENCHES); do \
+	    echo "== $$b at $$c"; \
+	    signoff sim benches/review.toml $$b --corner $$c; \
+	  done; \
+	  echo "== int1_noise at $$c (schematic)"; \
+	  signoff sim benches/review.toml int1_noise --corner $$c --schematic; \
+	done
+
+CROSS_BENCHES := clkgen bias_step int1_step int1_cm int2_step comp dacsel
+CROSS_CORNERS := ss_cold ff_hot_lowvdd ss_cold_rclow ff_hot_rchigh
+TRIM_CORNERS  := ss_cold_rclow ff_hot_rchigh
+crossings:
+	@set -e; for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
 	  echo "== $$b at $$c"; \
-	  signoff sim benches/review.toml $$b --corner $$c; \
-	done; done
+	  signoff sim benches/crossings.toml $$b --corner $$c; \
+	done; done; \
+	for c in $(TRIM_CORNERS); do \
+	  echo "== trim at $$c"; \
+	  signoff sim benches/crossings.toml trim --corner $$c; \
+	done
 
 clean:
 	rm -rf build

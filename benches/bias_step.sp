@@ -67,7 +67,7 @@ foreach run 0 1 2
     end
   end
   alter itx dc = $&ix
-  tran 1n 10u
+  tran 1n 10u 0 5n
   let vr = v(xdut.nr)
   let vstim = v(vrefs)
   * sentinels: a measure that fails leaves its sentinel, caught below

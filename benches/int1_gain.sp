@@ -66,7 +66,8 @@ xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 .control
 set num_threads=1
 save v(outp) v(outn) v(xint1.xp) v(xint1.xn) v(p1) v(vdd)
-tran 0.1n $&tend 0 0.2n
+tran 0.1n $&tend 0 1n
+set tplot = $curplot
 let vo = v(outp) - v(outn)
 let vx = v(xint1.xp) - v(xint1.xn)
 let p1 = v(p1)
@@ -99,8 +100,8 @@ while k <= ncy
   let k = k + 1
 end
 setplot new
-let vo = tran1.vos
-let vx = tran1.vxs
+let vo = {$tplot}.vos
+let vx = {$tplot}.vxs
 setscale vo
 wrdata int1_gain_curve.txt vx
 .endc

@@ -17,8 +17,15 @@
 * Writes int1_step.txt: vd = v(outp) - v(outn) and p2 (the clock generator's P2).
 * tools/meas.py settle reads the error at the nominal end of phase 2 against the value
 * at the end of the stretched one, and the overshoot after the kick at the start of
-* phase 2 (review N2). Stored-bias, summing and output nodes start from .ic values near
-* their operating point; five cycles refresh every bias capacitor before the step.
+* phase 2 (review N2). Prints from the deck (schematic), over the step's phase 2 (from
+* CLK's fall after the step's phase 1 to the end of the stretched phase 2), lowest and
+* highest of either half: vx_min_v, vx_max_v (summing nodes XP, XN), vout_min_v,
+* vout_max_v (outputs); judged against the junctions and the cascodes' headroom in
+* docs/design-notes.md. Stored-bias, summing and output nodes start from levels read at
+* the bench's own corner (benches/int1_start.inc); five cycles refresh every bias
+* capacitor before the step.
+* Time step: at most 0.5 ns (a before-and-after comparison at tt against 0.2 ns, in
+* docs/review.md: the figures agree within their resolution, the extremes within 1 mV).
 .param tclk = 195.3125n
 .param tr0 = 5n
 .param ncy = 5
@@ -65,16 +72,60 @@ xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 .include benches/int1_start.inc
 
 .csparam tend = {tend}
+.csparam tph2 = {tstep + tclk/2}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(p2)
+save v(outp) v(outn) v(p2) v(xint1.xp) v(xint1.xn)
 let tstop = tend + 20e-9
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 0.5n
 let vd = v(outp) - v(outn)
 let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 wrdata int1_step.txt vd p2
+* extremes of both halves' summing nodes and outputs over the step's phase 2 (from CLK's
+* fall after the step's phase 1 to the end of the stretched phase 2): junction and
+* cascode headroom (docs/datasheet-inputs.md); sentinels catch a measure that fails
+let xpmin = 9
+let xnmin = 9
+let xpmax = -9
+let xnmax = -9
+let opmin = 9
+let onmin = 9
+let opmax = -9
+let onmax = -9
+meas tran xpmin min v(xint1.xp) from=$&tph2 to=$&tend
+meas tran xnmin min v(xint1.xn) from=$&tph2 to=$&tend
+meas tran xpmax max v(xint1.xp) from=$&tph2 to=$&tend
+meas tran xnmax max v(xint1.xn) from=$&tph2 to=$&tend
+meas tran opmin min v(outp) from=$&tph2 to=$&tend
+meas tran onmin min v(outn) from=$&tph2 to=$&tend
+meas tran opmax max v(outp) from=$&tph2 to=$&tend
+meas tran onmax max v(outn) from=$&tph2 to=$&tend
+if xpmin > 8 or xnmin > 8 or opmin > 8 or onmin > 8 or xpmax < -8 or xnmax < -8 or opmax < -8 or onmax < -8
+  echo "int1_step: an extreme was not measured, no figure printed"
+  quit 1
+end
+let vxmin = xpmin
+if xnmin < vxmin
+  let vxmin = xnmin
+end
+let vxmax = xpmax
+if xnmax > vxmax
+  let vxmax = xnmax
+end
+let vomin = opmin
+if onmin < vomin
+  let vomin = onmin
+end
+let vomax = opmax
+if onmax > vomax
+  let vomax = onmax
+end
+echo "vx_min_v = $&vxmin"
+echo "vx_max_v = $&vxmax"
+echo "vout_min_v = $&vomin"
+echo "vout_max_v = $&vomax"
 .endc
 .end

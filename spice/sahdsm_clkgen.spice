@@ -11,10 +11,11 @@
 * Loads (every switch gate of the integrators, the comparator clock and the dacsel
 * inputs, from the netlists, plus wire): P1, P2 ~0.15 pF of gate; P1B, P2B ~0.4 pF;
 * P1D, P2D ~0.1 pF; P1DB, P2DB ~0.3 pF. The drivers are sized for about twice that.
-* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml clkgen
-* --corner C, benches/clkgen.sp), tt / ss_cold / ff_hot: non-overlap gap 4.05 / 4.99 /
-* 3.47 ns (plan: >= 2 ns); PD after P 1.11 / 1.32 / 0.96 ns; skew 0.09 / 0.14 / 0.06 ns;
-* slowest edge 0.40 / 0.52 / 0.33 ns; 70 / 62 / 87 uW with the loads charged.
+* Figures (schematic, estimated wire loads; `signoff sim benches/review.toml clkgen
+* --corner C`, benches/clkgen.sp, run by `make review`), tt / ss_cold / ff_hot:
+* non-overlap gap 4.05 / 4.99 / 3.47 ns (plan: >= 2 ns); PD after P 1.11 / 1.32 /
+* 0.96 ns; skew 0.09 / 0.14 / 0.06 ns; slowest edge 0.40 / 0.52 / 0.33 ns; 70 / 62 /
+* 87 uW with the loads charged.
 .subckt sahdsm_clkgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 * ---------------------------------------------------------------- input
 XI0N ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input inverter: one light load on CLK (50 ohm source), PMOS 2.4x for equal edges

@@ -5,10 +5,11 @@
 * decision at the P1 rising edge to the next), VDD VSS.
 * NMOS input pair at 0.9 V, NMOS and PMOS cross-coupled latch, four reset PMOS; two
 * inverters a side restore the latch nodes before the SR latch. No static current.
-* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml comp
-* --corner C, benches/comp.sp), tt / ss_cold / ff_hot: +-1 mV decided in 1.01 / 1.72 /
-* 0.79 ns from the P1 rise (phase 1 is ~91 ns; review N1), 0 errors in 12 decisions,
-* input kick 15 / 12 / 18 mV through 10 kohm, 1.0 / 0.85 / 1.7 uW.
+* Figures (schematic, estimated wire loads; `signoff sim benches/review.toml comp
+* --corner C`, benches/comp.sp, run by `make review`), tt / ss_cold / ff_hot: +-1 mV
+* decided in 1.01 / 1.72 / 0.79 ns from the P1 rise (phase 1 is ~91 ns; review N1),
+* 0 errors in 12 decisions, input kick 15 / 12 / 18 mV through 10 kohm, 1.0 / 0.85 /
+* 1.7 uW.
 .subckt sahdsm_comp INP INN CLK D DB VDD VSS
 XMT tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked tail W 2/0.15: 1.3x the pair width, so the pair, not the tail, sets the current; no static current
 XM1 xp INP tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ input pair W 1.5/0.15, separate instances: gm for regeneration at 0.9 V common mode; offset is shaped by both integrators

@@ -9,10 +9,10 @@
 * are off (NOR with a NAND of the other's true and complement, sensed at the outputs):
 * VREF and VSS never meet on a DAC bottom plate. Complements through an always-on
 * transmission gate in place of one inverter, so SELx and SELxB cross together.
-* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml dacsel
-* --corner C, benches/dacsel.sp), tt / ss_cold / ff_hot: SELA/SELB overlap 0 ns, time on
-* the wrong level 0 ns, 0 level errors in 20 phases; selects settled 2.40 / 3.37 / 1.86 ns
-* after P1 rises; 18.7 / 16.5 / 24.0 uW.
+* Figures (schematic, estimated wire loads; `signoff sim benches/review.toml dacsel
+* --corner C`, benches/dacsel.sp, run by `make review`), tt / ss_cold / ff_hot:
+* SELA/SELB overlap 0 ns, time on the wrong level 0 ns, 0 level errors in 20 phases;
+* selects settled 2.40 / 3.37 / 1.86 ns after P1 rises; 18.7 / 16.5 / 24.0 uW.
 .subckt sahdsm_dacsel D DB P1D P2D SELA SELAB SELB SELBB BS VDD VSS
 XIDN dn D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dn = !D, minimum inverter: D sees ~3 gates
 XIDP dn D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS 2.4x
