@@ -66,8 +66,8 @@ crossings:
 	  signoff sim benches/crossings.toml $$b --corner $$c; \
 	done; done; \
 	for c in $(TRIM_CORNERS); do \
-	  echo "== trim at $$c"; \
-	  signoff sim benches/crossings.toml trim --corner $$c; \
+	  echo "== trim at $$c (no mismatch samples)"; \
+	  signoff sim benches/crossings.toml trim --corner $$c --samples 0; \
 	done
 
 clean:

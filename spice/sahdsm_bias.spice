@@ -25,8 +25,9 @@
 *   start-up needs no help: with VREF present the OTA pulls ng down from any state.
 *   Unit devices of a matched group are separate instances (one mismatch draw each).
 *
-* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml BENCH
-* --corner C), tt / ss_cold / ff_hot:
+* Figures (schematic, estimated wire loads; `signoff sim signoff/sahdsm.toml bias_step
+* --corner C` and `signoff sim benches/review.toml bias_vdd --corner C`, the latter run by
+* `make review`), tt / ss_cold / ff_hot:
 *   bias_step (VREF +20 mV): overshoot_pct 0 / 0 / 0 % (limit 10 %), also 0 with the OTA
 *     current halved and doubled; rise 176 / 209 / 144 ns; OTA tail 3.5 / 2.8 / 4.3 uA
 *   bias_vdd (VDD 1.6, 1.7, 1.8, 1.9 V in one transient): |I(R) R / VREF - 1| at most

@@ -22,8 +22,8 @@
 * Cint2 = 1 pF: a2 = Cs2 / Cint2 = 0.5 on the differential output; the DAC gives
 * 2 Cdac2 VREF / Cint2 = 0.25 FS = a2 c FS with c = 0.5. Inverter 10 uA a half.
 *
-* Figures (schematic, estimated wire loads; signoff sim build/dev/h_rest.toml int2_step
-* --corner C, benches/int2_step.sp with tools/meas.py settle), tt / ss_cold / ff_hot:
+* Figures (schematic, estimated wire loads; `signoff sim signoff/sahdsm.toml int2_step
+* --corner C`, benches/int2_step.sp with tools/meas.py settle), tt / ss_cold / ff_hot:
 *   full-scale step of one phase 2 (u1 = +FS, DAC opposite): 0.675 / 0.680 / 0.670 V diff
 *   overshoot_pct 9e-5 / 1e-5 / 6e-5 % (limit 5 %); settle_err_pct 5e-5 / 6e-4 / 3e-4 %
 *   int2 supply current 18.1 / 13.8 / 23.6 uA (both halves, PMOS replica and cascode
