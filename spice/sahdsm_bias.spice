@@ -28,8 +28,9 @@
 * Figures (schematic, estimated wire loads; `signoff sim signoff/sahdsm.toml bias_step
 * --corner C` and `signoff sim benches/review.toml bias_vdd --corner C`, the latter run by
 * `make review`), tt / ss_cold / ff_hot:
-*   bias_step (VREF +20 mV): overshoot_pct 0 / 0 / 0 % (limit 10 %), also 0 with the OTA
-*     current halved and doubled; rise 176 / 209 / 144 ns; OTA tail 3.5 / 2.8 / 4.3 uA
+*   bias_step (VREF +20 mV): overshoot_pct below 0.001 % at each (limit 10 %; 0.001 % is
+*     0.2 uV of the step, under the simulator's 1 uV tolerance), also with the OTA current
+*     halved and doubled; rise 176 / 209 / 144 ns; OTA tail 3.5 / 2.8 / 4.3 uA
 *   bias_vdd (VDD 1.6, 1.7, 1.8, 1.9 V in one transient): |I(R) R / VREF - 1| at most
 *     0.043 / 0.028 / 0.072 %; pass-device VSD at least 0.70 V (at 1.6 V); VBN1 current
 *     moves at most 0.045 / 0.078 / 0.031 % over the supply range; VBN1 5.10 / 4.66 /

@@ -14,8 +14,14 @@ crossings (`make crossings`).
 
 | corner | vx_min_v | vx_max_v | vout_min_v | vout_max_v |
 |---|---|---|---|---|
-FIGS_EXTREMES
+| tt | -0.127 | 0.879 | 0.269 | 1.485 |
+| ss_cold | -0.146 | 0.744 | 0.256 | 1.352 |
+| ff_hot | -0.101 | 0.960 | 0.292 | 1.562 |
+| ff_hot_lowvdd | -0.094 | 0.891 | 0.299 | 1.488 |
+| ss_cold_rclow | -0.083 | 0.784 | 0.320 | 1.381 |
+| ff_hot_rchigh | -0.151 | 0.987 | 0.241 | 1.591 |
 
-The lowest summing-node value is the P half's, at the start of phase 2 (the N half's
-output is the highest one at the same instant); what they mean for the junctions and the
-cascodes is in `docs/design-notes.md` ("int1 summing-node and output excursions").
+In every run above the lowest summing-node value is the P half's and the highest output
+the N half's (the kick at the start of phase 2, review N2). What they mean for the
+junctions and the cascodes is in `docs/design-notes.md` ("int1 summing-node and output
+excursions"). Not run: mismatch samples, the extracted layout.

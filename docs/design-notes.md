@@ -111,3 +111,93 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - `int1_gain` read 78.0 dB instead of 81.4 dB and missed the ±0.65 V figure: with the
   default tolerance the summing node carried about 10 µV of numerical noise against
   170 µV of swing. The deck sets `reltol = 1e-4`.
+
+## Crossings, the int1 benches' starting state and their time steps
+
+Runs named here are `signoff sim CONFIG BENCH --corner C` on the schematic (estimated wire
+loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/crossings.toml`
+(`make crossings`) for the crossings. Their figures are in `docs/review.md`.
+
+### int1 benches started from levels keyed on the supply
+- What: `benches/int1_start.inc` chose the stored gate levels by the corner's supply
+  alone (1.7 V meant ss_cold), so at ff_hot_lowvdd (ff, 1.7 V, 85 C) the PMOS gates
+  started at 0.58 V where the bias sets VBP1 = 0.834 V, and VNR at 0.76 V where VBN1 =
+  0.697 V. `int1_cm` with the old start read cm_err 17.6 mV there against 11.2 mV with
+  the fix: its output common mode swung to +54 mV in the first cycles and was still
+  moving 0.9 mV a cycle when the step came (20 lead-in cycles), where the derived start
+  holds it within 5.3 mV of VREF from the first cycle and 0.4 mV at the step. `int1_step`
+  was not thrown off (settle_err 6.5e-5 % with the old start; five lead-in cycles refresh
+  the bias capacitors, and the differential step does not depend on the common mode).
+- Cause: levels that process and temperature set were keyed on the supply.
+- Fix: the benches read VSUM, VBP and VBN of both stages at a first operating point at
+  their own corner (a 0.1 ns transient from placeholder levels), set the stored levels
+  from them (`alterparam`, `reset`), then run. The same inner nodes take an `.ic` as
+  before (summing nodes, gates, VNR of each stage); none was added. At the locked corners
+  the derived levels are close to the old keyed ones: VBP1 0.814 / 0.575 / 1.034 V at
+  tt / ss_cold / ff_hot against 0.81 / 0.58 / 1.04 V, VBN1 0.723 / 0.761 / 0.697 V
+  against 0.72 / 0.76 / 0.68 V for the NMOS gates and VNR; and the int1 figures stay within their
+  resolution (`docs/review.md`, start-state row).
+
+### Time steps: int1_cm and int2_step keep 0.2 ns
+- What: with the time-step cap raised from 0.2 ns, `int1_cm` at tt read cm_err 20.35 mV
+  at 0.5 ns and 23.37 mV at 1 ns against 21.78 mV at 0.2 ns (0.1 ns: 21.70 mV; 0.3 ns:
+  17.90 mV), and its inverter currents 1.3 % (0.5 ns) and 2.8 % (1 ns) lower;
+  `int2_step` read int2_cm_err_mv -11.08 mV at 0.5 ns against -12.36 mV at 0.2 ns
+  (0.1 ns: -13.48 mV) and its supply current 1.1 % lower.
+- Cause: both figures come from the charge that the phase edges kick into the outputs
+  (the common mode a few nanoseconds after each edge, the mean of a spiky supply
+  current); with a coarser cap the simulator integrates the kicks less closely, and the
+  figure does not converge monotonically with the step.
+- Fix: `int1_cm` and `int2_step` keep the 0.2 ns cap, so their figures are unchanged;
+  the time saved comes from `int1_gain` (1 ns), `int1_step` (0.5 ns) and `bias_step`
+  (5 ns), whose figures stay within their resolution. int2_cm_err_mv itself moves 1.1 mV
+  between 0.2 and 0.1 ns: that is its resolution.
+
+### Resolution of the int1 figures
+- `int1_gain` gain_db is the least local slope (a line over ±0.1 V, three or four
+  samples) within ±0.3 V. The summing node moves 4.7 µV a cycle and is read to about
+  0.4 µV rms: between runs that differ only in start state (0.2 ns) or in step (0.2, 1
+  and 2 ns) the curve points differ by 0.35 to 0.41 µV rms (at most 1.5 µV), the line
+  over the whole ±0.3 V reads 81.66 to 81.77 dB, and the least local slope 80.4 to
+  81.5 dB at tt. The figure resolves about ±1 dB; the row is 38 dB.
+- `int1_step` settle_err_pct and overshoot_pct below 0.01 % differ by up to 0.001 % to
+  0.003 % (5 to 13 µV on the 0.45 V step) between runs that change only the start or the
+  step; the rows are 0.1 % and 5 %.
+
+### int1 summing-node and output excursions on a full-scale step
+- What: on the full-scale step of `int1_step`, the P half's summing node XP falls to
+  -0.127 V at tt, -0.146 V at ss_cold and -0.151 V at ff_hot_rchigh, and the N half's
+  output reaches 1.486 V at tt, 1.562 V at ff_hot and 1.591 V at ff_hot_rchigh (1.9 V
+  supply), in the kick at the start of phase 2 (review N2) (`vx_min_v`, `vout_max_v`; every
+  corner in `docs/datasheet-inputs.md`).
+- Judgement against the junctions: the summing node carries the drains and sources of
+  standard-threshold switches only (top plate to X, W 10/10; X-side bias switches,
+  W 2/4); no low-threshold device touches it. At -0.15 V their n+ junctions to the
+  substrate are forward-biased by 0.15 V, half of the ~0.3 V at which a junction starts
+  to conduct; the p+ junctions sit in wells at VDD and stay reversed. An off NMOS switch
+  with its gate at 0 V sees VGS = +0.15 V, below its threshold. The outputs stay inside
+  the rails (at least 0.21 V below VDD, at ff_hot_lowvdd, and 0.24 V above VSS), so no
+  junction on them is forward-biased.
+- Judgement against the cascodes: with OUTN at 1.49 V (tt) the PMOS input device and its
+  cascode share 0.31 V, about what the two need to stay saturated (the settled swing is
+  designed as ±0.31 V about 0.9 V at 1.7 V); during the kick the N half's PMOS side is
+  at or past the edge of saturation and its gain falls until the loop pulls the output
+  back (0.21 V at ff_hot_lowvdd, 0.31 V at ff_hot_rchigh). No operating point was taken
+  at the kick's instant to show which device leaves saturation first. The settling error at the end of phase 2 includes that recovery: 0.0026 %
+  at tt, 0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %). Not mended: the
+  excursion is inside the rails at every corner run, and its cost is in the settling
+  figure.
+- Not run: the excursions with mismatch samples, and on the extracted layout.
+
+### ff_hot_rchigh: int1 settles slowest at fast devices with high passives
+- What: `int1_step` at ff_hot_rchigh (ff, 1.9 V, 85 C, res and cap high) read settle_err
+  0.036 % against 0.0006 % at ff_hot; it meets the row (0.1 %) and the stretch row
+  (0.05 %).
+- Cause (from the same runs): the high resistor lowers the reference current, so
+  `int1_cm` reads 34.3 / 34.9 µA a half there against 43.7 / 44.2 µA at ff_hot
+  (untrimmed, code 8), and the capacitors are larger (the two were not separated by a
+  run); the kick also
+  drives the N output to 1.59 V, furthest into the PMOS cascode's triode region.
+- Fix: none needed for the rows; the trim (chosen at 1.8 V, 27 C per process corner)
+  restores the current in the product, and `trim` at this crossing shows whether its
+  range reaches (`docs/review.md`).
