@@ -159,7 +159,11 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
   0.4 µV rms: between runs that differ only in start state (0.2 ns) or in step (0.2, 1
   and 2 ns) the curve points differ by 0.35 to 0.41 µV rms (at most 1.5 µV), the line
   over the whole ±0.3 V reads 81.66 to 81.77 dB, and the least local slope 80.4 to
-  81.5 dB at tt. The figure resolves about ±1 dB; the row is 38 dB.
+  81.5 dB at tt. The figure resolves about ±1 dB; the row is 38 dB. At ff_hot one
+  sample 3.8 µV off its neighbours' line (0.2 ns run) set the CI run's 78.1 dB where the
+  1 ns run reads 80.2 dB and the line over ±0.3 V 80.55 and 80.81 dB: about ±2 dB there.
+  A fit over the whole span, or a tighter tolerance on the summing node, would resolve
+  finer; the measurement is unchanged here.
 - `int1_step` settle_err_pct and overshoot_pct below 0.01 % differ by up to 0.001 % to
   0.003 % (5 to 13 µV on the 0.45 V step) between runs that change only the start or the
   step; the rows are 0.1 % and 5 %.

@@ -32,9 +32,118 @@ stand in `README.md`.
 
 `signoff sim benches/crossings.toml BENCH --corner C` (`make crossings`), schematic with
 estimated wire loads; ss_cold's figures are the locked corner's (`signoff/sahdsm.toml`
-for the row benches, `benches/review.toml` for clkgen, comp, dacsel; `int2_step` at
-ss_cold from the README's CI run). The clock generator, comparator and DAC selects hold
+for the row benches, `benches/review.toml` for clkgen, comp, dacsel). The clock generator, comparator and DAC selects hold
 no resistor or capacitor of the kit and their benches load them with plain capacitors,
 so their figures at ss_cold_rclow and ff_hot_rchigh equal those at ss_cold and ff_hot.
 
-CROSS_TABLE
+**clkgen (no row; plan: gap ≥ 2 ns)**
+
+| corner | gap ns | PD after P ns | skew ns | slowest edge ns | µW |
+|---|---|---|---|---|---|
+| ss_cold | 4.985 | 1.323 | 0.1418 | 0.5188 | 61.55 |
+| ff_hot_lowvdd | 4.272 | 1.125 | 0.0806 | 0.3729 | 67.12 |
+| ss_cold_rclow | 4.985 | 1.323 | 0.1418 | 0.5188 | 61.55 |
+| ff_hot_rchigh | 3.471 | 0.9582 | 0.0634 | 0.3301 | 86.52 |
+
+**comp (no row; ±1 mV decided within phase 1)**
+
+| corner | ±1 mV resolved ns | errors | kick mV | µW |
+|---|---|---|---|---|
+| ss_cold | 1.719 | 0 | 12.42 | 0.8466 |
+| ff_hot_lowvdd | 0.856 | 0 | 16.74 | 1.227 |
+| ss_cold_rclow | 1.719 | 0 | 12.42 | 0.8466 |
+| ff_hot_rchigh | 0.786 | 0 | 18.27 | 1.689 |
+
+**dacsel (no row)**
+
+| corner | overlap ns | wrong level ns | errors | selects settled ns | µW |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 0 | 3.369 | 16.48 |
+| ff_hot_lowvdd | 0 | 0 | 0 | 2.418 | 18.55 |
+| ss_cold_rclow | 0 | 0 | 0 | 3.369 | 16.48 |
+| ff_hot_rchigh | 0 | 0 | 0 | 1.865 | 24.02 |
+
+**bias_step (bias_overshoot ≤ 10 %)**
+
+| corner | overshoot % | half OTA current % | double % | rise ns | OTA tail µA |
+|---|---|---|---|---|---|
+| ss_cold | 3.5e-04 | 5.0e-04 | 5.0e-04 | 208.5 | 2.759 |
+| ff_hot_lowvdd | 3.7e-04 | 0 | 5.0e-04 | 144.1 | 4.277 |
+| ss_cold_rclow | 3.7e-04 | 5.0e-04 | 5.0e-04 | 131.3 | 3.552 |
+| ff_hot_rchigh | 3.4e-04 | 0 | 5.0e-04 | 227.9 | 3.333 |
+
+**int1_step (settle ≤ 0.1 %, stretch 0.05 %; int1_overshoot ≤ 5 %)**
+
+| corner | settle_err % | overshoot % | vx_min V | vout_max V |
+|---|---|---|---|---|
+| ss_cold | 0.009961 | 1.8e-05 | -0.1458 | 1.352 |
+| ff_hot_lowvdd | 0.001009 | 0.002993 | -0.09414 | 1.488 |
+| ss_cold_rclow | 1.9e-04 | 9.3e-04 | -0.08268 | 1.381 |
+| ff_hot_rchigh | 0.03578 | 5.0e-06 | -0.1512 | 1.591 |
+
+**int1_cm (cm ≤ 100 mV)**
+
+| corner | cm_err mV | inverter µA, P | N | int1 µW |
+|---|---|---|---|---|
+| ss_cold | 18.49 | 38.09 | 38.67 | 142.3 |
+| ff_hot_lowvdd | 11.23 | 47.23 | 47.72 | 175.9 |
+| ss_cold_rclow | 19.85 | 49.2 | 49.67 | 183.8 |
+| ff_hot_rchigh | 22.93 | 34.26 | 34.86 | 143.5 |
+
+**int2_step (int2_overshoot ≤ 5 %)**
+
+| corner | overshoot % | settle_err % | step V | cm_err mV | supply µA |
+|---|---|---|---|---|---|
+| ss_cold | 1.3e-05 | 6.0e-04 | 0.6798 | -3.102 | 13.81 |
+| ff_hot_lowvdd | 1.0e-04 | 8.7e-05 | 0.6696 | -10.3 | 23.2 |
+| ss_cold_rclow | 6.7e-05 | 3.0e-05 | 0.6697 | 7.563 | 18.51 |
+| ff_hot_rchigh | 5.1e-05 | 0.001571 | 0.6798 | -11.01 | 18.71 |
+
+TRIM_TABLE
+
+## Starting state and time steps
+
+The int1 benches now take their stored levels from a first operating point at their own
+corner (`benches/int1_start.inc`); `int1_step` caps the time step at 0.5 ns, `int1_gain`
+at 1 ns, `bias_step` at 5 ns (from 0.2, 0.2 and 1 ns); `int1_cm` and `int2_step` keep
+0.2 ns. Runs: `signoff sim signoff/sahdsm.toml BENCH --corner C`, schematic; "before" is
+the README's CI run (figures; the int1 header for int1_cm's currents and power) and the
+committed decks before the change run again at tt (times). Times are the ngspice run's
+CPU seconds (one thread; wall time within 2 s of it) on this machine while other runs
+shared it (load average 8 to 13 on 8 cores), so they are indicative: a before and an
+after run did not always overlap in time.
+
+Figures at the locked corners, before → after (all schematic):
+
+| figure | tt | ss_cold | ff_hot | resolution |
+|---|---|---|---|---|
+| int1_step.settle_err_pct | 0.0020 → 0.0026 | 0.0097 → 0.0100 | 0.00036 → 0.00064 | ~0.001 % (runs that change only start or step) |
+| int1_step.overshoot_pct | 3.3e-5 → 0 | 2.6e-5 → 1.8e-5 | 8.6e-5 → 0.0028 | ~0.003 % (13 µV; 0 at ff_hot with the 0.2 ns cap and the new start) |
+| int1_gain.gain_db | 81.3 → 81.0 | 82.0 → 82.1 | 78.1 → 80.2 | ~±1 dB at tt, ~±2 dB at ff_hot (least local slope over three or four samples; design notes) |
+| int1_gain.gain_db_650mv | 79.9 → 79.4 | 80.6 → 80.2 | 77.8 → 77.8 | as gain_db |
+| int1_cm.cm_err_mv | 21.6 → 21.8 | 18.7 → 18.5 | 27.2 → 27.2 | 0.1 mV (0.2 against 0.1 ns at tt) |
+| int1_cm inverter current a half, µA | 41.0/41.6 → 41.0/41.5 | 38.2/38.8 → 38.1/38.7 | 43.7/44.2 → 43.7/44.2 | ~1 % (0.2 against 0.1 ns at tt) |
+| int1_cm.int1_power_uw | 162 → 162 | 143 → 142 | 183 → 183 | ~1 % |
+
+At tt, each change alone (before → after, CPU seconds):
+
+| bench | change | time before → after | figures before → after |
+|---|---|---|---|
+| int1_step | start; cap 0.2 → 0.5 ns | 102 → 38 s | settle 0.0020 % → 0.0023 % (start alone, 0.2 ns) → 0.0026 % (0.5 ns); overshoot 3.3e-5 → 1.3e-6 → 0 %; vx_min −0.1267 V (0.2 ns) → −0.1267 V, vout_max 1.4859 → 1.4853 V (1 ns read −0.119 and 1.474 V: not taken) |
+| int1_gain | start; cap 0.2 → 1 ns | 393 → 161 s | gain_db 81.31 → 80.37 (start alone) → 81.03 dB; gain_db_650mv 79.86 → 79.77 → 79.44 dB; curve points 0.41 µV rms apart, line over ±0.3 V 81.66 → 81.77 → 81.76 dB (2 ns: 81.52 dB, 158 s, no faster) |
+| int1_cm | start (cap kept) | 169 → 169 s | cm_err 21.63 → 21.78 mV; currents 41.04/41.56 → 41.01/41.54 µA (0.5 ns: 20.35 mV, 85 s; 1 ns: 23.37 mV; 0.3 ns: 17.90 mV; 0.1 ns: 21.70 mV, 268 s: cap kept, design notes) |
+| int2_step | none (cap kept) | 79 → 79 s | unchanged (0.5 ns: int2_cm_err −11.08 against −12.36 mV, 0.1 ns −13.48 mV: cap kept) |
+| bias_step | cap 1 → 5 ns | 26 → 8 s | overshoot 5e-8 → 0.0004 % (under the 1 µV tolerance), rise 175.83 → 175.78 ns, tails unchanged |
+| sum | | 769 → 455 s (−41 %) | |
+
+At ff_hot the old 0.2 ns run's gain curve holds two points 2.3 and 3.8 µV off the line
+of their neighbours (at −0.23 and +0.16 V, against 5.6 µV a cycle), which set its 78.1 dB;
+the 1 ns run's curve has none, and reads 80.2 dB. The line over ±0.3 V reads 80.55 dB
+(before) and 80.81 dB (after); the curves differ by 1.17 µV rms. The old deck run again
+at ff_hot read 78.08 dB, as in the CI run: the runs are repeatable, the figure is
+limited by single samples' numerical error.
+
+At ss_cold and ff_hot after the change: int1_step 47 / 37 s, int1_gain 187 / 158 s,
+int1_cm 216 / 187 s, bias_step 5 / 6 s. Scaled from tt, the 31 bench core-minutes of the
+CI run become about 18 over the three corners (the common-mode fault's rerun of `int1_cm`,
+7.5 more, is unchanged); `make times` after the next CI run gives the figure.
