@@ -136,7 +136,7 @@ At tt, each change alone (before → after, CPU seconds):
 | bias_step | cap 1 → 5 ns | 26 → 8 s | overshoot 5e-8 → 0.0004 % (under the 1 µV tolerance), rise 175.83 → 175.78 ns, tails unchanged |
 | sum | | 769 → 455 s (−41 %) | |
 
-At ff_hot the old 0.2 ns run's gain curve holds two points 2.3 and 3.8 µV off the line
+At ff_hot the old 0.2 ns run's gain curve holds two points 2.8 and 3.8 µV off the line
 of their neighbours (at −0.23 and +0.16 V, against 5.6 µV a cycle), which set its 78.1 dB;
 the 1 ns run's curve has none, and reads 80.2 dB. The line over ±0.3 V reads 80.55 dB
 (before) and 80.81 dB (after); the curves differ by 1.17 µV rms. The old deck run again
