@@ -21,11 +21,12 @@
 * CLK's fall after the step's phase 1 to the end of the stretched phase 2), lowest and
 * highest of either half: vx_min_v, vx_max_v (summing nodes XP, XN), vout_min_v,
 * vout_max_v (outputs); judged against the junctions and the cascodes' headroom in
-* docs/design-notes.md. Stored-bias, summing and output nodes start from levels read at
-* the bench's own corner (benches/int1_start.inc); five cycles refresh every bias
-* capacitor before the step.
+* docs/design-notes.md. Stored-bias and summing nodes start from levels read at the
+* bench's own corner (benches/int1_start.inc), the outputs from VREF; five cycles
+* refresh every bias capacitor before the step.
 * Time step: at most 0.5 ns (a before-and-after comparison at tt against 0.2 ns, in
-* docs/review.md: the figures agree within their resolution, the extremes within 1 mV).
+* docs/review.md: the figures agree within their resolution; the extremes within 1.1,
+* 2.4 and 5.4 mV at tt, ss_cold and ff_hot).
 .param tclk = 195.3125n
 .param tr0 = 5n
 .param ncy = 5

@@ -8,7 +8,8 @@ with the run that made it. All are schematic with estimated wire loads.
 `int1_step` prints the lowest and highest voltage of either half's summing node (XP, XN)
 and output (OUTP, OUTN) over the step's phase 2 (from CLK's fall after the step's phase 1
 to the end of the stretched phase 2), from ngspice `meas min/max` on the simulator's points
-(time step at most 0.5 ns). Runs: `signoff sim signoff/sahdsm.toml int1_step --corner C`
+(time step at most 0.5 ns; runs with a 0.2 ns cap read them within 1.1, 2.4 and 5.4 mV
+at tt, ss_cold and ff_hot). Runs: `signoff sim signoff/sahdsm.toml int1_step --corner C`
 for the locked corners, `signoff sim benches/crossings.toml int1_step --corner C` for the
 crossings (`make crossings`).
 

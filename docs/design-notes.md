@@ -202,6 +202,7 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
   (untrimmed, code 8), and the capacitors are larger (the two were not separated by a
   run); the kick also
   drives the N output to 1.59 V, furthest into the PMOS cascode's triode region.
-- Fix: none needed for the rows; the trim (chosen at 1.8 V, 27 C per process corner)
-  restores the current in the product, and `trim` at this crossing shows whether its
-  range reaches (`docs/review.md`).
+- Fix: none needed for the rows. In the product the trim (chosen at 1.8 V, 27 C per
+  process corner) restores the current: `trim` at this crossing chose code 13 and held
+  the current 4.9 % from nominal at the corner (untrimmed 14.7 %); at ss_cold_rclow code
+  2, 4.6 % (untrimmed 22.2 %). The int1 benches run at code 8, untrimmed.

@@ -21,11 +21,11 @@ stand in `README.md`.
 | N2 | summing node and output kick the wrong way at the start of phase 2 | `tools/meas.py settle` counts overshoot only once the response has crossed half of the step (`test_settle_overshoot_known_and_kick_ignored`, CI); `int1_step` | done: on a full-scale step the differential output first kicks from −0.23 V to −1.22 V at tt (−1.10 V ss_cold, −1.27 V ff_hot; bench runs of `int1_step`), larger than the −0.7 V the note expected; overshoot against the final value after it is at most 8.6e-5 % (CI run) |
 | S1 | one gain figure hides int1's gain nonlinearity from the model | `int1_gain` writes the summing-node error against the output over ±0.7 V (`int1_gain_curve.txt`) and prints the least gain over ±0.3 V and over ±0.65 V | curve recorded; the model that must use it is not built yet (pending) |
 | S2 | the noise estimate left out sampled and folded noise | `benches/int1_noise.sp`: white noise over its full band as one sample a cycle on each capacitor, folded into the band (× 2·20 kHz / fs), flicker apart, in each phase state | estimate built: at tt in band unfolded 8.12 µV, with folding 11.31 µV (int1 alone, against 12 µV for all but quantization; 12.9 µV at ff_hot, 85 C); kT/C 4.71 µV, bias capacitors 3.65 µV, inverter thermal **5.44 µV** against its 5 µV budget (listed in `signoff/pending`); the model that must take both is not built yet (pending) |
-| crossings | blocks not run at the crossings of the specification's ranges (slow and cold; fast and hot at low supply; passives against transistors) | `make crossings`: each block's shortest bench once at ss_cold, ff_hot_lowvdd (ff, 1.7 V, 85 C), ss_cold_rclow (ss, 1.7 V, −40 C, res and cap low) and ff_hot_rchigh (ff, 1.9 V, 85 C, res and cap high), `benches/crossings.toml`, schematic; `trim` at the two passive crossings | run: every block works at every crossing and every locked row that these benches judge is met (figures in "Crossings" below); slowest case int1 settling 0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %); `trim` at the passive crossings: see "Crossings" |
+| crossings | blocks not run at the crossings of the specification's ranges (slow and cold; fast and hot at low supply; passives against transistors) | `make crossings`: each block's shortest bench once at ss_cold, ff_hot_lowvdd (ff, 1.7 V, 85 C), ss_cold_rclow (ss, 1.7 V, −40 C, res and cap low) and ff_hot_rchigh (ff, 1.9 V, 85 C, res and cap high), `benches/crossings.toml`, schematic; `trim` at the two passive crossings | run: every block works at every crossing and every locked row that these benches judge is met (figures in "Crossings" below); slowest case int1 settling 0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %); `trim` reaches at both passive crossings: iq_err 4.6 % (code 2) at ss_cold_rclow and 4.9 % (code 13) at ff_hot_rchigh, untrimmed 22.2 and 14.7 %. Not run: the crossings on the extracted int1, and with mismatch samples |
 | int1 start | the int1 benches' starting state was keyed on the supply, so a fast corner at 1.7 V started from slow, cold levels | `int1_step`, `int1_gain`, `int1_cm` at tt, ss_cold, ff_hot (`signoff sim signoff/sahdsm.toml BENCH --corner C`, schematic) against the README's CI figures; `int1_step` at ff_hot_lowvdd with the old and the new start | mended: levels read at the bench's own corner (`benches/int1_start.inc`); figures unchanged within their resolution ("Starting state and time steps" below) |
 | speed | int1 benches, int2_step and bias_step took about 31 bench core-minutes over three corners | each bench at tt before and after, figures and wall time (`signoff sim ... --corner tt`, one ngspice thread, the same machine load) | done for int1_step (0.5 ns cap), int1_gain (1 ns), bias_step (5 ns): 769 s → 455 s at tt; int1_cm and int2_step keep 0.2 ns (their figures move with the step, design notes) ("Starting state and time steps" below) |
-| review config | comp, clkgen and dacsel figures came from a configuration that is not committed | `make review` runs `clkgen`, `comp`, `dacsel` from `benches/review.toml` at tt, ss_cold, ff_hot (schematic); the netlists' headers cite it | mended: every cited figure read again and unchanged (clkgen gap 4.05 / 4.99 / 3.47 ns, comp ±1 mV in 1.01 / 1.72 / 0.79 ns, dacsel selects settled 2.40 / 3.37 / 1.86 ns, powers as cited); int2 and bias headers now cite `signoff/sahdsm.toml` and `benches/review.toml` |
-| int1_noise schematic | `int1_noise` probes int1's devices by name, which an extracted netlist renumbers | `make review` runs it with `--schematic` | done in the Makefile; see the run below |
+| review config | comp, clkgen and dacsel figures came from a configuration that is not committed | `make review` runs `clkgen`, `comp`, `dacsel` from `benches/review.toml` at tt, ss_cold, ff_hot (schematic); the netlists' headers cite it | mended: every cited figure read again and unchanged (clkgen gap 4.05 / 4.99 / 3.47 ns, comp ±1 mV in 1.01 / 1.72 / 0.79 ns, dacsel selects settled 2.40 / 3.37 / 1.86 ns, powers as cited); int2 and bias headers now cite `signoff/sahdsm.toml` and `benches/review.toml`, and their figures were read again at the three corners (`int2_step`, `bias_step`, `bias_vdd`): unchanged but bias_step's overshoot, now below 0.001 % (was 0) with the 5 ns step |
+| int1_noise schematic | `int1_noise` probes int1's devices by name, which an extracted netlist renumbers | `make review` runs it with `--schematic` | done: `signoff sim benches/review.toml int1_noise --corner tt --schematic` read flicker 7.92 µV, inverter thermal 5.44 µV, all of int1 folded 11.3 µV at the input, gate dividers 0.812 / 0.796, as cited (estimate from `.noise`, schematic); ss_cold and ff_hot not run again here |
 | int1 excursions | on a full-scale step the P summing node dips below ground and the N output rises near VDD | `int1_step` prints vx_min_v, vx_max_v, vout_min_v, vout_max_v over the step's phase 2 (schematic) | judged in `docs/design-notes.md`: lowest summing node −0.146 V (ss_cold) / −0.151 V (ff_hot_rchigh), highest output 1.562 V (ff_hot) / 1.591 V (ff_hot_rchigh); inside the junctions' margin, PMOS cascode at the edge of saturation during the kick; listed in `docs/datasheet-inputs.md` |
 
 ## Crossings
@@ -99,7 +99,16 @@ so their figures at ss_cold_rclow and ff_hot_rchigh equal those at ss_cold and f
 | ss_cold_rclow | 6.7e-05 | 3.0e-05 | 0.6697 | 7.563 | 18.51 |
 | ff_hot_rchigh | 5.1e-05 | 0.001571 | 0.6798 | -11.01 | 18.71 |
 
-TRIM_TABLE
+**trim at the passive crossings** (`signoff sim benches/crossings.toml trim --corner C
+--samples 0`; iq ≤ 15 %, code chosen at 1.8 V and 27 C for the corner's process and
+passives, then held at the corner; range code 0 to 15, 0.8 to 1.175 of nominal)
+
+| corner | I at code 8, 1.8 V, 27 C (µA) | code | iq_err_pct at 1.8 V, 27 C | iq_ua at the corner | iq_err_pct | untrimmed_err_pct |
+|---|---|---|---|---|---|---|
+| ss_cold_rclow | 46.5 | 2 | 0.34 | 41.8 | 4.6 | 22.2 |
+| ff_hot_rchigh | 35.8 | 13 | 0.48 | 38.0 | 4.9 | 14.7 |
+
+The range reaches at both passive crossings, with codes 2 and 13 inside 0 to 15.
 
 ## Starting state and time steps
 
@@ -129,7 +138,7 @@ At tt, each change alone (before → after, CPU seconds):
 
 | bench | change | time before → after | figures before → after |
 |---|---|---|---|
-| int1_step | start; cap 0.2 → 0.5 ns | 102 → 38 s | settle 0.0020 % → 0.0023 % (start alone, 0.2 ns) → 0.0026 % (0.5 ns); overshoot 3.3e-5 → 1.3e-6 → 0 %; vx_min −0.1267 V (0.2 ns) → −0.1267 V, vout_max 1.4859 → 1.4853 V (1 ns read −0.119 and 1.474 V: not taken) |
+| int1_step | start; cap 0.2 → 0.5 ns | 102 → 38 s | settle 0.0020 % → 0.0023 % (start alone, 0.2 ns) → 0.0026 % (0.5 ns); overshoot 3.3e-5 → 1.3e-6 → 0 %; vx_min −0.1267 V (0.2 ns) → −0.1267 V, vout_max 1.4859 → 1.4853 V (1 ns read −0.119 and 1.474 V: not taken); at ss_cold and ff_hot the 0.2 ns cap read the extremes within 2.4 and 5.4 mV, settle 0.0099 % and 0.00058 %, overshoot 1.3e-5 % and 0 |
 | int1_gain | start; cap 0.2 → 1 ns | 393 → 161 s | gain_db 81.31 → 80.37 (start alone) → 81.03 dB; gain_db_650mv 79.86 → 79.77 → 79.44 dB; curve points 0.41 µV rms apart, line over ±0.3 V 81.66 → 81.77 → 81.76 dB (2 ns: 81.52 dB, 158 s, no faster) |
 | int1_cm | start (cap kept) | 169 → 169 s | cm_err 21.63 → 21.78 mV; currents 41.04/41.56 → 41.01/41.54 µA (0.5 ns: 20.35 mV, 85 s; 1 ns: 23.37 mV; 0.3 ns: 17.90 mV; 0.1 ns: 21.70 mV, 268 s: cap kept, design notes) |
 | int2_step | none (cap kept) | 79 → 79 s | unchanged (0.5 ns: int2_cm_err −11.08 against −12.36 mV, 0.1 ns −13.48 mV: cap kept) |
