@@ -135,8 +135,8 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
   before (summing nodes, gates, VNR of each stage); none was added. At the locked corners
   the derived levels are close to the old keyed ones: VBP1 0.814 / 0.575 / 1.034 V at
   tt / ss_cold / ff_hot against 0.81 / 0.58 / 1.04 V, VBN1 0.723 / 0.761 / 0.697 V
-  against 0.72 / 0.76 / 0.68 V for the NMOS gates and VNR; and the int1 figures stay within their
-  resolution (`docs/review.md`, start-state row).
+  against 0.72 / 0.76 / 0.68 V for the NMOS gates and VNR; and the int1 figures stay
+  within their resolution (`docs/review.md`, start-state row).
 
 ### Time steps: int1_cm and int2_step keep 0.2 ns
 - What: with the time-step cap raised from 0.2 ns, `int1_cm` at tt read cm_err 20.35 mV
@@ -172,8 +172,8 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
 - What: on the full-scale step of `int1_step`, the P half's summing node XP falls to
   -0.127 V at tt, -0.146 V at ss_cold and -0.151 V at ff_hot_rchigh, and the N half's
   output reaches 1.486 V at tt, 1.562 V at ff_hot and 1.591 V at ff_hot_rchigh (1.9 V
-  supply), in the kick at the start of phase 2 (review N2) (`vx_min_v`, `vout_max_v`; every
-  corner in `docs/datasheet-inputs.md`).
+  supply), in the kick at the start of phase 2 (review N2): `vx_min_v`, `vout_max_v`,
+  every corner in `docs/datasheet-inputs.md`.
 - Judgement against the junctions: the summing node carries the drains and sources of
   standard-threshold switches only (top plate to X, W 10/10; X-side bias switches,
   W 2/4); no low-threshold device touches it. At -0.15 V their n+ junctions to the
@@ -186,11 +186,11 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
   cascode share 0.31 V, about what the two need to stay saturated (the settled swing is
   designed as ±0.31 V about 0.9 V at 1.7 V); during the kick the N half's PMOS side is
   at or past the edge of saturation and its gain falls until the loop pulls the output
-  back (0.21 V at ff_hot_lowvdd, 0.31 V at ff_hot_rchigh). No operating point was taken
-  at the kick's instant to show which device leaves saturation first. The settling error at the end of phase 2 includes that recovery: 0.0026 %
-  at tt, 0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %). Not mended: the
-  excursion is inside the rails at every corner run, and its cost is in the settling
-  figure.
+  back (VDD - OUTN is 0.21 V at ff_hot_lowvdd, 0.31 V at ff_hot_rchigh). No operating
+  point was taken at the kick's instant to show which device leaves saturation first.
+  The settling error at the end of phase 2 includes that recovery: 0.0026 % at tt,
+  0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %). Not mended: the excursion stays
+  inside the rails at every corner run, and its cost is in the settling figure.
 - Not run: the excursions with mismatch samples, and on the extracted layout.
 
 ### ff_hot_rchigh: int1 settles slowest at fast devices with high passives
@@ -200,8 +200,7 @@ loads); CONFIG is `signoff/sahdsm.toml` for the locked corners and `benches/cros
 - Cause (from the same runs): the high resistor lowers the reference current, so
   `int1_cm` reads 34.3 / 34.9 µA a half there against 43.7 / 44.2 µA at ff_hot
   (untrimmed, code 8), and the capacitors are larger (the two were not separated by a
-  run); the kick also
-  drives the N output to 1.59 V, furthest into the PMOS cascode's triode region.
+  run); the kick also drives the N output to 1.59 V, 0.31 V below VDD.
 - Fix: none needed for the rows. In the product the trim (chosen at 1.8 V, 27 C per
   process corner) restores the current: `trim` at this crossing chose code 13 and held
   the current 4.9 % from nominal at the corner (untrimmed 14.7 %); at ss_cold_rclow code
