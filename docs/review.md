@@ -22,7 +22,7 @@ stand in `README.md`.
 | S1 | one gain figure hides int1's gain nonlinearity from the model | `int1_gain` writes the summing-node error against the output over ±0.7 V (`int1_gain_curve.txt`) and prints the least gain over ±0.3 V and over ±0.65 V | curve recorded; the model that must use it is not built yet (pending) |
 | S2 | the noise estimate left out sampled and folded noise | `benches/int1_noise.sp`: white noise over its full band as one sample a cycle on each capacitor, folded into the band (× 2·20 kHz / fs), flicker apart, in each phase state | estimate built: at tt in band unfolded 8.12 µV, with folding 11.31 µV (int1 alone, against 12 µV for all but quantization; 12.9 µV at ff_hot, 85 C); kT/C 4.71 µV, bias capacitors 3.65 µV, inverter thermal **5.44 µV** against its 5 µV budget (listed in `signoff/pending`); the model that must take both is not built yet (pending) |
 | crossings | blocks not run at the crossings of the specification's ranges (slow and cold; fast and hot at low supply; passives against transistors) | `make crossings`: each block's shortest bench once at ss_cold, ff_hot_lowvdd (ff, 1.7 V, 85 C), ss_cold_rclow (ss, 1.7 V, −40 C, res and cap low) and ff_hot_rchigh (ff, 1.9 V, 85 C, res and cap high), `benches/crossings.toml`, schematic; `trim` at the two passive crossings | run: every block works at every crossing and every locked row that these benches judge is met (figures in "Crossings" below); slowest case int1 settling 0.036 % at ff_hot_rchigh (row 0.1 %, stretch 0.05 %); `trim` reaches at both passive crossings: iq_err 4.6 % (code 2) at ss_cold_rclow and 4.9 % (code 13) at ff_hot_rchigh, untrimmed 22.2 and 14.7 %. Not run: the crossings on the extracted int1, and with mismatch samples |
-| int1 start | the int1 benches' starting state was keyed on the supply, so a fast corner at 1.7 V started from slow, cold levels | `int1_step`, `int1_gain`, `int1_cm` at tt, ss_cold, ff_hot (`signoff sim signoff/sahdsm.toml BENCH --corner C`, schematic) against the README's CI figures; `int1_step` and `int1_cm` at ff_hot_lowvdd with the old and the new start (`benches/crossings.toml`) | mended: levels read at the bench's own corner (`benches/int1_start.inc`); at the locked corners the figures are unchanged within their resolution ("Starting state and time steps" below); at ff_hot_lowvdd `int1_cm` read 17.6 mV with the old start, its common mode still settling at the step, and 11.2 mV with the new; `int1_step` 6.5e-5 % and 0.0010 % |
+| int1 start | the int1 benches' starting state was keyed on the supply, so a fast corner at 1.7 V started from slow, cold levels | `int1_step`, `int1_gain`, `int1_cm` at tt, ss_cold, ff_hot (`signoff sim signoff/sahdsm.toml BENCH --corner C`, schematic) against the README's CI figures; `int1_step` and `int1_cm` at ff_hot_lowvdd with the new start (`benches/crossings.toml`) and with the old (the decks of commit 0835d03, run at the same corner) | mended: levels read at the bench's own corner (`benches/int1_start.inc`); at the locked corners the figures are unchanged within their resolution ("Starting state and time steps" below); at ff_hot_lowvdd `int1_cm` read 17.6 mV with the old start, its common mode still settling at the step, and 11.2 mV with the new; `int1_step` 6.5e-5 % and 0.0010 % |
 | speed | int1 benches, int2_step and bias_step took about 31 bench core-minutes over three corners | each bench at tt before and after, figures and wall time (`signoff sim ... --corner tt`, one ngspice thread) | done for int1_step (0.5 ns cap), int1_gain (1 ns), bias_step (5 ns): 769 s → 455 s at tt; int1_cm and int2_step keep 0.2 ns (their figures move with the step, design notes) ("Starting state and time steps" below) |
 | review config | comp, clkgen and dacsel figures came from a configuration that is not committed | `make review` runs `clkgen`, `comp`, `dacsel` from `benches/review.toml` at tt, ss_cold, ff_hot (schematic); the netlists' headers cite it | mended: every cited figure read again and unchanged (clkgen gap 4.05 / 4.99 / 3.47 ns, comp ±1 mV in 1.01 / 1.72 / 0.79 ns, dacsel selects settled 2.40 / 3.37 / 1.86 ns, powers as cited); int2 and bias headers now cite `signoff/sahdsm.toml` and `benches/review.toml`, and their figures were read again at the three corners (`int2_step`, `bias_step`, `bias_vdd`): unchanged except bias_step's overshoot, now below 0.001 % (was 0) with the 5 ns step |
 | int1_noise schematic | `int1_noise` probes int1's devices by name, which an extracted netlist renumbers | `make review` runs it with `--schematic` | done: `signoff sim benches/review.toml int1_noise --corner tt --schematic` read flicker 7.92 µV, inverter thermal 5.44 µV, all of int1 folded 11.3 µV at the input, gate dividers 0.812 / 0.796, as cited (estimate from `.noise`, schematic); ss_cold and ff_hot not run again here |
