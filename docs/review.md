@@ -117,7 +117,7 @@ corner (`benches/int1_start.inc`); `int1_step` caps the time step at 0.5 ns, `in
 at 1 ns, `bias_step` at 5 ns (from 0.2, 0.2 and 1 ns); `int1_cm` and `int2_step` keep
 0.2 ns. Runs: `signoff sim signoff/sahdsm.toml BENCH --corner C`, schematic; "before" is
 the README's CI run (figures; the int1 header for int1_cm's currents and power) and the
-committed decks before the change run again at tt (times). Times are the ngspice run's
+decks of commit 0835d03, before the change, run again at tt (times). Times are the ngspice run's
 CPU seconds (one thread; wall time within 2 s of it) on this machine while other runs
 shared it (load average 8 to 13 on 8 cores), so they are indicative: a before and an
 after run did not always overlap in time.
