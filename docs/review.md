@@ -152,6 +152,10 @@ the 1 ns run's curve has none, and reads 80.2 dB. The line over ±0.3 V reads 80
 at ff_hot read 78.08 dB, as in the CI run: the runs are repeatable, the figure is
 limited by single samples' numerical error.
 
+A second pair of runs at tt, the old and the new deck started together: int1_gain 450 →
+216 s, int1_step 163 → 46 s, bias_step 22.5 → 8.3 s (the same ratios, 0.48, 0.28 and
+0.37, at a heavier load).
+
 At ss_cold and ff_hot after the change: int1_step 47 / 37 s, int1_gain 187 / 158 s,
 int1_cm 216 / 187 s, bias_step 5 / 6 s. Scaled from tt, the 31 bench core-minutes of the
 CI run become about 18 over the three corners (the common-mode fault's rerun of `int1_cm`,
