@@ -153,8 +153,9 @@ at ff_hot read 78.08 dB, as in the CI run: the runs are repeatable, the figure i
 limited by single samples' numerical error.
 
 A second pair of runs at tt, the old and the new deck started together: int1_gain 450 →
-216 s, int1_step 163 → 46 s, bias_step 22.5 → 8.3 s (the same ratios, 0.48, 0.28 and
-0.37, at a heavier load).
+216 s, int1_step 163 → 46 s, bias_step 22.5 → 8.3 s (ratios 0.48, 0.28 and 0.37
+against 0.41, 0.37 and 0.31 in the first pair; with int1_cm and int2_step unchanged the
+five benches take 0.59 of their former time in both).
 
 At ss_cold and ff_hot after the change: int1_step 47 / 37 s, int1_gain 187 / 158 s,
 int1_cm 216 / 187 s, bias_step 5 / 6 s. Scaled from tt, the 31 bench core-minutes of the
