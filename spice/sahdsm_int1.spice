@@ -80,7 +80,9 @@ xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.
 
 * ----------------------------------------------------------------- one half
 * IN1 = own input (sampled on P1D), IN2 = other input (P2D); DR = DAC select to VREF,
-* DG = DAC select to VSS. Unit MIM 31.47 x 31.47 um = 2.0 pF.
+* DG = DAC select to VSS. Drawn units: MIM 22.21 x 22.21 um = 1.0 pF (Magic's MIM generator
+* takes at most 30 um a side), and 15.66 x 15.66 um = 0.5 pF for the NMOS Cb; each capacitor
+* keeps its value (2 pF as two 1 pF units, 2.5 pF as five 0.5 pF units).
 .subckt sahdsm_int1_half IN1 IN2 VREF VSUM OUT X P1 P1B P1D P1DB P2 P2B P2D P2DB
 + DR DRB DG DGB VBP VNR VCN VCP VDD VSS VDDI
 * sampling and DAC
@@ -90,40 +92,60 @@ xd1  BD VREF DR DRB VDD VSS sahdsm_int1_tgl $ DAC VREF level: mid-rail, lvt
 xd0  BD VSS DG DGB VDD VSS sahdsm_int1_tgs $ DAC VSS level
 xt1  T VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ top plate reference, opens before bottom plates
 xt2  T X P2 P2B VDD VSS sahdsm_int1_tgx $ top plate to summing node, in the loop
-xcs  T BS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cs = 2 pF: kT/C (plan section 5) and a1
-xcd  T BD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cdac = Cs: full-scale feedback = VREF
-* Cint = 16 pF as eight units (a1 = 2 Cs / Cint = 0.25); top plate on the summing node
-xci1 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 1 of 8
-xci2 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 2 of 8
-xci3 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 3 of 8
-xci4 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 4 of 8
-xci5 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 5 of 8
-xci6 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 6 of 8
-xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 7 of 8
-xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 8 of 8
+xcs1 T BS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs = 2 pF as two 1 pF units: kT/C (plan section 5) and a1
+xcs2 T BS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs unit 2 of 2
+xcd1 T BD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cdac = Cs (two units): full-scale feedback = VREF
+xcd2 T BD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cdac unit 2 of 2
+* Cint = 16 pF as sixteen 1 pF units (a1 = 2 Cs / Cint = 0.25); top plate on the summing node
+xci1 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 1 of 16
+xci2 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 2 of 16
+xci3 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 3 of 16
+xci4 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 4 of 16
+xci5 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 5 of 16
+xci6 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 6 of 16
+xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 7 of 16
+xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 8 of 16
+xci9 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 9 of 16
+xci10 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 10 of 16
+xci11 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 11 of 16
+xci12 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 12 of 16
+xci13 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 13 of 16
+xci14 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 14 of 16
+xci15 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 15 of 16
+xci16 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 16 of 16
 * cascoded inverter, 40 uA at code 8 (set by VBP through the PMOS bias capacitors)
 xmp  SP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=183.3 ps=183.3 $ 80 um2 as one 16-finger device (one mismatch draw of its full area), alpha 0.84; gm/Id ~16: larger gm share, settling
 xmpc OUT VCP SP VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=74.3 ps=74.3 $ cascode, low Vdsat for +0.31 V swing at 1.7 V
 xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ cascode, low Vdsat for -0.31 V swing
 xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=3 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ 96 um2, alpha 0.78; long L: low flicker current, smaller gm share (R3)
 * PMOS bias capacitors: set A (service P1, refresh P2), set B (service P2, refresh P1)
-xcpa PGA PXA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF: alpha = Cb/(Cb+Cgate) >= 0.75 (R3)
+xcpa1 PGA PXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2 pF as two units: alpha = Cb/(Cb+Cgate) >= 0.75 (R3)
+xcpa2 PGA PXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 2
 xpa1 PGA GP P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xpa2 PXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xpa3 PGA VBP P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VBP, opens last
 xpa4 PXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM, opens first
-xcpb PGB PXB sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set B
+xcpb1 PGB PXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2 pF, set B, unit 1 of 2
+xcpb2 PGB PXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 2
 xpb1 PGB GP P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xpb2 PXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VBP
 xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
 * NMOS bias capacitors, refreshed to VNR
-xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3)
+xcna1 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3); five 0.5 pF units
+xcna2 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 2 of 5
+xcna3 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 5
+xcna4 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 4 of 5
+xcna5 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 5 of 5
 xna1 NGA GN P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xna2 NXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set B
+xcnb1 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb = 2.5 pF, set B; five 0.5 pF units
+xcnb2 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 2 of 5
+xcnb3 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 5
+xcnb4 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 4 of 5
+xcnb5 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 5 of 5
 xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
@@ -167,9 +189,11 @@ xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.
 xdp  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5: VSG = VSG(cascode) + ~0.2 V
 xdn  VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/10: VGS = VGS(cascode) + ~0.3 V
 * decoupling: each refresh draws charge from the bias node
-xkbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF to VDD: VSG held against supply
+xkbp1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 pF to VDD as two units: VSG held against supply
+xkbp2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ unit 2 of 2
 xkcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
-xkbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+xkbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 pF as two units
+xkbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ unit 2 of 2
 xkcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 * common-mode feedback onto the stored NMOS bias, in discrete time: Cc2 is charged to
 * (VREF - VBN) in P2 and laid between each output and VNR in P1 (outputs hold), so VNR moves
