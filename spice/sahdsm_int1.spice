@@ -81,8 +81,9 @@ xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.
 * ----------------------------------------------------------------- one half
 * IN1 = own input (sampled on P1D), IN2 = other input (P2D); DR = DAC select to VREF,
 * DG = DAC select to VSS. Drawn units: MIM 22.21 x 22.21 um = 1.0 pF (Magic's MIM generator
-* takes at most 30 um a side), and 15.66 x 15.66 um = 0.5 pF for the NMOS Cb; each capacitor
-* keeps its value (2 pF as two 1 pF units, 2.5 pF as five 0.5 pF units).
+* takes at most 30 um a side) and 15.66 x 15.66 um = 0.5 pF; each capacitor keeps its value
+* (2 pF as two 1 pF units; the NMOS Cb, 2.5 pF, as two 1 pF units and one 0.5 pF unit, so
+* that each bias capacitor is one row of three units beside the array).
 .subckt sahdsm_int1_half IN1 IN2 VREF VSUM OUT X P1 P1B P1D P1DB P2 P2B P2D P2DB
 + DR DRB DG DGB VBP VNR VCN VCP VDD VSS VDDI
 * sampling and DAC
@@ -132,20 +133,16 @@ xpb2 PXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VBP
 xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
 * NMOS bias capacitors, refreshed to VNR
-xcna1 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3); five 0.5 pF units
-xcna2 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 2 of 5
-xcna3 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 5
-xcna4 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 4 of 5
-xcna5 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 5 of 5
+xcna1 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3); two 1 pF units and one 0.5 pF unit
+xcna2 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 3 (1 pF)
+xcna3 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 3 (0.5 pF)
 xna1 NGA GN P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xna2 NXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-xcnb1 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb = 2.5 pF, set B; five 0.5 pF units
-xcnb2 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 2 of 5
-xcnb3 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 5
-xcnb4 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 4 of 5
-xcnb5 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 5 of 5
+xcnb1 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2.5 pF, set B; two 1 pF units and one 0.5 pF unit
+xcnb2 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 3 (1 pF)
+xcnb3 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 3 (0.5 pF)
 xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
