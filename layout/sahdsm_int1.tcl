@@ -47,7 +47,7 @@ proc V3 {x y} { R via3 [expr {$x-.16}] [expr {$y-.16}] [expr {$x+.16}] [expr {$y
   R metal3 [expr {$x-.2}] [expr {$y-.2}] [expr {$x+.2}] [expr {$y+.2}]
   R metal4 [expr {$x-.2}] [expr {$y-.2}] [expr {$x+.2}] [expr {$y+.2}] }
 proc V4 {x y} { R via4 [expr {$x-.59}] [expr {$y-.59}] [expr {$x+.59}] [expr {$y+.59}]
-  R metal5 [expr {$x-.9}] [expr {$y-.9}] [expr {$x+.9}] [expr {$y+.9}] }
+  R metal5 [expr {$x-1.05}] [expr {$y-1.05}] [expr {$x+1.05}] [expr {$y+1.05}] }
 # vertical and horizontal wires of width w
 proc VW {layer x y1 y2 {w 0.2}} { R $layer [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
 proc HW {layer y x1 x2 {w 0.4}} { R $layer $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
@@ -149,8 +149,10 @@ proc bank {devs sig clk extra joins x0 body} {
       lassign $s a b c e
       set sx [expr {($a + $c)/2.0 + $ox}]
       set net [expr {$j % 2 == 0 ? $n0 : $n1}]
-      # odd strips' vias sit lower, so that neighbouring via pads keep their spacing
-      set vy [expr {$e + $oy - 0.12 - 0.45*($j % 2)}]
+      # on short channels the odd strips' vias sit lower, so that neighbouring via pads
+      # keep their spacing
+      set stag [expr {[llength $sdl] > 1 && [lindex $sdl 1 0] - $a < 0.6 ? 0.45 : 0}]
+      set vy [expr {$e + $oy - 0.12 - $stag*($j % 2)}]
       V1 $sx $vy
       VW metal2 $sx $vy $TRK(s,$net)
       V2 $sx $TRK(s,$net)
@@ -161,6 +163,12 @@ proc bank {devs sig clk extra joins x0 body} {
     foreach g $DEF($k,g) {
       lassign $g a b c e
       set gx [expr {($a + $c)/2.0 + $ox}]
+      # a diode: the strip on the gate's net is joined to the gate contact on metal 1
+      if {$gn eq $n1 && [llength $sdl] == 2} {
+        lassign [lindex $sdl 1] sa sb sc se
+        R metal1 [expr {$sa + $ox - 0.03}] [expr {$e + $oy}] [expr {$sc + $ox + 0.03}] [expr {$sb + $oy + 0.1}]
+        R metal1 [expr {$c + $ox - 0.3}] [expr {$b + $oy - 0.03}] [expr {$sc + $ox + 0.03}] [expr {$e + $oy + 0.03}]
+      }
       R metal1 [expr {$gx-.16}] -.13 [expr {$gx+.16}] .13
       V1 $gx 0
       VW metal2 $gx 0 $TRK(c,$gn)
@@ -211,13 +219,13 @@ proc bank {devs sig clk extra joins x0 body} {
   foreach n $sig {
     if {$hi($n) < $lo($n)} continue
     set a [expr {$n in $::GLOBAL ? 0 : $lo($n) - 0.2}]
-    HW metal3 $TRK(s,$n) $a [expr {$hi($n) + 0.2}]
+    HW metal3 $TRK(s,$n) $a [expr {max($hi($n) + 0.2, $a + 1.0)}]
     set TRK(x,s,$n) [expr {$a + 0.2}]
   }
   foreach n $clk {
     if {$hi(c$n) < $lo(c$n)} continue
     set a [expr {$n in $::GLOBAL ? 0 : $lo(c$n) - 0.2}]
-    HW metal3 $TRK(c,$n) $a [expr {$hi(c$n) + 0.2}]
+    HW metal3 $TRK(c,$n) $a [expr {max($hi(c$n) + 0.2, $a + 1.0)}]
     set TRK(x,c,$n) [expr {$a + 0.2}]
   }
 }
@@ -386,3 +394,220 @@ set e [capgroup xcnb {1 1 h} 430.0 $yb -1]
 capexit $e 433 434 $HT(s,NGB) $HT(s,NXB)
 save sahdsm_int1_half
 puts "half: tracks [array get HT sigtop] [array get HT xend] [array get HT clkbot]"
+
+# ------------------------------------------------------------------ the side bank
+# Common-mode feedback switches, the replicas of the inverters' input devices with their
+# cascodes, the cascode-bias diodes, and their capacitors (decoupling, Ch, Cc2).
+set SSW {
+  {xf1p tgc C2BP OUTP P1 P1B} {xf2p tgc C2TP VNR P1 P1B} {xf3p tgc C2BP VREF P2 P2B} {xf4p tgc C2TP VBN P2 P2B}
+  {xf1n tgc C2BN OUTN P1 P1B} {xf2n tgc C2TN VNR P1 P1B} {xf3n tgc C2BN VREF P2 P2B} {xf4n tgc C2TN VBN P2 P2B}
+}
+set SDEV [list \
+  [list xrp  $PS "w 10 l 0.5 nf 2 guard 0 topc 0 botc 1" VDD RPM VBP p] \
+  [list xrpc $PS "w 8 l 0.5 nf 1 guard 0 topc 0 botc 1" RPM VBP VCP p] \
+  [list xdp  $PS "w 1 l 2 nf 1 guard 0 topc 0 botc 1" VDD VCP VCP p] \
+  [list xrn  $NS "w 4 l 3 nf 1 guard 0 topc 0 botc 1" VSS RNM VBN n] \
+  [list xrnc $NS "w 4 l 0.5 nf 1 guard 0 topc 0 botc 1" RNM VBN VCN n] \
+  [list xdn  $NS "w 0.5 l 5 nf 1 guard 0 topc 0 botc 1" VSS VCN VCN n]]
+set SSIG {VSS VDD RPM RNM VBP VCP VCN VBN VNR VREF C2TP C2BP C2TN C2BN OUTP OUTN}
+set SCLK {VBP VCP VCN VBN P1 P1B P2 P2B}
+load sahdsm_int1_side -force
+set ext {}
+foreach n {VSS VNR VDD VBP VDD VCP C2BP C2TP} x {2 3 4 5 6 7 8 9} { lappend ext [list $n $x] }
+foreach n {C2TN C2BN VCN VSS VBN VSS} x {113.5 114.5 115.5 116.5 117.5 118.5} { lappend ext [list $n $x] }
+bank [concat [tgrow $SSW] $SDEV] $SSIG $SCLK $ext {VBP VCP VCN VBN} 12.0 {n VSS p VDD}
+array set ST [array get TRK]
+set y0 [expr {$ST(sigtop) + 14.0}]
+# rows from the channel up: Cc2 of each side; VCP and VCN decoupling; VBP and VBN
+# decoupling; the two Ch units on VNR
+set e [capgroup xcc2p {1} 10.5 $y0 1];              capexit $e 9 8 $ST(s,C2TP) $ST(s,C2BP)
+set e [capgroup xcc2n {1} 112.5 $y0 -1];            capexit $e 113.5 114.5 $ST(s,C2TN) $ST(s,C2BN)
+set y1 [expr {$y0 + 26.0}]
+set e [capgroup xkcp {1} 10.5 $y1 1];               capexit $e 7 6 $ST(s,VCP) $ST(s,VDD)
+set e [capgroup xkcn {1} 112.5 $y1 -1];             capexit $e 115.5 116.5 $ST(s,VCN) $ST(s,VSS)
+set y2 [expr {$y1 + 26.0}]
+set e [capgroup xkbp {1 1} 10.5 $y2 1];             capexit $e 5 4 $ST(s,VBP) $ST(s,VDD)
+set e [capgroup xkbn {1 1} 112.5 $y2 -1];           capexit $e 117.5 118.5 $ST(s,VBN) $ST(s,VSS)
+set y3 [expr {$y2 + 26.0}]
+set e [capgroup xch {h h} 10.5 $y3 1];              capexit $e 3 2 $ST(s,VNR) $ST(s,VSS)
+set ST(top) [expr {$y3 + 15.0}]
+save sahdsm_int1_side
+puts "side: [array get ST sigtop] [array get ST xend] [array get ST clkbot] top $ST(top)"
+
+# ------------------------------------------------------------------ the block
+load sahdsm_int1 -force
+# the P half at the origin; the array above it; the N half mirrored above the array
+set ytrP [expr {$HT(sigtop) + 1.5}]
+set YA [expr {$ytrP + 2.0 + 11.305 + $PY}]
+set YM [expr {$YA + 1.5*$PY}]
+set YN [expr {2.0*$YM}]
+set ytrN [expr {$YN - $ytrP}]
+box values 0 0 0 0
+getcell sahdsm_int1_half child 0 0 parent 0 0
+identify xhp
+box values 0 0 0 0
+getcell sahdsm_int1_half child 0 0 parent 0 [U $YN] v
+identify xhn
+select clear
+# a half's track y in the block's frame
+proc ty {h kind net} {
+  global HT YN
+  set y $HT($kind,$net)
+  return [expr {$h eq "P" ? $y : $YN - $y}]
+}
+
+# --- the capacitor array
+set U1 [mkunit 1]
+lassign $UNIT(1) w ua uh up1 up2 uph uq1 uq2 uqh
+for {set c -1} {$c <= 10} {incr c} {
+  for {set r -1} {$r <= 4} {incr r} {
+    set x [expr {$PX*$c}]; set y [expr {$YA + $PY*$r}]
+    place xu_${c}_[expr {$r+1}] $U1 $x $y
+    if {$c < 0 || $c > 9 || $r < 0 || $r > 3} {
+      # dummy: plates joined, tied into the ring on metal 4
+      R metal4 [expr {$x+$up2-0.2}] [expr {$y-10}] [expr {$x+$uq1+0.2}] [expr {$y+10}]
+      if {($r == -1 || $r == 4) && $c < 10} {
+        R metal4 [expr {$x+$uq1}] [expr {$y-3}] [expr {$x+$PX+$up1+0.5}] [expr {$y+3}]
+      }
+      if {($c == -1 || $c == 10) && $r < 4} {
+        R metal4 [expr {$x-5}] [expr {$y+$uph-0.5}] [expr {$x+5}] [expr {$y+$PY-$uph+0.5}]
+      }
+    }
+  }
+}
+# top plates to metal-5 straps through a tab into the row gap above each unit
+proc tab {x y} {
+  R metal4 [expr {$x-1.0}] [expr {$y+10.7}] [expr {$x+1.0}] [expr {$y+13.6}]
+  V4 $x [expr {$y+12.6}]
+}
+# bottom plate to metal 2 through a metal-3 tab into the row gap (below: dir -1, above: +1)
+proc btab {x y dir} {
+  set y1 [expr {$y + $dir*11.1}]; set y2 [expr {$y + $dir*13.2}]
+  R metal3 [expr {$x-0.3}] $y1 [expr {$x+0.3}] $y2
+  V2 $x [expr {$y + $dir*12.6}]
+  return [expr {$y + $dir*12.6}]
+}
+# landing of a line in its half's signal channel: metal 5 or metal 2 from the array, to
+# metal 4, down to the track
+proc land {h x y0 layer net} {
+  global ytrP ytrN
+  set s [expr {$h eq "P" ? -1 : 1}]
+  set yt [expr {$h eq "P" ? $ytrP : $ytrN}]
+  set yk [ty $h s $net]
+  if {$layer eq "m5"} {
+    R metal5 [expr {$x-0.8}] $y0 [expr {$x+0.8}] $yt
+    V4 $x $yt
+    VW metal4 $x $yt $yk 0.4
+  } else {
+    VW metal2 $x $y0 [expr {$yt - $s*0.5}] 0.2
+    V2 $x [expr {$yt - $s*0.5}]
+    VW metal3 $x [expr {$yt - $s*0.5}] [expr {$yt + $s*0.5}] 0.4
+    V3 $x [expr {$yt + $s*0.5}]
+    VW metal4 $x [expr {$yt + $s*0.5}] $yk 0.4
+  }
+  V3 $x $yk
+}
+set c 0
+foreach k $COLS {
+  set x [expr {$PX*$c}]
+  if {$k ne "T"} {
+    set h [string index $k 1]
+    for {set r 0} {$r < 4} {incr r} {
+      set y [expr {$YA + $PY*$r}]
+      tab [expr {$x-0.73}] $y
+      if {$r < 3} { R metal4 [expr {$x+$uq1}] [expr {$y+10}] [expr {$x+$uq2}] [expr {$y+$PY-10}] }
+    }
+    # strap over the column, out to the half's side
+    set ye [expr {$h eq "P" ? $YA + 3*$PY + 12.6 : $YA + 12.6}]
+    land $h [expr {$x-0.73}] $ye m5 X
+    set rb [expr {$h eq "P" ? 0 : 3}]
+    set yb [btab [expr {$x+8}] [expr {$YA + $PY*$rb}] [expr {$h eq "P" ? -1 : 1}]]
+    land $h [expr {$x+8}] $yb m2 OUT
+  }
+  incr c
+}
+# Cs and Cdac units of both halves: top plates to their half's strap, bottom plates each
+# on its own metal-2 line
+foreach l [concat [landings P] [landings N]] {
+  lassign $l net x kind c r
+  if {$kind ne "m2" || $net eq "OUT"} continue
+  set h [expr {$x - $PX*$c > 0 ? "P" : "N"}]
+  set y [expr {$YA + $PY*$r}]
+  set yb [btab $x $y [expr {$h eq "P" ? -1 : 1}]]
+  land $h $x $yb m2 $net
+}
+foreach t $TUNITS {
+  lassign $t c r h net
+  set sx [expr {$PX*$c + ($h eq "P" ? 4.0 : -6.0)}]
+  tab $sx [expr {$YA + $PY*$r}]
+}
+foreach c {4 5} {
+  foreach h {P N} {
+    set sx [expr {$PX*$c + ($h eq "P" ? 4.0 : -6.0)}]
+    # the strap starts at its half's farthest unit in the column
+    set rs {}
+    foreach t $TUNITS { lassign $t tc tr th; if {$tc == $c && $th eq $h} { lappend rs $tr } }
+    set ye [expr {$h eq "P" ? $YA + $PY*[tcl::mathfunc::max {*}$rs] + 12.6 : $YA + $PY*[tcl::mathfunc::min {*}$rs] + 12.6}]
+    land $h $sx $ye m5 T
+  }
+}
+
+# --- the side bank, left of the array, between the halves' channels
+set XS -163.0
+set YS [expr {$YM - ($ST(top) + $ST(clkbot))/2.0}]
+box values 0 0 0 0
+getcell sahdsm_int1_side child 0 0 parent [U $XS] [U $YS]
+identify xside
+select clear
+
+# --- the dummy ring to VSS, on the VSS track of each half
+foreach h {P N} r {-1 4} {
+  set y [expr {$YA + $PY*$r}]
+  set yk [ty $h s VSS]
+  VW metal4 [expr {-$PX}] $yk [expr {$y + ($h eq "P" ? -5 : 5)}] 0.8
+  V3 [expr {-$PX}] $yk
+}
+
+# --- vertical metal-4 buses on the far left: ports and the nets between banks
+set BUS {VSS VDD VDDP VDDN OUTP OUTN INP INN VREF VSUM VBP VNR VBN VCP VCN
+  P1 P1B P1D P1DB P2 P2B P2D P2DB SELA SELAB SELB SELBB}
+set k 0
+foreach n $BUS { set BX($n) [expr {$XS - 2.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9; incr k }
+proc tobus {x0 y net} {
+  global BX BLO BHI
+  HW metal3 $y $BX($net) [expr {$x0 + 0.5}]
+  V3 $BX($net) $y
+  set BLO($net) [expr {min($BLO($net), $y)}]; set BHI($net) [expr {max($BHI($net), $y)}]
+}
+array set MAP {
+  P {VDDI VDDP OUT OUTP IN1 INP IN2 INN DR SELA DRB SELAB DG SELB DGB SELBB}
+  N {VDDI VDDN OUT OUTN IN1 INN IN2 INP DR SELB DRB SELBB DG SELA DGB SELAB}
+}
+foreach h {P N} {
+  array unset M; array set M $MAP($h)
+  foreach n $HSIG { if {$n in $GLOBAL} { tobus 0 [ty $h s $n] [expr {[info exists M($n)] ? $M($n) : $n}] } }
+  foreach n $HCLK { if {$n in $GLOBAL} { tobus 0 [ty $h c $n] [expr {[info exists M($n)] ? $M($n) : $n}] } }
+}
+foreach n $SSIG { if {$n in $GLOBAL} { tobus $XS [expr {$YS + $ST(s,$n)}] $n } }
+foreach n $SCLK { if {$n in $GLOBAL && $n ni {VBP VCP VCN VBN}} { tobus $XS [expr {$YS + $ST(c,$n)}] $n } }
+foreach n $BUS {
+  VW metal4 $BX($n) [expr {min($BLO($n) - 0.2, ($BLO($n) + $BHI($n))/2.0 - 2.0)}] [expr {max($BHI($n) + 0.2, ($BLO($n) + $BHI($n))/2.0 + 2.0)}] 0.4
+  # ports labelled on the bus, in the top cell; VNR is an inner net
+  LBL $n metal4 $BX($n) [expr {($BLO($n) + $BHI($n))/2.0}] [expr {$n ne "VNR"}]
+}
+
+# --- inner nets that the benches probe or start: labelled on metal in the top cell
+proc inner {name layer x y} {
+  R $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  LBL $name $layer $x $y 0
+}
+inner XP metal3 50.0 [ty P s X]
+inner XN metal3 50.0 [ty N s X]
+foreach h {P N} i {xhp xhn} {
+  foreach n {GP GN} { inner ${i}_$n metal3 [expr {$HT(x,s,$n) + 0.3}] [ty $h s $n] }
+}
+save sahdsm_int1
+gds write sahdsm_int1.gds
+puts "sahdsm_int1: written [file normalize sahdsm_int1.gds]"
+
+quit -noprompt

@@ -147,24 +147,6 @@ xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xnb4 NXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-* --- estimated wire loads: removed when the block is drawn ---
-Cw_X X VSS 30f $ summing node: Cint array, two switches, four bias capacitors
-Cw_T T VSS 20f $ top plates of Cs, Cdac and two switches
-Cw_OUT OUT VSS 30f $ output across the Cint array to the next stage
-Cw_BS BS VSS 10f $ Cs bottom plate, two switches
-Cw_BD BD VSS 10f $ Cdac bottom plate, two switches
-Cw_GP GP VSS 10f $ PMOS gate, next to the bias capacitors
-Cw_GN GN VSS 10f $ NMOS gate
-Cw_SP SP VSS 5f $ cascode node, local
-Cw_SN SN VSS 5f $ cascode node, local
-Cw_PGA PGA VSS 5f $ bias capacitor plates, local
-Cw_PGB PGB VSS 5f
-Cw_NGA NGA VSS 5f
-Cw_NGB NGB VSS 5f
-Cw_PXA PXA VSS 5f
-Cw_PXB PXB VSS 5f
-Cw_NXA NXA VSS 5f
-Cw_NXB NXB VSS 5f
 .ends sahdsm_int1_half
 
 * ----------------------------------------------------------------- the block
@@ -209,14 +191,4 @@ xf1n C2BN OUTN P1 P1B VDD VSS sahdsm_int1_tgc
 xf2n C2TN VNR P1 P1B VDD VSS sahdsm_int1_tgc
 xf3n C2BN VREF P2 P2B VDD VSS sahdsm_int1_tgc
 xf4n C2TN VBN P2 P2B VDD VSS sahdsm_int1_tgc
-* --- estimated wire loads: removed when the block is drawn ---
-Cw_VNR VNR VSS 30f $ runs to both halves' NMOS refresh switches
-Cw_VBP VBP VSS 20f $ to both halves' PMOS refresh switches
-Cw_VBN VBN VSS 10f
-Cw_VCP VCP VSS 20f $ cascode gates of both halves
-Cw_VCN VCN VSS 20f
-Cw_C2TP C2TP VSS 5f
-Cw_C2TN C2TN VSS 5f
-Cw_C2BP C2BP VSS 5f
-Cw_C2BN C2BN VSS 5f
 .ends sahdsm_int1
