@@ -10,23 +10,26 @@
 #   make review     the review's project benches kept outside CI (switch
 #                   on-resistance, bias reference against supply, int1 noise)
 #                   at the three corners; logs in build/signoff/review.sim.*
+#   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
+#                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
+#   make layout-plot  docs/plots/int1_layout.png from that GDS (KLayout in batch)
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times plots review clean
+.PHONY: all whole test unit signoff times plots review clean layout layout-plot
 
 all: whole
 
-whole:
+whole: layout
 	signoff sim signoff/sahdsm.toml whole --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \
@@ -47,6 +50,15 @@ review:
 	  echo "== $$b at $$c"; \
 	  signoff sim benches/review.toml $$b --corner $$c; \
 	done; done
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sahdsm_int1.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -q "sahdsm_int1: written" build/layout.log || { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=docs/plots/int1_layout.png
 
 clean:
 	rm -rf build
