@@ -34,19 +34,19 @@ csum  vsum 0 12p
 
 * phases, ideal levels (suffix i), then 50 ohm to the block. P1 is high from 1 ns to
 * th - 3 ns of each cycle, P1D 1 ns longer; P2 likewise from th + 1 ns; after ncy
-* pulses P2 is held high from t2s on (a second source in series).
+* pulses P2 is held high from t2s to tend (a second source in series).
 vp1   p1i   0    pulse(0 {vdd} {tr0+1n} 1n 1n {th-4n} {tclk} {ncy+1})
 vp1b  p1bi  0    pulse({vdd} 0 {tr0+1n} 1n 1n {th-4n} {tclk} {ncy+1})
 vp1d  p1di  0    pulse(0 {vdd} {tr0+1n} 1n 1n {th-3n} {tclk} {ncy+1})
 vp1db p1dbi 0    pulse({vdd} 0 {tr0+1n} 1n 1n {th-3n} {tclk} {ncy+1})
 vp2   p2i   p2x  pulse(0 {vdd} {tr0+th+1n} 1n 1n {th-4n} {tclk} {ncy})
-vp2s  p2x   0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd})
+vp2s  p2x   0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend} {vdd} {tend+1n} 0)
 vp2b  p2bi  p2bx pulse({vdd} 0 {tr0+th+1n} 1n 1n {th-4n} {tclk} {ncy})
-vp2bs p2bx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd})
+vp2bs p2bx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend} {-vdd} {tend+1n} 0)
 vp2d  p2di  p2dx pulse(0 {vdd} {tr0+th+1n} 1n 1n {th-3n} {tclk} {ncy})
-vp2ds p2dx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd})
+vp2ds p2dx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend+1n} {vdd} {tend+2n} 0)
 vp2db p2dbi p2dbx pulse({vdd} 0 {tr0+th+1n} 1n 1n {th-3n} {tclk} {ncy})
-vp2dbs p2dbx 0   pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd})
+vp2dbs p2dbx 0   pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend+1n} {-vdd} {tend+2n} 0)
 * D (the comparator's decision, 0 or 1): 1 in even cycles, 0 in odd ones and from cycle
 * ncy on; it changes 3 ns into a cycle, while P1D is high, as the latch's output does
 vd    di    0    pulse(0 1 {tr0+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {(ncy+1)/2})
@@ -96,7 +96,7 @@ xint2 outp outn vref vsum u2p u2n p1 p1b p1d p1db p2 p2b p2d p2db sela selab sel
 .control
 set num_threads=1
 save v(outp) v(outn) v(p2)
-let tstop = tend + 20e-9
+let tstop = tend + 10e-9
 tran 0.1n $&tstop 0 0.25n
 let vd = v(outp) - v(outn)
 let p2 = v(p2)
