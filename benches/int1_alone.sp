@@ -17,7 +17,7 @@
 * Writes int1_alone.txt: vd = v(outp) - v(outn) and p2.
 .param tclk = 195.3125n
 .param th = {tclk/2}
-.param tr0 = 5n
+.param tr0 = 10n
 .param ncy = 5
 .param tstep = {tr0 + ncy*tclk}
 .param tstr = 1u
@@ -34,19 +34,25 @@ csum  vsum 0 12p
 
 * phases, ideal levels (suffix i), then 50 ohm to the block. P1 is high from 1 ns to
 * th - 3 ns of each cycle, P1D 1 ns longer; P2 likewise from th + 1 ns; after ncy
-* pulses P2 is held high from t2s to tend (a second source in series).
+* pulses P2 is held high from t2s to tend (a second source in series). The run starts in
+* phase 2 (a third source, up to tr0 - 2 ns), as the clock generator does with CLK low,
+* so that the operating point finds every capacitor connected as in phase 2.
 vp1   p1i   0    pulse(0 {vdd} {tr0+1n} 1n 1n {th-4n} {tclk} {ncy+1})
 vp1b  p1bi  0    pulse({vdd} 0 {tr0+1n} 1n 1n {th-4n} {tclk} {ncy+1})
 vp1d  p1di  0    pulse(0 {vdd} {tr0+1n} 1n 1n {th-3n} {tclk} {ncy+1})
 vp1db p1dbi 0    pulse({vdd} 0 {tr0+1n} 1n 1n {th-3n} {tclk} {ncy+1})
 vp2   p2i   p2x  pulse(0 {vdd} {tr0+th+1n} 1n 1n {th-4n} {tclk} {ncy})
-vp2s  p2x   0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend} {vdd} {tend+1n} 0)
+vp2s  p2x   p2y  pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend} {vdd} {tend+1n} 0)
+vp2i  p2y   0    pwl(0 {vdd} {tr0-3n} {vdd} {tr0-2n} 0)
 vp2b  p2bi  p2bx pulse({vdd} 0 {tr0+th+1n} 1n 1n {th-4n} {tclk} {ncy})
-vp2bs p2bx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend} {-vdd} {tend+1n} 0)
+vp2bs p2bx  p2by pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend} {-vdd} {tend+1n} 0)
+vp2bi p2by  0    pwl(0 {-vdd} {tr0-3n} {-vdd} {tr0-2n} 0)
 vp2d  p2di  p2dx pulse(0 {vdd} {tr0+th+1n} 1n 1n {th-3n} {tclk} {ncy})
-vp2ds p2dx  0    pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend+1n} {vdd} {tend+2n} 0)
+vp2ds p2dx  p2dy pwl(0 0 {t2s+1n} 0 {t2s+2n} {vdd} {tend+1n} {vdd} {tend+2n} 0)
+vp2di p2dy  0    pwl(0 {vdd} {tr0-2n} {vdd} {tr0-1n} 0)
 vp2db p2dbi p2dbx pulse({vdd} 0 {tr0+th+1n} 1n 1n {th-3n} {tclk} {ncy})
-vp2dbs p2dbx 0   pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend+1n} {-vdd} {tend+2n} 0)
+vp2dbs p2dbx p2dby pwl(0 0 {t2s+1n} 0 {t2s+2n} {-vdd} {tend+1n} {-vdd} {tend+2n} 0)
+vp2dbi p2dby 0   pwl(0 {-vdd} {tr0-2n} {-vdd} {tr0-1n} 0)
 * D (the comparator's decision, 0 or 1): 1 in even cycles, 0 in odd ones and from cycle
 * ncy on; it changes 3 ns into a cycle, while P1D is high, as the latch's output does
 vd    di    0    pulse(0 1 {tr0+3n} 0.2n 0.2n {tclk-0.2n} {2*tclk} {(ncy+1)/2})
