@@ -124,10 +124,13 @@ proc bank {devs sig clk extra joins x0 body} {
     foreach s $DEF($k,sd) { set top [expr {max($top, [lindex $s 3] - $gy)}] }
   }
   set ys [expr {$top + 1.6}]
-  set i 0; foreach n $sig { set TRK(s,$n) [expr {$ys + $i}]; incr i }
+  # "-" in a list is an empty slot: a track's pitch of space beside a sensitive net
+  set i 0; foreach n $sig { if {$n ne "-"} { set TRK(s,$n) [expr {$ys + $i}] }; incr i }
   set TRK(sigtop) [expr {$ys + $i}]
-  set i 0; foreach n $clk { set TRK(c,$n) [expr {-3.0 - $i}]; incr i }
+  set i 0; foreach n $clk { if {$n ne "-"} { set TRK(c,$n) [expr {-3.0 - $i}] }; incr i }
   set TRK(clkbot) [expr {-3.0 - $i}]
+  set sig [lsearch -all -inline -not -exact $sig -]
+  set clk [lsearch -all -inline -not -exact $clk -]
   # track spans
   foreach n $sig { set lo($n) 1e9; set hi($n) -1e9 }
   foreach n $clk { set lo(c$n) 1e9; set hi(c$n) -1e9 }
@@ -370,8 +373,11 @@ set HINV [list \
   [list xmpc $PS "w 8 l 0.5 nf 8 guard 0 topc 0 botc 1" SP OUT VCP i] \
   [list xmnc $NS "w 4 l 0.5 nf 8 guard 0 topc 0 botc 1" OUT SN VCN n] \
   [list xmn  $NS "w 4 l 3 nf 8 guard 0 topc 0 botc 1" VSS SN GN n]]
-set HSIG {VSS VDD VDDI SP SN OUT GP GN PGA PGB NGA NGB VBP VNR PXA PXB NXA NXB VSUM VREF IN1 IN2 BS BD T X}
-set HCLK {GP GN VCP VCN P1 P1B P2 P2B P1D P1DB P2D P2DB DR DRB DG DGB}
+# from the row up: the summing node, top plates, output and stored gates nearest the row
+# (their many device lines stay short; the few lines from the array cross the channel),
+# kept apart by empty slots and by VSUM, a held reference
+set HSIG {X - - T VSUM - OUT - GP - GN - BS BD PGA PGB NGA NGB PXA PXB NXA NXB VBP VNR VREF IN1 IN2 SP SN VSS VDD VDDI}
+set HCLK {GP - GN - VCP VCN P1 P1B P2 P2B P1D P1DB P2D P2DB DR DRB DG DGB}
 
 load sahdsm_int1_half -force
 set ext {}
@@ -514,12 +520,22 @@ foreach k $COLS {
     set h [string index $k 1]
     for {set r 0} {$r < 4} {incr r} {
       set y [expr {$YA + $PY*$r}]
-      tab [expr {$x-0.73}] $y
-      if {$r < 3} { R metal4 [expr {$x+$uq1}] [expr {$y+10}] [expr {$x+$uq2}] [expr {$y+$PY-10}] }
+      if {$r < 3} {
+        # top plates joined across the row gap; bottom plates along the kit's via strips
+        R metal4 [expr {$x-3.73}] [expr {$y+10.5}] [expr {$x+2.27}] [expr {$y+$PY-10.5}]
+        R metal4 [expr {$x+$uq1}] [expr {$y+10}] [expr {$x+$uq2}] [expr {$y+$PY-10}]
+      }
     }
-    # strap over the column, out to the half's side
-    set ye [expr {$h eq "P" ? $YA + 3*$PY + 12.6 : $YA + 12.6}]
-    land $h [expr {$x-0.73}] $ye m5 X
+    # out of the column at its half's end: a tab into the row gap, then metal 5 over the
+    # dummy row (the short way: the strap spans no unit of the column)
+    if {$h eq "P"} {
+      R metal4 [expr {$x-1.73}] [expr {$YA-13.6}] [expr {$x+0.27}] [expr {$YA-10.7}]
+      V4 [expr {$x-0.73}] [expr {$YA-12.6}]
+      land $h [expr {$x-0.73}] [expr {$YA-12.6}] m5 X
+    } else {
+      tab [expr {$x-0.73}] [expr {$YA + 3*$PY}]
+      land $h [expr {$x-0.73}] [expr {$YA + 3*$PY + 12.6}] m5 X
+    }
     set rb [expr {$h eq "P" ? 0 : 3}]
     set yb [btab [expr {$x+8}] [expr {$YA + $PY*$rb}] [expr {$h eq "P" ? -1 : 1}]]
     land $h [expr {$x+8}] $yb m2 OUT
@@ -569,10 +585,11 @@ foreach h {P N} r {-1 4} {
 }
 
 # --- vertical metal-4 buses on the far left: ports and the nets between banks
-set BUS {VSS VDD VDDP VDDN OUTP OUTN INP INN VREF VSUM VBP VNR VBN VCP VCN
+set BUS {VSS VDD VDDP VDDN - OUTP - - OUTN - INP INN VREF VSUM VBP VNR VBN VCP VCN
   P1 P1B P1D P1DB P2 P2B P2D P2DB SELA SELAB SELB SELBB}
 set k 0
-foreach n $BUS { set BX($n) [expr {$XS - 2.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9; incr k }
+foreach n $BUS { if {$n ne "-"} { set BX($n) [expr {$XS - 2.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9 }; incr k }
+set BUS [lsearch -all -inline -not -exact $BUS -]
 proc tobus {x0 y net} {
   global BX BLO BHI
   HW metal3 $y $BX($net) [expr {$x0 + 0.5}]
