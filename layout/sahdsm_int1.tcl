@@ -167,7 +167,7 @@ proc bank {devs sig clk extra joins x0 body} {
       lassign $g a b c e
       set gx [expr {($a + $c)/2.0 + $ox}]
       # a diode: the strip on the gate's net is joined to the gate contact on metal 1
-      if {$gn eq $n1 && [llength $sdl] == 2} {
+      if {$gn eq $n1 && $n0 ne $n1 && [llength $sdl] == 2} {
         lassign [lindex $sdl 1] sa sb sc se
         R metal1 [expr {$sa + $ox - 0.03}] [expr {$e + $oy}] [expr {$sc + $ox + 0.03}] [expr {$sb + $oy + 0.1}]
         R metal1 [expr {$c + $ox - 0.3}] [expr {$b + $oy - 0.03}] [expr {$sc + $ox + 0.03}] [expr {$e + $oy + 0.03}]
@@ -368,16 +368,22 @@ set HSW {
 }
 # the cascoded inverter: input PMOS 16 fingers of 10 um, its cascode 8 of 8 um (n-well on
 # VDDI); NMOS cascode 8 of 4 um, input NMOS 8 of 4 um at L 3 um (substrate)
+# Each input device has a dummy finger of its own size on either side, every terminal on
+# its well's or the substrate's net (LVS drops such shorted dummies).
 set HINV [list \
+  [list dmp1 $PS "w 10 l 0.5 nf 1 guard 0 topc 0 botc 1" VDDI VDDI VDDI i] \
   [list xmp  $PS "w 10 l 0.5 nf 16 guard 0 topc 0 botc 1" VDDI SP GP i] \
+  [list dmp2 $PS "w 10 l 0.5 nf 1 guard 0 topc 0 botc 1" VDDI VDDI VDDI i] \
   [list xmpc $PS "w 8 l 0.5 nf 8 guard 0 topc 0 botc 1" SP OUT VCP i] \
   [list xmnc $NS "w 4 l 0.5 nf 8 guard 0 topc 0 botc 1" OUT SN VCN n] \
-  [list xmn  $NS "w 4 l 3 nf 8 guard 0 topc 0 botc 1" VSS SN GN n]]
+  [list dmn1 $NS "w 4 l 3 nf 1 guard 0 topc 0 botc 1" VSS VSS VSS n] \
+  [list xmn  $NS "w 4 l 3 nf 8 guard 0 topc 0 botc 1" VSS SN GN n] \
+  [list dmn2 $NS "w 4 l 3 nf 1 guard 0 topc 0 botc 1" VSS VSS VSS n]]
 # from the row up: the summing node, top plates, output and stored gates nearest the row
 # (their many device lines stay short; the few lines from the array cross the channel),
 # kept apart by empty slots and by VSUM, a held reference
 set HSIG {X - - T VSUM - OUT - GP - GN - BS BD PGA PGB NGA NGB PXA PXB NXA NXB VBP VNR VREF IN1 IN2 SP SN VSS VDD VDDI}
-set HCLK {GP - GN - VCP VCN P1 P1B P2 P2B P1D P1DB P2D P2DB DR DRB DG DGB}
+set HCLK {GP - GN - VCP VCN VDDI VSS P1 P1B P2 P2B P1D P1DB P2D P2DB DR DRB DG DGB}
 
 load sahdsm_int1_half -force
 set ext {}
@@ -385,7 +391,7 @@ foreach h {P N} { foreach l [landings $h] { lappend ext [lrange $l 0 1] } }
 # the bias capacitors' lines (below) land at x 287..290 and 431..434
 foreach n {NXA NGA PXA PGA} x {287 288 289 290} { lappend ext [list $n $x] }
 foreach n {PGB PXB NGB NXB} x {431 432 433 434} { lappend ext [list $n $x] }
-bank [concat [tgrow $HSW] $HINV] $HSIG $HCLK $ext {GP GN} 2.0 {n VSS p VDD i VDDI}
+bank [concat [tgrow $HSW] $HINV] $HSIG $HCLK $ext {GP GN VDDI VSS} 2.0 {n VSS p VDD i VDDI}
 array set HT [array get TRK]
 # bias capacitors beside the array: row a (PMOS Cb, sets A and B), row b (NMOS Cb)
 set ya [expr {$HT(sigtop) + 14.0}]
