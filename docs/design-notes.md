@@ -111,3 +111,53 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - `int1_gain` read 78.0 dB instead of 81.4 dB and missed the ±0.65 V figure: with the
   default tolerance the summing node carried about 10 µV of numerical noise against
   170 µV of swing. The deck sets `reltol = 1e-4`.
+
+## The first integrator drawn
+The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built by
+`make layout`; its checks are `signoff/int1.toml`. Failures met while drawing it:
+
+- What: the capacitor rows (bias capacitors, decoupling) first alternated plain and
+  mirrored units so that facing sides met strip to strip or plate to plate on metal 4;
+  `signoff extract` found 10 capacitors where the schematic has 4.
+  Cause: each gap joins only one plate that way, so every other pair of units kept its
+  top plates (or its bottom plates) apart.
+  Fix: all units of a row drawn alike, bottom plates joined on metal 3 between units,
+  top plates by a metal-5 bar; the extraction then matched.
+- What: Magic's DRC refused the metal-5 vias placed on the MIM top plates ("can't
+  overlap those layers").
+  Cause: the kit's MIM cell draws its top-plate metal 4 as the capacitor's own contact
+  layer; a via 4 on it is a contact on a contact across the hierarchy.
+  Fix: each top plate reaches metal 5 through a metal-4 tab beyond the capacitor, in the
+  gap between rows.
+- What: metal-1 spacing errors at the source/drain vias of the 0.15 um switches, and, once
+  their vias were staggered, at the 0.5 um wide cascode-bias diode.
+  Cause: side-by-side via pads on strips 0.27 um apart; the stagger then put a via of the
+  diode's short strip onto its gate contact's metal.
+  Fix: the stagger only where strips are closer than 0.6 um; a diode's strip joined to its
+  gate contact on metal 1 (the same net).
+- What: `int1_alone` (int1 alone with sources) read 4.7 % settling error at ff_hot, while
+  `int1_step` read 0.005 % on the same extracted int1.
+  Cause: the deck began with every phase low, so the operating point left the
+  common-mode feedback capacitors and the bias plates floating; VNR started near −0.2 V,
+  VBN near 0.15 V, and the loop was still recovering at the step.
+  Fix: the deck starts in phase 2, as the clock generator does with CLK low: 0.0079 /
+  0.0148 / 0.0064 % at tt / ss_cold / ff_hot (`signoff sim signoff/int1.toml int1_alone`,
+  extracted).
+- What: the wiring on the summing node read 161 fF in the first extraction (X of the P
+  half, Magic's capacitance extraction, less the plate overlap below), against the plan's
+  50 fF; each output about 280 fF.
+  Cause: the X track lay at the top of the signal channel, so ten switch lines crossed
+  the whole channel to reach it; the X straps ran over every unit of their columns; tracks
+  beside X, the outputs and the stored gates were other signals at 1 um pitch.
+  Fix (partial): X, T, OUT and the stored gates moved to the tracks nearest the devices,
+  with empty slots beside them; Cint columns joined on metal 4 with one short metal-5
+  exit: 120 fF on X. The rest is the plates' own edges to the substrate (about 50 fF
+  estimated) and the X track's length across the common-centroid columns (about 190 um).
+  Each output's figure is mostly its 16 bottom plates to the substrate (about 170 fF),
+  which the bottom-plate-to-output choice puts on the low-impedance side on purpose. The
+  plan's 50 fF is not met as measured; the figure stays open.
+- Note (not a failure): Magic's sky130 extraction counts metal 4 over metal 3 inside
+  every MIM unit as a parasitic (84 aF/um², about 41 fF a 1 pF unit, 718 fF across Cint of
+  one half), since its MIM layers do not shield the two metals from each other. It
+  stands in parallel with every unit alike (about 4 %), so the ratios Cs : Cdac : Cint and
+  the gate dividers are unchanged; the extracted figures include it.
