@@ -28,7 +28,18 @@
 * refreshed during P2 (other plate to VSUM on P2, gate plate to the bias level on P2D);
 * set B the other way round.
 *
-* Figures: schematic with the estimated wire loads below, trim code 8, each run with
+* Drawn: layout/sahdsm_int1.tcl (signoff/int1.toml: DRC, LVS, extraction). The input PMOS
+* devices sit on VDDI (VDDP, VDDN), each half's in its own n-well; the switch PMOS and the
+* replica on VDD in another: LVS keeps the three supplies apart. Figures on the extracted
+* int1 (Magic's capacitance extraction; `signoff sim signoff/sahdsm.toml BENCH --corner C`,
+* benches as written, trim code 8): int1_step settle_err_pct 0.0110 (tt), 0.0329
+* (ss_cold); int1_cm cm_err 22.0 mV, inverter current 40.4 / 40.9 uA a half, 160 uW (tt,
+* an earlier drawing of the same circuit: tracks reordered since); the CI run's figures at
+* every corner are in the README. `signoff sim signoff/int1.toml int1_alone` (int1 alone,
+* sources for phases and bias, int2 as load): settle_err 0.0079 / 0.0148 / 0.0064 % at
+* tt / ss_cold / ff_hot (an earlier drawing, before the tracks were reordered).
+*
+* Figures before the drawing: schematic with estimated wire loads (since removed), trim code 8, each run with
 * `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
 * bias, DAC selects and int2 as load), with the NMOS Cb at 2 pF; after the NMOS Cb went to
 * 2.5 pF, int1_step and int1_cm were run again at tt only (settle_err 0.0020 %, cm_err
@@ -47,7 +58,10 @@
 * int1_noise (estimate from .noise, benches/int1_noise.sp, NMOS Cb 2.5 pF), tt / ss_cold /
 * ff_hot: flicker in band 7.92 / 6.96 / 8.64 uV, inverter thermal folded 5.44 / 4.02 /
 * 6.68 uV, all of int1 folded 11.3 / 9.5 / 12.9 uV at the input; gate-to-summing-node
-* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78.
+* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78. Rewritten in drawn units,
+* still with the estimated wire loads: int1_step settle_err 0.0020 % at tt (NMOS Cb as five
+* 0.5 pF units); int1_noise at ff_hot, NMOS Cb as 1 + 1 + 0.5 pF: gate-to-summing-node
+* ratio PMOS 0.796, NMOS 0.775 (schematic).
 
 * ----------------------------------------------------------------- switches (own sizes)
 * Transmission gate, low-threshold, W 6/12: input, DAC VREF and gate-side bias switches
