@@ -33,11 +33,11 @@
 * replica on VDD in another: LVS keeps the three supplies apart. Figures on the extracted
 * int1 (Magic's capacitance extraction; `signoff sim signoff/sahdsm.toml BENCH --corner C`,
 * benches as written, trim code 8): int1_step settle_err_pct 0.0110 (tt), 0.0329
-* (ss_cold); int1_cm cm_err 22.0 mV, inverter current 40.4 / 40.9 uA a half, 160 uW (tt,
-* an earlier drawing of the same circuit: tracks reordered since); the CI run's figures at
-* every corner are in the README. `signoff sim signoff/int1.toml int1_alone` (int1 alone,
-* sources for phases and bias, int2 as load): settle_err 0.0079 / 0.0148 / 0.0064 % at
-* tt / ss_cold / ff_hot (an earlier drawing, before the tracks were reordered).
+* (ss_cold); int1_cm cm_err 19.6 mV, inverter current 41.2 / 41.7 uA a half, 163 uW (tt);
+* the CI run's figures at every corner are in the README. `signoff run signoff/int1.toml`
+* (int1 alone, sources for phases and bias, int2 as load): settle_err 0.0060 / 0.0127 /
+* 0.0042 % at tt / ss_cold / ff_hot. Magic counts metal 4 over metal 3 inside each MIM
+* unit as about 4 % more capacitance in parallel with every unit alike (design notes).
 *
 * Figures before the drawing: schematic with estimated wire loads (since removed), trim code 8, each run with
 * `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
