@@ -151,11 +151,13 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   beside X, the outputs and the stored gates were other signals at 1 um pitch.
   Fix (partial): X, T, OUT and the stored gates moved to the tracks nearest the devices,
   with empty slots beside them; Cint columns joined on metal 4 with one short metal-5
-  exit: 120 fF on X. The rest is the plates' own edges to the substrate (about 50 fF
-  estimated) and the X track's length across the common-centroid columns (about 190 um).
-  Each output's figure is mostly its 16 bottom plates to the substrate (about 170 fF),
-  which the bottom-plate-to-output choice puts on the low-impedance side on purpose. The
-  plan's 50 fF is not met as measured; the figure stays open.
+  exit: 120 fF on X (124 fF for the N half), 76 fF of it to VSS. What remains was not
+  taken apart further: the X track runs about 245 um across the common-centroid columns
+  in each half's channel, and the straps, landings, jumpers and the five X switches'
+  own lines add to it. Each output's figure (282 / 302 fF) is mostly its 16 bottom plates
+  on metal 3 to the substrate (about 170 fF by Magic's area and perimeter values), which
+  the bottom-plate-to-output choice puts on the low-impedance side on purpose. The plan's
+  50 fF is not met as measured; the figure stays open.
 - Note (not a failure): Magic's sky130 extraction counts metal 4 over metal 3 inside
   every MIM unit as a parasitic (84 aF/um², about 41 fF a 1 pF unit, 718 fF across Cint of
   one half), since its MIM layers do not shield the two metals from each other. It
