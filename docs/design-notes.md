@@ -142,7 +142,8 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   VBN near 0.15 V, and the loop was still recovering at the step.
   Fix: the deck starts in phase 2, as the clock generator does with CLK low: 0.0079 /
   0.0148 / 0.0064 % at tt / ss_cold / ff_hot (`signoff sim signoff/int1.toml int1_alone`,
-  extracted).
+  extracted, the drawing of then); the final drawing reads 0.0060 / 0.0127 / 0.0042 %
+  (`signoff run signoff/int1.toml`).
 - What: the wiring on the summing node read 161 fF in the first extraction (X of the P
   half, Magic's capacitance extraction, less the plate overlap below), against the plan's
   50 fF; each output about 280 fF.
