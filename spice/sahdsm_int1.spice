@@ -28,7 +28,18 @@
 * refreshed during P2 (other plate to VSUM on P2, gate plate to the bias level on P2D);
 * set B the other way round.
 *
-* Figures: schematic with the estimated wire loads below, trim code 8, each run with
+* Drawn: layout/sahdsm_int1.tcl (signoff/int1.toml: DRC, LVS, extraction). The input PMOS
+* devices sit on VDDI (VDDP, VDDN), each half's in its own n-well; the switch PMOS and the
+* replica on VDD in another: LVS keeps the three supplies apart. Figures on the extracted
+* int1 (Magic's capacitance extraction; `signoff sim signoff/sahdsm.toml BENCH --corner C`,
+* benches as written, trim code 8): int1_step settle_err_pct 0.0110 (tt), 0.0329
+* (ss_cold); int1_cm cm_err 19.6 mV, inverter current 41.2 / 41.7 uA a half, 163 uW (tt);
+* the CI run's figures at every corner are in the README. `signoff run signoff/int1.toml`
+* (int1 alone, sources for phases and bias, int2 as load): settle_err 0.0060 / 0.0127 /
+* 0.0042 % at tt / ss_cold / ff_hot. Magic counts metal 4 over metal 3 inside each MIM
+* unit as about 4 % more capacitance in parallel with every unit alike (design notes).
+*
+* Figures before the drawing: schematic with estimated wire loads (since removed), trim code 8, each run with
 * `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
 * bias, DAC selects and int2 as load), with the NMOS Cb at 2 pF; after the NMOS Cb went to
 * 2.5 pF, int1_step and int1_cm were run again at tt only (settle_err 0.0020 %, cm_err
@@ -47,7 +58,10 @@
 * int1_noise (estimate from .noise, benches/int1_noise.sp, NMOS Cb 2.5 pF), tt / ss_cold /
 * ff_hot: flicker in band 7.92 / 6.96 / 8.64 uV, inverter thermal folded 5.44 / 4.02 /
 * 6.68 uV, all of int1 folded 11.3 / 9.5 / 12.9 uV at the input; gate-to-summing-node
-* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78.
+* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78. Rewritten in drawn units,
+* still with the estimated wire loads: int1_step settle_err 0.0020 % at tt (NMOS Cb as five
+* 0.5 pF units); int1_noise at ff_hot, NMOS Cb as 1 + 1 + 0.5 pF: gate-to-summing-node
+* ratio PMOS 0.796, NMOS 0.775 (schematic).
 
 * ----------------------------------------------------------------- switches (own sizes)
 * Transmission gate, low-threshold, W 6/12: input, DAC VREF and gate-side bias switches
@@ -80,7 +94,10 @@ xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.
 
 * ----------------------------------------------------------------- one half
 * IN1 = own input (sampled on P1D), IN2 = other input (P2D); DR = DAC select to VREF,
-* DG = DAC select to VSS. Unit MIM 31.47 x 31.47 um = 2.0 pF.
+* DG = DAC select to VSS. Drawn units: MIM 22.21 x 22.21 um = 1.0 pF (Magic's MIM generator
+* takes at most 30 um a side) and 15.66 x 15.66 um = 0.5 pF; each capacitor keeps its value
+* (2 pF as two 1 pF units; the NMOS Cb, 2.5 pF, as two 1 pF units and one 0.5 pF unit, so
+* that each bias capacitor is one row of three units beside the array).
 .subckt sahdsm_int1_half IN1 IN2 VREF VSUM OUT X P1 P1B P1D P1DB P2 P2B P2D P2DB
 + DR DRB DG DGB VBP VNR VCN VCP VDD VSS VDDI
 * sampling and DAC
@@ -90,62 +107,60 @@ xd1  BD VREF DR DRB VDD VSS sahdsm_int1_tgl $ DAC VREF level: mid-rail, lvt
 xd0  BD VSS DG DGB VDD VSS sahdsm_int1_tgs $ DAC VSS level
 xt1  T VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ top plate reference, opens before bottom plates
 xt2  T X P2 P2B VDD VSS sahdsm_int1_tgx $ top plate to summing node, in the loop
-xcs  T BS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cs = 2 pF: kT/C (plan section 5) and a1
-xcd  T BD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cdac = Cs: full-scale feedback = VREF
-* Cint = 16 pF as eight units (a1 = 2 Cs / Cint = 0.25); top plate on the summing node
-xci1 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 1 of 8
-xci2 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 2 of 8
-xci3 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 3 of 8
-xci4 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 4 of 8
-xci5 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 5 of 8
-xci6 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 6 of 8
-xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 7 of 8
-xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cint unit 8 of 8
+xcs1 T BS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs = 2 pF as two 1 pF units: kT/C (plan section 5) and a1
+xcs2 T BS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs unit 2 of 2
+xcd1 T BD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cdac = Cs (two units): full-scale feedback = VREF
+xcd2 T BD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cdac unit 2 of 2
+* Cint = 16 pF as sixteen 1 pF units (a1 = 2 Cs / Cint = 0.25); top plate on the summing node
+xci1 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 1 of 16
+xci2 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 2 of 16
+xci3 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 3 of 16
+xci4 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 4 of 16
+xci5 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 5 of 16
+xci6 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 6 of 16
+xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 7 of 16
+xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 8 of 16
+xci9 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 9 of 16
+xci10 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 10 of 16
+xci11 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 11 of 16
+xci12 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 12 of 16
+xci13 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 13 of 16
+xci14 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 14 of 16
+xci15 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 15 of 16
+xci16 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 16 of 16
 * cascoded inverter, 40 uA at code 8 (set by VBP through the PMOS bias capacitors)
 xmp  SP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=183.3 ps=183.3 $ 80 um2 as one 16-finger device (one mismatch draw of its full area), alpha 0.84; gm/Id ~16: larger gm share, settling
 xmpc OUT VCP SP VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=74.3 ps=74.3 $ cascode, low Vdsat for +0.31 V swing at 1.7 V
 xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ cascode, low Vdsat for -0.31 V swing
 xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=3 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ 96 um2, alpha 0.78; long L: low flicker current, smaller gm share (R3)
 * PMOS bias capacitors: set A (service P1, refresh P2), set B (service P2, refresh P1)
-xcpa PGA PXA sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF: alpha = Cb/(Cb+Cgate) >= 0.75 (R3)
+xcpa1 PGA PXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2 pF as two units: alpha = Cb/(Cb+Cgate) >= 0.75 (R3)
+xcpa2 PGA PXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 2
 xpa1 PGA GP P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xpa2 PXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xpa3 PGA VBP P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VBP, opens last
 xpa4 PXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM, opens first
-xcpb PGB PXB sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ Cb = 2 pF, set B
+xcpb1 PGB PXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2 pF, set B, unit 1 of 2
+xcpb2 PGB PXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 2
 xpb1 PGB GP P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xpb2 PXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xpb3 PGB VBP P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VBP
 xpb4 PXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
 * NMOS bias capacitors, refreshed to VNR
-xcna NGA NXA sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3)
+xcna1 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2.5 pF, set A: alpha_n >= 0.75 at ff_hot (0.735 with 2 pF, int1_noise, R3); two 1 pF units and one 0.5 pF unit
+xcna2 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 3 (1 pF)
+xcna3 NGA NXA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 3 (0.5 pF)
 xna1 NGA GN P1 P1B VDD VSS sahdsm_int1_tgl $ gate side in service
 xna2 NXA X P1 P1B VDD VSS sahdsm_int1_tgs $ X side in service
 xna3 NGA VNR P2D P2DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xna4 NXA VSUM P2 P2B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-xcnb NGB NXB sky130_fd_pr__cap_mim_m3_1 w=35.18 l=35.18 $ Cb = 2.5 pF, set B
+xcnb1 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb = 2.5 pF, set B; two 1 pF units and one 0.5 pF unit
+xcnb2 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cb unit 2 of 3 (1 pF)
+xcnb3 NGB NXB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cb unit 3 of 3 (0.5 pF)
 xnb1 NGB GN P2 P2B VDD VSS sahdsm_int1_tgl $ gate side in service
 xnb2 NXB X P2 P2B VDD VSS sahdsm_int1_tgs $ X side in service
 xnb3 NGB VNR P1D P1DB VDD VSS sahdsm_int1_tgl $ gate side to VNR
 xnb4 NXB VSUM P1 P1B VDD VSS sahdsm_int1_tgs $ X side to VSUM
-* --- estimated wire loads: removed when the block is drawn ---
-Cw_X X VSS 30f $ summing node: Cint array, two switches, four bias capacitors
-Cw_T T VSS 20f $ top plates of Cs, Cdac and two switches
-Cw_OUT OUT VSS 30f $ output across the Cint array to the next stage
-Cw_BS BS VSS 10f $ Cs bottom plate, two switches
-Cw_BD BD VSS 10f $ Cdac bottom plate, two switches
-Cw_GP GP VSS 10f $ PMOS gate, next to the bias capacitors
-Cw_GN GN VSS 10f $ NMOS gate
-Cw_SP SP VSS 5f $ cascode node, local
-Cw_SN SN VSS 5f $ cascode node, local
-Cw_PGA PGA VSS 5f $ bias capacitor plates, local
-Cw_PGB PGB VSS 5f
-Cw_NGA NGA VSS 5f
-Cw_NGB NGB VSS 5f
-Cw_PXA PXA VSS 5f
-Cw_PXB PXB VSS 5f
-Cw_NXA NXA VSS 5f
-Cw_NXB NXB VSS 5f
 .ends sahdsm_int1_half
 
 * ----------------------------------------------------------------- the block
@@ -167,9 +182,11 @@ xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.
 xdp  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5: VSG = VSG(cascode) + ~0.2 V
 xdn  VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/10: VGS = VGS(cascode) + ~0.3 V
 * decoupling: each refresh draws charge from the bias node
-xkbp VBP VDD sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF to VDD: VSG held against supply
+xkbp1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 pF to VDD as two units: VSG held against supply
+xkbp2 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ unit 2 of 2
 xkcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
-xkbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF
+xkbn1 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 2 pF as two units
+xkbn2 VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ unit 2 of 2
 xkcn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF
 * common-mode feedback onto the stored NMOS bias, in discrete time: Cc2 is charged to
 * (VREF - VBN) in P2 and laid between each output and VNR in P1 (outputs hold), so VNR moves
@@ -188,14 +205,4 @@ xf1n C2BN OUTN P1 P1B VDD VSS sahdsm_int1_tgc
 xf2n C2TN VNR P1 P1B VDD VSS sahdsm_int1_tgc
 xf3n C2BN VREF P2 P2B VDD VSS sahdsm_int1_tgc
 xf4n C2TN VBN P2 P2B VDD VSS sahdsm_int1_tgc
-* --- estimated wire loads: removed when the block is drawn ---
-Cw_VNR VNR VSS 30f $ runs to both halves' NMOS refresh switches
-Cw_VBP VBP VSS 20f $ to both halves' PMOS refresh switches
-Cw_VBN VBN VSS 10f
-Cw_VCP VCP VSS 20f $ cascode gates of both halves
-Cw_VCN VCN VSS 20f
-Cw_C2TP C2TP VSS 5f
-Cw_C2TN C2TN VSS 5f
-Cw_C2BP C2BP VSS 5f
-Cw_C2BN C2BN VSS 5f
 .ends sahdsm_int1
