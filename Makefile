@@ -14,6 +14,8 @@
 #   make crossings  each block's shortest bench at the crossings of the
 #                   specification's ranges (benches/crossings.toml), and trim at
 #                   the two passive crossings; logs in build/signoff/crossings.sim.*
+#   make crossings-extracted  int1_step and int1_cm on the extracted int1 at the two
+#                   passive crossings (benches/crossings_extracted.toml)
 #   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
 #                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
 #   make layout-plot  docs/plots/int1_layout.png from that GDS (KLayout in batch)
@@ -23,7 +25,7 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times plots review crossings clean layout layout-plot
+.PHONY: all whole test unit signoff times plots review crossings crossings-extracted clean layout layout-plot
 
 all: whole
 
@@ -72,6 +74,13 @@ crossings:
 	  echo "== trim at $$c (no mismatch samples)"; \
 	  signoff sim benches/crossings.toml trim --corner $$c --samples 0; \
 	done
+
+# int1_step and int1_cm on the extracted int1 at the two passive crossings
+crossings-extracted: layout
+	@set -e; for c in $(TRIM_CORNERS); do for b in int1_step int1_cm; do \
+	  echo "== $$b at $$c (extracted int1)"; \
+	  signoff sim benches/crossings_extracted.toml $$b --corner $$c; \
+	done; done
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:

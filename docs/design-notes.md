@@ -257,3 +257,25 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   one half), since its MIM layers do not shield the two metals from each other. It
   stands in parallel with every unit alike (about 4 %), so the ratios Cs : Cdac : Cint and
   the gate dividers are unchanged; the extracted figures include it.
+
+## int1 settling on the extracted layout at ff_hot_rchigh
+- What: `int1_step` on the extracted int1 at the passive crossing ff_hot_rchigh (ff,
+  1.9 V, 85 C, res and cap high; `signoff sim benches/crossings_extracted.toml int1_step
+  --corner ff_hot_rchigh`) read settle_err 0.115 % against the row's 0.1 %; the same
+  bench on the schematic (drawn units, no wire loads, `--schematic`) read 0.031 %. At
+  ss_cold_rclow the extracted int1 read 0.0013 %, and `int1_cm` 20.6 / 17.4 mV at the two
+  passive crossings.
+- Cause: the bench runs at trim code 8, and the high resistor leaves the untrimmed
+  inverter current at about 34 uA a half (40 nominal); the settling is linear (the error
+  falls with tau about 11 ns from 20 ns into phase 2 on), so the lower gm and the larger
+  capacitors of that corner stretch it, and the extraction adds its loads on top. Adding
+  the extracted wiring of X (120 fF) and of each output (250 fF) to the schematic moved
+  0.031 % to 0.050 % (scratch runs at the same corner: X alone 0.035 %, outputs alone
+  0.044 %); the rest of the step to 0.115 % was not separated by a run (candidates: the
+  extraction's MIM plate overlap, about 4 % on every unit, the stored gates' wiring, the
+  devices' drawn junctions).
+- Fix: none in this landing. With the trim sources at code 13, the code that `trim`
+  chose at this crossing (the product's state there), the extracted int1 read 0.062 %:
+  the row is met, the stretch row (0.05 %) is not. The case is listed in
+  `signoff/pending` with these records; the levers left are the inverter current's
+  margin and the wiring of X and the outputs (`int1_wiring` in `signoff/pending`).
