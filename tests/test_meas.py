@@ -331,6 +331,76 @@ def test_mean_over_cycles_known_average():
         meas.mean_over_cycles(t, i, p1, 8, 5)
 
 
+def spiky_record(n_cycles=12, spike_w=0.1e-9, peak=50e-3, base=40e-6):
+    """A supply current as the simulator writes it: points 1 ns apart between
+    the edges, and at 0.3 ns after each clock rise a triangular spike of
+    `spike_w` at its base, drawn by three points only (narrower than any
+    uniform grid of the window). Returns t, i, p1 and the charge of a spike."""
+    coarse = np.arange(0, n_cycles * T, 1e-9)
+    rises = [10e-9 + k * T for k in range(n_cycles - 1)]
+    spikes = [r + 0.3e-9 + 0.37e-9 * (k % 3) for k, r in enumerate(rises)]
+    extra = []
+    for s in spikes:
+        extra += [s - spike_w / 2, s, s + spike_w / 2]
+        coarse = coarse[np.abs(coarse - s) > spike_w]     # the spike's own points only
+    # the clock's edges as the simulator resolves them
+    for r in rises:
+        extra += [r - 0.25e-9, r + 0.25e-9, r + W - 0.25e-9, r + W + 0.25e-9]
+    t = np.unique(np.concatenate((coarse, extra)))
+    i = np.full_like(t, base)
+    for s in spikes:
+        i[np.isclose(t, s, rtol=0, atol=1e-15)] += peak
+    p1 = clock(t, rises, [W] * len(rises))
+    return t, i, p1, 0.5 * peak * spike_w
+
+
+def test_mean_over_cycles_spikes_narrower_than_any_grid():
+    # 200 cycles, as in `whole`: a uniform grid of 20 001 points is 1.95 ns
+    # apart, twenty times the spikes' width
+    t, i, p1, q = spiky_record(n_cycles=204)
+    rises = [r for r, _ in meas.clock_pulses(t, p1)]
+    m = meas.mean_over_cycles(t, i, p1, 2, 200)
+    expect = 40e-6 + 200 * q / (rises[202] - rises[2])   # 40 uA + 12.8 uA
+    assert m == pytest.approx(expect, rel=1e-6)
+    # the spikes are a quarter of the mean: a factor of 2 on them is far outside
+    assert m - 40e-6 == pytest.approx(12.8e-6, rel=1e-2)
+    # resampling onto 20 001 uniform points, as before, misses them by far
+    grid = np.linspace(rises[2], rises[202], 20001)
+    old = np.trapezoid(np.interp(grid, t, i), grid) / (rises[202] - rises[2])
+    assert abs(old - expect) > 0.1 * (expect - 40e-6)
+
+
+def test_window_mean_interpolates_only_the_ends():
+    # uneven points on a ramp y = t (in ns): the mean over [a, b] is (a + b) / 2
+    t = np.array([0.0, 0.7, 1.0, 3.2, 3.3, 8.0, 10.0]) * 1e-9
+    y = t * 1e9
+    assert meas.window_mean(t, y, 0.5e-9, 9.1e-9) == pytest.approx(4.8, rel=1e-12)
+    # a step between two points: the mean weighs each side by its time
+    y2 = np.where(t < 3.25e-9, 0.0, 2.0)
+    # (y jumps between 3.2 and 3.3 ns: trapezoid on those points)
+    expect = (2.0 * (8.0 - 3.3) + 1.0 * 0.1) / (8.0 - 1.0)
+    assert meas.window_mean(t, y2, 1.0e-9, 8.0e-9) == pytest.approx(expect, rel=1e-12)
+
+
+def test_window_mean_outside_or_empty_fails():
+    t = np.linspace(0, 10e-9, 11)
+    y = np.ones_like(t)
+    with pytest.raises(meas.MeasError, match="outside"):
+        meas.window_mean(t, y, 1e-9, 11e-9)
+    with pytest.raises(meas.MeasError, match="empty window"):
+        meas.window_mean(t, y, 5e-9, 5e-9)
+
+
+def test_current_command_on_spiky_record(tmp_path, capsys):
+    t, i, p1, q = spiky_record()
+    f = write(tmp_path, ["time", "ivddp", "p1"], [t, i, p1])
+    assert meas.main(["current", f, "--signal", "ivddp", "--skip", "2", "--cycles", "5",
+                      "--name", "iinv_ua"]) == 0
+    out = capsys.readouterr().out
+    val = float(out.split(" = ")[1])
+    assert val == pytest.approx(40 + 5 * q / (5 * T) * 1e6, rel=2e-3)
+
+
 def test_startup_settle_time_known():
     t = np.arange(0, 60e-6, 1e-9)
     n = int(59e-6 / T)

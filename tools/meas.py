@@ -214,9 +214,7 @@ def mean_over_last_cycle(t, y, clk, when):
     if len(edges) < 2:
         raise MeasError(f"{len(edges)} falling clock edges before "
                         f"{when*1e9:.1f} ns: need a whole cycle")
-    t0, t1 = edges[-2], edges[-1]
-    grid = np.linspace(t0, t1, 2001)
-    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+    return window_mean(t, y, edges[-2], edges[-1])
 
 
 def cm_error(t, vcm, clocks, t_step, target):
@@ -291,16 +289,33 @@ def corrected_density(bits, u1, x, start, n, a1):
     return abs(est - x) * 100.0
 
 
+def window_mean(t, y, t0, t1):
+    """Mean of y over [t0, t1] by a trapezoid on the record's own points.
+
+    The simulator's points are uneven: dense on the clock edges, where the
+    supply current has its sub-nanosecond spikes, sparse between them. Only
+    the window's two ends are interpolated; every point inside is used as it
+    is, so a spike narrower than any uniform grid is integrated in full (a
+    resampled grid coarser than the spike aliases it)."""
+    if not t0 < t1:
+        raise MeasError(f"empty window {t0:.4g} to {t1:.4g} s")
+    y0 = value_at(t, y, t0)
+    y1 = value_at(t, y, t1)
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([y0], y[inside], [y1]))
+    return float(np.trapezoid(yw, tw) / (t1 - t0))
+
+
 def mean_over_cycles(t, y, clk, first, count):
     """Mean of y over `count` whole clock cycles, from the rising edge number
-    `first` (0-based) of clk to rising edge number first + count."""
+    `first` (0-based) of clk to rising edge number first + count, on the
+    record's own points (window_mean)."""
     rises = [r for r, _ in clock_pulses(t, clk)]
     if first < 0 or count < 1 or first + count > len(rises) - 1:
         raise MeasError(f"need rising edges {first}..{first + count}, "
                         f"record has {len(rises)}")
-    t0, t1 = rises[first], rises[first + count]
-    grid = np.linspace(t0, t1, 20001)
-    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+    return window_mean(t, y, rises[first], rises[first + count])
 
 
 def worst(values, nominal):
