@@ -5,7 +5,9 @@
 #   make test       CI's check: the measurement tests, then `signoff run` on
 #                   every configuration in signoff/ (only a last line of
 #                   SIGNOFF PASS is signed off)
-#   make times      each bench's wall time per corner from the last signoff run
+#   make times      each bench's wall time per corner from the last signoff run of
+#                   every configuration in signoff/, its planted faults included,
+#                   and the total in bench core-minutes
 #   make plots      the README's plots (docs/plots/*.png) from the last signoff run
 #   make review     the review's project benches kept outside CI (switch
 #                   on-resistance, bias reference against supply, int1 noise)
@@ -35,7 +37,7 @@ signoff:
 test: unit signoff
 
 times:
-	$(PYTHON) tools/bench_times.py build/signoff/sahdsm
+	$(PYTHON) tools/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/sahdsm

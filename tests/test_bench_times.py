@@ -58,3 +58,47 @@ def test_run_without_start_file_fails(tmp_path):
     (d / "run.log").write_text("")
     with pytest.raises(ValueError):
         bench_times.collect(str(tmp_path / "out"))
+
+
+def test_faults_are_collected(tmp_path):
+    out = tmp_path / "out"
+    make_run(out / "spec" / "int1_cm" / "tt", 0.0, 60.0)
+    make_run(out / "faults" / "cmfb" / "run" / "spec" / "int1_cm" / "tt", 100.0, 130.0)
+    make_run(out / "faults" / "cmfb" / "run" / "spec" / "int1_cm" / "ff_hot", 200.0, 245.0)
+    t = bench_times.collect(str(out))
+    assert t[("int1_cm", "tt")][0] == pytest.approx(60.0)
+    assert t[("cmfb/int1_cm", "tt")][0] == pytest.approx(30.0)
+    assert t[("cmfb/int1_cm", "ff_hot")][0] == pytest.approx(45.0)
+
+
+def test_command_bench_start_file(tmp_path):
+    d = tmp_path / "out" / "spec" / "trim" / "tt"
+    make_run(d, 0.0, 10.0)
+    os.remove(d / "run.sp")
+    p = d / "command.log.cmd"
+    p.write_text("")
+    os.utime(p, (2.0, 2.0))
+    assert bench_times.collect(str(tmp_path / "out"))[("trim", "tt")][0] == pytest.approx(8.0)
+
+
+def test_total_over_two_configurations(tmp_path, capsys):
+    a, b = tmp_path / "a", tmp_path / "b"
+    make_run(a / "spec" / "whole" / "tt", 0.0, 600.0)          # 10 min
+    make_run(b / "spec" / "int1_row" / "tt", 0.0, 120.0)       # 2 min
+    make_run(b / "faults" / "f" / "run" / "spec" / "int1_row" / "tt", 0.0, 180.0)  # 3 min
+    assert bench_times.main(["x", str(a), str(b)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    subtotals = [float(l.split()[-1]) for l in out if l.startswith("subtotal")]
+    assert subtotals == [pytest.approx(10.0), pytest.approx(5.0)]
+    assert out[-1].startswith("all configurations")
+    assert float(out[-1].split()[-1]) == pytest.approx(15.0)
+    # either order gives the same total
+    assert bench_times.main(["x", str(b), str(a)]) == 0
+    assert float(capsys.readouterr().out.splitlines()[-1].split()[-1]) == pytest.approx(15.0)
+
+
+def test_one_missing_configuration_fails(tmp_path, capsys):
+    a = tmp_path / "a"
+    make_run(a / "spec" / "whole" / "tt", 0.0, 600.0)
+    assert bench_times.main(["x", str(a), str(tmp_path / "int1")]) == 2
+    assert "no spec folder" in capsys.readouterr().err

@@ -1,23 +1,28 @@
 #!/usr/bin/env python3
-"""Each bench's wall time per corner from a `signoff run` (review R4).
+"""Each bench's wall time per corner from `signoff run`, over one or more
+configurations, with the planted faults' runs (review R4).
 
 A run leaves one folder per bench, corner and mismatch sample under
 OUT/spec/BENCH/CORNER[/SAMPLE]/, holding the deck it ran (run.sp, or the
-command's log for a command bench) and what the run wrote. A run's wall time
-is read from the files' modification times: from the earliest file the sign-off
-wrote before starting (run.log.cmd, run.sp, cells.spice) to the newest file in
-the folder. Samples of one bench and corner are summed (the core time they
-took) and their count printed.
+command's log for a command bench) and what the run wrote. A planted fault
+reruns its row in a copy of the project, with its own run under
+OUT/faults/NAME/run/spec/BENCH/CORNER/; those runs are listed as bench
+`NAME/BENCH` and counted too. A run's wall time is read from the files'
+modification times: from the earliest file the sign-off wrote before starting
+(run.log.cmd, run.sp, cells.spice, command.log.cmd) to the newest file in the
+folder. Samples of one bench and corner are summed (the core time they took,
+each simulation being one thread) and their count printed.
 
-    python3 tools/bench_times.py build/signoff/sahdsm
+    python3 tools/bench_times.py build/signoff/sahdsm build/signoff/int1
 
-Fails when the folder holds no bench run.
+prints a table per configuration with its subtotal, then the total over all of
+them in bench core-minutes. Fails when a folder named holds no bench run.
 """
 
 import os
 import sys
 
-START_FILES = ("run.log.cmd", "run.sp", "cells.spice")
+START_FILES = ("run.log.cmd", "run.sp", "cells.spice", "command.log.cmd")
 
 
 def run_seconds(folder):
@@ -34,46 +39,70 @@ def is_run(folder):
     return any(os.path.isfile(os.path.join(folder, n)) for n in START_FILES)
 
 
+def _subdirs(folder):
+    return [n for n in sorted(os.listdir(folder)) if os.path.isdir(os.path.join(folder, n))]
+
+
+def collect_spec(spec, prefix=""):
+    """{(prefix + bench, corner): (seconds, runs)} for every run under a spec folder."""
+    times = {}
+    for bench in _subdirs(spec):
+        bdir = os.path.join(spec, bench)
+        for corner in _subdirs(bdir):
+            cdir = os.path.join(bdir, corner)
+            runs = [cdir] if is_run(cdir) else [
+                os.path.join(cdir, s) for s in _subdirs(cdir) if is_run(os.path.join(cdir, s))]
+            if not runs:
+                continue
+            times[(prefix + bench, corner)] = (sum(run_seconds(r) for r in runs), len(runs))
+    return times
+
+
 def collect(out):
-    """{(bench, corner): (seconds, runs)} for every run under out/spec."""
+    """{(bench, corner): (seconds, runs)} for every run of one configuration:
+    its benches under out/spec and its planted faults' runs under
+    out/faults/NAME/run/spec (bench named NAME/BENCH)."""
     spec = os.path.join(out, "spec")
     if not os.path.isdir(spec):
         raise ValueError(f"{out}: no spec folder (no signoff run there)")
-    times = {}
-    for bench in sorted(os.listdir(spec)):
-        bdir = os.path.join(spec, bench)
-        if not os.path.isdir(bdir):
-            continue
-        for corner in sorted(os.listdir(bdir)):
-            cdir = os.path.join(bdir, corner)
-            if not os.path.isdir(cdir):
-                continue
-            runs = [cdir] if is_run(cdir) else [
-                os.path.join(cdir, s) for s in sorted(os.listdir(cdir))
-                if os.path.isdir(os.path.join(cdir, s)) and is_run(os.path.join(cdir, s))]
-            if not runs:
-                continue
-            times[(bench, corner)] = (sum(run_seconds(r) for r in runs), len(runs))
+    times = collect_spec(spec)
+    faults = os.path.join(out, "faults")
+    if os.path.isdir(faults):
+        for name in _subdirs(faults):
+            fspec = os.path.join(faults, name, "run", "spec")
+            if os.path.isdir(fspec):
+                times.update(collect_spec(fspec, prefix=f"{name}/"))
     if not times:
         raise ValueError(f"{out}: no bench run found")
     return times
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: bench_times.py OUT_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        times = collect(argv[1])
-    except (ValueError, OSError) as e:
-        print(f"bench_times: {e}", file=sys.stderr)
-        return 2
-    print(f"{'bench':<14} {'corner':<12} {'runs':>4} {'minutes':>8}")
+def table(out, times):
+    """Lines of one configuration's table and its subtotal in seconds."""
+    lines = [f"== {out}", f"{'bench':<40} {'corner':<12} {'runs':>4} {'minutes':>8}"]
     total = 0.0
     for (bench, corner), (sec, n) in sorted(times.items()):
         total += sec
-        print(f"{bench:<14} {corner:<12} {n:>4} {sec/60:8.1f}")
-    print(f"{'all runs (core-minutes)':<32} {total/60:8.1f}")
+        lines.append(f"{bench:<40} {corner:<12} {n:>4} {sec/60:8.1f}")
+    lines.append(f"{'subtotal (core-minutes)':<58} {total/60:8.1f}")
+    return lines, total
+
+
+def main(argv):
+    if len(argv) < 2:
+        print("usage: bench_times.py OUT_FOLDER [OUT_FOLDER ...]", file=sys.stderr)
+        return 2
+    lines, total = [], 0.0
+    try:
+        for out in argv[1:]:
+            part, sec = table(out, collect(out))
+            lines += part
+            total += sec
+    except (ValueError, OSError) as e:
+        print(f"bench_times: {e}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    print(f"{'all configurations (bench core-minutes)':<58} {total/60:8.1f}")
     return 0
 
 
