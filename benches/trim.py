@@ -13,9 +13,12 @@ section 6):
 At the typical corner (1.8 V, 27 C) runs 3 and 4 are the same runs as 3 and 1.
 
 Each figure is the worse of the two halves' distance from Inom, in % of Inom.
-Currents are the drain currents of the halves' PMOS input devices, means over
-whole clock cycles of a transient (tools/meas.py) from the stored state of
-benches/whole_ic.inc.
+Currents are the currents into int1's VDDP and VDDN (each feeds only its half's
+inverter: input device and cascode), read through 0 V ammeters at the bench's
+level (benches/trim_body.sp), so that an extracted int1, whose devices are
+renumbered, is read as the schematic is. Each is a mean over whole clock cycles
+of a transient (tools/meas.py, a trapezoid on the simulator's own points) from
+the stored state of benches/whole_ic.inc.
 Each run is a plain ngspice deck: the sign-off's header and netlist, the
 corner's parameters, then benches/trim_body.sp. Exits non-zero when any run
 or measurement fails.
@@ -29,12 +32,13 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import meas  # noqa: E402
 
-# the drain currents of int1's two PMOS input devices (schematic device names)
-IP = "@m.xdut.xint1.xhp.xmp.msky130_fd_pr__pfet_01v8[id]"
-IN = "@m.xdut.xint1.xhn.xmp.msky130_fd_pr__pfet_01v8[id]"
+# the currents into int1's P-half and N-half inverter supplies (benches/trim_body.sp)
+IP = "i(vinvp)"
+IN = "i(vinvn)"
 INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 5)
 SETTLE_CYCLES = 30      # cycles before the mean is taken
 MEAN_CYCLES = 10        # cycles averaged
+TMAX = "1n"             # time step cap
 
 
 def env(name):
@@ -60,11 +64,11 @@ def run(code, vdd, temp, tag):
 .include {ROOT}/benches/trim_body.sp
 .control
 set num_threads=1
-save {IP} {IN} v(xdut.p1)
-tran 0.5n {stop:.6e} 0 1n uic
-let ip = abs({IP})
-let in = abs({IN})
-let p1 = v(xdut.p1)
+save {IP} {IN} v(xdut.xcore.p1)
+tran 0.5n {stop:.6e} 0 {TMAX} uic
+let ip = {IP}
+let in = {IN}
+let p1 = v(xdut.xcore.p1)
 set wr_singlescale
 set wr_vecnames
 wrdata {out} ip in p1

@@ -8,16 +8,17 @@
 .param xin = 0.25
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1
 .include benches/whole_body.sp
+xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
 .include benches/whole_ic.inc
 
 .control
 set num_threads=1
-save v(bs) v(inps) v(inns) v(xdut.u1p) v(xdut.u1n) v(vref) v(vrefs) v(xdut.p1) v(vdd) i(vdd) i(vrefs)
-tran 0.2n 43.5u 0 0.5n uic
+save v(bs) v(inps) v(inns) v(xdut.xcore.u1p) v(xdut.xcore.u1n) v(vref) v(vrefs) v(xdut.xcore.p1) v(vdd) i(vdd) i(vrefs)
+tran 0.2n 43.5u 0 5n uic
 let bsig = v(bs)
 let vin = v(inps) - v(inns)
-let u1 = v(xdut.u1p) - v(xdut.u1n)
-let p1 = v(xdut.p1)
+let u1 = v(xdut.xcore.u1p) - v(xdut.xcore.u1n)
+let p1 = v(xdut.xcore.p1)
 let idd = -i(vdd)
 let iref = -i(vrefs)
 let vddv = v(vdd)

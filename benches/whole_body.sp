@@ -1,5 +1,7 @@
-* whole_body: the circuit of the `whole` bench, shared by benches/whole.sp and by the
-* generator of its initial state (benches/whole_ic_gen.sp, tools/whole_ic.py).
+* whole_body: the sources of the `whole` bench, shared by benches/whole.sp, by the
+* generator of its initial state (benches/whole_ic_gen.sp, tools/whole_ic.py) and by the
+* trim bench (benches/trim_body.sp). Each including deck places the modulator as xdut,
+* with the core at xdut.xcore, where the stored state benches/whole_ic.inc puts its nodes.
 * Every analog block as transistors (top `sahdsm`), the real clock generator, bias,
 * integrators, comparator and DAC selects. INP/INN through 1 kohm each from a DC source
 * (x FS: INP - INN = x VREF around 0.9 V), CLK at 5.12 MHz with 1 ns edges through
@@ -23,4 +25,3 @@ vt1 t1 0 {b1*vdd}
 vt2 t2 0 {b2*vdd}
 vt3 t3 0 {b3*vdd}
 cbs   bs    0 10f
-xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm

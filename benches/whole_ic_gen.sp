@@ -6,6 +6,7 @@
 .param xin = 0.25
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1
 .include benches/whole_body.sp
+xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
 .control
 set num_threads=1
 let tstop = 150*195.3125e-9

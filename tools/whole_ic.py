@@ -5,8 +5,16 @@ Runs benches/whole_ic_gen.sp (the `whole` circuit from zero charge for 150
 clock cycles at the typical corner) through `signoff sim` as a simulator, reads
 every node voltage at the run's last point from its ASCII raw file, and writes
 one `.ic` line per node of the modulator and of the bench's resistor-fed
-nodes. Nodes driven straight by a source, and internal device nodes (names
-with '#'), are left out.
+nodes. Internal device nodes (names with '#') are left out.
+
+The nodes driven straight by a source (VDD, the reference, the inputs, the
+clock and trim bits of benches/whole_body.sp) get an `.ic` too, written as the
+source's own expression, so that they hold the including deck's supply, input
+and code. Without them a run with `uic` takes every such node as 0 V when it
+sets the capacitors' initial voltages: each capacitor to VDD (decoupling, PMOS
+junctions and gates) then starts with VDD too little across it, and the first
+time point puts VBP at 2.5 V and turns int1's inverters off for about 20
+cycles (docs/design-notes.md).
 
     python3 tools/whole_ic.py            # runs the generator deck (about 10 min)
     python3 tools/whole_ic.py --raw FILE # only converts an existing raw file
@@ -25,6 +33,19 @@ CONFIG = os.path.join("build", "dev", "whole_ic.toml")
 RUN_DIR = os.path.join(ROOT, "build", "signoff", "whole_ic.sim.whole_ic_gen", "spec",
                        "whole_ic_gen", "tt")
 BENCH_NODES = {"vref", "inp", "inn", "clk", "bs"}
+# the sources of benches/whole_body.sp, node: the source's value (keep in step with it);
+# the clock source is low at t = 0 and rises at 5 ns
+SOURCE_NODES = {
+    "vdd": "{vdd}",
+    "vrefs": "{vref}",
+    "inps": "{0.9 + xin*vref/2}",
+    "inns": "{0.9 - xin*vref/2}",
+    "clks": "0",
+    "t0": "{b0*vdd}",
+    "t1": "{b1*vdd}",
+    "t2": "{b2*vdd}",
+    "t3": "{b3*vdd}",
+}
 
 
 def read_last_point(path):
@@ -81,6 +102,11 @@ def main():
             raise SystemExit(f"whole_ic: the generator run wrote no {raw} (signoff sim rc {rc})")
     names, vals = read_last_point(raw)
     t_end = vals[names.index("time")]
+    have = {node_of(a) or a for a in names} | {a[2:-1] for a in names if a.startswith("v(")}
+    missing = [n for n in SOURCE_NODES if n not in have]
+    if missing:
+        raise SystemExit(f"whole_ic: source nodes {missing} are not in {raw}: "
+                         "SOURCE_NODES no longer matches benches/whole_body.sp")
     rows = sorted((n, v) for n, v in ((node_of(a), b) for a, b in zip(names, vals)) if n)
     if len(rows) < 50:
         raise SystemExit(f"whole_ic: only {len(rows)} nodes found in {raw}")
@@ -90,6 +116,9 @@ def main():
         f.write(f"* t = {t_end*1e6:.4f} us (150 clock cycles, CLK low, phase 2) of the run\n")
         f.write("* benches/whole_ic_gen.sp at tt from zero charge (schematic, estimated wire loads).\n")
         f.write("* Regenerate after a circuit change that moves the stored bias.\n")
+        f.write("* The source-driven nodes first, at their sources' values (tools/whole_ic.py says why).\n")
+        for n, expr in SOURCE_NODES.items():
+            f.write(f".ic v({n})={expr}\n")
         for n, v in rows:
             f.write(f".ic v({n})={v:.6g}\n")
     print(f"whole_ic: {len(rows)} nodes written to {os.path.relpath(OUT, ROOT)}")
