@@ -453,6 +453,66 @@ def test_startup_unsettled_fails():
         meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3)
 
 
+def creep_record(stop, creep=4e-3, tau_slow=12e-6, ripple=1.0e-3):
+    """A start-up as the bench sees it: the common mode rises to 0.9 V with a
+    4 us time constant, then creeps the last `creep` with a slow one (the
+    stored bias), rippling with the bit pattern. Its converged level is
+    0.9 V exactly."""
+    t = np.arange(0, stop, 1e-9)
+    n = int((stop - 1e-6) / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    rip = ripple * np.sign(np.sin(2 * np.pi * t / (4 * T) + 0.3))
+    vcm = 0.9 - (0.5 - creep) * np.exp(-t / 4e-6) - creep * np.exp(-t / tau_slow) + rip
+    return t, vcm, p1
+
+
+def test_converged_level_known():
+    # samples of a + b exp(-(t - t_last)/tau): the level, the distance to go
+    # and tau come back
+    te = np.linspace(10e-6, 40e-6, 150)
+    s = 0.9 - 3e-3 * np.exp(-(te - te[-1]) / 10e-6)
+    a, b, tau = meas.converged_level(te, s, 10e-6, 5e-4)
+    assert a == pytest.approx(0.9, abs=2e-5)
+    assert b == pytest.approx(-3e-3, rel=0.02)
+    assert tau == pytest.approx(10e-6, rel=0.05)
+    # falling to its level the same: the sign of b follows
+    a, b, _ = meas.converged_level(te, 1.8 - s, 10e-6, 5e-4)
+    assert a == pytest.approx(0.9, abs=2e-5) and b == pytest.approx(3e-3, rel=0.02)
+
+
+def test_converged_level_flat_tail_is_its_mean():
+    te = np.linspace(10e-6, 40e-6, 150)
+    s = 0.9 + 0.2e-3 * np.sign(np.sin(np.arange(150) * np.pi / 2 + 0.3))
+    a, b, _ = meas.converged_level(te, s, 10e-6, 5e-4)
+    assert b == 0.0 and a == pytest.approx(float(np.mean(s)))
+
+
+def test_converged_level_linear_creep_fails():
+    te = np.linspace(10e-6, 40e-6, 150)
+    with pytest.raises(meas.MeasError, match="no level in reach"):
+        meas.converged_level(te, 0.9 + 100.0 * (te - 10e-6), 10e-6, 5e-4)   # 0.1 mV/us
+    with pytest.raises(meas.MeasError, match="samples"):
+        meas.converged_level(te, 0.9 + 0 * te, 39.9e-6, 5e-4)
+
+
+def test_startup_slow_creep_against_converged_level():
+    # the fast part enters 5 mV of 0.9 V at 4 us ln(0.496/1e-3)-ish; the creep
+    # keeps the samples low: against the converged level (0.9 V) the time is
+    # where 0.496 e^(-t/4us) + 4 mV e^(-t/12us) falls below 5 mV (the ripple
+    # moves it by a cycle or two); a 40 us record and a 60 us one agree
+    grid = np.arange(0, 60e-6, 1e-9)
+    env = 0.496 * np.exp(-grid / 4e-6) + 4e-3 * np.exp(-grid / 12e-6)
+    expect = grid[np.nonzero(env > 5e-3)[0][-1]]
+    for stop in (40e-6, 60e-6):
+        t, vcm, p1 = creep_record(stop)
+        st = meas.settle_time(t, vcm, p1, 0.0, 5e-3)
+        assert st == pytest.approx(expect, abs=4 * T)
+    # a record cut at 25 us still has more than band/2 to go: it fails
+    t, vcm, p1 = creep_record(25e-6, creep=12e-3, tau_slow=20e-6, ripple=0.2e-3)
+    with pytest.raises(meas.MeasError, match="not settled"):
+        meas.settle_time(t, vcm, p1, 0.0, 5e-3)
+
+
 # ---------------------------------------------------------------- trim
 
 def test_trim_code_known_and_clipped():

@@ -342,18 +342,65 @@ def trim_code(i8, inom, step=0.025, mid=8, top=15):
     return min(top, max(0, code))
 
 
+def converged_level(te, s, t_from, floor):
+    """The level that samples s (taken at times te) approach, extrapolated
+    from those at te >= t_from by a least-squares fit of
+
+        s = a + b exp(-(te - te_last) / tau)
+
+    with tau on a grid from 1/50 to 4 times the fitted span. Returns (a, b,
+    tau): a is the converged level, b the distance still to go at the last
+    sample. A tail whose fitted change over the span is below `floor` (the
+    ripple) is taken as converged at its mean (b = 0). A tail that is still
+    moving and fits best with the longest tau (a creep with no level in
+    reach) fails."""
+    sel = te >= t_from
+    x, y = te[sel], s[sel]
+    if x.size < 12:
+        raise MeasError(f"only {x.size} samples after {t_from*1e6:.2f} us to extrapolate from")
+    span = float(x[-1] - x[0])
+
+    def fit(taus):
+        best = None
+        for k, tau in enumerate(taus):
+            a_mat = np.vstack([np.ones_like(x), np.exp(-(x - x[-1]) / tau)]).T
+            coef = np.linalg.lstsq(a_mat, y, rcond=None)[0]
+            res = float(np.sum((a_mat @ coef - y) ** 2))
+            if best is None or res < best[0]:
+                best = (res, k, float(coef[0]), float(coef[1]), float(tau))
+        return best
+
+    taus = np.geomspace(span / 50, 4 * span, 200)
+    _, k, a, b, tau = fit(taus)
+    if 0 < k < len(taus) - 1:        # refine between the grid's neighbours
+        _, _, a, b, tau = fit(np.geomspace(taus[k - 1], taus[k + 1], 41))
+    change = abs(b) * (math.exp(span / tau) - 1.0)
+    if change < floor:
+        return float(np.mean(y)), 0.0, tau
+    if k == len(taus) - 1:
+        raise MeasError(f"not settled by the end: the tail still moves {change*1e3:.2f} mV "
+                        f"over {span*1e6:.1f} us with no level in reach")
+    return a, b, tau
+
+
 def settle_time(t, v, clk, t0, band):
     """Time from t0 until v, sampled at each falling edge of clk, enters and
     stays within +-band of its final value.
 
-    The final value is the mean of the last quarter of the samples (a common
-    mode that ripples with the bitstream's pattern has no single last value).
-    Settled by the end means both: the last quarter lies within band/2 of that
-    mean (ripple), and the means of its two halves differ by at most band/4
-    (no drift left); else the run is too short and the measurement fails."""
+    The final value is first the mean of the last quarter of the samples (a
+    common mode that ripples with the bitstream's pattern has no single last
+    value). Settled by the end means: the last quarter lies within band/2 of
+    that mean (ripple), and the means of its two halves differ by at most
+    band/4 (no drift left); else the run is too short and the measurement
+    fails. A slow creep can pass both, so the final value is then checked
+    against the converged level, extrapolated from every sample after the
+    first estimate of the settling time (converged_level): the run fails if
+    the samples still have more than band/2 to go, and the settling time is
+    taken against the converged level."""
     edges = [f for f in falling_edges(t, clk) if f > t0]
     if len(edges) < 8:
         raise MeasError(f"only {len(edges)} samples after start")
+    te = np.array(edges)
     s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
     tail = s[-max(4, len(s) // 4):]
     final = float(np.mean(tail))
@@ -365,11 +412,21 @@ def settle_time(t, v, clk, t0, band):
     if abs(drift) > band / 4:
         raise MeasError(f"not settled by the end: last quarter drifts "
                         f"{drift*1e3:.2f} mV between its halves")
-    outside = np.nonzero(np.abs(s - final) > band)[0]
-    if outside.size == 0:
-        return edges[0] - t0
-    last = outside[-1]
-    return edges[last + 1] - t0
+
+    def entered(level):
+        outside = np.nonzero(np.abs(s - level) > band)[0]
+        if outside.size == 0:
+            return 0
+        if outside[-1] + 1 >= len(s):
+            raise MeasError("not settled by the end: the last sample is outside the band")
+        return int(outside[-1] + 1)
+
+    first = entered(final)
+    level, togo, _ = converged_level(te, s, te[first], band / 10)
+    if abs(togo) > band / 2:
+        raise MeasError(f"not settled by the end: {togo*1e3:.2f} mV still to go to the "
+                        f"converged level {level*1e3:.2f} mV")
+    return edges[entered(level)] - t0
 
 
 # ---------------------------------------------------------------- command line
