@@ -36,9 +36,15 @@ import meas  # noqa: E402
 IP = "i(vinvp)"
 IN = "i(vinvn)"
 INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 5)
-SETTLE_CYCLES = 30      # cycles before the mean is taken
+# Cycles before the mean is taken. The stored state is that of 1.8 V and 27 C: a run
+# there starts at its operating point (the current is within its cycle-to-cycle spread
+# from the second cycle on), while a run at the corner's supply and temperature starts
+# with the stored gate levels of 1.8 V and 27 C and needs about 20 cycles for the bias
+# refresh to bring the current to its level (docs/design-notes.md).
+SETTLE_27C = 8
+SETTLE_CORNER = 24
 MEAN_CYCLES = 10        # cycles averaged
-TMAX = "1n"             # time step cap
+TMAX = "5n"             # time step cap (a before-and-after comparison with 1 ns)
 
 
 def env(name):
@@ -48,13 +54,13 @@ def env(name):
     return v
 
 
-def run(code, vdd, temp, tag):
+def run(code, vdd, temp, tag, settle):
     """One transient at (code, vdd, temp); returns the two halves' mean
-    inverter currents in uA."""
+    inverter currents in uA over MEAN_CYCLES after `settle` cycles."""
     d = env("SIGNOFF_DIR")
     bits = [(code >> k) & 1 for k in range(4)]
     out = f"trim_{tag}.txt"
-    stop = (SETTLE_CYCLES + MEAN_CYCLES + 1.5) * 195.3125e-9
+    stop = (settle + MEAN_CYCLES + 1.5) * 195.3125e-9
     deck = f"""* trim run {tag}: code {code}, {vdd} V, {temp} C
 .include {env("SIGNOFF_HEADER")}
 .include {env("SIGNOFF_NETLIST")}
@@ -86,7 +92,7 @@ wrdata {out} ip in p1
         raise SystemExit(f"trim: ngspice failed in run {tag} (see {log})")
     tab = meas.read_wrdata(os.path.join(d, out))
     t, p1 = tab["time"], meas.column(tab, "p1")
-    return [meas.mean_over_cycles(t, meas.column(tab, h), p1, SETTLE_CYCLES, MEAN_CYCLES) * 1e6
+    return [meas.mean_over_cycles(t, meas.column(tab, h), p1, settle, MEAN_CYCLES) * 1e6
             for h in ("ip", "in")]
 
 
@@ -95,14 +101,14 @@ def main():
     temp = float(env("SIGNOFF_TEMP"))
     typical = abs(vdd - 1.8) < 1e-9 and abs(temp - 27) < 1e-9
     try:
-        i8 = run(8, 1.8, 27, "code8_27c")
+        i8 = run(8, 1.8, 27, "code8_27c", SETTLE_27C)
         code = meas.trim_code(sum(i8) / 2, INOM_UA)
-        i_ver = run(code, 1.8, 27, "trimmed_27c") if code != 8 else i8
+        i_ver = run(code, 1.8, 27, "trimmed_27c", SETTLE_27C) if code != 8 else i8
         if typical:
             i_corner, i_untrim = i_ver, i8
         else:
-            i_corner = run(code, vdd, temp, "trimmed_corner")
-            i_untrim = run(8, vdd, temp, "code8_corner")
+            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_CORNER)
+            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_CORNER)
     except meas.MeasError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 2

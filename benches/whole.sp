@@ -1,9 +1,12 @@
 * whole: the whole modulator on transistors, DC input +0.25 FS (benches/whole_body.sp)
-* Every node starts from benches/whole_ic.inc, the state of the same circuit after 150
+* Every node starts from benches/whole_ic.inc, the state of the same circuit after 400
 * cycles from zero charge at tt (plan section 5, review R4): the stored bias and common
 * mode need not build up again in every run; the `startup` bench shows the start from
 * zero charge. tools/meas.py counts decisions over 200 cycles after 20 settling cycles
-* (post command) and prints the state-corrected density beside the density (R5).
+* (post command) and prints the state-corrected density beside the density (R5), and
+* the power as a trapezoid on the simulator's own points. The time step is left to the
+* simulator between clock edges up to a 5 ns cap (a before-and-after comparison with the
+* 0.5 ns cap: docs/design-notes.md).
 * Written: whole.txt (bsig, vin, u1, vrefi, p1, supply currents and voltages).
 .param xin = 0.25
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1
