@@ -4,10 +4,12 @@
 * stored bias must refresh itself up from nothing: settle_us is the time from the
 * supply ramp until the first integrator's output common mode enters and stays within
 * 5 mV of its final value, read at the end of every phase 1 (tools/meas.py startup).
-* The run lasts 60 us: the common mode still creeps by about +1 mV between 30 and 50 us
-* (tt), so a shorter run would read its final value low and settle_us early
-* (docs/design-notes.md); the time step is left to the simulator between clock edges
-* (cap 5 ns, chosen by a before-and-after comparison with the 1 ns cap).
+* The run lasts 60 us and the time step is capped at 1 ns: the common mode still creeps
+* by about +1 mV between 30 and 50 us (tt), and at ss_cold a run cut at 40 us is still
+* moving by 3 mV with no level in reach; caps of 2 and 5 ns changed the bit pattern's
+* common-mode ripple and moved settle_us by 3 cycles or left it unreadable
+* (docs/design-notes.md). tools/meas.py checks the final value against the converged
+* level extrapolated from the tail.
 * Also printed, as means over the last 5 us: Iref (the current of the bias block's
 * reference resistor), the currents into int1's P-half and N-half inverter supplies
 * (VDDP, VDDN of the core: input device and cascode of each half, read through the 0 V
@@ -36,7 +38,7 @@ xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs vddp vddn sahdsm_core
 .control
 set num_threads=1
 save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) i(vdd) i(vinvp) i(vinvn) @r.xdut.xbias.xr1.rbody[i]
-tran 0.5n 60u 0 5n uic
+tran 0.5n 60u 0 1n uic
 let vcm = (v(xdut.u1p) + v(xdut.u1n))/2
 let p1 = v(xdut.p1)
 let vddv = v(vdd)
