@@ -111,3 +111,73 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - `int1_gain` read 78.0 dB instead of 81.4 dB and missed the ±0.65 V figure: with the
   default tolerance the summing node carried about 10 µV of numerical noise against
   170 µV of swing. The deck sets `reltol = 1e-4`.
+
+## Supply power read low by resampling
+- What: `whole` at tt read power_uw = 306.0 µW where a trapezoid on the simulator's own
+  points of the same record reads 321.0 µW; a run with a 0.2 ns step cap read 398 µW.
+- Cause: `tools/meas.py` `mean_over_cycles` resampled the current onto 20 001 uniform
+  points (1.95 ns apart over 200 cycles) before integrating; the supply current's spikes
+  at the clock edges are narrower than that grid and were caught or missed by where the
+  grid fell, so the figure followed the step size.
+- Fix: the mean is a trapezoid on the simulator's own points, interpolated only at the
+  window's two ends (`window_mean`, also used for the common-mode target of `int1_cm`),
+  with a test whose spikes are 0.1 ns wide against a 1.95 ns grid and whose mean is
+  known. The same record then reads 321.0 µW; records with step caps of 0.5, 2, 5 and
+  20 ns read 321.0, 320.9, 319.8 and 320.0 µW (bench runs at tt, schematic).
+
+## The stored state started with the supply at 0 V
+- What: `whole` and `trim` start from `benches/whole_ic.inc` with `uic`, yet the supply
+  power of `whole` rose from 112 µW in the first cycle to 300 µW only after 20 cycles,
+  and `trim` read int1's inverter current at 0.1 µA in the first cycles, 17 µA over
+  cycles 2 to 12, and 40 µA only after about 25 cycles. A probe run read VBP at 2.54 V
+  and a PMOS gate at 2.07 V at the first time point, where the stored values are 0.81 V.
+- Cause: the generator left out the nodes driven straight by a source (VDD, the
+  reference, inputs, clock and trim bits). With `uic` ngspice takes a node without an
+  `.ic` as 0 V when it sets each capacitor's initial voltage, so every capacitor to VDD
+  (decoupling, PMOS gates and junctions) started with VDD too little across it, and the
+  nodes on it jumped by VDD at the first time point. A two-capacitor deck shows the same.
+- Fix: `tools/whole_ic.py` writes an `.ic` for each source-driven node as its source's
+  own expression (`{vdd}`, `{vref}`, the input and code levels), and fails when the
+  generator's record lacks one of them. `whole` at tt then reads 303 to 308 µW from its
+  first cycle on, and the trim currents sit within their cycle-to-cycle spread from the
+  second cycle at 1.8 V and 27 C. The 30 settling cycles of `trim` and the 20 of
+  `whole` had hidden it.
+
+## The stored state was taken before the bias had converged
+- What: with the restore mended, `trim` at tt still read the mean of the two halves
+  0.6 µA (1.5 %) lower over cycles 8 to 18 than over 30 to 40, and the VDD power of
+  `whole` rose by 1 % through its 200-cycle window.
+- Cause: the stored state was the circuit 150 cycles (29 µs) after a start from zero
+  charge, and the common mode and stored bias still creep for about 45 µs after it
+  (`startup` at tt: +2.6 mV between 15 and 45 µs).
+- Fix: the generator runs 400 cycles (78 µs), at the 5 ns step cap of `whole`.
+
+## Start-up: larger step caps and a shorter run moved settle_us
+- What: `startup` with its time step capped at 5 ns instead of 1 ns printed no figure
+  ("last quarter spreads 4.36 mV"); with 2 ns it read 10.91 µs against 10.32 µs at 1 ns
+  (tt, both read with the converged-level check below), three clock cycles apart. Cut
+  at 40 µs, the run at ss_cold is still creeping (the check fails: 3.1 mV over 33 µs
+  with no level in reach); at tt a 40 µs cut read 9.93 µs against 10.13 µs over 60 µs
+  (the tail-mean measurement).
+- Cause: at x = 0 the loop's bit pattern sets how much int1's output common mode
+  ripples (0.3 to 4 mV from one 5 µs stretch to the next), and a coarser time step
+  changes the pattern's history, so the samples near the band's edge move; the stored
+  bias and VSUM creep for about 45 µs, 50 µs at ss_cold.
+- Fix: none as a speed-up: the bench keeps 60 µs and a 1 ns cap. The measurement takes
+  the final value as the converged level, fitted to every sample after the first
+  estimate of the settling time as a + b exp(-t/tau), and fails when more than half the
+  band is still to go or when the tail creeps with no level in reach (tests with a slow
+  creep, a flat tail and a linear creep).
+
+## Trim currents: the window's position against the bit pattern
+- What: the mean inverter current of one half over 10 cycles moves by up to ±1.2 µA
+  (3 % of 40 µA) with the window's start, in runs settled to 0.1 µA; the two halves of
+  one window differ by up to 2.3 µA while their mean moves by 0.2 µA.
+- Cause: each cycle's mean current is about 31 or 42 µA (tt, code 8), in a pattern that
+  repeats every 4 cycles at tt and is irregular at ss and ff (read from the trim
+  records at x = 0), so a 10-cycle window holds a part of a period; the P and N halves
+  are in opposite phase.
+- Fix: not changed: the figure keeps its definition (the worse half over 10 cycles).
+  It is the resolution of iq_err_pct and untrimmed_err_pct, about ±3 %, and the
+  comparisons below are judged against it; the code prediction uses the two halves'
+  mean, which moves by 0.2 µA.
