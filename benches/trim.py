@@ -36,15 +36,12 @@ import meas  # noqa: E402
 IP = "i(vinvp)"
 IN = "i(vinvn)"
 INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 5)
-# Cycles before the mean is taken. The stored state is that of the typical process at
-# 1.8 V and 27 C: a run there (the tt corner and its mismatch samples) starts at its
-# operating point, and its two halves' mean current is within 0.2 uA of its level from
-# the second cycle on. A run of another process, supply or temperature starts from the
-# typical stored levels, and its current still moves by about 1 uA (2.5 %) between
-# cycles 16 and 30 at ff_hot: those runs keep the 30 cycles they had
+# Cycles before the mean is taken. The stored state is that of `whole` (x = 0.25, the
+# typical process at 1.8 V and 27 C); at x = 0 the two halves' mean current still rises
+# by about 0.12 uA a cycle over the first 8 cycles at tt, and at ff_hot it moves by
+# about 1 uA between cycles 16 and 30: every run keeps its 30 cycles
 # (docs/design-notes.md).
-SETTLE_STORED = 8
-SETTLE_OTHER = 30
+SETTLE_CYCLES = 30
 MEAN_CYCLES = 10        # cycles averaged
 TMAX = "5n"             # time step cap (a before-and-after comparison with 1 ns)
 
@@ -102,16 +99,15 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
     typical = abs(vdd - 1.8) < 1e-9 and abs(temp - 27) < 1e-9
-    settle_27c = SETTLE_STORED if env("SIGNOFF_PROCESS") == "tt" else SETTLE_OTHER
     try:
-        i8 = run(8, 1.8, 27, "code8_27c", settle_27c)
+        i8 = run(8, 1.8, 27, "code8_27c", SETTLE_CYCLES)
         code = meas.trim_code(sum(i8) / 2, INOM_UA)
-        i_ver = run(code, 1.8, 27, "trimmed_27c", settle_27c) if code != 8 else i8
+        i_ver = run(code, 1.8, 27, "trimmed_27c", SETTLE_CYCLES) if code != 8 else i8
         if typical:
             i_corner, i_untrim = i_ver, i8
         else:
-            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_OTHER)
-            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_OTHER)
+            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_CYCLES)
+            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_CYCLES)
     except meas.MeasError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 2
