@@ -181,3 +181,16 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
   It is the resolution of iq_err_pct and untrimmed_err_pct, about ±3 %, and the
   comparisons below are judged against it; the code prediction uses the two halves'
   mean, which moves by 0.2 µA.
+
+## Trim runs not shortened
+- What: with the stored state mended and taken after 400 cycles, `trim` at tt with 8
+  settling cycles instead of 30 read I8 = 39.46 µA (the two halves' mean) and chose code
+  9, where 30 cycles read about 39.9 µA and code 8; over cycles 1 to 8 the mean still
+  rose by about 0.12 µA a cycle. At ff_hot (runs from the stored state of the typical
+  corner) the current still moved by about 1 µA between cycles 16 and 30.
+- Cause: the stored state is that of `whole`, at x = 0.25; at x = 0 int1's outputs and
+  the stored levels move to another state over tens of cycles, and at another process,
+  supply or temperature the stored levels are the typical ones.
+- Fix: every run keeps 30 settling cycles; the trim runs are cheaper only by the 5 ns
+  step cap. A state of its own at x = 0 for the trim bench, or one per corner, would let
+  them start settled; not done here.
