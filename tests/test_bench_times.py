@@ -102,3 +102,13 @@ def test_one_missing_configuration_fails(tmp_path, capsys):
     make_run(a / "spec" / "whole" / "tt", 0.0, 600.0)
     assert bench_times.main(["x", str(a), str(tmp_path / "int1")]) == 2
     assert "no spec folder" in capsys.readouterr().err
+
+
+def test_corner_samples_are_summed(tmp_path):
+    out = tmp_path / "out"
+    make_run(out / "spec" / "trim" / "tt", 0.0, 40.0)
+    make_run(out / "spec" / "trim" / "tt_sample_1", 0.0, 30.0)
+    make_run(out / "spec" / "trim" / "tt_sample_10", 100.0, 160.0)
+    t = bench_times.collect(str(out))
+    assert t[("trim", "tt")] == (pytest.approx(40.0), 1)
+    assert t[("trim", "tt samples")] == (pytest.approx(90.0), 2)

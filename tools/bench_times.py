@@ -3,7 +3,7 @@
 configurations, with the planted faults' runs (review R4).
 
 A run leaves one folder per bench, corner and mismatch sample under
-OUT/spec/BENCH/CORNER[/SAMPLE]/, holding the deck it ran (run.sp, or the
+OUT/spec/BENCH/CORNER/ (a sample: OUT/spec/BENCH/CORNER_sample_N/), holding the deck it ran (run.sp, or the
 command's log for a command bench) and what the run wrote. A planted fault
 reruns its row in a copy of the project, with its own run under
 OUT/faults/NAME/run/spec/BENCH/CORNER/; those runs are listed as bench
@@ -20,6 +20,7 @@ them in bench core-minutes. Fails when a folder named holds no bench run.
 """
 
 import os
+import re
 import sys
 
 START_FILES = ("run.log.cmd", "run.sp", "cells.spice", "command.log.cmd")
@@ -44,7 +45,9 @@ def _subdirs(folder):
 
 
 def collect_spec(spec, prefix=""):
-    """{(prefix + bench, corner): (seconds, runs)} for every run under a spec folder."""
+    """{(prefix + bench, corner): (seconds, runs)} for every run under a spec
+    folder; the samples of a corner (CORNER_sample_N) are summed under
+    `CORNER samples`."""
     times = {}
     for bench in _subdirs(spec):
         bdir = os.path.join(spec, bench)
@@ -54,7 +57,10 @@ def collect_spec(spec, prefix=""):
                 os.path.join(cdir, s) for s in _subdirs(cdir) if is_run(os.path.join(cdir, s))]
             if not runs:
                 continue
-            times[(prefix + bench, corner)] = (sum(run_seconds(r) for r in runs), len(runs))
+            m = re.fullmatch(r"(.+)_sample_\d+", corner)
+            key = (prefix + bench, f"{m.group(1)} samples" if m else corner)
+            sec, n = times.get(key, (0.0, 0))
+            times[key] = (sec + sum(run_seconds(r) for r in runs), n + len(runs))
     return times
 
 
