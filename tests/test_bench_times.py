@@ -10,12 +10,27 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import bench_times  # noqa: E402
 
 
-def make_run(folder, start, end, extra=()):
+BIRTHS = {}
+REAL_BIRTH = bench_times.birth_time
+
+
+@pytest.fixture(autouse=True)
+def fake_birth(monkeypatch):
+    """Birth times cannot be set: the tests give each log's birth by hand."""
+    BIRTHS.clear()
+    monkeypatch.setattr(bench_times, "birth_time", lambda p: BIRTHS.get(os.path.realpath(p)))
+
+
+def make_run(folder, start, end, extra=(), log="run.log", queued=0.0):
+    """A run folder: deck and .cmd line written `queued` seconds before the run
+    starts, its log created at `start` and last written at `end`."""
     os.makedirs(folder)
-    for name, t in [("run.sp", start), ("run.log", end)] + list(extra):
+    for name, t in [("run.sp", start - queued), (log + ".cmd", start - queued),
+                    (log, end)] + list(extra):
         p = os.path.join(folder, name)
         open(p, "w").close()
         os.utime(p, (t, t))
+    BIRTHS[os.path.realpath(os.path.join(folder, log))] = start
 
 
 def test_known_times(tmp_path):
@@ -52,12 +67,40 @@ def test_missing_or_empty_fails(tmp_path, capsys):
     assert "no bench run" in capsys.readouterr().err
 
 
-def test_run_without_start_file_fails(tmp_path):
+def test_run_without_log_fails(tmp_path):
     d = tmp_path / "out" / "spec" / "b" / "tt"
     d.mkdir(parents=True)
-    (d / "run.log").write_text("")
-    with pytest.raises(ValueError):
+    (d / "run.sp").write_text("")
+    with pytest.raises(ValueError, match="no run.log"):
         bench_times.collect(str(tmp_path / "out"))
+
+
+def test_queued_run_counts_from_its_log(tmp_path):
+    # deck and .cmd written 300 s before a core was free: the run took 60 s
+    out = tmp_path / "out"
+    make_run(out / "spec" / "trim" / "tt_sample_2", 1000.0, 1060.0, log="command.log",
+             queued=300.0)
+    assert bench_times.collect(str(out))[("trim", "tt samples")][0] == pytest.approx(60.0)
+
+
+def test_no_birth_time_fails(tmp_path):
+    out = tmp_path / "out"
+    make_run(out / "spec" / "whole" / "tt", 0.0, 600.0)
+    BIRTHS.clear()
+    with pytest.raises(ValueError, match="birth time"):
+        bench_times.collect(str(out))
+
+
+def test_birth_time_of_a_real_file(tmp_path):
+    # the real stat: a file just written was born within a minute of now, or the
+    # file system keeps none (None)
+    import time
+    p = tmp_path / "f"
+    p.write_text("x")
+    b = REAL_BIRTH(str(p))
+    assert b is None or abs(b - time.time()) < 60
+    with pytest.raises(ValueError, match="stat failed"):
+        REAL_BIRTH(str(tmp_path / "missing"))
 
 
 def test_faults_are_collected(tmp_path):
@@ -71,13 +114,9 @@ def test_faults_are_collected(tmp_path):
     assert t[("cmfb/int1_cm", "ff_hot")][0] == pytest.approx(45.0)
 
 
-def test_command_bench_start_file(tmp_path):
+def test_command_bench_log(tmp_path):
     d = tmp_path / "out" / "spec" / "trim" / "tt"
-    make_run(d, 0.0, 10.0)
-    os.remove(d / "run.sp")
-    p = d / "command.log.cmd"
-    p.write_text("")
-    os.utime(p, (2.0, 2.0))
+    make_run(d, 2.0, 10.0, log="command.log")
     assert bench_times.collect(str(tmp_path / "out"))[("trim", "tt")][0] == pytest.approx(8.0)
 
 

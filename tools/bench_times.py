@@ -3,15 +3,20 @@
 configurations, with the planted faults' runs (review R4).
 
 A run leaves one folder per bench, corner and mismatch sample under
-OUT/spec/BENCH/CORNER/ (a sample: OUT/spec/BENCH/CORNER_sample_N/), holding the deck it ran (run.sp, or the
-command's log for a command bench) and what the run wrote. A planted fault
-reruns its row in a copy of the project, with its own run under
+OUT/spec/BENCH/CORNER/ (a sample: OUT/spec/BENCH/CORNER_sample_N/), holding the
+deck it ran (run.sp, or the command's files for a command bench), its log
+(run.log or command.log) and what the run wrote. A planted fault reruns its row
+in a copy of the project, with its own run under
 OUT/faults/NAME/run/spec/BENCH/CORNER/; those runs are listed as bench
-`NAME/BENCH` and counted too. A run's wall time is read from the files'
-modification times: from the earliest file the sign-off wrote before starting
-(run.log.cmd, run.sp, cells.spice, command.log.cmd) to the newest file in the
-folder. Samples of one bench and corner are summed (the core time they took,
-each simulation being one thread) and their count printed.
+`NAME/BENCH` and counted too.
+
+A run's time is from the creation (birth time) of its log to the newest file in
+its folder. The sign-off writes the deck, the cells and the `.cmd` line before a
+run waits for a free core, and creates the log only once the run has one, so a
+run that queued behind others would read its wait as well from those files'
+times. A folder with no log, or a file system that keeps no birth time, fails.
+Samples of one corner are summed (the core time they took, each simulation
+being one thread) and their count printed.
 
     python3 tools/bench_times.py build/signoff/sahdsm build/signoff/int1
 
@@ -21,23 +26,43 @@ them in bench core-minutes. Fails when a folder named holds no bench run.
 
 import os
 import re
+import subprocess
 import sys
 
-START_FILES = ("run.log.cmd", "run.sp", "cells.spice", "command.log.cmd")
+LOG_FILES = ("run.log", "command.log")
+
+
+def birth_time(path):
+    """Creation time of a file in seconds, from stat's birth time; None where
+    the file system keeps none."""
+    out = subprocess.run(["stat", "--format=%W", path], capture_output=True, text=True)
+    if out.returncode != 0:
+        raise ValueError(f"stat failed on {path}: {out.stderr.strip()}")
+    value = out.stdout.strip()
+    if not value.isdigit() or int(value) == 0:
+        return None
+    return float(value)
 
 
 def run_seconds(folder):
-    """Wall time of one run folder in seconds."""
+    """Time of one run folder in seconds: from its log's creation to its newest file."""
     names = [n for n in os.listdir(folder) if os.path.isfile(os.path.join(folder, n))]
-    starts = [os.path.getmtime(os.path.join(folder, n)) for n in names if n in START_FILES]
-    if not starts:
-        raise ValueError(f"{folder}: no run.sp, run.log.cmd or cells.spice")
+    logs = [os.path.join(folder, n) for n in LOG_FILES if n in names]
+    if not logs:
+        raise ValueError(f"{folder}: no run.log or command.log")
+    start = birth_time(logs[0])
+    if start is None:
+        raise ValueError(f"{folder}: the file system keeps no birth time for {logs[0]}")
     end = max(os.path.getmtime(os.path.join(folder, n)) for n in names)
-    return end - min(starts)
+    return end - start
+
+
+# files the sign-off writes for a run, before it starts or as it runs
+RUN_FILES = LOG_FILES + ("run.log.cmd", "command.log.cmd", "run.sp", "cells.spice")
 
 
 def is_run(folder):
-    return any(os.path.isfile(os.path.join(folder, n)) for n in START_FILES)
+    return any(os.path.isfile(os.path.join(folder, n)) for n in RUN_FILES)
 
 
 def _subdirs(folder):
