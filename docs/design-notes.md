@@ -194,3 +194,14 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - Fix: every run keeps 30 settling cycles; the trim runs are cheaper only by the 5 ns
   step cap. A state of its own at x = 0 for the trim bench, or one per corner, would let
   them start settled; not done here.
+
+## Bench times counted the wait for a core
+- What: `make times` read the mismatch samples of `trim` at 5.5 minutes each in a run
+  with one core (`signoff sim ... --samples 2 -j 1`), where each sample's two transients
+  took 1.5 minutes each by their own files.
+- Cause: the sign-off writes a run's deck, cells and `.cmd` line before the run waits for
+  a free core, and `tools/bench_times.py` took the earliest of those files as the start;
+  a run queued behind others counted its wait.
+- Fix: a run's time is from the creation (birth time) of its log, which the sign-off
+  opens only once the run has its core, to its newest file; a file system without birth
+  times fails the tool. Earlier totals from runs with more runs than cores read high.
