@@ -16,7 +16,7 @@ junctions and gates) then starts with VDD too little across it, and the first
 time point puts VBP at 2.5 V and turns int1's inverters off for about 20
 cycles (docs/design-notes.md).
 
-    python3 tools/whole_ic.py            # runs the generator deck (about 10 min)
+    python3 tools/whole_ic.py            # runs the generator deck (about 17 min of one core)
     python3 tools/whole_ic.py --raw FILE # only converts an existing raw file
 
 The output file says that it is generated, by this program, from which run.
