@@ -194,6 +194,13 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - Fix: every run keeps 30 settling cycles; the trim runs are cheaper only by the 5 ns
   step cap. A state of its own at x = 0 for the trim bench, or one per corner, would let
   them start settled; not done here.
+- Open: at ff_hot even 30 cycles leave the current moving (the two halves' mean of the
+  code-8 run at 1.9 V and 85 C: 42.96, 43.58, 43.89 µA over cycles 16, 24, 30 of the
+  `trim` run at ff_hot after these changes), and untrimmed_err_pct read 12.2 % where it
+  read 8.0 % before the stored state was mended and regenerated (the CI run of
+  2026-12-23); iq_err_pct read 5.6 % against 4.4 %. Both runs are short of settled at
+  ff_hot, from different starts; the figure is not judged (stretch row) and iq stays
+  within its 15 %.
 
 ## Bench times counted the wait for a core
 - What: `make times` read the mismatch samples of `trim` at 5.5 minutes each in a run
