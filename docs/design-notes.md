@@ -150,7 +150,13 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
 - Cause: the stored state was the circuit 150 cycles (29 µs) after a start from zero
   charge, and the common mode and stored bias still creep for about 45 µs after it
   (`startup` at tt: +2.6 mV between 15 and 45 µs).
-- Fix: the generator runs 400 cycles (78 µs), at the 5 ns step cap of `whole`.
+- Fix: the generator runs 400 cycles (78 µs), at the 5 ns step cap of `whole`. VSUM in
+  the stored state went from 0.412 V to 0.400 V; `whole` at tt then reads its VDD power
+  flat within 305.8 to 307.1 µW over every 20-cycle block of its window. The trim
+  currents, no longer starting low, read I8 0.1 to 0.6 µA higher than before at tt and
+  in the mismatch samples (codes one lower in four of the first six samples); these
+  moves are larger than the 0.2 µA by which I8 moves with its window, and are the
+  stored state's, not the step cap's.
 
 ## Start-up: larger step caps and a shorter run moved settle_us
 - What: `startup` with its time step capped at 5 ns instead of 1 ns printed no figure
