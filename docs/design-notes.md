@@ -154,9 +154,10 @@ schematic (estimated wire loads) unless a note says otherwise; each names its ru
   the stored state went from 0.412 V to 0.400 V; `whole` at tt then reads its VDD power
   flat within 305.8 to 307.1 µW over every 20-cycle block of its window. The trim
   currents, no longer starting low, read I8 0.1 to 0.6 µA higher than before at tt and
-  in the mismatch samples (codes one lower in four of the first six samples); these
-  moves are larger than the 0.2 µA by which I8 moves with its window, and are the
-  stored state's, not the step cap's.
+  in the mismatch samples (codes one lower in four of the first six samples), larger
+  than the 0.2 µA by which I8 moves with its window. They come with the mended and
+  regenerated state and the 5 ns step cap together; the cap alone was compared only at
+  tt (I8 39.93 µA at 5 ns with the restore mended, 39.86 µA before at 1 ns).
 
 ## Start-up: larger step caps and a shorter run moved settle_us
 - What: `startup` with its time step capped at 5 ns instead of 1 ns printed no figure
