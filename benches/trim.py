@@ -13,9 +13,12 @@ section 6):
 At the typical corner (1.8 V, 27 C) runs 3 and 4 are the same runs as 3 and 1.
 
 Each figure is the worse of the two halves' distance from Inom, in % of Inom.
-Currents are the drain currents of the halves' PMOS input devices, means over
-whole clock cycles of a transient (tools/meas.py) from the stored state of
-benches/whole_ic.inc.
+Currents are the currents into int1's VDDP and VDDN (each feeds only its half's
+inverter: input device and cascode), read through 0 V ammeters at the bench's
+level (benches/trim_body.sp), so that an extracted int1, whose devices are
+renumbered, is read as the schematic is. Each is a mean over whole clock cycles
+of a transient (tools/meas.py, a trapezoid on the simulator's own points) from
+the stored state of benches/whole_ic.inc.
 Each run is a plain ngspice deck: the sign-off's header and netlist, the
 corner's parameters, then benches/trim_body.sp. Exits non-zero when any run
 or measurement fails.
@@ -29,12 +32,18 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import meas  # noqa: E402
 
-# the drain currents of int1's two PMOS input devices (schematic device names)
-IP = "@m.xdut.xint1.xhp.xmp.msky130_fd_pr__pfet_01v8[id]"
-IN = "@m.xdut.xint1.xhn.xmp.msky130_fd_pr__pfet_01v8[id]"
+# the currents into int1's P-half and N-half inverter supplies (benches/trim_body.sp)
+IP = "i(vinvp)"
+IN = "i(vinvn)"
 INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 5)
-SETTLE_CYCLES = 30      # cycles before the mean is taken
+# Cycles before the mean is taken. The stored state is that of `whole` (x = 0.25, the
+# typical process at 1.8 V and 27 C); at x = 0 the two halves' mean current still rises
+# by about 0.12 uA a cycle over the first 8 cycles at tt, and at ff_hot it moves by
+# about 1 uA between cycles 16 and 30: every run keeps its 30 cycles
+# (docs/design-notes.md).
+SETTLE_CYCLES = 30
 MEAN_CYCLES = 10        # cycles averaged
+TMAX = "5n"             # time step cap (a before-and-after comparison with 1 ns)
 
 
 def env(name):
@@ -44,13 +53,13 @@ def env(name):
     return v
 
 
-def run(code, vdd, temp, tag):
+def run(code, vdd, temp, tag, settle):
     """One transient at (code, vdd, temp); returns the two halves' mean
-    inverter currents in uA."""
+    inverter currents in uA over MEAN_CYCLES after `settle` cycles."""
     d = env("SIGNOFF_DIR")
     bits = [(code >> k) & 1 for k in range(4)]
     out = f"trim_{tag}.txt"
-    stop = (SETTLE_CYCLES + MEAN_CYCLES + 1.5) * 195.3125e-9
+    stop = (settle + MEAN_CYCLES + 1.5) * 195.3125e-9
     deck = f"""* trim run {tag}: code {code}, {vdd} V, {temp} C
 .include {env("SIGNOFF_HEADER")}
 .include {env("SIGNOFF_NETLIST")}
@@ -60,11 +69,11 @@ def run(code, vdd, temp, tag):
 .include {ROOT}/benches/trim_body.sp
 .control
 set num_threads=1
-save {IP} {IN} v(xdut.p1)
-tran 0.5n {stop:.6e} 0 1n uic
-let ip = abs({IP})
-let in = abs({IN})
-let p1 = v(xdut.p1)
+save {IP} {IN} v(xdut.xcore.p1)
+tran 0.5n {stop:.6e} 0 {TMAX} uic
+let ip = {IP}
+let in = {IN}
+let p1 = v(xdut.xcore.p1)
 set wr_singlescale
 set wr_vecnames
 wrdata {out} ip in p1
@@ -82,7 +91,7 @@ wrdata {out} ip in p1
         raise SystemExit(f"trim: ngspice failed in run {tag} (see {log})")
     tab = meas.read_wrdata(os.path.join(d, out))
     t, p1 = tab["time"], meas.column(tab, "p1")
-    return [meas.mean_over_cycles(t, meas.column(tab, h), p1, SETTLE_CYCLES, MEAN_CYCLES) * 1e6
+    return [meas.mean_over_cycles(t, meas.column(tab, h), p1, settle, MEAN_CYCLES) * 1e6
             for h in ("ip", "in")]
 
 
@@ -91,14 +100,14 @@ def main():
     temp = float(env("SIGNOFF_TEMP"))
     typical = abs(vdd - 1.8) < 1e-9 and abs(temp - 27) < 1e-9
     try:
-        i8 = run(8, 1.8, 27, "code8_27c")
+        i8 = run(8, 1.8, 27, "code8_27c", SETTLE_CYCLES)
         code = meas.trim_code(sum(i8) / 2, INOM_UA)
-        i_ver = run(code, 1.8, 27, "trimmed_27c") if code != 8 else i8
+        i_ver = run(code, 1.8, 27, "trimmed_27c", SETTLE_CYCLES) if code != 8 else i8
         if typical:
             i_corner, i_untrim = i_ver, i8
         else:
-            i_corner = run(code, vdd, temp, "trimmed_corner")
-            i_untrim = run(8, vdd, temp, "code8_corner")
+            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_CYCLES)
+            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_CYCLES)
     except meas.MeasError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 2

@@ -331,6 +331,76 @@ def test_mean_over_cycles_known_average():
         meas.mean_over_cycles(t, i, p1, 8, 5)
 
 
+def spiky_record(n_cycles=12, spike_w=0.1e-9, peak=50e-3, base=40e-6):
+    """A supply current as the simulator writes it: points 1 ns apart between
+    the edges, and at 0.3 ns after each clock rise a triangular spike of
+    `spike_w` at its base, drawn by three points only (narrower than any
+    uniform grid of the window). Returns t, i, p1 and the charge of a spike."""
+    coarse = np.arange(0, n_cycles * T, 1e-9)
+    rises = [10e-9 + k * T for k in range(n_cycles - 1)]
+    spikes = [r + 0.3e-9 + 0.37e-9 * (k % 3) for k, r in enumerate(rises)]
+    extra = []
+    for s in spikes:
+        extra += [s - spike_w / 2, s, s + spike_w / 2]
+        coarse = coarse[np.abs(coarse - s) > spike_w]     # the spike's own points only
+    # the clock's edges as the simulator resolves them
+    for r in rises:
+        extra += [r - 0.25e-9, r + 0.25e-9, r + W - 0.25e-9, r + W + 0.25e-9]
+    t = np.unique(np.concatenate((coarse, extra)))
+    i = np.full_like(t, base)
+    for s in spikes:
+        i[np.isclose(t, s, rtol=0, atol=1e-15)] += peak
+    p1 = clock(t, rises, [W] * len(rises))
+    return t, i, p1, 0.5 * peak * spike_w
+
+
+def test_mean_over_cycles_spikes_narrower_than_any_grid():
+    # 200 cycles, as in `whole`: a uniform grid of 20 001 points is 1.95 ns
+    # apart, twenty times the spikes' width
+    t, i, p1, q = spiky_record(n_cycles=204)
+    rises = [r for r, _ in meas.clock_pulses(t, p1)]
+    m = meas.mean_over_cycles(t, i, p1, 2, 200)
+    expect = 40e-6 + 200 * q / (rises[202] - rises[2])   # 40 uA + 12.8 uA
+    assert m == pytest.approx(expect, rel=1e-6)
+    # the spikes are a quarter of the mean: a factor of 2 on them is far outside
+    assert m - 40e-6 == pytest.approx(12.8e-6, rel=1e-2)
+    # resampling onto 20 001 uniform points, as before, misses them by far
+    grid = np.linspace(rises[2], rises[202], 20001)
+    old = np.trapezoid(np.interp(grid, t, i), grid) / (rises[202] - rises[2])
+    assert abs(old - expect) > 0.1 * (expect - 40e-6)
+
+
+def test_window_mean_interpolates_only_the_ends():
+    # uneven points on a ramp y = t (in ns): the mean over [a, b] is (a + b) / 2
+    t = np.array([0.0, 0.7, 1.0, 3.2, 3.3, 8.0, 10.0]) * 1e-9
+    y = t * 1e9
+    assert meas.window_mean(t, y, 0.5e-9, 9.1e-9) == pytest.approx(4.8, rel=1e-12)
+    # a step between two points: the mean weighs each side by its time
+    y2 = np.where(t < 3.25e-9, 0.0, 2.0)
+    # (y jumps between 3.2 and 3.3 ns: trapezoid on those points)
+    expect = (2.0 * (8.0 - 3.3) + 1.0 * 0.1) / (8.0 - 1.0)
+    assert meas.window_mean(t, y2, 1.0e-9, 8.0e-9) == pytest.approx(expect, rel=1e-12)
+
+
+def test_window_mean_outside_or_empty_fails():
+    t = np.linspace(0, 10e-9, 11)
+    y = np.ones_like(t)
+    with pytest.raises(meas.MeasError, match="outside"):
+        meas.window_mean(t, y, 1e-9, 11e-9)
+    with pytest.raises(meas.MeasError, match="empty window"):
+        meas.window_mean(t, y, 5e-9, 5e-9)
+
+
+def test_current_command_on_spiky_record(tmp_path, capsys):
+    t, i, p1, q = spiky_record()
+    f = write(tmp_path, ["time", "ivddp", "p1"], [t, i, p1])
+    assert meas.main(["current", f, "--signal", "ivddp", "--skip", "2", "--cycles", "5",
+                      "--name", "iinv_ua"]) == 0
+    out = capsys.readouterr().out
+    val = float(out.split(" = ")[1])
+    assert val == pytest.approx(40 + 5 * q / (5 * T) * 1e6, rel=2e-3)
+
+
 def test_startup_settle_time_known():
     t = np.arange(0, 60e-6, 1e-9)
     n = int(59e-6 / T)
@@ -381,6 +451,66 @@ def test_startup_unsettled_fails():
     p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
     with pytest.raises(meas.MeasError, match="not settled"):
         meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3)
+
+
+def creep_record(stop, creep=4e-3, tau_slow=12e-6, ripple=1.0e-3):
+    """A start-up as the bench sees it: the common mode rises to 0.9 V with a
+    4 us time constant, then creeps the last `creep` with a slow one (the
+    stored bias), rippling with the bit pattern. Its converged level is
+    0.9 V exactly."""
+    t = np.arange(0, stop, 1e-9)
+    n = int((stop - 1e-6) / T)
+    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
+    rip = ripple * np.sign(np.sin(2 * np.pi * t / (4 * T) + 0.3))
+    vcm = 0.9 - (0.5 - creep) * np.exp(-t / 4e-6) - creep * np.exp(-t / tau_slow) + rip
+    return t, vcm, p1
+
+
+def test_converged_level_known():
+    # samples of a + b exp(-(t - t_last)/tau): the level, the distance to go
+    # and tau come back
+    te = np.linspace(10e-6, 40e-6, 150)
+    s = 0.9 - 3e-3 * np.exp(-(te - te[-1]) / 10e-6)
+    a, b, tau = meas.converged_level(te, s, 10e-6, 5e-4)
+    assert a == pytest.approx(0.9, abs=2e-5)
+    assert b == pytest.approx(-3e-3, rel=0.02)
+    assert tau == pytest.approx(10e-6, rel=0.05)
+    # falling to its level the same: the sign of b follows
+    a, b, _ = meas.converged_level(te, 1.8 - s, 10e-6, 5e-4)
+    assert a == pytest.approx(0.9, abs=2e-5) and b == pytest.approx(3e-3, rel=0.02)
+
+
+def test_converged_level_flat_tail_is_its_mean():
+    te = np.linspace(10e-6, 40e-6, 150)
+    s = 0.9 + 0.2e-3 * np.sign(np.sin(np.arange(150) * np.pi / 2 + 0.3))
+    a, b, _ = meas.converged_level(te, s, 10e-6, 5e-4)
+    assert b == 0.0 and a == pytest.approx(float(np.mean(s)))
+
+
+def test_converged_level_linear_creep_fails():
+    te = np.linspace(10e-6, 40e-6, 150)
+    with pytest.raises(meas.MeasError, match="no level in reach"):
+        meas.converged_level(te, 0.9 + 100.0 * (te - 10e-6), 10e-6, 5e-4)   # 0.1 mV/us
+    with pytest.raises(meas.MeasError, match="samples"):
+        meas.converged_level(te, 0.9 + 0 * te, 39.9e-6, 5e-4)
+
+
+def test_startup_slow_creep_against_converged_level():
+    # the fast part enters 5 mV of 0.9 V at 4 us ln(0.496/1e-3)-ish; the creep
+    # keeps the samples low: against the converged level (0.9 V) the time is
+    # where 0.496 e^(-t/4us) + 4 mV e^(-t/12us) falls below 5 mV (the ripple
+    # moves it by a cycle or two); a 40 us record and a 60 us one agree
+    grid = np.arange(0, 60e-6, 1e-9)
+    env = 0.496 * np.exp(-grid / 4e-6) + 4e-3 * np.exp(-grid / 12e-6)
+    expect = grid[np.nonzero(env > 5e-3)[0][-1]]
+    for stop in (40e-6, 60e-6):
+        t, vcm, p1 = creep_record(stop)
+        st = meas.settle_time(t, vcm, p1, 0.0, 5e-3)
+        assert st == pytest.approx(expect, abs=4 * T)
+    # a record cut at 25 us still has more than band/2 to go: it fails
+    t, vcm, p1 = creep_record(25e-6, creep=12e-3, tau_slow=20e-6, ripple=0.2e-3)
+    with pytest.raises(meas.MeasError, match="not settled"):
+        meas.settle_time(t, vcm, p1, 0.0, 5e-3)
 
 
 # ---------------------------------------------------------------- trim

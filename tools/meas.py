@@ -214,9 +214,7 @@ def mean_over_last_cycle(t, y, clk, when):
     if len(edges) < 2:
         raise MeasError(f"{len(edges)} falling clock edges before "
                         f"{when*1e9:.1f} ns: need a whole cycle")
-    t0, t1 = edges[-2], edges[-1]
-    grid = np.linspace(t0, t1, 2001)
-    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+    return window_mean(t, y, edges[-2], edges[-1])
 
 
 def cm_error(t, vcm, clocks, t_step, target):
@@ -291,16 +289,33 @@ def corrected_density(bits, u1, x, start, n, a1):
     return abs(est - x) * 100.0
 
 
+def window_mean(t, y, t0, t1):
+    """Mean of y over [t0, t1] by a trapezoid on the record's own points.
+
+    The simulator's points are uneven: dense on the clock edges, where the
+    supply current has its sub-nanosecond spikes, sparse between them. Only
+    the window's two ends are interpolated; every point inside is used as it
+    is, so a spike narrower than any uniform grid is integrated in full (a
+    resampled grid coarser than the spike aliases it)."""
+    if not t0 < t1:
+        raise MeasError(f"empty window {t0:.4g} to {t1:.4g} s")
+    y0 = value_at(t, y, t0)
+    y1 = value_at(t, y, t1)
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate(([t0], t[inside], [t1]))
+    yw = np.concatenate(([y0], y[inside], [y1]))
+    return float(np.trapezoid(yw, tw) / (t1 - t0))
+
+
 def mean_over_cycles(t, y, clk, first, count):
     """Mean of y over `count` whole clock cycles, from the rising edge number
-    `first` (0-based) of clk to rising edge number first + count."""
+    `first` (0-based) of clk to rising edge number first + count, on the
+    record's own points (window_mean)."""
     rises = [r for r, _ in clock_pulses(t, clk)]
     if first < 0 or count < 1 or first + count > len(rises) - 1:
         raise MeasError(f"need rising edges {first}..{first + count}, "
                         f"record has {len(rises)}")
-    t0, t1 = rises[first], rises[first + count]
-    grid = np.linspace(t0, t1, 20001)
-    return float(np.trapezoid(np.interp(grid, t, y), grid) / (t1 - t0))
+    return window_mean(t, y, rises[first], rises[first + count])
 
 
 def worst(values, nominal):
@@ -327,18 +342,65 @@ def trim_code(i8, inom, step=0.025, mid=8, top=15):
     return min(top, max(0, code))
 
 
+def converged_level(te, s, t_from, floor):
+    """The level that samples s (taken at times te) approach, extrapolated
+    from those at te >= t_from by a least-squares fit of
+
+        s = a + b exp(-(te - te_last) / tau)
+
+    with tau on a grid from 1/50 to 4 times the fitted span. Returns (a, b,
+    tau): a is the converged level, b the distance still to go at the last
+    sample. A tail whose fitted change over the span is below `floor` (the
+    ripple) is taken as converged at its mean (b = 0). A tail that is still
+    moving and fits best with the longest tau (a creep with no level in
+    reach) fails."""
+    sel = te >= t_from
+    x, y = te[sel], s[sel]
+    if x.size < 12:
+        raise MeasError(f"only {x.size} samples after {t_from*1e6:.2f} us to extrapolate from")
+    span = float(x[-1] - x[0])
+
+    def fit(taus):
+        best = None
+        for k, tau in enumerate(taus):
+            a_mat = np.vstack([np.ones_like(x), np.exp(-(x - x[-1]) / tau)]).T
+            coef = np.linalg.lstsq(a_mat, y, rcond=None)[0]
+            res = float(np.sum((a_mat @ coef - y) ** 2))
+            if best is None or res < best[0]:
+                best = (res, k, float(coef[0]), float(coef[1]), float(tau))
+        return best
+
+    taus = np.geomspace(span / 50, 4 * span, 200)
+    _, k, a, b, tau = fit(taus)
+    if 0 < k < len(taus) - 1:        # refine between the grid's neighbours
+        _, _, a, b, tau = fit(np.geomspace(taus[k - 1], taus[k + 1], 41))
+    change = abs(b) * (math.exp(span / tau) - 1.0)
+    if change < floor:
+        return float(np.mean(y)), 0.0, tau
+    if k == len(taus) - 1:
+        raise MeasError(f"not settled by the end: the tail still moves {change*1e3:.2f} mV "
+                        f"over {span*1e6:.1f} us with no level in reach")
+    return a, b, tau
+
+
 def settle_time(t, v, clk, t0, band):
     """Time from t0 until v, sampled at each falling edge of clk, enters and
     stays within +-band of its final value.
 
-    The final value is the mean of the last quarter of the samples (a common
-    mode that ripples with the bitstream's pattern has no single last value).
-    Settled by the end means both: the last quarter lies within band/2 of that
-    mean (ripple), and the means of its two halves differ by at most band/4
-    (no drift left); else the run is too short and the measurement fails."""
+    The final value is first the mean of the last quarter of the samples (a
+    common mode that ripples with the bitstream's pattern has no single last
+    value). Settled by the end means: the last quarter lies within band/2 of
+    that mean (ripple), and the means of its two halves differ by at most
+    band/4 (no drift left); else the run is too short and the measurement
+    fails. A slow creep can pass both, so the final value is then checked
+    against the converged level, extrapolated from every sample after the
+    first estimate of the settling time (converged_level): the run fails if
+    the samples still have more than band/2 to go, and the settling time is
+    taken against the converged level."""
     edges = [f for f in falling_edges(t, clk) if f > t0]
     if len(edges) < 8:
         raise MeasError(f"only {len(edges)} samples after start")
+    te = np.array(edges)
     s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
     tail = s[-max(4, len(s) // 4):]
     final = float(np.mean(tail))
@@ -350,11 +412,21 @@ def settle_time(t, v, clk, t0, band):
     if abs(drift) > band / 4:
         raise MeasError(f"not settled by the end: last quarter drifts "
                         f"{drift*1e3:.2f} mV between its halves")
-    outside = np.nonzero(np.abs(s - final) > band)[0]
-    if outside.size == 0:
-        return edges[0] - t0
-    last = outside[-1]
-    return edges[last + 1] - t0
+
+    def entered(level):
+        outside = np.nonzero(np.abs(s - level) > band)[0]
+        if outside.size == 0:
+            return 0
+        if outside[-1] + 1 >= len(s):
+            raise MeasError("not settled by the end: the last sample is outside the band")
+        return int(outside[-1] + 1)
+
+    first = entered(final)
+    level, togo, _ = converged_level(te, s, te[first], band / 10)
+    if abs(togo) > band / 2:
+        raise MeasError(f"not settled by the end: {togo*1e3:.2f} mV still to go to the "
+                        f"converged level {level*1e3:.2f} mV")
+    return edges[entered(level)] - t0
 
 
 # ---------------------------------------------------------------- command line

@@ -279,3 +279,111 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   the row is met, the stretch row (0.05 %) is not. The case is listed in
   `signoff/pending` with these records; the levers left are the inverter current's
   margin and the wiring of X and the outputs (`int1_wiring` in `signoff/pending`).
+
+## Supply power read low by resampling
+- What: `whole` at tt read power_uw = 306.0 µW where a trapezoid on the simulator's own
+  points of the same record reads 321.0 µW; a run with a 0.2 ns step cap read 398 µW.
+- Cause: `tools/meas.py` `mean_over_cycles` resampled the current onto 20 001 uniform
+  points (1.95 ns apart over 200 cycles) before integrating; the supply current's spikes
+  at the clock edges are narrower than that grid and were caught or missed by where the
+  grid fell, so the figure followed the step size.
+- Fix: the mean is a trapezoid on the simulator's own points, interpolated only at the
+  window's two ends (`window_mean`, also used for the common-mode target of `int1_cm`),
+  with a test whose spikes are 0.1 ns wide against a 1.95 ns grid and whose mean is
+  known. The same record then reads 321.0 µW; records with step caps of 0.5, 2, 5 and
+  20 ns read 321.0, 320.9, 319.8 and 320.0 µW (bench runs at tt, schematic).
+
+## The stored state started with the supply at 0 V
+- What: `whole` and `trim` start from `benches/whole_ic.inc` with `uic`, yet the supply
+  power of `whole` rose from 112 µW in the first cycle to 300 µW only after 20 cycles,
+  and `trim` read int1's inverter current at 0.1 µA in the first cycles, 17 µA over
+  cycles 2 to 12, and 40 µA only after about 25 cycles. A probe run read VBP at 2.54 V
+  and a PMOS gate at 2.07 V at the first time point, where the stored values are 0.81 V.
+- Cause: the generator left out the nodes driven straight by a source (VDD, the
+  reference, inputs, clock and trim bits). With `uic` ngspice takes a node without an
+  `.ic` as 0 V when it sets each capacitor's initial voltage, so every capacitor to VDD
+  (decoupling, PMOS gates and junctions) started with VDD too little across it, and the
+  nodes on it jumped by VDD at the first time point. A two-capacitor deck shows the same.
+- Fix: `tools/whole_ic.py` writes an `.ic` for each source-driven node as its source's
+  own expression (`{vdd}`, `{vref}`, the input and code levels), and fails when the
+  generator's record lacks one of them. `whole` at tt then reads 303 to 308 µW from its
+  first cycle on, and the trim currents sit within their cycle-to-cycle spread from the
+  second cycle at 1.8 V and 27 C. The 30 settling cycles of `trim` and the 20 of
+  `whole` had hidden it.
+
+## The stored state was taken before the bias had converged
+- What: with the restore mended, `trim` at tt still read the mean of the two halves
+  0.6 µA (1.5 %) lower over cycles 8 to 18 than over 30 to 40, and the VDD power of
+  `whole` rose by 1 % through its 200-cycle window.
+- Cause: the stored state was the circuit 150 cycles (29 µs) after a start from zero
+  charge, and the common mode and stored bias still creep for about 45 µs after it
+  (`startup` at tt: +2.6 mV between 15 and 45 µs).
+- Fix: the generator runs 400 cycles (78 µs), at the 5 ns step cap of `whole`. VSUM in
+  the stored state went from 0.412 V to 0.400 V; `whole` at tt then reads its VDD power
+  flat within 305.8 to 307.1 µW over every 20-cycle block of its window. The trim
+  currents, no longer starting low, read I8 0.1 to 0.6 µA higher than before at tt and
+  in the mismatch samples (codes one lower in four of the first six samples), larger
+  than the 0.2 µA by which I8 moves with its window. They come with the mended and
+  regenerated state and the 5 ns step cap together; the cap alone was compared only at
+  tt (I8 39.93 µA at 5 ns with the restore mended, 39.86 µA before at 1 ns).
+
+## Start-up: larger step caps and a shorter run moved settle_us
+- What: `startup` with its time step capped at 5 ns instead of 1 ns printed no figure
+  ("last quarter spreads 4.36 mV"); with 2 ns it read 10.91 µs against 10.32 µs at 1 ns
+  (tt, both read with the converged-level check below), three clock cycles apart. Cut
+  at 40 µs, the run at ss_cold is still creeping (the check fails: 3.1 mV over 33 µs
+  with no level in reach); at tt a 40 µs cut read 9.93 µs against 10.13 µs over 60 µs
+  (the tail-mean measurement).
+- Cause: at x = 0 the loop's bit pattern sets how much int1's output common mode
+  ripples (0.3 to 4 mV from one 5 µs stretch to the next), and a coarser time step
+  changes the pattern's history, so the samples near the band's edge move; the stored
+  bias and VSUM creep for about 45 µs, 50 µs at ss_cold.
+- Fix: none as a speed-up: the bench keeps 60 µs and a 1 ns cap. The measurement takes
+  the final value as the converged level, fitted to every sample after the first
+  estimate of the settling time as a + b exp(-t/tau), and fails when more than half the
+  band is still to go or when the tail creeps with no level in reach (tests with a slow
+  creep, a flat tail and a linear creep).
+
+## Trim currents: the window's position against the bit pattern
+- What: the mean inverter current of one half over 10 cycles moves by up to ±1.2 µA
+  (3 % of 40 µA) with the window's start, in runs settled to 0.1 µA; the two halves of
+  one window differ by up to 2.3 µA while their mean moves by 0.2 µA.
+- Cause: each cycle's mean current is about 31 or 42 µA (tt, code 8), in a pattern that
+  repeats every 4 cycles at tt and is irregular at ss and ff (read from the trim
+  records at x = 0), so a 10-cycle window holds a part of a period; the P and N halves
+  are in opposite phase.
+- Fix: not changed: the figure keeps its definition (the worse half over 10 cycles).
+  It is the resolution of iq_err_pct and untrimmed_err_pct, about ±3 %, and the
+  comparisons below are judged against it; the code prediction uses the two halves'
+  mean, which moves by 0.2 µA.
+
+## Trim runs not shortened
+- What: with the stored state mended and taken after 400 cycles, `trim` at tt with 8
+  settling cycles instead of 30 read I8 = 39.46 µA (the two halves' mean) and chose code
+  9, where 30 cycles read about 39.9 µA and code 8; over cycles 1 to 8 the mean still
+  rose by about 0.12 µA a cycle. At ff_hot (runs from the stored state of the typical
+  corner) the current still moved by about 1 µA between cycles 16 and 30.
+- Cause: the stored state is that of `whole`, at x = 0.25; at x = 0 int1's outputs and
+  the stored levels move to another state over tens of cycles, and at another process,
+  supply or temperature the stored levels are the typical ones.
+- Fix: every run keeps 30 settling cycles; the trim runs are cheaper only by the 5 ns
+  step cap. A state of its own at x = 0 for the trim bench, or one per corner, would let
+  them start settled; not done here.
+- Open: at ff_hot even 30 cycles leave the current moving (the two halves' mean of the
+  code-8 run at 1.9 V and 85 C: 42.96, 43.58, 43.89 µA over cycles 16, 24, 30 of the
+  `trim` run at ff_hot after these changes), and untrimmed_err_pct read 12.2 % where it
+  read 8.0 % before the stored state was mended and regenerated (the CI run of
+  2026-12-23); iq_err_pct read 5.6 % against 4.4 %. Both runs are short of settled at
+  ff_hot, from different starts; the figure is not judged (stretch row) and iq stays
+  within its 15 %.
+
+## Bench times counted the wait for a core
+- What: `make times` read the mismatch samples of `trim` at 5.5 minutes each in a run
+  with one core (`signoff sim ... --samples 2 -j 1`), where each sample's two transients
+  took 1.5 minutes each by their own files.
+- Cause: the sign-off writes a run's deck, cells and `.cmd` line before the run waits for
+  a free core, and `tools/bench_times.py` took the earliest of those files as the start;
+  a run queued behind others counted its wait.
+- Fix: a run's time is from the creation (birth time) of its log, which the sign-off
+  opens only once the run has its core, to its newest file; a file system without birth
+  times fails the tool. Earlier totals from runs with more runs than cores read high.
