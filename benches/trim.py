@@ -18,7 +18,7 @@ inverter: input device and cascode), read through 0 V ammeters at the bench's
 level (benches/trim_body.sp), so that an extracted int1, whose devices are
 renumbered, is read as the schematic is. Each is a mean over whole clock cycles
 of a transient (tools/meas.py, a trapezoid on the simulator's own points) from
-the stored state of benches/whole_ic.inc.
+the stored state of benches/trim_ic.inc (x = 0, tt, 1.8 V, 27 C).
 Each run is a plain ngspice deck: the sign-off's header and netlist, the
 corner's parameters, then benches/trim_body.sp. Exits non-zero when any run
 or measurement fails.
@@ -36,12 +36,14 @@ import meas  # noqa: E402
 IP = "i(vinvp)"
 IN = "i(vinvn)"
 INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 5)
-# Cycles before the mean is taken. The stored state is that of `whole` (x = 0.25, the
-# typical process at 1.8 V and 27 C); at x = 0 the two halves' mean current still rises
-# by about 0.12 uA a cycle over the first 8 cycles at tt, and at ff_hot it moves by
-# about 1 uA between cycles 16 and 30: every run keeps its 30 cycles
-# (docs/design-notes.md).
-SETTLE_CYCLES = 30
+# Cycles before the mean is taken. The stored state (benches/trim_ic.inc) is the circuit's
+# own at x = 0, typical process, 1.8 V and 27 C, so a run at 1.8 V and 27 C (every process
+# corner and mismatch sample) starts near its level and takes SETTLE_27C cycles; a run at
+# another supply and temperature moves its stored bias from there (at ff_hot the current
+# still moved by about 1 uA between cycles 16 and 30 from the state at x = 0.25) and keeps
+# SETTLE_CORNER (docs/design-notes.md).
+SETTLE_27C = 8
+SETTLE_CORNER = 30
 MEAN_CYCLES = 10        # cycles averaged
 TMAX = "5n"             # time step cap (a before-and-after comparison with 1 ns)
 
@@ -100,14 +102,14 @@ def main():
     temp = float(env("SIGNOFF_TEMP"))
     typical = abs(vdd - 1.8) < 1e-9 and abs(temp - 27) < 1e-9
     try:
-        i8 = run(8, 1.8, 27, "code8_27c", SETTLE_CYCLES)
+        i8 = run(8, 1.8, 27, "code8_27c", SETTLE_27C)
         code = meas.trim_code(sum(i8) / 2, INOM_UA)
-        i_ver = run(code, 1.8, 27, "trimmed_27c", SETTLE_CYCLES) if code != 8 else i8
+        i_ver = run(code, 1.8, 27, "trimmed_27c", SETTLE_27C) if code != 8 else i8
         if typical:
             i_corner, i_untrim = i_ver, i8
         else:
-            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_CYCLES)
-            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_CYCLES)
+            i_corner = run(code, vdd, temp, "trimmed_corner", SETTLE_CORNER)
+            i_untrim = run(8, vdd, temp, "code8_corner", SETTLE_CORNER)
     except meas.MeasError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 2

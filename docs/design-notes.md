@@ -387,3 +387,45 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
 - Fix: a run's time is from the creation (birth time) of its log, which the sign-off
   opens only once the run has its core, to its newest file; a file system without birth
   times fails the tool. Earlier totals from runs with more runs than cores read high.
+
+## The stored state missed int1's inner nets on the extracted layout
+- What: in the first `signoff run signoff/sahdsm.toml` with int1 extracted, every run of
+  `whole` and of `trim` warned "IC on non-existent node" for 30 nets inside int1's halves
+  (`xdut.xcore.xint1.xhp.gp` and the like): the stored gates, the bias-capacitor plates,
+  the summing-node plates and the cascode nodes started at 0 V. `trim` at tt with 8
+  settling cycles then read 50.2 uA a half at code 8 and chose code 0.
+- Cause: the extracted netlist is flat, and a net of a sub-instance of the schematic
+  (`xhp/gp`) is named `xhp_gp` there; the stored-state files carried only the schematic's
+  names. The int1 benches were not hit: their `.ic` lines name `xint1.xhp.gp` in the deck,
+  which signoff maps to the extracted net (no warning in their logs).
+- Fix: tools/whole_ic.py writes each net inside int1's halves under both names
+  (benches/whole_ic.inc, benches/trim_ic.inc); on each netlist ngspice warns of the other's
+  names and ignores them. `trim` at tt with 8 cycles then read 40.01 uA, code 8, iq_err
+  0.10 % (`signoff sim signoff/sahdsm.toml trim --corner tt --samples 0`, extracted int1),
+  against 40.16 uA, 0.40 % with 30 cycles from the old state in the run above. The
+  figures of `whole` in that run started from the partly empty state and were not used.
+
+## Trim runs from a state at x = 0
+- What: `trim` needed 30 settling cycles for each run (docs above: "Trim runs not
+  shortened"), 94 minutes for its ten mismatch samples in the first run with int1
+  extracted on a loaded machine.
+- Cause: its runs started from the state of `whole`, taken at x = 0.25, while `trim` runs
+  at x = 0.
+- Fix: benches/trim_ic.inc, the same generator at x = 0 (`python3 tools/whole_ic.py --xin 0
+  --out benches/trim_ic.inc`); the runs at 1.8 V and 27 C (each process corner and
+  mismatch sample) take 8 settling cycles, the runs at another supply and temperature keep
+  30. Figures at tt in the note above.
+
+## Start-up timed out on the extracted int1
+- What: the three `startup` runs of that same `signoff run` were stopped by the bench's
+  40-minute limit, short of their 60 us, and gave no figure.
+- Cause: a time point of the whole modulator costs about twice as much with int1
+  extracted: `int1_step` at ff_hot_rchigh took 7054 time points extracted against 6916 on
+  the schematic, and twice the time. The extracted int1 holds 199 transistors against the
+  schematic's 118 instances (each finger of the multi-finger devices is its own device,
+  and the dummies are simulated) and 1181 parasitic capacitors; removing the 728 below
+  1 fF from a copy of the netlist sped `int1_step` up by 3 % only. The machine ran other
+  work at the same time, which stretched every run further.
+- Fix: the bench's limit is 90 minutes. The run is not shortened, nor its step
+  coarsened: a 2 ns cap moved settle_us by 3 cycles on the schematic, and a run cut at
+  40 us leaves ss_cold still moving ("Start-up: larger step caps..." above).
