@@ -10,7 +10,8 @@ its output, one sample a cycle), and writes:
   docs/plots/whole_tt.png       u1 and the bitstream over the measured window, tt
   docs/plots/int1_gain.png      int1 incremental gain against output, each corner
 
-Every plot is schematic (estimated wire loads). Fails when a file is missing.
+Every plot is of the transistor circuits with int1 from its extracted layout (the
+configuration signoff/sahdsm.toml). Fails when a file is missing.
 """
 
 import os
@@ -42,7 +43,7 @@ def whole(out, dest):
     ax[1].set_ylabel("BS")
     ax[1].set_xlabel("cycle after 20 settling cycles")
     fig.suptitle("whole modulator on transistors, tt, x = +0.25 FS "
-                 f"(density {bs.mean():.3f}; schematic)", fontsize=9)
+                 f"(density {bs.mean():.3f}; int1 extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(dest, dpi=90)
     plt.close(fig)
@@ -61,7 +62,7 @@ def gain(out, dest):
     ax.axvspan(-0.3, 0.3, color="0.9")
     ax.set_xlabel("differential output (V)")
     ax.set_ylabel("incremental gain (dB)")
-    ax.set_title("int1 gain at the summing node, cycle to cycle (schematic)", fontsize=9)
+    ax.set_title("int1 gain at the summing node, cycle to cycle (extracted int1)", fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(dest, dpi=90)

@@ -26,11 +26,11 @@ cold, low-supply corner. A sinc3 decimator (to come) turns the bitstream into 22
 |---|---|---|
 | clock generator | `spice/sahdsm_clkgen.spice` | non-overlapping phases P1, P2 and the delayed P1D, P2D, with complements |
 | bias | `spice/sahdsm_bias.spice` | Iref = VREF/R with a PMOS pass device and an NMOS-input OTA, 4-bit trim, replica currents, VSUM divider |
-| first integrator | `spice/sahdsm_int1.spice` | Cs = Cdac = 2 pF, Cint = 16 pF a half; cascoded inverter, 40 µA a half |
+| first integrator | `spice/sahdsm_int1.spice`, drawn in `layout/sahdsm_int1.tcl` | Cs = Cdac = 2 pF, Cint = 16 pF a half, in 1 pF MIM units (0.5 pF units where needed); cascoded inverter, 40 µA a half; common-centroid array of 40 units in a ring of dummies, 0.186 mm² |
 | second integrator | `spice/sahdsm_int2.spice` | Cs2 = 0.5 pF, Cdac2 = 0.125 pF, Cint2 = 1 pF a half; 10 µA a half |
 | comparator | `spice/sahdsm_comp.spice` | StrongARM and SR latch |
 | DAC selects | `spice/sahdsm_dacsel.spice` | D and the delayed phases to the DAC switch controls |
-| top | `spice/sahdsm.spice` | wires the six blocks (holds no device) |
+| top | `spice/sahdsm.spice` | `sahdsm_core` wires the six blocks with int1's inverter supplies as ports, `sahdsm` is the core with them on VDD (neither holds a device) |
 
 ## Results
 
@@ -85,28 +85,43 @@ design failures met on the way in `docs/design-notes.md`.
 
 ## Use
 
-The project needs `signoff`, the sign-off tool, on the PATH, with ngspice 45, the sky130A
-kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for the tests. Only a run whose last
+The project needs `signoff`, the sign-off tool, on the PATH, with ngspice 45, Magic,
+netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and pytest for
+the tests. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
-    make          # the main job: the whole modulator on transistors at tt, DC input
-                  # +0.25 FS, printing its bitstream density and power
-    make test     # CI's check: the measurement tests, then signoff run on signoff/sahdsm.toml
+    make          # the main job: the whole modulator on transistors at tt (int1 from its
+                  # extracted layout), DC input +0.25 FS, printing its bitstream density
+                  # and power
+    make test     # CI's check: the measurement tests, the layout, then signoff run on
+                  # every configuration in signoff/ (int1.toml, sahdsm.toml)
 
-Other targets: `make times` prints each bench's wall time per corner from the last
-`signoff run` (review R4); `make review` runs the project benches of the review (switch
-on-resistance, bias against supply, int1 noise) at the three corners; `make plots` redraws
-the plots above (needs matplotlib); `tools/whole_ic.py` regenerates `benches/whole_ic.inc`,
-the stored state that `whole` and `trim` start from, after a circuit change.
+Other targets: `make layout` draws the first integrator (Magic in batch, into `build/layout/`;
+nothing it writes is committed); `make layout-plot` redraws `docs/plots/int1_layout.png`
+(KLayout in batch); `make times` prints each bench's wall time per corner from the last
+`signoff run` of each configuration and the total (review R4, L5); `make review` runs the
+review's project benches (switch on-resistance, bias against supply, clock generator,
+comparator, DAC selects, and int1 noise on the schematic) at the three corners; `make
+crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(schematic) and `make crossings-extracted` int1_step and int1_cm on the extracted int1 at
+the two passive crossings; `make plots` redraws the plots above (needs matplotlib);
+`tools/whole_ic.py` regenerates `benches/whole_ic.inc` and (with `--xin 0 --out
+benches/trim_ic.inc`) the stored states that `whole` and `trim` start from, after a circuit
+change.
 
 ## Layout of the repository
 
 - `spice/` one block a file, hand-written SPICE with the reason for each size beside it
-- `benches/` ngspice decks, one a locked figure, plus the review's project benches
+- `layout/` the Magic Tcl script that draws int1 from the kit's generators, and the plot
+  script of its layout
+- `benches/` ngspice decks, one a locked figure, int1's own bench (`int1_alone.sp`), the
+  review's project benches (`review.toml`) and the crossings (`crossings.toml`,
+  `crossings_extracted.toml`)
 - `tools/meas.py` the measurements (settling, overshoot, common mode, gain, density,
   power, current, start-up); `tests/` their tests; `tests/faults/` planted faults
-- `signoff/` the sign-off configuration, the locked limits (a byte-equal copy) and
-  `pending`
-- `docs/` the review table, design notes, plots; `docs/design_review.rst` the second
-  review's cases
+- `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; `int1.toml`, kind
+  analog: int1's DRC, LVS, extraction and its own row), the locked limits (a byte-equal
+  copy) and `pending`
+- `docs/` the review table, design notes, plots, the datasheet's inputs so far;
+  `docs/design_review.rst` the second review's cases

@@ -1,7 +1,8 @@
 # Datasheet inputs
 
 Figures that the datasheet (not built yet, `signoff/pending`) takes beside the rows, each
-with the run that made it. All are schematic with estimated wire loads.
+with the run that made it, each table saying whether int1 was its schematic (with the
+estimated wire loads of then) or its extracted layout.
 
 ## First integrator: excursions on a full-scale step
 
@@ -25,4 +26,16 @@ crossings (`make crossings`).
 In every run above the lowest summing-node value is the P half's and the highest output
 the N half's (the kick at the start of phase 2, review N2). What they mean for the
 junctions and the cascodes is in `docs/design-notes.md` ("int1 summing-node and output
-excursions"). Not run: mismatch samples, the extracted layout.
+excursions"). Not run: mismatch samples.
+
+The same figures with int1 from its extracted layout, at the locked corners, from the CI
+run that the README names (`signoff run signoff/sahdsm.toml`):
+
+| corner | vx_min_v | vx_max_v | vout_min_v | vout_max_v |
+|---|---|---|---|---|
+| tt | -0.061 | 0.844 | 0.346 | 1.441 |
+| ss_cold | -0.078 | 0.722 | 0.330 | 1.323 |
+| ff_hot | -0.039 | 0.900 | 0.361 | 1.492 |
+
+The extracted int1 kicks less far in these runs (no run separated the cause); the
+schematic's figures above remain the bounds to design against.

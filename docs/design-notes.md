@@ -368,7 +368,7 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   supply or temperature the stored levels are the typical ones.
 - Fix: every run keeps 30 settling cycles; the trim runs are cheaper only by the 5 ns
   step cap. A state of its own at x = 0 for the trim bench, or one per corner, would let
-  them start settled; not done here.
+  them start settled; the first was done later ("Trim runs from a state at x = 0" below).
 - Open: at ff_hot even 30 cycles leave the current moving (the two halves' mean of the
   code-8 run at 1.9 V and 85 C: 42.96, 43.58, 43.89 µA over cycles 16, 24, 30 of the
   `trim` run at ff_hot after these changes), and untrimmed_err_pct read 12.2 % where it
