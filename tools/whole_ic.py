@@ -18,7 +18,7 @@ cycles (docs/design-notes.md).
 
     python3 tools/whole_ic.py            # runs the generator deck (about 17 min of one core)
     python3 tools/whole_ic.py --raw FILE # only converts an existing raw file
-    python3 tools/whole_ic.py --xin 0 --out benches/trim_ic.inc
+    python3 tools/whole_ic.py --xin 0 --out benches/trim_ic.inc --names both
                                          # the same at another DC input: the `trim`
                                          # bench's state, at x = 0
 
@@ -94,15 +94,18 @@ def node_of(name):
 EXTRACTED_CELLS = ("xdut.xcore.xint1.",)
 
 
-def aliases(node):
-    """The node's name, and its flattened name where it lies below a sub-instance of
-    an extracted cell, so that one stored state serves the schematic and the
-    extraction alike (on each, ngspice warns of the other's names and ignores them)."""
-    names = [node]
+def aliases(node, names="both"):
+    """The names under which the node's `.ic` is written. Below a sub-instance of an
+    extracted cell: with names="both", the schematic's name and the extracted
+    netlist's flattened one, so that one stored state serves both (ngspice warns of
+    the other's names and ignores them: fine for a command bench such as `trim`);
+    with names="extracted", the flattened one alone, for a deck that signoff runs,
+    where any such warning voids the run (`whole`)."""
     for top in EXTRACTED_CELLS:
         if node.startswith(top) and "." in node[len(top):]:
-            names.append(top + node[len(top):].replace(".", "_"))
-    return names
+            flat = top + node[len(top):].replace(".", "_")
+            return [node, flat] if names == "both" else [flat]
+    return [node]
 
 
 def main():
@@ -111,6 +114,10 @@ def main():
     ap.add_argument("--xin", type=float, default=0.25,
                     help="DC input of the generator run, in FS (default 0.25, as in `whole`)")
     ap.add_argument("--out", default=OUT, help="the file written (default benches/whole_ic.inc)")
+    ap.add_argument("--names", choices=("extracted", "both"), default="extracted",
+                    help="names of the nets inside int1's halves: the extracted layout's "
+                         "(default, for the `whole` deck) or both it and the schematic's "
+                         "(for the `trim` command bench)")
     args = ap.parse_args()
     out = os.path.abspath(args.out)
     raw = args.raw
@@ -159,10 +166,14 @@ def main():
         f.write("* The source-driven nodes first, at their sources' values (tools/whole_ic.py says why).\n")
         for n, expr in SOURCE_NODES.items():
             f.write(f".ic v({n})={expr}\n")
-        f.write("* Nets inside int1's halves twice: as on the schematic and as on the extracted\n"
-                "* layout (tools/whole_ic.py, aliases).\n")
+        if args.names == "both":
+            f.write("* Nets inside int1's halves twice: as on the schematic and as on the extracted\n"
+                    "* layout (tools/whole_ic.py, aliases).\n")
+        else:
+            f.write("* Nets inside int1's halves as the extracted layout names them (xhp_gp): a\n"
+                    "* run on int1's schematic (--schematic) misses them (tools/whole_ic.py, aliases).\n")
         for n, v in rows:
-            for a in aliases(n):
+            for a in aliases(n, args.names):
                 f.write(f".ic v({a})={v:.6g}\n")
     print(f"whole_ic: {len(rows)} nodes written to {os.path.relpath(out, ROOT)}")
     return 0

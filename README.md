@@ -34,42 +34,60 @@ cold, low-supply corner. A sinc3 decimator (to come) turns the bitstream into 22
 
 ## Results
 
-Schematic figures are from the transistor netlists with estimated wire loads; no block is
-drawn yet and there is no model yet. Each figure names its corner and the run that made it.
+Run: `.ci/run` on a clean clone (HOME empty) of the commit of 2026-12-23 that drew int1
+(`make test`: the unit tests, `make layout`, then `signoff run` on `signoff/int1.toml` and
+`signoff/sahdsm.toml`), CI_WALL on 8 cores. `signoff/int1.toml` ends SIGNOFF PASS;
+`signoff/sahdsm.toml` ends SAHDSM_VERDICT: every row that is built is met at every corner;
+the model, decimator and flow rows are open in `signoff/pending`.
 
-Run: `signoff run signoff/sahdsm.toml` as CI runs it (`.ci/run` on a clean clone, commit
-of 2026-12-23 after the measurement fixes, 28 min on 8 cores), verdict SIGNOFF OPEN: every row that this landing
-builds is met at every corner; the model, decimator and layout rows are open in
-`signoff/pending`. All figures below are **schematic** (transistor netlists with
-estimated wire loads); none is extracted or from the model yet.
+The last column says what each bench simulated: "extracted int1" is int1 from its
+extracted layout (Magic, capacitance only) with every other block on its schematic;
+"schematic" is a bench without int1. The rows that the specification names (schematic)
+(power, iq, startup) run with int1 extracted all the same (review L2). No figure comes from
+the model yet; the figures of before int1 was drawn are in `docs/review.md`.
 
-| row (limit) | figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.020 | 0.0059 | 0.015 |
-| — | whole.density_corr_err_pct (state-corrected, R5) | 0.021 | 0.0059 | 0.013 |
-| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 306 | 290 | 436 |
-| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0020 | 0.0097 | 0.00036 |
-| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 3.3e-5 | 2.6e-5 | 8.6e-5 |
-| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.3 | 82.0 | 78.1 |
-| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.9 | 80.6 | 77.8 |
-| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 21.6 | 18.7 | 27.2 |
-| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 |
-| bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 5e-8 | 0 | 0 |
-| startup (≤ 50 µs) | startup.settle_us, from zero charge | 10.1 | 12.3 | 9.5 |
-| — | startup: Iref, int1 inverter current a half (µA) | 10.0, 39.8 | 9.2, 38.2 | 11.2, 44.2 |
-| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.54 (code 8) | 4.5 (code 12) | 4.4 (code 3) |
-| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.54 | 4.2 | 8.0 |
-| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.67 | | |
-| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 5.9 | | |
-| sndr, dr, model_agree | model | not built yet | | |
-| logic_*, flow_* | decimator | not built yet | | |
+| row (limit) | figure | tt | ss_cold | ff_hot | bench on |
+|---|---|---|---|---|---|
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | WD_TT | WD_SS | WD_FF || extracted int1 |
+| — | whole.density_corr_err_pct (state-corrected, R5) | WC_TT | WC_SS | WC_FF || extracted int1 |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | WP_TT | WP_SS | WP_FF || extracted int1 |
+| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0117 | 0.0325 | 0.0047 || extracted int1 |
+| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 5.9e-7 | 8.5e-6 | 1.9e-7 || extracted int1 |
+| — | int1_step: lowest summing node, highest output (V) | −0.061, 1.441 | −0.078, 1.323 | −0.039, 1.492 || extracted int1 |
+| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.8 | 80.7 | 79.5 || extracted int1 |
+| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.3 | 80.2 | 75.9 || extracted int1 |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 19.8 | 18.6 | 19.7 || extracted int1 |
+| — | int1_cm: inverter current a half (µA), int1 power (µW) | 40.9 / 41.5, 162 | 37.8 / 38.4, 141 | 45.3 / 45.8, 189 || extracted int1 |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 || extracted int1 |
+| bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 3.7e-4 | 3.5e-4 | 3.7e-4 | schematic |
+| startup (≤ 50 µs) | startup.settle_us, from zero charge | SU_TT | 8.56 | 11.7 || extracted int1 |
+| — | startup: Iref, int1 inverter current P / N (µA) | SI_TT | 9.19, 37.4 / 37.6 | 11.19, 45.7 / 46.3 || extracted int1 |
+| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.10 (code 8) | 4.8 (code 12) | 1.2 (code 3) || extracted int1 |
+| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.10 | 4.3 | 13.8 || extracted int1 |
+| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.66 | | || extracted int1 |
+| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 11.2 | | || extracted int1 |
+| int1 alone: settle (≤ 0.1 %, `signoff/int1.toml`) | int1_alone.settle_err_pct | 0.0062 | 0.0122 | 0.0043 || extracted int1 |
+| int1: DRC, LVS (`signoff/int1.toml`) | zero errors, match; area 0.186 mm² | pass | | || extracted int1 |
+| sndr, dr, model_agree | model | not built yet | | | |
+| logic_*, flow_* | decimator | not built yet | | | |
 
-Beside the rows, from the review's own benches (`make review`, bench runs, schematic; noise
-is an estimate from `.noise`): int1 noise at tt 11.3 µV rms at the input with sampled and
-folded white noise (flicker 7.9 µV, inverter thermal 5.4 µV against its 5 µV budget), gate
-divider ≥ 0.78 at every corner; every transmission gate within its Ron·C bound at every
-corner; bias reference I(R)·R/VREF within 0.08 % over VDD 1.6–1.9 V; comparator resolves
-±1 mV in 1.7 ns at ss_cold. Details and runs: `docs/review.md`.
+Planted faults, each caught in that run: the common-mode fault (int1's common-mode
+feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
+FAULT_CM_TXT; the layout fault (a Cs unit of the P half wired as the N half's) by LVS.
+
+On the extracted int1 its settling error is about four times the schematic's (0.0026 /
+0.0100 / 0.00064 %, `docs/review.md`); at the passive crossing ff_hot_rchigh, untrimmed,
+it misses the settle row (0.115 %; 0.062 % at the trim code chosen there), which
+`signoff/pending` lists with its records. The extracted wiring on the summing nodes and
+outputs misses the plan's 50 fF (listed).
+
+Beside the rows, from the review's own benches (`make review`, schematic; noise is an
+estimate from `.noise`): int1 noise at tt 11.3 µV rms at the input with sampled and folded
+white noise (flicker 7.9 µV, inverter thermal 5.4 µV against its 5 µV budget), gate
+divider ≥ 0.775 at every corner on the schematic in drawn units; every transmission gate
+within its Ron·C bound at every corner; bias reference I(R)·R/VREF within 0.08 % over VDD
+1.6–1.9 V; comparator resolves ±1 mV in 1.7 ns at ss_cold. The crossings of the ranges
+(`make crossings`, schematic, and `make crossings-extracted`) are in `docs/review.md`.
 
 ![whole modulator at tt](docs/plots/whole_tt.png)
 

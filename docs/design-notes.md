@@ -398,12 +398,17 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   (`xhp/gp`) is named `xhp_gp` there; the stored-state files carried only the schematic's
   names. The int1 benches were not hit: their `.ic` lines name `xint1.xhp.gp` in the deck,
   which signoff maps to the extracted net (no warning in their logs).
-- Fix: tools/whole_ic.py writes each net inside int1's halves under both names
-  (benches/whole_ic.inc, benches/trim_ic.inc); on each netlist ngspice warns of the other's
-  names and ignores them. `trim` at tt with 8 cycles then read 40.01 uA, code 8, iq_err
-  0.10 % (`signoff sim signoff/sahdsm.toml trim --corner tt --samples 0`, extracted int1),
-  against 40.16 uA, 0.40 % with 30 cycles from the old state in the run above. The
-  figures of `whole` in that run started from the partly empty state and were not used.
+- Fix, first try: tools/whole_ic.py wrote each net inside int1's halves under both
+  names. `trim` at tt with 8 cycles then read 40.01 uA, code 8, iq_err 0.10 % (`signoff
+  sim signoff/sahdsm.toml trim --corner tt --samples 0`, extracted int1), against 40.16
+  uA, 0.40 % with 30 cycles from the old state. But in the next CI run (`.ci/run` on a
+  clean clone) signoff voided every `whole` run: its runs warned "IC on non-existent
+  node" for the schematic's names, and a deck that signoff runs fails on that warning
+  (`trim`, a command bench, checks ngspice's exit code and passed).
+- Fix: `--names`: benches/whole_ic.inc carries the extracted layout's names alone (a run
+  of `whole` with `--schematic` now misses those 30 nets), benches/trim_ic.inc both
+  (`python3 tools/whole_ic.py --xin 0 --out benches/trim_ic.inc --names both`). `whole`
+  then ran at the three corners with no such warning (figures in the README).
 
 ## Trim runs from a state at x = 0
 - What: `trim` needed 30 settling cycles for each run (docs above: "Trim runs not
