@@ -31,15 +31,15 @@ stand in `README.md`.
 | review config | comp, clkgen and dacsel figures came from a configuration that is not committed | `make review` runs `clkgen`, `comp`, `dacsel` from `benches/review.toml` at tt, ss_cold, ff_hot (schematic); the netlists' headers cite it | mended: every cited figure read again and unchanged (clkgen gap 4.05 / 4.99 / 3.47 ns, comp ±1 mV in 1.01 / 1.72 / 0.79 ns, dacsel selects settled 2.40 / 3.37 / 1.86 ns, powers as cited); int2 and bias headers now cite `signoff/sahdsm.toml` and `benches/review.toml`, and their figures were read again at the three corners (`int2_step`, `bias_step`, `bias_vdd`): unchanged except bias_step's overshoot, now below 0.001 % (was 0) with the 5 ns step |
 | int1_noise schematic | `int1_noise` probes int1's devices by name, which an extracted netlist renumbers | `make review` runs it with `--schematic` | done: `signoff sim benches/review.toml int1_noise --corner tt --schematic` read flicker 7.92 µV, inverter thermal 5.44 µV, all of int1 folded 11.3 µV at the input, gate dividers 0.812 / 0.796, as cited (estimate from `.noise`, schematic); ss_cold and ff_hot not run again here |
 | int1 excursions | on a full-scale step the P summing node dips below ground and the N output rises near VDD | `int1_step` prints vx_min_v, vx_max_v, vout_min_v, vout_max_v over the step's phase 2 (schematic) | judged in `docs/design-notes.md`: lowest summing node −0.146 V (ss_cold) / −0.151 V (ff_hot_rchigh), highest output 1.562 V (ff_hot) / 1.591 V (ff_hot_rchigh); inside the junctions' margin, PMOS cascode at the edge of saturation during the kick; listed in `docs/datasheet-inputs.md` |
-| L1 | the common-mode fault planted only in the schematic would not be caught once int1 is extracted | the `[[fault]]` of `signoff/sahdsm.toml`: `tests/faults/int1_cmfb_target_vsum.patch` plants the slip (int1's common-mode feedback refreshed from VSUM instead of VREF) in `layout/sahdsm_int1.tcl` and `spice/sahdsm_int1.spice` together, `build = "make layout"`; the faults check of the CI run | mended: caught by `spec:cm` with int1 extracted (FAULT_CM) |
-| L2 | `trim`, `startup` and `int1_noise` probed int1's devices by name, which the extraction renumbers | `benches/trim.py` and `benches/startup.sp` read the currents into int1's VDDP and VDDN through 0 V ammeters on `sahdsm_core` (`spice/sahdsm.spice`); `make review` runs `int1_noise` with `--schematic`; `trim` and `startup` in the CI run on the extracted int1 | mended: L2_FIGS |
+| L1 | the common-mode fault planted only in the schematic would not be caught once int1 is extracted | the `[[fault]]` of `signoff/sahdsm.toml`: `tests/faults/int1_cmfb_target_vsum.patch` plants the slip (int1's common-mode feedback refreshed from VSUM instead of VREF) in `layout/sahdsm_int1.tcl` and `spice/sahdsm_int1.spice` together, `build = "make layout"`; the faults check of the CI run | mended: caught by `spec:cm` with int1 extracted: cm_err 654 / 655 / 647 mV at tt / ss_cold / ff_hot against 100 mV (the CI run's faults check, 274 s) |
+| L2 | `trim`, `startup` and `int1_noise` probed int1's devices by name, which the extraction renumbers | `benches/trim.py` and `benches/startup.sp` read the currents into int1's VDDP and VDDN through 0 V ammeters on `sahdsm_core` (`spice/sahdsm.spice`); `make review` runs `int1_noise` with `--schematic`; `trim` and `startup` in the CI run on the extracted int1 | mended: in the CI run on the extracted int1, `trim` iq_err 0.10 / 4.8 / 1.2 % (codes 8 / 12 / 3), worst of 10 mismatch samples 1.66 %; `startup` settle_us 7.98 / 8.56 / 11.7 µs, inverter currents through VDDP / VDDN 40.9 / 40.2, 37.4 / 37.6, 45.7 / 46.3 µA (tt / ss_cold / ff_hot); no device probe of int1 left in a locked bench |
 | L3 | one shared n-well would short VDDP, VDDN and VDD | layout: switch PMOS in a VDD well, each half's inverter PMOS in its own VDDP or VDDN well with dummy fingers, the replica PMOS in a VDD well; LVS of `signoff run signoff/int1.toml` (CI run) | mended: LVS match |
 | L4 | the NMOS bias capacitors (2.5 pF) and Ch (0.5 pF) were no multiple of a 1 pF unit | schematic rewritten in drawn units before the layout (NMOS Cb = 1 + 1 + 0.5 pF units, Ch one 0.5 pF unit, every value unchanged); `int1_step` at tt on it (0.0020 %, as before); `signoff sim benches/review.toml int1_noise --corner ff_hot --schematic` | mended: NMOS gate divider 0.775 at ff_hot, PMOS 0.796 (≥ 0.75; estimate from `.noise`, schematic) |
-| L5 | CI budget: at most 90 bench core-minutes once int1 is drawn | `make times` after the CI run (both configurations, the faults included) | not met: L5_FIGS (listed in `signoff/pending`) |
+| L5 | CI budget: at most 90 bench core-minutes once int1 is drawn | `make times` after the CI run (both configurations, the faults included) | not met: 298 bench core-minutes over both configurations and the fault (`make times` on the CI run: startup 110, whole 61, trim 61, int1_cm 20, int1_gain 18.5, the fault's int1_cm 12.7, the rest 15); the CI run took 49 min on 8 cores and 296 CPU-minutes, so about 150 min on two cores, over CI's 120; records and levers in `signoff/pending` |
 | int1 drawn | the first integrator had no layout | `layout/sahdsm_int1.tcl` (`make layout`), `signoff run signoff/int1.toml` in the CI run: DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction, its own row on `benches/int1_alone.sp`, the layout fault | done: SIGNOFF PASS; area 0.186 mm²; int1_alone settle_err 0.0062 / 0.0122 / 0.0043 % (tt / ss_cold / ff_hot, extracted, row 0.1 %); layout fault (one Cs unit of the P half entered as the N half's, `tests/faults/int1_layout_unit_wrong_half.patch`) caught by LVS; extracted wiring on X 120 / 124 fF and on the outputs 282 / 302 fF against the plan's 50 fF (unmet, `signoff/pending`) |
 | int1 extracted rows | settle, int1_overshoot, gain and cm were judged on the schematic | `signoff/sahdsm.toml` gives int1 its layout key; the int1 benches in the CI run | done: settle_err 0.0117 / 0.0325 / 0.0047 %, overshoot ≤ 8.5e-6 %, gain 81.8 / 80.7 / 79.5 dB, cm_err 19.8 / 18.6 / 19.7 mV (extracted; the schematic read 0.0026 / 0.0100 / 0.00064 % settle) |
 | crossings extracted | the passive crossings were run on the schematic only | `make crossings-extracted` (`benches/crossings_extracted.toml`): `int1_step` and `int1_cm` on the extracted int1 at ss_cold_rclow and ff_hot_rchigh | run: int1_cm 20.6 / 17.4 mV; int1_step 0.0013 % at ss_cold_rclow, **0.115 %** at ff_hot_rchigh at trim code 8 (row 0.1 %), 0.062 % at code 13, the code `trim` chose there; listed in `signoff/pending` with its records (design notes) |
-| power measurement | `mean_over_cycles` resampled onto 20 001 uniform points, so sub-nanosecond supply spikes aliased | `tools/meas.py` `window_mean` (trapezoid on the simulator's own points, ends interpolated), test `test_mean_over_cycles_spikes_narrower_than_any_grid`; `whole` at tt | mended: 305.97 → 321.02 µW on the same record of `whole` at tt (schematic, before int1 was drawn); POWER_FIG |
+| power measurement | `mean_over_cycles` resampled onto 20 001 uniform points, so sub-nanosecond supply spikes aliased | `tools/meas.py` `window_mean` (trapezoid on the simulator's own points, ends interpolated), test `test_mean_over_cycles_spikes_narrower_than_any_grid`; `whole` at tt | mended: 305.97 → 321.02 µW on the same record of `whole` at tt (schematic, before int1 was drawn); 361 µW with int1 extracted (`signoff sim signoff/sahdsm.toml whole --corner tt`, after the stored-state fix; README) |
 | docs | documentation in two folders | `doc/design_review.rst` moved to `docs/` | done |
 
 ## Crossings
