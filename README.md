@@ -54,9 +54,9 @@ the model yet; the figures of before int1 was drawn are in `docs/review.md`.
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | WD_SS | 1.01 | extracted int1 |
-| — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | WC_SS | 0.159 | extracted int1 |
-| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 361 | WP_SS | 444 | extracted int1 |
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 1.01 | extracted int1 |
+| — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | 0.113 | 0.159 | extracted int1 |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 361 | 317 | 444 | extracted int1 |
 | settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0117 | 0.0325 | 0.0047 | extracted int1 |
 | int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 5.9e-7 | 8.5e-6 | 1.9e-7 | extracted int1 |
 | — | int1_step: lowest summing node, highest output (V) | −0.061, 1.441 | −0.078, 1.323 | −0.039, 1.492 | extracted int1 |
