@@ -21,6 +21,11 @@
 #   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
 #                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
 #   make layout-plot  docs/plots/int1_layout.png from that GDS (KLayout in batch)
+#   make logic      the sinc3 decimator's bench around the model and its reset test
+#                   (Icarus); prints failures and unknown_outputs
+#   make flow       the decimator through the kit's stock OpenROAD flow (sky130hd) into
+#                   build/flow; prints slack at the slow and fast corners and the
+#                   routing violations
 
 SHELL   := /bin/bash
 PYTHON  ?= python3
@@ -95,3 +100,10 @@ layout-plot: layout
 
 clean:
 	rm -rf build
+
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh

@@ -20,3 +20,7 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # hold repaired to 0.1 ns beyond zero, so the routed design keeps a margin at the fast corner
 export HOLD_SLACK_MARGIN = 0.1
+# Pins on the top and bottom edges only (metal 2): pins on metal 3 at the right edge sat
+# within spacing of the power grid's via stacks there, four DRC violations that the
+# router cannot move
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
