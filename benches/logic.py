@@ -13,6 +13,10 @@ compile error, a simulator error, a time-out or a result line that is missing or
 parsed exits non-zero and prints no figure: it never reads as 0.
 
     python3 benches/logic.py [--rtl F] [--model F] [--params F] [--work DIR] [--part P]
+                             [--gate-level]
+
+--gate-level takes --rtl as a netlist of the kit's sky130_fd_sc_hd cells (the flow's
+routed netlist, flow/run.sh) and simulates it with the kit's functional cell models.
 """
 
 import argparse
@@ -75,9 +79,20 @@ def need(path, what):
         raise BenchError(f"{what} missing: {path}")
 
 
-def simulate(top, sources, plusargs, work):
+def cell_models():
+    """The kit's functional Verilog models of sky130_fd_sc_hd, for a gate-level run."""
+    base = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.ref",
+                        "sky130_fd_sc_hd", "verilog")
+    files = [os.path.join(base, f) for f in ("primitives.v", "sky130_fd_sc_hd.v")]
+    for f in files:
+        need(f, "cell model")
+    return ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"] + files
+
+
+def simulate(top, sources, plusargs, work, gate_level=False):
     vvp = os.path.join(work, top + ".vvp")
-    run(["iverilog", "-g2012", "-o", vvp, "-s", top] + sources,
+    extra = cell_models() if gate_level else []
+    run(["iverilog", "-g2012", "-o", vvp, "-s", top] + sources + extra,
         os.path.join(work, top + ".compile.log"))
     return run(["vvp", "-n", vvp] + plusargs, os.path.join(work, top + ".log"))
 
@@ -88,7 +103,8 @@ def bench(args, work):
                        (args.params, "model parameters")):
         need(path, what)
     text = simulate("tb_sinc3", [tb, args.rtl, args.model],
-                    [f"+params={os.path.abspath(args.params)}", f"+seed={SEED}"], work)
+                    [f"+params={os.path.abspath(args.params)}", f"+seed={SEED}"], work,
+                    args.gate_level)
     fig = parse_figures(text, ["failures", "words_checked", "words_expected"],
                         "logic_bench: done")
     if fig["words_checked"] == 0 or fig["words_checked"] != fig["words_expected"]:
@@ -104,7 +120,7 @@ def reset_test(args, work):
     tb = os.path.join(TB_DIR, "tb_reset.sv")
     need(tb, "reset test")
     need(args.rtl, "RTL")
-    text = simulate("tb_reset", [tb, args.rtl], [], work)
+    text = simulate("tb_reset", [tb, args.rtl], [], work, args.gate_level)
     fig = parse_figures(text, ["unknown_outputs", "clocks_checked"], "reset_test: done")
     if fig["clocks_checked"] == 0:
         raise BenchError("the reset test read no clock")
@@ -119,6 +135,8 @@ def main(argv=None):
     ap.add_argument("--work", default=os.environ.get("SIGNOFF_DIR")
                     or os.path.join(ROOT, "build", "logic"))
     ap.add_argument("--part", choices=["all", "bench", "reset"], default="all")
+    ap.add_argument("--gate-level", action="store_true",
+                    help="--rtl is a sky130_fd_sc_hd netlist: add the kit's cell models")
     args = ap.parse_args(argv)
     os.makedirs(args.work, exist_ok=True)
     figures = {}

@@ -6,6 +6,8 @@
 #       layout at each corner's Liberty with the 5 % derate (flow/report.tcl, one
 #       openroad session a corner)
 #   route_violations  the detailed router's DRC violations plus antenna violations
+#   gl_unknown_outputs  the logic bench's reset test (benches/logic.py) run again on the
+#       routed netlist with the kit's functional cell models
 # Everything goes under build/flow/. A failed step or a figure that cannot be read
 # exits non-zero. FLOW_CORES sets the flow's threads (default 2).
 set -euo pipefail
@@ -43,6 +45,11 @@ for corner in slow fast; do
     > "$work/figures_$corner.txt" || true
 done
 
+python3 benches/logic.py --part reset --gate-level --rtl "$res/6_final.v" \
+  --work "$work/gate_level" > "$work/gate_level.txt" || fail "the gate-level reset test failed"
+gl=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/gate_level.txt")
+[ -n "$gl" ] || fail "no unknown_outputs from the gate-level reset test"
+
 python3 - "$logs/5_2_route.json" "$work"/figures_slow.txt "$work"/figures_fast.txt <<'PY'
 import json, re, sys
 route, *reports = sys.argv[1:]
@@ -69,3 +76,4 @@ print(f"drc_violations = {drc}")
 print(f"antenna_violations = {int(fig['antenna_violations'])}")
 print(f"route_violations = {drc + int(fig['antenna_violations'])}")
 PY
+echo "gl_unknown_outputs = $gl"

@@ -13,8 +13,8 @@
 //   - steps inside a window, and a reset in the middle of a window;
 //   - the model with the ideal loop's parameters on DC inputs (0, +0.25, -0.5) and on a
 //     1 kHz tone of 0.5 FS: besides the exact comparison, each settled word over 2^20
-//     must lie within TOL (0.3 % FS) of the input filtered by the same kernel (catches a swapped
-//     sign, a factor of 2 or a bit order wrong between model and decimator).
+//     must lie within TOL (0.3 % FS) of the input filtered by the same kernel (catches
+//     a swapped sign, a factor of 2 or a bit order wrong between model and decimator).
 // Stimulus changes on the falling edge of CLK; the model's bit is registered there
 // before it enters the decimator, so no edge races another.
 `timescale 1ns/1ps
@@ -156,13 +156,12 @@ module tb_sinc3;
 
   // ---------------------------------------------------------------- stimulus
   int  seed = 20261223;
-  bit  use_model = 0;
   real dc = 0.0, amp = 0.0, ftone = 0.0;
   int  n_model;                          // clocks since the model's reset
 
   task automatic reset_both(input int n);  // n edges with both resets low
     @(negedge clk);
-    rst_n = 0; mrst_n = 0; use_model = 0; bs_in = 1'bx; x = 0.0;
+    rst_n = 0; mrst_n = 0; bs_in = 1'bx; x = 0.0;
     repeat (n - 1) @(negedge clk);
     @(negedge clk);
     rst_n = 1; mrst_n = 1; bs_in = 0; n_model = 0;
@@ -249,7 +248,6 @@ module tb_sinc3;
     expect_words("BS = 1 after a reset inside a window", base, 3, 3, HALF);
 
     // the model, ideal loop: DC inputs and a 1 kHz tone (two periods, 80 words)
-    use_model = 1;
     model_run( 0.0,  0.0, 0.0,    12);
     model_run( 0.25, 0.0, 0.0,    12);
     model_run(-0.5,  0.0, 0.0,    12);
