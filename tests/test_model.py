@@ -1,0 +1,323 @@
+"""Tests of the real-number model (model/sahdsm_model.sv) through its runner.
+
+They need Icarus (iverilog, vvp): without it they fail, never skip. Parameter
+files are in tests/cases/model_*.params. What they show:
+  * the loop's equations: with every non-ideal term on (no noise), the model's
+    bitstream equals the interface's equations written out here in Python,
+    decision for decision, and so does the ideal file at DC;
+  * SNDR of the ideal file at -6 dBFS within 2 dB of the plan's 85 dB, and
+    lower with 40 dB of flat gain in both integrators (the plan: 83.4 to 83.8);
+  * density at +0.25 FS over 200 cycles within 1.25 % of it (review R5), and a
+    start state taken over from the loop at a later cycle continues it;
+  * seeds: the same seed gives the same bitstream, another seed another one;
+  * int1 white noise of a known rms reads its SNDR; the flicker generator's
+    density against n1_flicker_v2/f in two bands of the audio band;
+  * a missing, doubled, unknown or garbled parameter stops the model.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CASES = os.path.join(HERE, "cases")
+TOOLS = os.path.join(ROOT, "tools")
+sys.path.insert(0, TOOLS)
+sys.path.insert(0, HERE)
+import model_run  # noqa: E402
+import sndr  # noqa: E402
+
+IDEAL = os.path.join(CASES, "model_ideal.params")
+GAIN40 = os.path.join(CASES, "model_gain40.params")
+NONIDEAL = os.path.join(CASES, "model_nonideal.params")
+NOISE = os.path.join(CASES, "model_noise.params")
+FS = sndr.FS_HZ
+
+
+def read_params(path):
+    p = {}
+    for line in open(path):
+        line = line.split("#")[0].split()
+        if line:
+            p[line[0]] = float(line[1])
+    return p
+
+
+def write_params(path, p):
+    with open(path, "w") as f:
+        for k, v in p.items():
+            f.write(f"{k} {v!r}\n")
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    return str(tmp_path_factory.mktemp("model"))
+
+
+def model(params, build, seed=1):
+    return model_run.Model(params, seed, build)
+
+
+def reference_loop(p, x, u1=0.0, u2=0.0):
+    """The interface's loop equations, noise off, in the model's order of operations."""
+    vref = p["vref_v"]
+    eps1 = 0.0 if p["s1_err"] == 0 else math.exp((p["i1_ua"] / p["s1_i_ua"]) * math.log(p["s1_err"]))
+    k2 = 1.0 - p["a2"] / math.pow(10.0, p["g2_gain_db"] / 20.0)
+    gn = int(p["g1_n"])
+    gu = [p[f"g1_u_{k}"] for k in range(gn)]
+    ge = [p[f"g1_e_{k}"] for k in range(gn)]
+
+    def g1(u):
+        if u <= gu[0]:
+            return ge[0]
+        if u >= gu[-1]:
+            return ge[-1]
+        lo = max(k for k in range(gn - 1) if gu[k] <= u)
+        hi = lo + 1
+        return ge[lo] + (ge[hi] - ge[lo]) * (u - gu[lo]) / (gu[hi] - gu[lo])
+
+    a1, a2, c2, s2 = p["a1"], p["a2"], p["c2"], p["s2_err"]
+    last = False
+    bits = np.zeros(len(x), dtype=int)
+    for n, xn in enumerate(x):
+        thr = p["cmp_offset_v"] + (-1.0 if last else 1.0) * p["cmp_hyst_v"] / 2.0
+        v = 1.0 if vref * u2 >= thr else -1.0
+        e1 = g1(u1 * vref) / vref
+        u1, u2 = (u1 + a1 * (1.0 - eps1) * (xn + 0.0 - v) + a1 * e1,
+                  u2 * k2 + a2 * (1.0 - s2) * (u1 + 0.0 - c2 * v))
+        last = v > 0
+        bits[n] = 1 if v > 0 else 0
+    return bits
+
+
+def sv_tone(amp, cycles, freq=sndr.TONE_HZ):
+    # the bench's input, in its order of operations
+    return [amp * math.sin(2.0 * math.pi * freq * n / FS) for n in range(cycles)]
+
+
+# ---------------------------------------------------------------- equations
+
+def test_every_term_matches_the_equations(build):
+    cycles = 20000
+    amp = 10 ** (-6 / 20)
+    m = model(NONIDEAL, build)
+    got = (m.run("tone", amp, cycles, freq=sndr.TONE_HZ) > 0).astype(int)
+    want = reference_loop(read_params(NONIDEAL), sv_tone(amp, cycles))
+    assert np.array_equal(got, want), f"first difference at cycle {np.argmax(got != want)}"
+    # and the non-ideal terms move the bitstream away from the ideal loop's
+    ideal = reference_loop(read_params(IDEAL), sv_tone(amp, cycles))
+    assert np.count_nonzero(ideal != want) > 100
+
+
+def test_ideal_file_at_dc_matches_the_equations(build):
+    # The ideal file's int2 has 200 dB of gain, a leakage of 5e-11 a cycle; a
+    # DC input of simple value puts u2 within that of 0 often (exactly 0 at
+    # x = 0.25), so the plan's ideal loop without leakage (tests/ideal_loop.py)
+    # parts from it after about 15 cycles at x = 0.3. Compared with the
+    # equations with the leakage written out, decision for decision:
+    m = model(IDEAL, build)
+    p = read_params(IDEAL)
+    for x in (0.25, 0.3, -0.3, 0.61):
+        got = (m.run("dc", x, 400) > 0).astype(int)
+        assert np.array_equal(got, reference_loop(p, [x] * 400)), x
+
+
+@pytest.mark.parametrize("name,value,base", [
+    ("cmp_offset_v", -0.01, {}), ("cmp_hyst_v", 0.02, {}), ("s1_err", 0.05, {}),
+    ("i1_ua", 60.0, {"s1_err": 0.02}), ("g2_gain_db", 20.0, {}), ("c2", 0.4, {}),
+    # a scale of u2 alone cannot move a single-bit decision: with an offset it can
+    ("s2_err", 0.1, {"cmp_offset_v": 0.01})])
+def test_each_term_alone_matches_the_equations(build, tmp_path, name, value, base):
+    # one term at a time on the ideal file: a sign or a factor wrong in any
+    # single term shows here
+    p0 = read_params(IDEAL)
+    p0.update(base)
+    p = dict(p0)
+    p[name] = value
+    f = tmp_path / "p.params"
+    write_params(f, p)
+    cycles = 5000
+    m = model(str(f), build)
+    got = (m.run("tone", 0.5, cycles, freq=sndr.TONE_HZ) > 0).astype(int)
+    want = reference_loop(p, sv_tone(0.5, cycles))
+    assert np.array_equal(got, want), f"first difference at cycle {np.argmax(got != want)}"
+    assert np.count_nonzero(want != reference_loop(p0, sv_tone(0.5, cycles))) > 0
+
+
+# ---------------------------------------------------------------- SNDR
+
+def test_ideal_sndr_near_the_plan(build):
+    s = model_run.tone_sndr(model(IDEAL, build), -6.0)
+    assert abs(s - 85.0) < 2.0, s
+
+
+def power_mean_sndr(m, levels):
+    reads = np.array([model_run.tone_sndr(m, lv) for lv in levels])
+    return -10 * np.log10(np.mean(10 ** (-reads / 10))), reads
+
+
+def test_gain_40_db_reads_lower(build):
+    # A loop without noise reads by about +-1.5 dB with a 0.25 dB change of
+    # level (its quantization error is tonal), so the comparison takes the
+    # mean noise-to-signal ratio over five levels about -6 dBFS.
+    levels = [-7.0, -6.5, -6.0, -5.5, -5.0]
+    ideal, r_i = power_mean_sndr(model(IDEAL, build), levels)
+    g40, r_g = power_mean_sndr(model(GAIN40, build), levels)
+    assert g40 < ideal - 0.3, (ideal, g40, r_i, r_g)
+    assert 82.5 < g40 < 84.5, (g40, r_g)      # the plan: 83.4 to 83.8 dB
+
+
+def test_white_noise_of_known_rms_reads_its_sndr(build, tmp_path):
+    # int1 white noise at the input, sigma a sample: in the band sigma^2*2*20k/fs;
+    # set for 60 dB at -6 dBFS, far above the quantization's 85 dB
+    amp = 10 ** (-6 / 20)
+    sig = math.sqrt((amp ** 2 / 2) / 1e6 / (2 * sndr.BAND_HZ / FS))
+    p = read_params(IDEAL)
+    p["n1_white_v"] = sig * p["vref_v"]
+    f = tmp_path / "w.params"
+    write_params(f, p)
+    reads = [model_run.tone_sndr(model(str(f), build, seed=s), -6.0) for s in (1, 2, 3)]
+    assert abs(np.mean(reads) - 60.0) < 0.5, reads
+
+
+# ---------------------------------------------------------------- density
+
+def test_density_quarter_scale_r5(build):
+    m = model(IDEAL, build)
+    bits = m.run("dc", 0.25, 200)
+    d = np.mean(bits > 0)
+    assert abs((2 * d - 1) - 0.25) <= 0.0125
+    out = subprocess.run([sys.executable, os.path.join(TOOLS, "model_run.py"), "density",
+                          "--params", IDEAL, "--x", "0.25", "--cycles", "200",
+                          "--build", build], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    figs = dict(l.split(" = ") for l in out.stdout.splitlines() if not l.startswith("#"))
+    assert float(figs["model_density"]) == pytest.approx(d)
+    assert float(figs["model_mean_v"]) == pytest.approx(2 * d - 1)
+
+
+def test_start_state_continues_the_loop(build):
+    # the equations from rest for 300 cycles, then the model started from
+    # their state at cycle 37 (state recorded in the equations' own order)
+    p = read_params(IDEAL)
+    x = -0.3
+    bits = reference_loop(p, [x] * 300)
+    k2 = 1.0 - p["a2"] / math.pow(10.0, p["g2_gain_db"] / 20.0)
+    u1 = u2 = 0.0
+    for k in range(37):
+        v = 1.0 if p["vref_v"] * u2 >= 0.0 else -1.0
+        u1, u2 = (u1 + p["a1"] * (1.0 - 0.0) * (x + 0.0 - v) + p["a1"] * 0.0,
+                  u2 * k2 + p["a2"] * (1.0 - 0.0) * (u1 + 0.0 - p["c2"] * v))
+    assert u1 != 0.0 and u2 != 0.0
+    m = model(IDEAL, build)
+    got = (m.run("dc", x, 263, u1_0=u1, u2_0=u2) > 0).astype(int)
+    assert np.array_equal(got, bits[37:])
+    # started from rest instead it reads otherwise: the start state is applied
+    rest = (m.run("dc", x, 263) > 0).astype(int)
+    assert not np.array_equal(rest, bits[37:])
+
+
+# ---------------------------------------------------------------- noise
+
+def test_seed_repeats_and_another_differs(build):
+    b1 = model(NOISE, build, seed=7).run("dc", 0.1, 3000)
+    b1again = model(NOISE, build, seed=7).run("dc", 0.1, 3000)
+    b2 = model(NOISE, build, seed=8).run("dc", 0.1, 3000)
+    assert np.array_equal(b1, b1again)
+    assert not np.array_equal(b1, b2)
+
+
+def welch_band_power(y, lo, hi, nseg=2 ** 16):
+    """Power of y between lo and hi (Hz): Welch, Hann segments, half overlap."""
+    w = sndr.hann(nseg)
+    acc, m = 0.0, 0
+    for s in range(0, y.size - nseg + 1, nseg // 2):
+        seg = y[s:s + nseg] - y[s:s + nseg].mean()
+        acc = acc + np.abs(np.fft.rfft(seg * w)) ** 2
+        m += 1
+    psd = acc / m * 2.0 / (FS * np.sum(w ** 2))      # one-sided, V^2/Hz
+    f = np.fft.rfftfreq(nseg, 1.0 / FS)
+    sel = (f >= lo) & (f < hi)
+    return psd[sel].sum() * (f[1] - f[0])
+
+
+def test_flicker_density_is_k_over_f(build, tmp_path):
+    # 2^18 cycles of the flicker alone (K = n1_flicker_v2 = 1e-12 V^2); power
+    # in 156 Hz .. 2.5 kHz and 2.5 .. 20 kHz against K ln(hi/lo), each within
+    # 1 dB (statistical spread of one seed about 0.3 dB); below 156 Hz a record
+    # this short resolves too few bins (the ladder's own density is within
+    # 0.15 dB of K/f over 20 Hz .. 20 kHz by its formula, model/README.md)
+    p = read_params(IDEAL)
+    K = 1e-12
+    p["n1_flicker_v2"] = K
+    f = tmp_path / "f.params"
+    write_params(f, p)
+    out = tmp_path / "flicker.txt"
+    m = model(str(f), build, seed=3)
+    m.run("dc", 0.0, 2 ** 18, flicker=str(out))
+    y = np.loadtxt(out)
+    assert y.size == 2 ** 18
+    for lo, hi in ((156.25, 2500.0), (2500.0, 20000.0)):
+        ratio_db = 10 * math.log10(welch_band_power(y, lo, hi) / (K * math.log(hi / lo)))
+        assert abs(ratio_db) < 1.0, (lo, hi, ratio_db)
+    # twice K reads 3 dB more: the density scales with the parameter
+    p["n1_flicker_v2"] = 2 * K
+    write_params(f, p)
+    model(str(f), build, seed=3).run("dc", 0.0, 2 ** 17, flicker=str(out))
+    y2 = np.loadtxt(out)
+    r = welch_band_power(y2, 2500.0, 20000.0) / welch_band_power(y[:2 ** 17], 2500.0, 20000.0)
+    assert 10 * math.log10(r) == pytest.approx(3.0, abs=0.05)
+
+
+# ---------------------------------------------------------------- parameters
+
+NAMES = list(read_params(IDEAL).keys())
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_missing_parameter_fails(build, tmp_path, name):
+    p = read_params(IDEAL)
+    del p[name]
+    f = tmp_path / "p.params"
+    write_params(f, p)
+    m = model(str(f), build)
+    with pytest.raises(model_run.RunError) as e:
+        m.run("dc", 0.0, 10)
+    assert "FATAL" in str(e.value)
+
+
+@pytest.mark.parametrize("extra", ["a1 0.3\n", "a3 0.1\n", "a2 abc\n", "c2\n",
+                                   "g1_u_5 0.1\n", "n2_white_v 0 1e-3\n"])
+def test_garbled_parameter_file_fails(build, tmp_path, extra):
+    f = tmp_path / "p.params"
+    text = open(IDEAL).read()
+    if extra.split()[0] in ("a2", "c2", "n2_white_v"):
+        text = "\n".join(l for l in text.splitlines() if not l.startswith(extra.split()[0] + " "))
+        text += "\n"
+    f.write_text(text + extra)
+    m = model(str(f), build)
+    with pytest.raises(model_run.RunError):
+        m.run("dc", 0.0, 10)
+
+
+def test_curve_must_increase(build, tmp_path):
+    p = read_params(IDEAL)
+    p["g1_u_1"] = -1.8
+    f = tmp_path / "p.params"
+    write_params(f, p)
+    with pytest.raises(model_run.RunError):
+        model(str(f), build).run("dc", 0.0, 10)
+
+
+def test_missing_parameter_file_fails(build, tmp_path):
+    with pytest.raises(model_run.RunError):
+        model(str(tmp_path / "none.params"), build)
+    out = subprocess.run([sys.executable, os.path.join(TOOLS, "model_run.py"), "model",
+                          "--params", str(tmp_path / "none.params"), "--build", build],
+                         capture_output=True, text=True)
+    assert out.returncode == 2 and "sndr_db" not in out.stdout
