@@ -95,3 +95,31 @@ layout-plot: layout
 
 clean:
 	rm -rf build
+
+# The real-number model's long records, outside CI (tools/model_run.py):
+#   make model-records [PARAMS=FILE] [SEED=N]  SNDR against level, -100 to 0 dBFS in
+#                   5 dB steps, for tests/cases/model_ideal.params and PARAMS if given:
+#                   build/model_records/NAME.level.csv, and the -6 dBFS bitstream
+#                   build/model_records/NAME.bits.txt
+#   make model-plots  the SNDR-against-level plot and each file's spectrum at -6 dBFS
+#                   (tools/plot_model.py), PNG under build/model_records/
+.PHONY: model-records model-plots
+SEED          ?= 1
+MODEL_PARAMS  := tests/cases/model_ideal.params $(PARAMS)
+MODEL_RECORDS := build/model_records
+model-records:
+	@mkdir -p $(MODEL_RECORDS)
+	@set -e; for p in $(MODEL_PARAMS); do n=$$(basename $$p .params); \
+	  echo "== SNDR against level, model, $$p, seed $(SEED)"; \
+	  $(PYTHON) tools/model_run.py sweep --params $$p --seed $(SEED) --levels=-100:0:5 \
+	    --csv $(MODEL_RECORDS)/$$n.level.csv --build build/model_run; \
+	  $(PYTHON) tools/model_run.py sndr --params $$p --seed $(SEED) --level -6 \
+	    --keep-bits $(MODEL_RECORDS)/$$n.bits.txt --build build/model_run; \
+	done
+
+model-plots: model-records
+	$(PYTHON) tools/plot_model.py level $(foreach p,$(MODEL_PARAMS),$(MODEL_RECORDS)/$(basename $(notdir $(p))).level.csv) --png $(MODEL_RECORDS)/sndr_level.png
+	@set -e; for p in $(MODEL_PARAMS); do n=$$(basename $$p .params); \
+	  $(PYTHON) tools/plot_model.py spectrum $(MODEL_RECORDS)/$$n.bits.txt --label $$n \
+	    --png $(MODEL_RECORDS)/$$n.spectrum.png; \
+	done

@@ -12,10 +12,12 @@ Command lines (PARAMS is a parameter file; --seed N seeds every noise
 generator, default 1; --build DIR sets the build folder):
 
   python3 tools/model_run.py sndr    --params PARAMS [--seed N] [--level -6]
+                                     [--keep-bits FILE]
       a 1 kHz tone at LEVEL dBFS (amplitude 10^(LEVEL/20) of VREF), exactly
       coherent: 1024 start-up samples dropped, then 66 560 samples (13
       periods) measured by tools/sndr.py (Hann window, tone +-2 bins and DC
-      excluded, 20 kHz brick wall). Prints  sndr_db = ...
+      excluded, 20 kHz brick wall). Prints  sndr_db = ...  ; --keep-bits
+      copies the whole bitstream (start-up included) to FILE.
   python3 tools/model_run.py dr      --params PARAMS [--seed N]
       the same tone at -70, -60, -50 and -40 dBFS; DR is the level below
       0 dBFS where the unit-slope line through those SNDR readings reaches
@@ -31,8 +33,9 @@ generator, default 1; --build DIR sets the build folder):
       the model bench: sndr at -6 dBFS, then dr. Prints  sndr_db = ...  and
       dr_db = ...
   python3 tools/model_run.py sweep   --params PARAMS [--seed N]
-                                     [--levels -100:0:5] [--csv FILE]
-      SNDR against level (first:last:step dBFS, or a comma list), for the
+                                     [--levels=-100:0:5] [--csv FILE]
+      SNDR against level (first:last:step dBFS, or a comma list, written
+      with "=" as it starts with a minus sign), for the
       records outside CI; prints '# level sndr' lines and writes a CSV.
   python3 tools/model_run.py flicker --params PARAMS --cycles N --out FILE [--seed N]
       writes the model's int1 flicker sample of each cycle (V, differential,
@@ -114,10 +117,14 @@ class Model:
         return bits
 
 
-def tone_sndr(model, level_dbfs):
+def tone_sndr(model, level_dbfs, keep=None):
     """SNDR (dB) of the model bench's 1 kHz tone at level_dbfs."""
     bits = model.run("tone", 10.0 ** (level_dbfs / 20.0), meas.DROP + meas.N_RECORD,
                      freq=meas.TONE_HZ)
+    if keep:
+        os.makedirs(os.path.dirname(os.path.abspath(keep)), exist_ok=True)
+        with open(keep, "w") as f:
+            f.write("".join("1\n" if b > 0 else "0\n" for b in bits))
     return meas.sndr(meas.record(bits))["sndr_db"]
 
 
@@ -154,6 +161,7 @@ def main(argv=None):
     ap.add_argument("--levels", default="-100:0:5")
     ap.add_argument("--csv", default=None)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--keep-bits", dest="keep_bits", default=None)
     a = ap.parse_args(argv)
     t0 = time.time()
     try:
@@ -166,7 +174,7 @@ def main(argv=None):
         model = Model(a.params, a.seed, a.build)
         lines = []
         if a.mode == "sndr":
-            lines.append(f"sndr_db = {tone_sndr(model, a.level):.3f}")
+            lines.append(f"sndr_db = {tone_sndr(model, a.level, a.keep_bits):.3f}")
         elif a.mode == "dr":
             lines.append(f"dr_db = {dynamic_range(model, lines.append):.3f}")
         elif a.mode == "model":
