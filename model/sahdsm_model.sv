@@ -32,11 +32,20 @@
 // Gaussians come from one seeded generator (the standard's $random, its
 // state set by +seed, default 1) by the Box-Muller transform, drawn in a
 // fixed order.
-// The ladder's eight slow sources (corners 2 Hz .. 6.3 kHz) are updated once
-// every DSLOW = 16 cycles (at fs/16 = 320 kHz, their pole raised to the 16th
-// power) and held between updates; the hold shapes their density by
-// sinc^2(f/320 kHz), -0.06 dB at 20 kHz. The five fast ones (20 kHz .. 2 MHz)
-// are updated every cycle. This keeps a run with flicker near 2.5 s.
+// To keep Icarus's time a cycle low, the ladder runs at three speeds:
+//   - the eight slow sources (corners 2 Hz .. 6.3 kHz) are updated once every
+//     DSLOW = 16 cycles (at fs/16 = 320 kHz, their pole raised to the 16th
+//     power) and held between updates; the hold shapes their density by
+//     sinc^2(f/320 kHz), -0.06 dB at 20 kHz;
+//   - the three sources at 20, 63 and 200 kHz are updated every cycle;
+//   - the two at 632 kHz and 2 MHz are flat in the band (within 0.004 dB at
+//     20 kHz), so they are drawn as white noise of the same density there:
+//     an AR(1) source of variance s^2 and pole p has the low-frequency
+//     one-sided density 2 s^2 (1+p)/((1-p) fs), white noise of variance q^2
+//     a sample 2 q^2/fs, so q^2 = s^2 (1+p)/(1-p); their q^2 add to int1's
+//     white variance and the one draw serves both.
+// By the formula (sum of the AR(1) densities, holds included) the ladder's
+// density is within 0.15 dB of K/f over 20 Hz .. 20 kHz.
 `timescale 1ns/1ps
 
 module sahdsm_model (
@@ -50,7 +59,7 @@ module sahdsm_model (
   localparam real PI    = 3.14159265358979323846;
   localparam int  NFL   = 13;        // flicker sources, 2 Hz .. 2 MHz, two a decade
   localparam int  NSLOW = 8;         // the first NSLOW of them updated every DSLOW cycles
-  localparam int  DSLOW = 16;
+  localparam int  DSLOW = 16;        // (8 .. 10 are written out in the loop; 11, 12 drawn as white)
   localparam int  NPAR  = 17;        // names other than the curve's points
   localparam int  GMAX  = 64;        // most points of int1's gain curve
 
@@ -67,7 +76,7 @@ module sahdsm_model (
   // derived once the file is read
   real eps1;                         // s1_err ** (i1_ua/s1_i_ua)
   real k2;                           // 1 - a2/A2, A2 = 10^(g2_gain_db/20)
-  real sw1, sw2;                     // white rms normalised to VREF
+  real sw1, sw2;                     // white rms normalised to VREF (sw1: ladder's top sources in it)
   real fl_p  [0:NFL-1];              // AR(1) pole of each flicker source
   real fl_b  [0:NFL-1];              // its drive: s*sqrt(1 - p^2)
   real fl_y  [0:NFL-1];              // its state, normalised to VREF
@@ -77,7 +86,7 @@ module sahdsm_model (
   real u1, u2;                       // integrator outputs, normalised
   real u1_0, u2_0;                   // start state (plusargs)
   bit  last;                         // last decision (1 = v was +1)
-  real w1, w2, w1f;                  // this cycle's noise (w1f: flicker part)
+  real w1, w2, w1f;                  // this cycle's noise (w1f: flicker part less the top two)
   bit  ready = 0;
 
   // ---------------------------------------------------------------- random
@@ -230,6 +239,10 @@ module sahdsm_model (
       fl_y[k] = flicker_on ? fl_b[k] * gauss() : 0.0;                // stationary start
       fl_b[k] = fl_b[k] * $sqrt(1.0 - fl_p[k] * fl_p[k]);
     end
+    // w1's white rms a sample: int1's white noise and the ladder's two top
+    // sources drawn as white, q^2 = s^2 (1+p)/(1-p) each
+    sw1 = $sqrt(sw1 * sw1 + (n1_flicker_v2 * $ln(10.0) / 2.0) / (vref_v * vref_v)
+                * ((1.0 + fl_p[11]) / (1.0 - fl_p[11]) + (1.0 + fl_p[12]) / (1.0 - fl_p[12])));
     if (!$value$plusargs("u1_0=%f", u1_0)) u1_0 = 0.0;
     if (!$value$plusargs("u2_0=%f", u2_0)) u2_0 = 0.0;
   endtask
@@ -266,6 +279,7 @@ module sahdsm_model (
   // ---------------------------------------------------------------- loop
   real v, e1, thr, u1n, u2n;
   integer k_fl, n_slow = 0;
+  real    fl_slow = 0.0;                 // sum of the slow sources, held between updates
   always @(posedge clk) begin
     if (!ready) $fatal(1, "sahdsm_model: clock before the parameter file was read");
     if (!rst_n) begin
@@ -277,16 +291,21 @@ module sahdsm_model (
       // noise of this cycle, in a fixed order
       w1f = 0.0;
       if (flicker_on) begin
-        if (n_slow == 0)
-          for (k_fl = 0; k_fl < NSLOW; k_fl++)                           // slow sources, every DSLOW cycles:
+        if (n_slow == 0) begin                                           // slow sources, every DSLOW cycles:
+          fl_slow = 0.0;
+          for (k_fl = 0; k_fl < NSLOW; k_fl++) begin
             fl_y[k_fl] = fl_p[k_fl] * fl_y[k_fl] + fl_b[k_fl] * gauss(); //   y = p y + s sqrt(1-p^2) g
+            fl_slow = fl_slow + fl_y[k_fl];                              //   their sum, held
+          end
+        end
         n_slow = (n_slow + 1) % DSLOW;
-        for (k_fl = NSLOW; k_fl < NFL; k_fl++)                           // fast sources, every cycle
-          fl_y[k_fl] = fl_p[k_fl] * fl_y[k_fl] + fl_b[k_fl] * gauss();
-        for (k_fl = 0; k_fl < NFL; k_fl++)
-          w1f = w1f + fl_y[k_fl];                                        // flicker = sum of the ladder
+        // fast sources, every cycle (written out: a loop costs more than its body in Icarus)
+        fl_y[8]  = fl_p[8]  * fl_y[8]  + fl_b[8]  * gauss();
+        fl_y[9]  = fl_p[9]  * fl_y[9]  + fl_b[9]  * gauss();
+        fl_y[10] = fl_p[10] * fl_y[10] + fl_b[10] * gauss();
+        w1f = fl_slow + fl_y[8] + fl_y[9] + fl_y[10];                    // flicker = sum of the ladder
       end
-      w1 = w1f + ((sw1 > 0.0) ? sw1 * gauss() : 0.0);                    // w1 = flicker + white
+      w1 = w1f + ((sw1 > 0.0) ? sw1 * gauss() : 0.0);                    // w1 = flicker + white (top sources in it)
       w2 = (sw2 > 0.0) ? sw2 * gauss() : 0.0;                            // w2 = white
       // v[n] = sign(vref*u2[n] - threshold), threshold moved by hyst/2 away from the last side
       thr = cmp_offset_v + (last ? -1.0 : 1.0) * cmp_hyst_v / 2.0;

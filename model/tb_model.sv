@@ -8,8 +8,9 @@
 //   +freq=R        tone frequency, Hz (mode tone)
 //   +cycles=N      clock cycles after reset, each writing one line
 //   +out=FILE      bitstream file: one line a cycle, 1 = v[n] = +1, 0 = v[n] = -1
-//   +flicker=FILE  optional: the model's flicker sample w1f of each cycle, in V
-//                  differential at int1's input (the test of its density reads it)
+//   +flicker=FILE  optional: the model's int1 input noise w1 of each cycle, in V
+//                  differential (white and flicker; with n1_white_v = 0 it is
+//                  the flicker alone, which the test of its density reads)
 // Two reset cycles come first (x = 0); cycle n = 0 is the first rising edge
 // with rst_n high, the model's first decision on its start state.
 `timescale 1ns/1ps
@@ -53,7 +54,7 @@ module tb_model;
       #(HALF) clk = 1;
       #(HALF) clk = 0;
       $fwrite(fd, "%0d\n", bs);
-      if (dump_flicker) $fwrite(ff, "%.9e\n", dut.w1f * dut.vref_v);
+      if (dump_flicker) $fwrite(ff, "%.9e\n", dut.w1 * dut.vref_v);
     end
     $fclose(fd);
     if (dump_flicker) $fclose(ff);

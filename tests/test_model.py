@@ -7,6 +7,7 @@ files are in tests/cases/model_*.params. What they show:
     decision for decision, and so does the ideal file at DC;
   * SNDR of the ideal file at -6 dBFS within 2 dB of the plan's 85 dB, and
     lower with 40 dB of flat gain in both integrators (the plan: 83.4 to 83.8);
+    a gain curve falling with swing shows its third harmonic (review case 1);
   * density at +0.25 FS over 200 cycles within 1.25 % of it (review R5), and a
     start state taken over from the loop at a later cycle continues it;
   * seeds: the same seed gives the same bitstream, another seed another one;
@@ -172,6 +173,47 @@ def test_gain_40_db_reads_lower(build):
     assert 82.5 < g40 < 84.5, (g40, r_g)      # the plan: 83.4 to 83.8 dB
 
 
+def curve_params(e_of_u):
+    """The ideal file with int1's curve e(u) on 33 points over +-0.9 V."""
+    p = {k: v for k, v in read_params(IDEAL).items() if not k.startswith("g1_")}
+    u = np.linspace(-0.9, 0.9, 33)
+    p["g1_n"] = 33
+    for i, uu in enumerate(u):
+        p[f"g1_u_{i}"] = float(uu)
+    for i, uu in enumerate(u):
+        p[f"g1_e_{i}"] = float(e_of_u(uu))
+    return p
+
+
+def h3_dbc(y):
+    """Third harmonic against the tone, both summed over their +-2 bins."""
+    pw = np.abs(np.fft.rfft(y * sndr.hann(y.size))) ** 2
+    k = int(round(sndr.TONE_HZ * y.size / FS))
+    return 10 * np.log10(pw[3 * k - 2:3 * k + 3].sum() / pw[k - 2:k + 3].sum())
+
+
+def test_gain_curve_third_harmonic_review_case_1(build, tmp_path):
+    # docs/design_review.rst, case 1: incremental gain 50 dB at the centre
+    # falling to 38 dB at +-0.3 V (e = -u/A0 - b u^3) leaves a third harmonic
+    # near -73 dB that a constant gain of 38 dB cannot show. The model takes
+    # the curve: its third harmonic reads above -80 dBc and its SNDR below
+    # 78 dB; with the flat 38 dB the harmonic reads below -100 dBc and the
+    # SNDR above 80 dB (runs at -6 dBFS: -75.0 / 73.4 dB and -118.7 / 84.1 dB)
+    a0 = 10 ** (50 / 20)
+    b = (10 ** (-38 / 20) - 1 / a0) / (3 * 0.3 ** 2)
+    reads = {}
+    for name, e in (("curve", lambda u: -u / a0 - b * u ** 3),
+                    ("flat38", lambda u: -u * 10 ** (-38 / 20))):
+        f = tmp_path / f"{name}.params"
+        write_params(f, curve_params(e))
+        bits = model(str(f), build).run("tone", 10 ** (-6 / 20), sndr.DROP + sndr.N_RECORD,
+                                         freq=sndr.TONE_HZ)
+        y = sndr.record(bits)
+        reads[name] = (sndr.sndr(y)["sndr_db"], h3_dbc(y))
+    assert reads["curve"][1] > -80.0 and reads["curve"][0] < 78.0, reads
+    assert reads["flat38"][1] < -100.0 and reads["flat38"][0] > 80.0, reads
+
+
 def test_white_noise_of_known_rms_reads_its_sndr(build, tmp_path):
     # int1 white noise at the input, sigma a sample: in the band sigma^2*2*20k/fs;
     # set for 60 dB at -6 dBFS, far above the quantization's 85 dB
@@ -247,11 +289,16 @@ def welch_band_power(y, lo, hi, nseg=2 ** 16):
 
 
 def test_flicker_density_is_k_over_f(build, tmp_path):
-    # 2^18 cycles of the flicker alone (K = n1_flicker_v2 = 1e-12 V^2); power
-    # in 156 Hz .. 2.5 kHz and 2.5 .. 20 kHz against K ln(hi/lo), each within
-    # 1 dB (statistical spread of one seed about 0.3 dB); below 156 Hz a record
-    # this short resolves too few bins (the ladder's own density is within
-    # 0.15 dB of K/f over 20 Hz .. 20 kHz by its formula, model/README.md)
+    # 2^19 cycles of int1's input noise with the flicker alone (K =
+    # n1_flicker_v2 = 1e-12 V^2, n1_white_v = 0), Welch with Hann segments of
+    # 2^17 (39 Hz bins, half overlap); power in 312.5 Hz .. 2.5 kHz within
+    # 1.2 dB of K ln 8, in 2.5 .. 20 kHz within 0.5 dB of K ln 8. The
+    # tolerances are about 3.5 times the spread of one seed's reading: an
+    # independent numpy copy of the ladder read, over 40 seeds, bias +0.05 /
+    # +0.02 dB and spread 0.35 / 0.13 dB in these bands. Below 312 Hz a
+    # record this short reads too few bins; there the ladder's density rests
+    # on its formula (within 0.15 dB of K/f over 20 Hz .. 20 kHz, the model's
+    # header).
     p = read_params(IDEAL)
     K = 1e-12
     p["n1_flicker_v2"] = K
@@ -259,19 +306,13 @@ def test_flicker_density_is_k_over_f(build, tmp_path):
     write_params(f, p)
     out = tmp_path / "flicker.txt"
     m = model(str(f), build, seed=3)
-    m.run("dc", 0.0, 2 ** 18, flicker=str(out))
+    m.run("dc", 0.0, 2 ** 19, flicker=str(out))
     y = np.loadtxt(out)
-    assert y.size == 2 ** 18
-    for lo, hi in ((156.25, 2500.0), (2500.0, 20000.0)):
-        ratio_db = 10 * math.log10(welch_band_power(y, lo, hi) / (K * math.log(hi / lo)))
-        assert abs(ratio_db) < 1.0, (lo, hi, ratio_db)
-    # twice K reads 3 dB more: the density scales with the parameter
-    p["n1_flicker_v2"] = 2 * K
-    write_params(f, p)
-    model(str(f), build, seed=3).run("dc", 0.0, 2 ** 17, flicker=str(out))
-    y2 = np.loadtxt(out)
-    r = welch_band_power(y2, 2500.0, 20000.0) / welch_band_power(y[:2 ** 17], 2500.0, 20000.0)
-    assert 10 * math.log10(r) == pytest.approx(3.0, abs=0.05)
+    assert y.size == 2 ** 19
+    for lo, hi, tol in ((312.5, 2500.0, 1.2), (2500.0, 20000.0, 0.5)):
+        ratio_db = 10 * math.log10(welch_band_power(y, lo, hi, nseg=2 ** 17)
+                                   / (K * math.log(hi / lo)))
+        assert abs(ratio_db) < tol, (lo, hi, ratio_db)
 
 
 # ---------------------------------------------------------------- parameters

@@ -38,8 +38,9 @@ generator, default 1; --build DIR sets the build folder):
       with "=" as it starts with a minus sign), for the
       records outside CI; prints '# level sndr' lines and writes a CSV.
   python3 tools/model_run.py flicker --params PARAMS --cycles N --out FILE [--seed N]
-      writes the model's int1 flicker sample of each cycle (V, differential,
-      at int1's input) to FILE, for the test of its density.
+      writes the model's int1 input noise w1 of each cycle (V, differential:
+      flicker and white) to FILE, for the test of the flicker's density
+      (run with n1_white_v = 0).
 
 A run that cannot be made (no iverilog or vvp, a compile error, the model's
 $fatal on its parameter file, a missing or short bitstream, a measurement
