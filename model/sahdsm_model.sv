@@ -60,7 +60,7 @@ module sahdsm_model (
   localparam int  NFL   = 13;        // flicker sources, 2 Hz .. 2 MHz, two a decade
   localparam int  NSLOW = 8;         // the first NSLOW of them updated every DSLOW cycles
   localparam int  DSLOW = 16;        // (8 .. 10 are written out in the loop; 11, 12 drawn as white)
-  localparam int  NPAR  = 17;        // names other than the curve's points
+  localparam int  NPAR  = 15;        // names other than the curve's points
   localparam int  GMAX  = 64;        // most points of int1's gain curve
 
   // ---------------------------------------------------------------- figures
@@ -200,7 +200,7 @@ module sahdsm_model (
         $fatal(1, "sahdsm_model: %0s line %0d: unknown name %0s", fname, lineno, nm);
     end
     $fclose(fd);
-    for (i = 0; i < 15; i++)
+    for (i = 0; i < NPAR; i++)
       if (!seen[i]) $fatal(1, "sahdsm_model: %0s lacks %0s", fname, name_of(i));
     if (g1_n < 2 || g1_n > GMAX)
       $fatal(1, "sahdsm_model: %0s: g1_n = %0d is outside 2 .. %0d", fname, g1_n, GMAX);

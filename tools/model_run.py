@@ -110,7 +110,9 @@ class Model:
         except subprocess.TimeoutExpired as exc:
             raise RunError(f"vvp ran past {TIMEOUT_S} s") from exc
         text = r.stdout + r.stderr
-        if r.returncode != 0 or "FATAL" in text or "ERROR" in text.upper():
+        bad = [l for l in text.splitlines()
+               if l.lstrip().upper().startswith(("FATAL", "ERROR", "WARNING"))]
+        if r.returncode != 0 or bad:
             raise RunError("the model stopped:\n" + text.strip())
         bits = meas.read_bits(out)
         if bits.size != int(cycles):
