@@ -362,3 +362,35 @@ def test_missing_parameter_file_fails(build, tmp_path):
                           "--params", str(tmp_path / "none.params"), "--build", build],
                          capture_output=True, text=True)
     assert out.returncode == 2 and "sndr_db" not in out.stdout
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, os.path.join(TOOLS, "model_run.py")] + list(args),
+                          capture_output=True, text=True)
+
+
+def figures(stdout):
+    return {k: float(v) for k, v in (l.split(" = ") for l in stdout.splitlines()
+                                     if l and not l.startswith("#"))}
+
+
+def test_command_line_model_mode(build):
+    # the model bench's call: both figures, nothing else as a figure
+    r = run_cli("model", "--params", IDEAL, "--build", build)
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert set(f) == {"sndr_db", "dr_db"}
+    assert abs(f["sndr_db"] - 85.0) < 2.0
+    assert 85.0 < f["dr_db"] < 95.0
+    # dr alone reads the same (same seed, same runs)
+    r = run_cli("dr", "--params", IDEAL, "--build", build)
+    assert r.returncode == 0 and figures(r.stdout)["dr_db"] == f["dr_db"]
+
+
+def test_command_line_sweep_writes_csv(build, tmp_path):
+    csv = tmp_path / "r.csv"
+    r = run_cli("sweep", "--params", IDEAL, "--levels=-40,-6", "--csv", str(csv), "--build", build)
+    assert r.returncode == 0, r.stderr
+    rows = [l.split(",") for l in csv.read_text().splitlines()[2:]]
+    assert [float(a) for a, _ in rows] == [-40.0, -6.0]
+    assert float(rows[1][1]) == pytest.approx(model_run.tone_sndr(model(IDEAL, build), -6.0), abs=1e-3)

@@ -109,7 +109,9 @@ change of level of 0.25 dB moves its reading by up to 1.5 dB, so at -6 dBFS
 alone the 40 dB file reads only 0.14 dB below the ideal one. Over the five
 levels -7 to -5 dBFS (the mean noise-to-signal ratio) the ideal file reads
 84.95 dB and the 40 dB file 83.59 dB (`tests/test_model.py`). With noise in
-the loop the readings are smooth, and move with the seed.
+the loop the readings are smoother and move with the seed: `model_noise.params`
+at -6 dBFS read 83.42, 82.96, 83.22, 83.33, 84.10 and 83.21 dB with seeds 1 to 6
+(`model_run.py sndr`).
 
 Review case 1 (`docs/design_review.rst`): an int1 curve of incremental gain
 50 dB at the centre falling to 38 dB at ±0.3 V reads 73.4 dB SNDR at -6 dBFS
