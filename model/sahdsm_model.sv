@@ -162,42 +162,44 @@ module sahdsm_model (
     for (i = 0; i < NPAR; i++) seen[i] = 0;
     for (i = 0; i < GMAX; i++) begin seen_u[i] = 0; seen_e[i] = 0; end
     lineno = 0;
+    // (no break or continue: Icarus 12 has neither)
     while (!$feof(fd)) begin
       line = 0;
       cnt = $fgets(line, fd);
-      if (cnt == 0) break;
-      lineno++;
       nm = 0;
-      cnt = $sscanf(line, "%s", nm);
-      if (cnt < 1 || nm == 0) continue;               // blank line
-      if (line_starts_hash(nm)) continue;               // comment line
-      val = 0.0; rest = 0;
-      cnt = $sscanf(line, "%s %f %s", nm, val, rest);
-      if (cnt < 2)
-        $fatal(1, "sahdsm_model: %0s line %0d: no value: %0s", fname, lineno, line);
-      if (cnt == 3 && !line_starts_hash(rest))
-        $fatal(1, "sahdsm_model: %0s line %0d: more than a name and a value", fname, lineno);
-      i = index_of(nm);
-      if (i >= 0) begin
-        if (seen[i]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
-        seen[i] = 1;
-        case (i)
-          0: vref_v = val;        1: a1 = val;             2: a2 = val;
-          3: c2 = val;            4: g1_n = $rtoi(val);    5: s1_err = val;
-          6: s1_i_ua = val;       7: i1_ua = val;          8: n1_white_v = val;
-          9: n1_flicker_v2 = val; 10: g2_gain_db = val;    11: s2_err = val;
-          12: n2_white_v = val;   13: cmp_offset_v = val;  14: cmp_hyst_v = val;
-        endcase
-        if (i == 4 && real'(g1_n) != val)
-          $fatal(1, "sahdsm_model: %0s: g1_n is not an integer", fname);
-      end else if ($sscanf(nm, "g1_u_%d", k) == 1 && k >= 0 && k < GMAX) begin
-        if (seen_u[k]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
-        seen_u[k] = 1; g1_u[k] = val;
-      end else if ($sscanf(nm, "g1_e_%d", k) == 1 && k >= 0 && k < GMAX) begin
-        if (seen_e[k]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
-        seen_e[k] = 1; g1_e[k] = val;
-      end else
-        $fatal(1, "sahdsm_model: %0s line %0d: unknown name %0s", fname, lineno, nm);
+      if (cnt != 0) begin
+        lineno++;
+        cnt = $sscanf(line, "%s", nm);
+      end
+      if (cnt >= 1 && nm != 0 && !line_starts_hash(nm)) begin   // not blank, not a comment
+        val = 0.0; rest = 0;
+        cnt = $sscanf(line, "%s %f %s", nm, val, rest);
+        if (cnt < 2)
+          $fatal(1, "sahdsm_model: %0s line %0d: no value: %0s", fname, lineno, line);
+        if (cnt == 3 && !line_starts_hash(rest))
+          $fatal(1, "sahdsm_model: %0s line %0d: more than a name and a value", fname, lineno);
+        i = index_of(nm);
+        if (i >= 0) begin
+          if (seen[i]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
+          seen[i] = 1;
+          case (i)
+            0: vref_v = val;        1: a1 = val;             2: a2 = val;
+            3: c2 = val;            4: g1_n = $rtoi(val);    5: s1_err = val;
+            6: s1_i_ua = val;       7: i1_ua = val;          8: n1_white_v = val;
+            9: n1_flicker_v2 = val; 10: g2_gain_db = val;    11: s2_err = val;
+            12: n2_white_v = val;   13: cmp_offset_v = val;  14: cmp_hyst_v = val;
+          endcase
+          if (i == 4 && real'(g1_n) != val)
+            $fatal(1, "sahdsm_model: %0s: g1_n is not an integer", fname);
+        end else if ($sscanf(nm, "g1_u_%d", k) == 1 && k >= 0 && k < GMAX) begin
+          if (seen_u[k]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
+          seen_u[k] = 1; g1_u[k] = val;
+        end else if ($sscanf(nm, "g1_e_%d", k) == 1 && k >= 0 && k < GMAX) begin
+          if (seen_e[k]) $fatal(1, "sahdsm_model: %0s: %0s given twice", fname, nm);
+          seen_e[k] = 1; g1_e[k] = val;
+        end else
+          $fatal(1, "sahdsm_model: %0s line %0d: unknown name %0s", fname, lineno, nm);
+      end
     end
     $fclose(fd);
     for (i = 0; i < NPAR; i++)

@@ -1,7 +1,9 @@
 # sahdsm real-number model
 
 `sahdsm_model.sv` is the behavioural model of the modulator in real-number
-SystemVerilog (Icarus 13, `iverilog -g2012`); `tb_model.sv` drives it with a
+SystemVerilog (`iverilog -g2012`; `tests/test_model.py` passed under Icarus 13
+and under Debian's Icarus 12 package, which gave the same bitstream with noise
+on); `tb_model.sv` drives it with a
 tone or a DC input and writes its bitstream; `tools/model_run.py` compiles and
 runs them and measures the bitstream with `tools/sndr.py`. Every figure of the
 model is read at run time from a parameter file; none is typed into it.
