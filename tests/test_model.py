@@ -295,7 +295,8 @@ def test_flicker_density_is_k_over_f(build, tmp_path):
     # 1.2 dB of K ln 8, in 2.5 .. 20 kHz within 0.5 dB of K ln 8. The
     # tolerances are about 3.5 times the spread of one seed's reading: an
     # independent numpy copy of the ladder read, over 40 seeds, bias +0.05 /
-    # +0.02 dB and spread 0.35 / 0.13 dB in these bands. Below 312 Hz a
+    # +0.02 dB and spread 0.35 / 0.13 dB in these bands; the model itself,
+    # over seeds 10 to 21, +0.03 / +0.07 dB and 0.28 / 0.11 dB. Below 312 Hz a
     # record this short reads too few bins; there the ladder's density rests
     # on its formula (within 0.15 dB of K/f over 20 Hz .. 20 kHz, the model's
     # header).
