@@ -13,7 +13,10 @@
 * samples the new one (the worst case: one cycle of common-mode charge, plan section 2).
 * The target is VREF at the block, averaged by meas.py over the whole clock cycle before
 * the step, so that its DAC kicks at the phase edges do not set it.
-* The run goes on for nafter cycles.
+* The run goes on for nafter cycles. Lead-in: 12 cycles (20 before): against the 20-cycle
+* run, cm_err moved by -0.14 / +0.30 / +0.37 mV at tt / ss_cold / ff_hot (19.64 / 18.91 /
+* 20.09 mV, extracted int1), the common-mode feedback's leftover of the start after 12
+* cycles at about a quarter a cycle (docs/design-notes.md).
 *
 * Writes int1_cm.txt: vcm = (v(outp) + v(outn))/2, vicm = (v(inps) + v(inns))/2 at the
 * sources (the pins behind 1 kohm carry the sampling kicks, which are not the stimulus),
@@ -23,7 +26,7 @@
 * int1_power_uw (int1's power from VDD), means over the two whole cycles before the step.
 .param tclk = 195.3125n
 .param tr0 = 5n
-.param ncy = 20
+.param ncy = 12
 .param nafter = 8
 .param tstep = {tr0 + ncy*tclk + tclk/2 + 45n}
 .param tend = {tr0 + (ncy + nafter)*tclk + 5n}

@@ -6,7 +6,8 @@
 * from zero charge (the `startup` bench at tt), and a state taken at 150 cycles left the
 * inverter currents 1.5 % low and rising through the first 30 cycles of a run
 * (docs/design-notes.md). Step cap 5 ns, as in `whole`.
-* Only the last 50 ns are kept (tstart), so that saving every node costs little.
+* Only the last 9 cycles are kept (tstart), so that saving every node costs little; the
+* generator takes the state from the last point and the converged level from those cycles.
 .param xin = 0.25
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1
 .include benches/whole_body.sp
@@ -14,7 +15,7 @@ xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
 .control
 set num_threads=1
 let tstop = 400*195.3125e-9
-let tstart = tstop - 50e-9
+let tstart = tstop - 9*195.3125e-9
 tran 0.5n $&tstop $&tstart 5n uic
 set filetype=ascii
 write whole_state.raw

@@ -220,8 +220,10 @@ module sahdsm_model (
       $fatal(1, "sahdsm_model: %0s: settling errors must be in [0, 1)", fname);
     if (!(s1_i_ua > 0.0) || !(i1_ua > 0.0))
       $fatal(1, "sahdsm_model: %0s: currents must be > 0", fname);
-    if (n1_white_v < 0.0 || n1_flicker_v2 < 0.0 || n2_white_v < 0.0 || cmp_hyst_v < 0.0)
-      $fatal(1, "sahdsm_model: %0s: noise and hysteresis must be >= 0", fname);
+    // a hysteresis below 0 favours a change of decision (the comparator's memory of its
+    // last decision can pull either way); the equation holds for either sign
+    if (n1_white_v < 0.0 || n1_flicker_v2 < 0.0 || n2_white_v < 0.0)
+      $fatal(1, "sahdsm_model: %0s: noise must be >= 0", fname);
 
     // derived figures
     eps1 = (s1_err == 0.0) ? 0.0 : $exp((i1_ua / s1_i_ua) * $ln(s1_err));

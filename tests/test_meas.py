@@ -307,6 +307,28 @@ def test_density_cli_from_waveform(tmp_path, capsys):
     assert float(figs["density_corr_err_pct"]) == pytest.approx(0.0, abs=1e-6)
 
 
+def test_density_start_state(tmp_path, capsys):
+    # u1 and u2 step by known amounts each cycle: the start state printed is the
+    # window's first sample (cycle `skip`, end of its phase 1), in FS
+    n = 40
+    t = np.arange(0, (n + 1) * T, 0.25e-9)
+    rises = [20e-9 + k * T for k in range(n)]
+    p1 = clock(t, rises, [W] * n)
+    k = np.clip(np.floor((t - 20e-9) / T).astype(int), 0, n - 1)
+    bs = 1.8 * (k % 2)
+    u1 = 0.9 * (0.01 * k)                 # cycle k holds 0.01 k FS
+    u2 = -0.9 * (0.02 * k)                # and -0.02 k FS
+    vin = np.zeros_like(t)
+    vref = np.full_like(t, 0.9)
+    f = write(tmp_path, ["time", "bs", "vin", "u1", "u2", "vref", "p1"],
+              [t, bs, vin, u1, u2, vref, p1])
+    assert meas.main(["density", f, "--skip", "5", "--cycles", "20", "--u2", "u2"]) == 0
+    figs = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    assert float(figs["u1_start_fs"]) == pytest.approx(0.05, abs=1e-9)
+    assert float(figs["u2_start_fs"]) == pytest.approx(-0.10, abs=1e-9)
+    assert meas.main(["density", f, "--skip", "5", "--cycles", "20", "--u2", "nope"]) == 2
+
+
 def test_density_stuck_bitstream_fails(tmp_path, capsys):
     t = np.arange(0, 230 * T, 1e-9)
     p1 = clock(t, [20e-9 + k * T for k in range(229)], [W] * 229)
@@ -401,116 +423,111 @@ def test_current_command_on_spiky_record(tmp_path, capsys):
     assert val == pytest.approx(40 + 5 * q / (5 * T) * 1e6, rel=2e-3)
 
 
-def test_startup_settle_time_known():
-    t = np.arange(0, 60e-6, 1e-9)
-    n = int(59e-6 / T)
-    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
-    vdd = np.clip(t / 1e-6, 0, 1) * 1.8
-    tau = 4e-6
-    vcm = 0.9 - 0.5 * np.exp(-t / tau)
-    st = meas.settle_time(t, vcm, p1, meas.crossings(t, vdd, 0.18, True)[0], 5e-3)
-    expect = tau * math.log(0.5 / 5e-3)             # 18.4 us from t = 0
-    assert st == pytest.approx(expect - 0.1e-6, abs=T + 1e-9)
-
-
-def test_startup_ripple_around_final_value():
-    # a settled common mode that ripples +-1.5 mV with the bit pattern: the final
-    # value is the tail's mean, and the time is that of the exponential alone
-    t = np.arange(0, 60e-6, 1e-9)
-    n = int(59e-6 / T)
-    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
-    tau = 4e-6
-    ripple = 1.5e-3 * np.sign(np.sin(2 * np.pi * t / (16 * T)))
-    vcm = 0.9 - 0.5 * np.exp(-t / tau) + ripple
-    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3)
-    # inside 5 mV once the exponential is below 6.5 mV on the ripple's high half
-    # and below 3.5 mV on its low half: the time lies between the two
-    lo = tau * math.log(0.5 / 6.5e-3)               # 17.4 us
-    hi = tau * math.log(0.5 / 3.5e-3)               # 19.8 us
-    assert lo - T <= st <= hi + T
-    with pytest.raises(meas.MeasError, match="not settled"):
-        meas.settle_time(t, vcm + 2 * ripple, p1, 0.0, 5e-3)   # +-4.5 mV: > band/2
-
-
-def test_startup_late_drift_fails_either_sign():
-    # settled, then a 3 mV shift in the last eighth: the spread stays within
-    # band/2 of the tail's mean, but its halves differ by 3 mV > band/4
-    t = np.arange(0, 60e-6, 1e-9)
-    n = int(59e-6 / T)
-    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
-    base = 0.9 - 0.5 * np.exp(-t / 4e-6)
-    for sign in (1, -1):
-        v = base + sign * 3e-3 * (t > 52.5e-6)
-        with pytest.raises(meas.MeasError, match="drifts"):
-            meas.settle_time(t, v, p1, 0.0, 5e-3)
-
-
-def test_startup_unsettled_fails():
-    t = np.arange(0, 20e-6, 1e-9)
-    n = int(19e-6 / T)
-    p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
-    with pytest.raises(meas.MeasError, match="not settled"):
-        meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3)
-
-
-def creep_record(stop, creep=4e-3, tau_slow=12e-6, ripple=1.0e-3):
-    """A start-up as the bench sees it: the common mode rises to 0.9 V with a
-    4 us time constant, then creeps the last `creep` with a slow one (the
-    stored bias), rippling with the bit pattern. Its converged level is
-    0.9 V exactly."""
+def startup_record(stop, tau=4e-6, level=0.9):
+    """A start-up as the bench sees it: P1 every cycle from 1 us, the supply ramping
+    over the first microsecond, the common mode rising to `level` with time constant tau."""
     t = np.arange(0, stop, 1e-9)
     n = int((stop - 1e-6) / T)
     p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
-    rip = ripple * np.sign(np.sin(2 * np.pi * t / (4 * T) + 0.3))
-    vcm = 0.9 - (0.5 - creep) * np.exp(-t / 4e-6) - creep * np.exp(-t / tau_slow) + rip
-    return t, vcm, p1
+    vdd = np.clip(t / 1e-6, 0, 1) * 1.8
+    vcm = level - 0.5 * np.exp(-t / tau)
+    return t, vcm, p1, vdd
 
 
-def test_converged_level_known():
-    # samples of a + b exp(-(t - t_last)/tau): the level, the distance to go
-    # and tau come back
-    te = np.linspace(10e-6, 40e-6, 150)
-    s = 0.9 - 3e-3 * np.exp(-(te - te[-1]) / 10e-6)
-    a, b, tau = meas.converged_level(te, s, 10e-6, 5e-4)
-    assert a == pytest.approx(0.9, abs=2e-5)
-    assert b == pytest.approx(-3e-3, rel=0.02)
-    assert tau == pytest.approx(10e-6, rel=0.05)
-    # falling to its level the same: the sign of b follows
-    a, b, _ = meas.converged_level(te, 1.8 - s, 10e-6, 5e-4)
-    assert a == pytest.approx(0.9, abs=2e-5) and b == pytest.approx(3e-3, rel=0.02)
+def test_startup_settle_time_known():
+    # 0.5 V e^(-t/4us) falls below 5 mV at 4 us ln(100) = 18.4 us; t0 is the supply's
+    # 10 % point (0.1 us); rising and falling to the level alike
+    t, vcm, p1, vdd = startup_record(30e-6)
+    t0 = meas.crossings(t, vdd, 0.18, True)[0]
+    expect = 4e-6 * math.log(0.5 / 5e-3) - 0.1e-6
+    st = meas.settle_time(t, vcm, p1, t0, 5e-3, 0.9, 5e-6)
+    assert st == pytest.approx(expect, abs=T + 1e-9)
+    st = meas.settle_time(t, 1.8 - vcm, p1, t0, 5e-3, 0.9, 5e-6)
+    assert st == pytest.approx(expect, abs=T + 1e-9)
+    # a band twice as wide: 4 us ln(50) = 15.6 us, not 18.4 us
+    st = meas.settle_time(t, vcm, p1, t0, 10e-3, 0.9, 5e-6)
+    assert st == pytest.approx(4e-6 * math.log(0.5 / 10e-3) - 0.1e-6, abs=T + 1e-9)
 
 
-def test_converged_level_flat_tail_is_its_mean():
-    te = np.linspace(10e-6, 40e-6, 150)
-    s = 0.9 + 0.2e-3 * np.sign(np.sin(np.arange(150) * np.pi / 2 + 0.3))
-    a, b, _ = meas.converged_level(te, s, 10e-6, 5e-4)
-    assert b == 0.0 and a == pytest.approx(float(np.mean(s)))
+def test_startup_ripple_around_level():
+    # a settled common mode that ripples +-1.5 mV with the bit pattern: the time is
+    # that of the exponential with the ripple on it
+    t, vcm, p1, _ = startup_record(30e-6)
+    ripple = 1.5e-3 * np.sign(np.sin(2 * np.pi * t / (16 * T)))
+    st = meas.settle_time(t, vcm + ripple, p1, 0.0, 5e-3, 0.9, 5e-6)
+    lo = 4e-6 * math.log(0.5 / 6.5e-3)              # 17.4 us
+    hi = 4e-6 * math.log(0.5 / 3.5e-3)              # 19.8 us
+    assert lo - T <= st <= hi + T
 
 
-def test_converged_level_linear_creep_fails():
-    te = np.linspace(10e-6, 40e-6, 150)
-    with pytest.raises(meas.MeasError, match="no level in reach"):
-        meas.converged_level(te, 0.9 + 100.0 * (te - 10e-6), 10e-6, 5e-4)   # 0.1 mV/us
-    with pytest.raises(meas.MeasError, match="samples"):
-        meas.converged_level(te, 0.9 + 0 * te, 39.9e-6, 5e-4)
+def test_startup_short_run_against_converged_level():
+    # the run's own tail is 0.9 V, but the converged level is 3 mV away: more than
+    # band/2, either sign, fails; 2 mV away passes with the band taken about the level
+    t, vcm, p1, _ = startup_record(30e-6, tau=1.5e-6)
+    for level in (0.903, 0.897):
+        with pytest.raises(meas.MeasError, match="converged level"):
+            meas.settle_time(t, vcm, p1, 0.0, 5e-3, level, 5e-6)
+    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.902, 5e-6)
+    # rising from below into 0.902 +- 5 mV: once 0.5 e^(-t/1.5us) < 3 mV (7.67 us),
+    # not 7 mV (6.4 us): the band is about the level, not about the run's tail
+    assert st == pytest.approx(1.5e-6 * math.log(0.5 / 3e-3), abs=T + 1e-9)
 
 
-def test_startup_slow_creep_against_converged_level():
-    # the fast part enters 5 mV of 0.9 V at 4 us ln(0.496/1e-3)-ish; the creep
-    # keeps the samples low: against the converged level (0.9 V) the time is
-    # where 0.496 e^(-t/4us) + 4 mV e^(-t/12us) falls below 5 mV (the ripple
-    # moves it by a cycle or two); a 40 us record and a 60 us one agree
-    grid = np.arange(0, 60e-6, 1e-9)
-    env = 0.496 * np.exp(-grid / 4e-6) + 4e-3 * np.exp(-grid / 12e-6)
-    expect = grid[np.nonzero(env > 5e-3)[0][-1]]
-    for stop in (40e-6, 60e-6):
-        t, vcm, p1 = creep_record(stop)
-        st = meas.settle_time(t, vcm, p1, 0.0, 5e-3)
-        assert st == pytest.approx(expect, abs=4 * T)
-    # a record cut at 25 us still has more than band/2 to go: it fails
-    t, vcm, p1 = creep_record(25e-6, creep=12e-3, tau_slow=20e-6, ripple=0.2e-3)
+def test_startup_margin_before_the_end():
+    # settles at 1.5 us ln(100) = 6.9 us: a 10.5 us run holds it 3.6 us, less than
+    # 5 us: fails; a 13 us run holds it 6.1 us: passes
+    t, vcm, p1, _ = startup_record(10.5e-6, tau=1.5e-6)
+    with pytest.raises(meas.MeasError, match="margin"):
+        meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.9, 5e-6)
+    t, vcm, p1, _ = startup_record(13e-6, tau=1.5e-6)
+    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.9, 5e-6)
+    assert st == pytest.approx(1.5e-6 * math.log(0.5 / 5e-3), abs=T + 1e-9)
+
+
+def test_startup_late_drift_fails_either_sign():
+    # settled, then a 2 mV shift in the last eighth: inside the band and within
+    # band/2 of the level, but the last quarter's halves differ by 2 mV > band/4
+    t, base, p1, _ = startup_record(60e-6)
+    for sign in (1, -1):
+        v = base + sign * 2e-3 * (t > 52.5e-6)
+        with pytest.raises(meas.MeasError, match="drifts"):
+            meas.settle_time(t, v, p1, 0.0, 5e-3, 0.9, 5e-6)
+
+
+def test_startup_unsettled_fails():
+    t, _, p1, _ = startup_record(20e-6)
     with pytest.raises(meas.MeasError, match="not settled"):
-        meas.settle_time(t, vcm, p1, 0.0, 5e-3)
+        meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3, 0.9, 5e-6)
+
+
+def test_read_level(tmp_path):
+    f = tmp_path / "levels.csv"
+    f.write_text("# comment\ncorner,xin,vcm_v,run\nff_hot,0,0.91234,r\ntt,0,0.9001,r\n")
+    assert meas.read_level(str(f), "tt") == pytest.approx(0.9001)
+    assert meas.read_level(str(f), "ff_hot") == pytest.approx(0.91234)
+    with pytest.raises(meas.MeasError, match="nokit_corner"):
+        meas.read_level(str(f), "nokit_corner")
+    with pytest.raises(meas.MeasError, match="cannot read"):
+        meas.read_level(str(tmp_path / "none.csv"), "tt")
+    g = tmp_path / "bad.csv"
+    g.write_text("corner,xin,vcm_v,run\ntt,0,abc,r\n")
+    with pytest.raises(meas.MeasError, match="unparsed"):
+        meas.read_level(str(g), "tt")
+    g.write_text("tt,0,0.9,r\n")
+    with pytest.raises(meas.MeasError, match="header"):
+        meas.read_level(str(g), "tt")
+
+
+def test_startup_command_line(tmp_path, capsys):
+    t, vcm, p1, vdd = startup_record(30e-6)
+    f = write(tmp_path, ["time", "vcm", "p1", "vddv"], [t, vcm, p1, vdd])
+    lv = tmp_path / "levels.csv"
+    lv.write_text("corner,xin,vcm_v,run\ntt,0,0.9,r\n")
+    args = ["startup", f, "--supply", "vddv", "--levels", str(lv)]
+    assert meas.main(args + ["--corner", "tt"]) == 0
+    val = float(capsys.readouterr().out.split(" = ")[1])
+    assert val == pytest.approx(18.32, abs=0.2)
+    assert meas.main(args + ["--corner", "ss_cold"]) == 2      # no level for that corner
 
 
 # ---------------------------------------------------------------- trim

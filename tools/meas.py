@@ -342,91 +342,67 @@ def trim_code(i8, inom, step=0.025, mid=8, top=15):
     return min(top, max(0, code))
 
 
-def converged_level(te, s, t_from, floor):
-    """The level that samples s (taken at times te) approach, extrapolated
-    from those at te >= t_from by a least-squares fit of
-
-        s = a + b exp(-(te - te_last) / tau)
-
-    with tau on a grid from 1/50 to 4 times the fitted span. Returns (a, b,
-    tau): a is the converged level, b the distance still to go at the last
-    sample. A tail whose fitted change over the span is below `floor` (the
-    ripple) is taken as converged at its mean (b = 0). A tail that is still
-    moving and fits best with the longest tau (a creep with no level in
-    reach) fails."""
-    sel = te >= t_from
-    x, y = te[sel], s[sel]
-    if x.size < 12:
-        raise MeasError(f"only {x.size} samples after {t_from*1e6:.2f} us to extrapolate from")
-    span = float(x[-1] - x[0])
-
-    def fit(taus):
-        best = None
-        for k, tau in enumerate(taus):
-            a_mat = np.vstack([np.ones_like(x), np.exp(-(x - x[-1]) / tau)]).T
-            coef = np.linalg.lstsq(a_mat, y, rcond=None)[0]
-            res = float(np.sum((a_mat @ coef - y) ** 2))
-            if best is None or res < best[0]:
-                best = (res, k, float(coef[0]), float(coef[1]), float(tau))
-        return best
-
-    taus = np.geomspace(span / 50, 4 * span, 200)
-    _, k, a, b, tau = fit(taus)
-    if 0 < k < len(taus) - 1:        # refine between the grid's neighbours
-        _, _, a, b, tau = fit(np.geomspace(taus[k - 1], taus[k + 1], 41))
-    change = abs(b) * (math.exp(span / tau) - 1.0)
-    if change < floor:
-        return float(np.mean(y)), 0.0, tau
-    if k == len(taus) - 1:
-        raise MeasError(f"not settled by the end: the tail still moves {change*1e3:.2f} mV "
-                        f"over {span*1e6:.1f} us with no level in reach")
-    return a, b, tau
+def read_level(path, corner):
+    """The converged level (V) of `corner` in a levels file (CSV: corner, xin,
+    vcm_v, run; '#' lines are comments), as tools/whole_ic.py --levels writes it."""
+    if not corner:
+        raise MeasError("no corner given for the converged level")
+    try:
+        with open(path) as f:
+            lines = [ln.strip() for ln in f if ln.strip() and not ln.startswith("#")]
+    except OSError as e:
+        raise MeasError(f"cannot read the levels file: {e}")
+    if not lines or lines[0].split(",")[:3] != ["corner", "xin", "vcm_v"]:
+        raise MeasError(f"{path} has no header 'corner,xin,vcm_v,...'")
+    for ln in lines[1:]:
+        f = ln.split(",")
+        if len(f) < 3:
+            raise MeasError(f"{path}: unparsed line {ln!r}")
+        if f[0] == corner:
+            try:
+                v = float(f[2])
+            except ValueError:
+                raise MeasError(f"{path}: unparsed level {f[2]!r} for {corner}")
+            if not math.isfinite(v):
+                raise MeasError(f"{path}: level of {corner} is not finite")
+            return v
+    raise MeasError(f"{path} holds no converged level for corner {corner!r}")
 
 
-def settle_time(t, v, clk, t0, band):
-    """Time from t0 until v, sampled at each falling edge of clk, enters and
-    stays within +-band of its final value.
+def settle_time(t, v, clk, t0, band, level, hold):
+    """Time from t0 until v, sampled 0.5 ns before each falling edge of clk,
+    enters and stays within +-band of `level`, the converged level of the same
+    circuit (from a long run, read_level).
 
-    The final value is first the mean of the last quarter of the samples (a
-    common mode that ripples with the bitstream's pattern has no single last
-    value). Settled by the end means: the last quarter lies within band/2 of
-    that mean (ripple), and the means of its two halves differ by at most
-    band/4 (no drift left); else the run is too short and the measurement
-    fails. A slow creep can pass both, so the final value is then checked
-    against the converged level, extrapolated from every sample after the
-    first estimate of the settling time (converged_level): the run fails if
-    the samples still have more than band/2 to go, and the settling time is
-    taken against the converged level."""
+    The run must show it settled with margin, or the measurement fails: the
+    samples lie in the band for at least `hold` seconds before the run ends,
+    the last quarter's halves differ by at most band/4 (no drift left), and the
+    last quarter's mean lies within band/2 of the converged level (the short
+    run's end agrees with the converged state, not only with its own tail)."""
     edges = [f for f in falling_edges(t, clk) if f > t0]
     if len(edges) < 8:
         raise MeasError(f"only {len(edges)} samples after start")
     te = np.array(edges)
     s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
+    outside = np.nonzero(np.abs(s - level) > band)[0]
+    first = 0 if outside.size == 0 else int(outside[-1] + 1)
+    if first >= len(s):
+        raise MeasError("not settled by the end: the last sample is outside the band")
+    if te[-1] - te[first] < hold:
+        raise MeasError(f"not settled with margin: in the band for only "
+                        f"{(te[-1] - te[first])*1e6:.2f} us before the end, "
+                        f"less than {hold*1e6:.2f} us")
     tail = s[-max(4, len(s) // 4):]
-    final = float(np.mean(tail))
-    if np.max(np.abs(tail - final)) > band / 2:
-        raise MeasError(f"not settled by the end: last quarter spreads "
-                        f"{np.ptp(tail)*1e3:.2f} mV")
     h = len(tail) // 2
     drift = float(np.mean(tail[h:]) - np.mean(tail[:h]))
     if abs(drift) > band / 4:
         raise MeasError(f"not settled by the end: last quarter drifts "
                         f"{drift*1e3:.2f} mV between its halves")
-
-    def entered(level):
-        outside = np.nonzero(np.abs(s - level) > band)[0]
-        if outside.size == 0:
-            return 0
-        if outside[-1] + 1 >= len(s):
-            raise MeasError("not settled by the end: the last sample is outside the band")
-        return int(outside[-1] + 1)
-
-    first = entered(final)
-    level, togo, _ = converged_level(te, s, te[first], band / 10)
-    if abs(togo) > band / 2:
-        raise MeasError(f"not settled by the end: {togo*1e3:.2f} mV still to go to the "
-                        f"converged level {level*1e3:.2f} mV")
-    return edges[entered(level)] - t0
+    off = float(np.mean(tail)) - level
+    if abs(off) > band / 2:
+        raise MeasError(f"not settled by the end: the last quarter lies {off*1e3:.2f} mV "
+                        f"from the converged level {level*1e3:.2f} mV")
+    return edges[first] - t0
 
 
 # ---------------------------------------------------------------- command line
@@ -477,6 +453,7 @@ def main(argv=None):
     s.add_argument("--skip", type=int, default=20)
     s.add_argument("--cycles", type=int, default=200)
     s.add_argument("--a1", type=float, default=0.25)
+    s.add_argument("--u2", help="int2's output column: also print the window's start state")
 
     s = sub.add_parser("power")
     s.add_argument("file")
@@ -501,6 +478,11 @@ def main(argv=None):
     s.add_argument("--supply", default="vdd")
     s.add_argument("--clock", default="p1")
     s.add_argument("--band", type=float, default=5e-3)
+    s.add_argument("--levels", required=True,
+                   help="CSV of converged levels by corner (tools/whole_ic.py --levels)")
+    s.add_argument("--corner", required=True, help="the run's corner, a row of --levels")
+    s.add_argument("--hold", type=float, default=5e-6,
+                   help="time in the band before the end that a settled run shows (s)")
 
     a = p.parse_args(argv)
     try:
@@ -555,8 +537,9 @@ def main(argv=None):
                 if np.any(sup > 0.1 * np.max(sup)) else None
             if t0 is None:
                 raise MeasError("the supply never ramps")
-            emit("settle_us", settle_time(t, column(tab, a.signal),
-                                          column(tab, a.clock), t0, a.band) * 1e6)
+            level = read_level(a.levels, a.corner)
+            emit("settle_us", settle_time(t, column(tab, a.signal), column(tab, a.clock),
+                                          t0, a.band, level, a.hold) * 1e6)
     except MeasError as e:
         print(f"meas {a.cmd}: {e}", file=sys.stderr)
         return 2
@@ -597,6 +580,14 @@ def _density_cmd(tab, t, a):
         u1 = np.array([value_at(t, tab[a.u1], e - 0.5e-9) / fs for e in ends])
         emit("density_corr_err_pct",
              corrected_density(bits, u1, x, a.skip, a.cycles, a.a1))
+    if a.u2:
+        # the state at the window's first decision (end of its phase 1), in FS: where
+        # a model of the loop starts to run the same window (review R5)
+        if a.u1 not in tab:
+            raise MeasError(f"no column {a.u1} for the start state")
+        when = ends[a.skip] - 0.5e-9
+        emit("u1_start_fs", value_at(t, tab[a.u1], when) / fs)
+        emit("u2_start_fs", value_at(t, column(tab, a.u2), when) / fs)
 
 
 if __name__ == "__main__":

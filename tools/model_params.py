@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model at one corner, from short circuit runs of its own.
+
+    python3 tools/model_params.py OUT.params
+
+Run from the project's root by a command bench (the `model` bench, and `whole` for the
+model's agreement), with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
+SIGNOFF_VREF set by the sign-off. Nothing is read from another bench's run: every figure
+comes from the runs below, made here, in SIGNOFF_DIR/params/, one plain ngspice deck each
+(the sign-off's header and netlist, then the deck):
+
+  gain   benches/int1_gain.sp with 8 cycles at x = 0 in place of 32 at x = -0.75: u1
+         climbs from -0.85 V in steps of a1 VREF = 0.225 V, and each end of phase 1
+         gives a point of int1's curve, the summing-node voltage against the output
+         (g1_u_K, g1_e_K: the summing node taken from its level at u1 = 0, which would
+         otherwise act in the model as an input offset). int2, clocked in the same run,
+         gives its gain from the same samples of its own summing node against its
+         output (g2_gain_db, the least-squares slope over |u2| < 0.5 V) and its
+         settling from the change of its output from the end of phase 2 to the end of
+         the next phase 1 (s2_err).
+  step   benches/int1_step.sp (the `settle` row's run) with 3 lead-in cycles in place of
+         5 and its phase 2 stretched by 0.5 us in place of 2 us (about 45 time
+         constants): s1_err, the settling error of a full-scale step at the end of
+         phase 2 (tools/meas.py settle), and the inverter current of a half over cycles
+         1 and 2, before the step, through ammeters on int1's VDDP and VDDN.
+  noise  benches/param_noise.sp, .noise in the phase states (ESTIMATES): the loop
+         coefficient a1 as the circuit has it, int1's per-sample white noise (phase 1,
+         phase 2 and the bias capacitors, folded) and its flicker coefficient, and
+         int2's per-sample white noise (its phase-2 output noise over a2).
+  comp   benches/param_comp.sp: the comparator's thresholds on a slow ramp up and down:
+         cmp_offset_v (their mean) and cmp_hyst_v (their difference).
+
+a2 and c2 are int2's capacitor ratios Cs2/Cint2 and 2 Cdac2/Cs2, from the areas of its
+MIM capacitors in the netlist (perimeter not counted). The inverter current enters the
+model's settling as the ratio i1_ua / s1_i_ua; both are the current of the settling run
+at trim code 8 here (the trim's effect on settling is not applied: signoff/pending).
+
+For an extracted int1 (its netlist names the nets inside a half xhp_gp), the decks' and
+benches/int1_start.inc's names of those nets (xint1.xhp.gp) are rewritten to match.
+Exits non-zero when a run or a measurement fails; writes OUT only when all succeed.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import meas  # noqa: E402
+
+GAIN_CYCLES = 8
+TCLK = 195.3125e-9
+FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class ParamError(Exception):
+    pass
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise ParamError(f"{name} is not set (run under signoff)")
+    return v
+
+
+def subckt(text, name):
+    """The body of .subckt NAME in a netlist, '' if absent."""
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    return m.group(0) if m else ""
+
+
+def extracted(netlist_text):
+    """True when int1's subcircuit names the nets inside its halves xhp_* (a layout)."""
+    body = subckt(netlist_text, "sahdsm_int1")
+    if not body:
+        raise ParamError("the netlist holds no sahdsm_int1")
+    return re.search(r"\bxh[pn]_", body) is not None
+
+
+def deck_body(path, subs=(), layout=False):
+    """A deck's text without its title line and .end, with `.include benches/...`
+    inlined, each (old, new) of subs replaced exactly once, and for an extracted int1
+    the half nets renamed."""
+    with open(os.path.join(ROOT, path)) as f:
+        lines = f.read().splitlines()[1:]
+    out = []
+    for ln in lines:
+        m = re.match(r"^\.include\s+(benches/\S+)\s*$", ln, re.I)
+        if m:
+            with open(os.path.join(ROOT, m.group(1))) as g:
+                out.extend(g.read().splitlines())
+        elif ln.strip().lower() != ".end":
+            out.append(ln)
+    text = "\n".join(out) + "\n"
+    for old, new in subs:
+        n = text.count(old)
+        if n != 1:
+            raise ParamError(f"{path}: {old!r} found {n} times, not once")
+        text = text.replace(old, new)
+    if layout:
+        text = re.sub(r"\b(xint1\.xh[pn])\.", r"\1_", text)
+    return text
+
+
+def run_deck(tag, body, folder=None):
+    """Run one deck in `folder` (default SIGNOFF_DIR/params/); returns (folder,
+    figures printed)."""
+    d = folder or os.path.join(env("SIGNOFF_DIR"), "params")
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, f"{tag}.sp")
+    with open(path, "w") as f:
+        f.write(f"* model parameter run {tag}\n.include {env('SIGNOFF_HEADER')}\n"
+                f".include {env('SIGNOFF_NETLIST')}\n{body}.end\n")
+    log = os.path.join(d, f"{tag}.log")
+    with open(log, "w") as lf:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=d, stdout=lf,
+                            stderr=subprocess.STDOUT).returncode
+    with open(log) as lf:
+        text = lf.read()
+    if rc != 0 or re.search(r"^Error", text, re.M):
+        raise ParamError(f"ngspice failed in run {tag} (rc {rc}; see {log})")
+    figs = {}
+    for ln in text.splitlines():
+        m = FIG.match(ln.strip())
+        if m:
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return d, figs
+
+
+def need(figs, name, tag):
+    if name not in figs or not math.isfinite(figs[name]):
+        raise ParamError(f"run {tag} printed no {name}")
+    return figs[name]
+
+
+def samples_at_p1_falls(tab, names):
+    """Each named column 0.5 ns before every fall of P1 (column p1)."""
+    t = tab["time"]
+    falls = meas.falling_edges(t, meas.column(tab, "p1"))
+    return [np.array([meas.value_at(t, meas.column(tab, n), f - 0.5e-9) for f in falls])
+            for n in names], falls
+
+
+def gain_run(layout):
+    body = deck_body("benches/int1_gain.sp", subs=(
+        (".param ncy = 32\n", f".param ncy = {GAIN_CYCLES}\n"),
+        (".param xin = -0.75\n", ".param xin = 0\n"),
+        ("save v(outp) v(outn) v(xint1.xp) v(xint1.xn) v(p1) v(vdd)\n",
+         "save v(outp) v(outn) v(xint1.xp) v(xint1.xn) v(p1) v(vdd) v(p2) "
+         "v(u2p) v(u2n) v(xint2.xp) v(xint2.xn)\n"),
+        ("wrdata int1_gain.txt vo vx p1\n",
+         "let vo2 = v(u2p) - v(u2n)\nlet vx2 = v(xint2.xp) - v(xint2.xn)\n"
+         "let p2 = v(p2)\nwrdata int1_gain.txt vo vx p1 vo2 vx2 p2\n"),
+    ), layout=layout)
+    d, _ = run_deck("gain", body)
+    tab = meas.read_wrdata(os.path.join(d, "int1_gain.txt"))
+    (vo, vx), falls = samples_at_p1_falls(tab, ["vo", "vx"])
+    if len(falls) < GAIN_CYCLES:
+        raise ParamError(f"gain run: {len(falls)} falls of P1, {GAIN_CYCLES} expected")
+    order = np.argsort(vo)
+    g1u, g1e = vo[order], vx[order]
+    if np.any(np.diff(g1u) <= 0):
+        raise ParamError("gain run: the output does not climb cycle by cycle")
+    if not g1u[0] < 0 < g1u[-1]:
+        raise ParamError("gain run: the curve does not span u1 = 0")
+    # the curve enters the model as the change of the summing node from its level at
+    # u1 = 0: the model adds a1 e1 every cycle, so a constant part would act as an input
+    # offset of vx/VREF (about 0.6 % FS at tt), which the transistors' own density does
+    # not show (whole); it is the summing nodes' static difference in the hold phase
+    g1e = g1e - float(np.interp(0.0, g1u, g1e))
+    g2, s2 = int2_figures(tab["time"], meas.column(tab, "vo2"), meas.column(tab, "vx2"),
+                          meas.column(tab, "p1"), meas.column(tab, "p2"))
+    return g1u, g1e, g2, s2
+
+
+def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
+    """int2's gain and settling from a run in which it integrates in phase 2 and holds
+    in phase 1. Samples 0.5 ns before each fall of P1 (held) and of P2 (end of
+    integration). Gain: 20 log10 of 1/|slope| of the summing node against the output
+    over the held samples with |output| < span (at least three). Settling: for each
+    phase 2 whose held output before and after lies inside the span and whose step
+    exceeds 20 mV, |held after - end of phase 2| / |step|; the largest is returned."""
+    falls = meas.falling_edges(t, p1)
+    held = np.array([meas.value_at(t, vo2, f - 0.5e-9) for f in falls])
+    hx = np.array([meas.value_at(t, vx2, f - 0.5e-9) for f in falls])
+    sel = np.abs(held) < span
+    if np.count_nonzero(sel) < 3:
+        raise ParamError(f"int2: only {np.count_nonzero(sel)} held samples inside "
+                         f"+-{span} V")
+    slope = np.polyfit(held[sel], hx[sel], 1)[0]
+    if slope >= 0:
+        raise ParamError(f"int2: its summing node rises with its output ({slope:g})")
+    gain_db = 20 * math.log10(1 / abs(slope))
+    errs = []
+    for f2 in meas.falling_edges(t, p2):
+        before = [k for k, f in enumerate(falls) if f < f2]
+        after = [k for k, f in enumerate(falls) if f > f2]
+        if not before or not after:
+            continue
+        v0, v1 = held[before[-1]], held[after[0]]
+        if abs(v0) >= span or abs(v1) >= span or abs(v1 - v0) <= 0.02:
+            continue
+        v_end = meas.value_at(t, vo2, f2 - 0.5e-9)
+        errs.append(abs(v1 - v_end) / abs(v1 - v0))
+    if not errs:
+        raise ParamError("int2: no step to read its settling from")
+    return gain_db, max(errs)
+
+
+def step_run(layout):
+    """The settling error, and the mean inverter current of a half (uA) over cycles 2
+    to 4, before the step (int1's VDDP and VDDN on 0 V ammeters)."""
+    body = deck_body("benches/int1_step.sp", subs=(
+        (".param ncy = 5\n", ".param ncy = 3\n"),
+        (".param tstr = 2u\n", ".param tstr = 0.5u\n"),
+        ("+ vbn1 vbp1 vcn1 vcp1 vdd 0 vdd vdd sahdsm_int1\n",
+         "+ vbn1 vbp1 vcn1 vcp1 vdd 0 vddp1 vddn1 sahdsm_int1\nvmp1 vdd vddp1 0\nvmn1 vdd vddn1 0\n"),
+        ("save v(outp) v(outn) v(p2) v(xint1.xp) v(xint1.xn)\n",
+         "save v(outp) v(outn) v(p2) v(xint1.xp) v(xint1.xn) i(vmp1) i(vmn1)\n"),
+        ("wrdata int1_step.txt vd p2\n",
+         "wrdata int1_step.txt vd p2\nlet ia = -1\nlet ib = -1\n"
+         "meas tran ia avg i(vmp1) from=200.3n to=590.9n\n"
+         "meas tran ib avg i(vmn1) from=200.3n to=590.9n\n"
+         "let ii = 0.5e6*(ia + ib)\necho \"p_i1_ua = $&ii\"\n"),
+    ), layout=layout)
+    d, f = run_deck("step", body)
+    tab = meas.read_wrdata(os.path.join(d, "int1_step.txt"))
+    err_pct, _, _ = meas.settle(tab["time"], meas.column(tab, "vd"), meas.column(tab, "p2"))
+    i1 = need(f, "p_i1_ua", "step")
+    if i1 <= 0:
+        raise ParamError(f"step run: inverter current {i1:g} uA")
+    return err_pct / 100.0, i1
+
+
+def noise_run(layout):
+    _, f = run_deck("noise", deck_body("benches/param_noise.sp", layout=layout))
+    a1 = need(f, "p_a1", "noise")
+    k1 = need(f, "p_k1", "noise")
+    w = [need(f, n, "noise") for n in ("p_w1", "p_w2", "p_wb", "p_wod2")]
+    if a1 <= 0 or k1 < 0 or min(w) < 0:
+        raise ParamError(f"noise run: a1 {a1:g}, flicker {k1:g} or a white variance "
+                         f"{min(w):g} out of range")
+    # int1: the three per-sample variances add; int2: its phase-2 output noise referred
+    # to its input by its coefficient a2 (returned as the output's rms, divided by the caller)
+    return a1, k1, math.sqrt(w[0] + w[1] + w[2]), math.sqrt(w[3])
+
+
+def comp_run():
+    _, f = run_deck("comp", deck_body("benches/param_comp.sp"))
+    v = [need(f, f"p_cmp_{k}", "comp") for k in range(1, 25)]
+    d = [need(f, f"p_d_{k}", "comp") for k in range(1, 25)]
+    return comparator_thresholds(v, d)
+
+
+def comparator_thresholds(v, d):
+    """Offset and hysteresis from decisions d (0/1) on inputs v that rise then fall:
+    the up threshold lies between the last 0 and the first 1 of the rising half,
+    the down one between the last 1 and the first 0 of the falling half; each is
+    taken at the midpoint. Returns (offset, hysteresis = up - down)."""
+    k_top = int(np.argmax(v))
+    up, dn = list(zip(v[:k_top + 1], d[:k_top + 1])), list(zip(v[k_top:], d[k_top:]))
+
+    def threshold(pairs, to):
+        for (va, da), (vb, db) in zip(pairs, pairs[1:]):
+            if da != to and db == to:
+                return 0.5 * (va + vb)
+        raise ParamError("comp run: the comparator does not flip inside the ramp")
+
+    if up[0][1] != 0 or dn[-1][1] != 0 or up[-1][1] != 1:
+        raise ParamError("comp run: the ramp does not start and end below threshold "
+                         "and top above it")
+    t_up, t_dn = threshold(up, 1), threshold(dn, 0)
+    return 0.5 * (t_up + t_dn), t_up - t_dn
+
+
+def int2_ratios(netlist_text):
+    body = subckt(netlist_text, "sahdsm_int2_half")
+
+    def area(inst):
+        m = re.search(rf"^{inst}\s.*\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)", body, re.M | re.I)
+        if not m:
+            raise ParamError(f"int2: capacitor {inst} not found in the netlist")
+        return float(m.group(1)) * float(m.group(2))
+    cs, cd, ci = area("xcs"), area("xcd"), area("xci")
+    return cs / ci, 2 * cd / cs
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__.splitlines()[2].strip(), file=sys.stderr)
+        return 2
+    out = argv[1]
+    try:
+        with open(env("SIGNOFF_NETLIST")) as f:
+            net = f.read()
+        layout = extracted(net)
+        vref = float(env("SIGNOFF_VREF"))
+        a2, c2 = int2_ratios(net)
+        g1u, g1e, g2, s2 = gain_run(layout)
+        s1, i1 = step_run(layout)
+        a1, k1, n1, od2 = noise_run(layout)
+        n2 = od2 / a2
+        off, hyst = comp_run()
+    except (ParamError, meas.MeasError, OSError, ValueError) as e:
+        print(f"model_params: {e}", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    lines = [
+        f"# sahdsm model parameters at {corner}, int1 {'extracted' if layout else 'schematic'};",
+        "# GENERATED by tools/model_params.py from its own runs (gain, step, noise, comp)",
+        "# in this folder's params/; noise figures are ESTIMATES from .noise.",
+        f"vref_v {vref:.6g}",
+        f"a1 {a1:.6g}",
+        f"a2 {a2:.6g}",
+        f"c2 {c2:.6g}",
+        f"g1_n {len(g1u)}",
+    ]
+    lines += [f"g1_u_{k} {u:.6g}" for k, u in enumerate(g1u)]
+    lines += [f"g1_e_{k} {e:.6g}" for k, e in enumerate(g1e)]
+    lines += [
+        f"s1_err {s1:.6g}",
+        f"s1_i_ua {i1:.6g}",
+        f"i1_ua {i1:.6g}",
+        f"n1_white_v {n1:.6g}",
+        f"n1_flicker_v2 {k1:.6g}",
+        f"g2_gain_db {g2:.6g}",
+        f"s2_err {s2:.6g}",
+        f"n2_white_v {n2:.6g}",
+        f"cmp_offset_v {off:.6g}",
+        f"cmp_hyst_v {hyst:.6g}",
+    ]
+    with open(out, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

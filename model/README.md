@@ -39,7 +39,8 @@ missing or unreadable, a name is missing, unknown or given twice, a line has no
 value or more than a name and a value, `g1_n` is outside 2 .. 64 or not an
 integer, the curve's `g1_u_K` do not increase or a point lies beyond `g1_n`,
 or a figure is out of its range (vref_v <= 0, a settling error outside
-[0, 1), a current <= 0, a noise or hysteresis < 0).
+[0, 1), a current <= 0, a noise < 0). A hysteresis below 0 is taken as
+measured: it favours a change of decision.
 
 `n1_flicker_v2` is K of the one-sided density K/f (V^2/Hz, differential, as
 ngspice's `.noise` gives it): K = (band flicker in V rms)^2 / ln(20 kHz / 20 Hz).
