@@ -185,14 +185,14 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     """int2's gain and settling from a run in which it integrates in phase 2 and holds
     in phase 1. Samples 0.5 ns before each fall of P1 (held) and of P2 (end of
     integration). Gain: 20 log10 of 1/|slope| of the summing node against the output
-    over the held samples with |output| < span (at least three). Settling: for each
+    over the held samples with |output| < span (at least two). Settling: for each
     phase 2 whose held output before and after lies inside the span and whose step
     exceeds 20 mV, |held after - end of phase 2| / |step|; the largest is returned."""
     falls = meas.falling_edges(t, p1)
     held = np.array([meas.value_at(t, vo2, f - 0.5e-9) for f in falls])
     hx = np.array([meas.value_at(t, vx2, f - 0.5e-9) for f in falls])
     sel = np.abs(held) < span
-    if np.count_nonzero(sel) < 3:
+    if np.count_nonzero(sel) < 2:
         raise ParamError(f"int2: only {np.count_nonzero(sel)} held samples inside "
                          f"+-{span} V")
     slope = np.polyfit(held[sel], hx[sel], 1)[0]

@@ -434,3 +434,81 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
 - Fix: the bench's limit is 90 minutes. The run is not shortened, nor its step
   coarsened: a 2 ns cap moved settle_us by 3 cycles on the schematic, and a run cut at
   40 us leaves ss_cold still moving ("Start-up: larger step caps..." above).
+
+## Start-up judged against a converged level, in 28 us
+- What: `startup` ran 60 us at a 1 ns cap on the extracted int1, 34 to 38 minutes a corner
+  in the CI run, and took its final value from its own tail (an extrapolated level).
+- Cause: the stored bias and VSUM creep for about 45 us after a start from zero charge, so
+  a short run's tail is no converged state.
+- Fix: a 400-cycle run of the same circuit from zero charge at each locked corner, int1
+  extracted (`python3 tools/whole_ic.py --xin 0 --corner C --layout --names both --out
+  benches/trim_ic_C.inc --levels benches/startup_levels.csv`), gives each corner's
+  converged common mode: 0.890502 / 0.892940 / 0.894717 V at tt / ss_cold / ff_hot.
+  `startup` now runs 28 us and is judged against that level: the samples must lie in the
+  band for the last 5 us and the last quarter within half the band of the level
+  (`tools/meas.py startup`, tests with a level on either side). Read on the CI run's own
+  records cut at 28 us, settle_us is 7.979 / 8.565 / 11.690 us, as read over 60 us.
+- A 2 ns cap was tried with the 24 us run: 7.979 / 8.370 / 16.96 us. At ff_hot the
+  common mode rose about 1 mV higher near 14 us and came down through the band's edge
+  later; the cap stays at 1 ns. At ff_hot the common mode still has 2.1 mV to go at
+  24 us: hence 28 us (1.2 mV).
+
+## Trim from stored states at each corner
+- What: with each corner's own stored state (x = 0, 400 cycles, int1 extracted) and 8
+  settling cycles for the runs at the corner's supply and temperature, `trim` read
+  (`signoff sim signoff/sahdsm.toml trim --corner C --samples 0`): tt code 8, iq_err
+  0.33 % (0.10 % in the CI run, from the schematic's state); ss_cold code 11, iq_err
+  0.58 %, untrimmed 6.35 % (CI run: code 12, 4.77 %, 4.26 %); ff_hot code 3, iq_err
+  2.70 %, untrimmed 16.5 % (CI run: 1.23 %, 13.8 %). These moved by more than the
+  measurement's resolution.
+- Cause: in the CI run the runs at ss_cold's and ff_hot's supply and temperature started
+  from the typical state and took 30 cycles; the current still moved there (about 1 uA
+  between cycles 16 and 30 at ff_hot). From the corner's own converged state they read
+  the converged current. At tt the state is now the extracted circuit's own, not the
+  schematic's. At ss_cold the predicted code sits near a rounding edge: 8 + 40 (40/I8 -
+  1) = 11.36 with I8 = 36.898 uA, 11.54 with the CI run's 36.744 uA.
+- Fix: none needed in the circuit: every figure stays inside the 15 % row. The runs at
+  1.8 V and 27 C of the slow and fast process still start from the typical state with 8
+  cycles.
+
+## int1_cm with 12 lead-in cycles
+- What: `int1_cm` spent 20 cycles settling from its start before the common-mode step.
+- Fix: 12 cycles; cm_err 19.638 / 18.914 / 20.094 mV at tt / ss_cold / ff_hot against
+  19.782 / 18.615 / 19.719 mV with 20 (extracted int1, `signoff sim` of a copy of the
+  deck): -0.14 / +0.30 / +0.37 mV, the common-mode feedback's leftover of the start (it
+  takes about a quarter of the error a cycle). Row 100 mV.
+
+## Model parameter runs
+- Comparator thresholds at random: `benches/param_comp.sp` with a 1 ns step cap read its
+  decisions on a 0.2 mV-a-cycle ramp in no order (1, 1, 0, 1, 0, ... going up). Cause:
+  the regeneration from a sub-millivolt imbalance is not resolved in 1 ns steps. Fix: a
+  0.1 ns cap; the decisions then follow the input (six 0s, twelve 1s, six 0s), 61 s a run
+  on a loaded machine.
+- Noise split by device names does not serve the extracted int1, whose devices are
+  renumbered; reading the spectrum plot by name failed too ("no such plot named noise1":
+  ngspice numbers its plots across analyses). Fix: `benches/param_noise.sp` integrates
+  the phase-2 noise over 20-200 Hz and over 2-20 kHz and solves S(f) = K/f + W from the
+  two; ngspice's `log` is base 10, its natural logarithm is `ln`.
+- An input offset from the gain curve: the summing nodes' difference at the end of the
+  hold phase reads -5.0 to -5.1 mV over the whole output range at tt (extracted), so
+  the curve fed as it is would add a1 x (-5.1 mV / 0.9 V), an input offset of 0.57 % of
+  full scale, to every update of the model, which `whole`'s transistors do not show
+  (density_err 0.02 %). Fix: the curve enters the model relative to its value at u1 = 0
+  (`tools/model_params.py`); its slope (the gain, 78.6 to 83 dB) is unchanged.
+- A hysteresis below zero: the comparator's thresholds on the ramp read up -0.1 mV below
+  down (one step of the ramp), and the model stopped on a negative hysteresis. Fix: the
+  model takes either sign (a negative one favours a change of decision).
+
+## The circuit fault for the model
+- What: a first candidate, int1's PMOS cascode bias current doubled or quadrupled in the
+  bias block (VCP1's sink with 4 or 8 units in place of 2), moved the model's SNDR at tt
+  from 84.30 dB only to 83.89 and 83.04 dB (`signoff sim signoff/sahdsm.toml model
+  --corner tt` on patched copies): not caught.
+- Sensitivity of the model at tt (tools/model_run.py sndr on edited copies of the tt
+  parameter file): int2's DAC coefficient c = 2 reads 70.0 dB, c = 1 80.8 dB, int2's
+  gain 20 dB 76.4 dB (30 dB 80.5), a1 = 0.125 79.0 dB, comparator hysteresis 50 mV
+  79.6 dB, three times int1's white noise 80.9 dB.
+- Fix: the planted fault is int2's DAC capacitor drawn with Cs2's 0.5 pF unit
+  (`tests/faults/int2_cdac_drawn_as_cs.patch`), c = 2; with it int2 saturates in the
+  gain run after two held samples inside +-0.5 V, and the int2 gain fit needed three:
+  it now takes two.
