@@ -13,7 +13,8 @@ window (command bench).
 3. The model (tools/model_run.py density) runs the same 200 cycles at the same input
    from the transistors' u1 and u2 at the window's first cycle (end of its phase 1;
    review R5), with a fixed seed. model_diff_pct = |(2 d_model - 1) - (2 d - 1)| in %
-   of full scale, the transistors' density d.
+   of full scale, the transistors' density d, from the counts of ones (one decision in
+   200 is 1 %).
 Exits non-zero when any run or measurement fails.
 """
 
@@ -73,7 +74,12 @@ def main():
         m = figures(out)
         if "model_density" not in m:
             raise mp.ParamError("the model printed no model_density")
-        diff = abs((2 * m["model_density"] - 1) - (2 * f["density"] - 1)) * 100.0
+        # from the counts of ones, so that one decision in 200 reads 1 % exactly
+        n_t = round(f["density"] * CYCLES)
+        n_m = round(m["model_density"] * CYCLES)
+        if abs(n_t - f["density"] * CYCLES) > 1e-3 or abs(n_m - m["model_density"] * CYCLES) > 1e-3:
+            raise mp.ParamError("a density is no count of ones over the window")
+        diff = 200.0 * abs(n_m - n_t) / CYCLES
         print(f"model_density = {m['model_density']:.6g}")     # fraction of ones
         print(f"model_diff_pct = {diff:.6g}")
     except (mp.ParamError, OSError, ValueError) as e:

@@ -512,3 +512,24 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   (`tests/faults/int2_cdac_drawn_as_cs.patch`), c = 2; with it int2 saturates in the
   gain run after two held samples inside +-0.5 V, and the int2 gain fit needed three:
   it now takes two.
+
+## The model's agreement at ff_hot sits at its limit
+- What: in the CI run of a888039, `whole` at ff_hot read a density of 0.630 on the
+  transistors and 0.625 in the model started from their u1 and u2 at the window's first
+  cycle: model_diff_pct 1.0 against the row's 1 %, met with nothing to spare (0 at tt and
+  ss_cold).
+- Cause: one decision in 200 is 1 % of full scale; the transistors' state-corrected
+  density is 0.16 % off the input at ff_hot (0.11 % at tt), an effective input offset the
+  model has not got (its int1 curve enters without the summing nodes' static difference,
+  "Model parameter runs" above), so the two limit cycles drift apart by part of a
+  period over the window. Not separated further by a run.
+- Fix: none in the circuit. The figure is now computed from the counts of ones, so that
+  one decision reads 1 % exactly and not 1.0000000000000009 (the run printed "1" only by
+  its rounding).
+
+## A goal on a bench figure that no row holds
+- What: the CI run of a888039 ended SIGNOFF FAIL in `goals`: "this run measured no
+  figure flow.gl_unknown_outputs".
+- Cause: a `[[goal]]` bounds a row's figure; the flow bench's gate-level reset count had
+  no row.
+- Fix: the row `flow_gl_reset` of the project's own in `signoff/sahdsm.toml` (at tt, 0).
