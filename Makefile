@@ -135,3 +135,16 @@ model-plots: model-records
 	  $(PYTHON) tools/plot_model.py spectrum $(MODEL_RECORDS)/$$n.bits.txt --label $$n \
 	    --png $(MODEL_RECORDS)/$$n.spectrum.png; \
 	done
+
+# The whole modulator's power split by block at tt (benches/power_blocks.sp, in
+# benches/review.toml; int1 on its schematic there). The stored state names int1's inner
+# nets as its extracted layout does (xint1.xhp_gp); the run takes them in the schematic's
+# form (xint1.xhp.gp), written to build/dev/power_blocks_ic.inc first. Log and figures
+# in build/signoff/review.sim.power_blocks/ (about 5 minutes of one core).
+.PHONY: power-blocks
+power-blocks:
+	@mkdir -p build/dev
+	sed -E 's/^(\.ic v\(xdut\.xcore\.xint1\.xh[pn])_/\1./' benches/whole_ic.inc > build/dev/power_blocks_ic.inc
+	@n=$$(grep -c '^\.ic v(xdut\.xcore\.xint1\.xh[pn]\.' build/dev/power_blocks_ic.inc); \
+	  test "$$n" -gt 0 || { echo "power-blocks: no int1 inner net renamed in the stored state"; exit 1; }
+	signoff sim benches/review.toml power_blocks --corner tt

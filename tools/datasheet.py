@@ -1,0 +1,598 @@
+#!/usr/bin/env python3
+"""Generate docs/datasheet.md from a sign-off run, and the datasheet's plots.
+
+    python3 tools/datasheet.py md --run "CI run of <commit>, <date>"
+        [--out-dir build/signoff] [--budget FILE] [--power-blocks DIR]
+        [--template docs/datasheet.in.md] [--output docs/datasheet.md]
+    python3 tools/datasheet.py plots --run "CI run of <commit>, <date>"
+        [--out-dir build/signoff] [--params FILE --corner NAME]
+
+`md` fills the template (hand-written text with @@NAME@@ marks) from:
+  OUT/sahdsm/spec/values.csv, OUT/int1/spec/values.csv   every row's figure at each
+      corner or sample (the sign-off's own table for datasheets)
+  OUT/sahdsm/report.json, OUT/int1/report.json           the sign-off's verdict on each
+      row, its stretch notes and its planted faults
+  OUT/*/spec/BENCH/CORNER/cells.spice                    what each run simulated: int1
+      extracted by Magic, or every block on its schematic
+  OUT/sahdsm/spec/model/CORNER/*.log, .../flow/tt/*.log  the model's parameter figures
+      and the decimator flow's figures beside the rows (`name = number` lines)
+  signoff/sahdsm.limits.toml, signoff/int1.toml          the rows (limits, units, stretch)
+  signoff/pending                                        why a row is open
+  --budget FILE      the table that tools/error_budget.py wrote (--out)
+  --power-blocks DIR the `power_blocks` bench's run folder (signoff sim's out folder)
+  docs/plots/datasheet_plots.txt                         the plots' captions (`plots`)
+A figure that is not in the run is printed as "not in this run"; none is made up. A
+file that is given but cannot be read, or holds a line that cannot be parsed, stops the
+program with status 2 and writes nothing.
+
+`plots` writes docs/plots/ds_spectrum.png (the model's output spectrum at -6 dBFS at
+the corner of the lowest sndr figure in the run, from that corner's parameter file),
+ds_sndr_level.png (the model's SNDR against level with that file, -100 to 0 dBFS),
+ds_int1_step.png (int1's full-scale step from int1_step's record at each corner), and
+docs/plots/datasheet_plots.txt, the captions naming the run. The layout plot,
+docs/plots/int1_layout.png, is `make layout-plot`'s.
+"""
+
+import argparse
+import csv
+import glob
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+NOT_IN_RUN = "not in this run"
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+PLOTS = ("ds_spectrum", "ds_sndr_level", "ds_int1_step", "int1_layout")
+CAPTIONS = os.path.join("docs", "plots", "datasheet_plots.txt")
+
+
+class DatasheetError(Exception):
+    """A datasheet that cannot be made from what was given."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_rows(config_paths):
+    """Every [[spec]] row of the given configurations, with its configuration's name."""
+    rows = []
+    for path in config_paths:
+        try:
+            with open(path, "rb") as f:
+                data = tomllib.load(f)
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise DatasheetError(f"cannot read {path}: {exc}") from exc
+        config = os.path.basename(path).split(".")[0]
+        for s in data.get("spec", []):
+            if "name" not in s or "figure" not in s:
+                raise DatasheetError(f"{path}: a [[spec]] without name or figure")
+            rows.append({"config": config, "name": s["name"], "figure": s["figure"],
+                         "min": s.get("min"), "max": s.get("max"), "unit": s.get("unit", ""),
+                         "stretch": bool(s.get("stretch", False)),
+                         "corners": s.get("corners"), "samples": s.get("samples"),
+                         "about": s.get("about", "")})
+    return rows
+
+
+def read_values(path):
+    """values.csv: row -> list of (where, value, unit, netlist). Missing file: None."""
+    if not os.path.exists(path):
+        return None
+    out = {}
+    with open(path, newline="") as f:
+        lines = list(csv.reader(f))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise DatasheetError(f"{path}: not the sign-off's values table (header {lines[:1]})")
+    for i, rec in enumerate(lines[1:], 2):
+        if not rec:
+            continue
+        if len(rec) != 5:
+            raise DatasheetError(f"{path} line {i}: {len(rec)} fields, not 5")
+        try:
+            v = float(rec[2])
+        except ValueError:
+            raise DatasheetError(f"{path} line {i}: value {rec[2]!r} is not a number") from None
+        out.setdefault(rec[0], []).append((rec[1], v, rec[3], rec[4]))
+    return out
+
+
+def read_report(path):
+    """report.json: verdict, spec items by row, stretch notes by row, faults. None if absent."""
+    if not os.path.exists(path):
+        return None
+    try:
+        with open(path) as f:
+            d = json.load(f)
+        spec = d["checks"]["spec"]
+        items = {it["name"]: it for it in spec.get("items", [])}
+        stretch = {}
+        for note in spec.get("notes", []):
+            m = re.match(r"stretch row (\S+), ([^:]+):", note)
+            if m:
+                stretch[m.group(1)] = m.group(2)
+        faults = d["checks"].get("faults", {}).get("items", [])
+        return {"verdict": d["verdict"], "items": items, "stretch": stretch, "faults": faults}
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise DatasheetError(f"cannot read the sign-off report {path}: {exc}") from exc
+
+
+def read_pending(path):
+    """signoff/pending: key -> reason."""
+    out = {}
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as exc:
+        raise DatasheetError(f"cannot read {path}: {exc}") from exc
+    for i, line in enumerate(lines, 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        parts = s.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path} line {i}: a key with no reason")
+        out[parts[0]] = parts[1]
+    return out
+
+
+def pending_for(pending, config, row):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and parts[0] in (config, "*") \
+                and re.fullmatch(parts[2].replace("*", ".*"), row):
+            return reason
+    return None
+
+
+def read_figures(paths):
+    """`name = number` lines of the given logs, in order; a later one wins."""
+    out = {}
+    for p in paths:
+        with open(p) as f:
+            for line in f:
+                m = FIGURE_LINE.match(line)
+                if m:
+                    out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def bench_logs(folder):
+    return sorted(glob.glob(os.path.join(folder, "*.log")))
+
+
+# ---------------------------------------------------------------- judging nothing: words
+
+def fmt(v):
+    if v is None:
+        return NOT_IN_RUN
+    if v == 0 or 1e-3 <= abs(v) < 1e5:
+        return f"{v:.4g}"
+    return f"{v:.3g}"
+
+
+def limit_text(r):
+    parts = []
+    if r["min"] is not None:
+        parts.append(f"≥ {r['min']:g}")
+    if r["max"] is not None:
+        parts.append(f"≤ {r['max']:g}")
+    return " and ".join(parts) if parts else "reported (no limit)"
+
+
+def worst_of(values, r):
+    """The sample worst against the row's limit: the least for a lower limit, else the
+    greatest (a row with no limit reports its greatest). values: [(where, value)]."""
+    if not values:
+        raise DatasheetError(f"row {r['name']}: no sample to pick from")
+    if r["min"] is not None and r["max"] is None:
+        return min(values, key=lambda wv: wv[1])
+    return max(values, key=lambda wv: wv[1])
+
+
+def source_of(out_dir, config, bench, where, netlist):
+    """What a run simulated, read from its run folder."""
+    if bench == "model":
+        return "model"
+    if bench == "logic":
+        return "RTL (Icarus)"
+    if bench == "flow":
+        return "routed netlist (OpenROAD)"
+    if netlist == "layout":
+        return "extracted int1"
+    folder = os.path.join(out_dir, config, "spec", bench, where.replace(" ", "_"))
+    cells = os.path.join(folder, "cells.spice")
+    if not os.path.exists(cells):
+        return "schematic (run folder not kept)"
+    with open(cells) as f:
+        head = f.read(4000)
+    if re.search(r"sahdsm_int1, extracted", head):
+        return "extracted int1"
+    return "schematic"
+
+
+def short(text, n=120):
+    text = text.split(";")[0]
+    return text if len(text) <= n else text[:n].rsplit(" ", 1)[0] + " …"
+
+
+def status_text(report, r, has_values):
+    if report is None:
+        return NOT_IN_RUN
+    it = report["items"].get(r["name"])
+    if it is not None:
+        if it["status"] == "pass":
+            return "met"
+        if it["status"] == "fail" and has_values:
+            return "not met"
+        return f"no figure ({short(it['text'])})"
+    note = report["stretch"].get(r["name"])
+    if note is not None:
+        return note.replace(" on the schematic", "") + " (stretch)"
+    return NOT_IN_RUN
+
+
+def rows_section(rows, values, reports, pending, out_dir):
+    lines = ["Every locked row, with its figure at each locked corner as the sign-off run read",
+             "it. Source: \"extracted int1\" is a run with the first integrator from its",
+             "extracted layout (Magic, capacitance only) and every other block on its schematic;",
+             "\"schematic\", every block on its schematic; \"model\", the real-number model with",
+             "the parameters that the model bench takes from the blocks' runs at that corner",
+             "(int1 extracted). Status is the sign-off's verdict on the row (`signoff run`).",
+             "",
+             "| row | figure | limit | unit | tt | ss_cold | ff_hot | source | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    notes = []
+    for r in rows:
+        vals = (values.get(r["config"]) or {}).get(r["name"], [])
+        bench = r["figure"].split(".")[0]
+        cells = {}
+        sources = set()
+        if r["samples"]:
+            if vals:
+                where, v = worst_of([(w, x) for w, x, _, _ in vals], r)
+                corner = where.split()[0]
+                cells[corner] = f"{fmt(v)} (worst of {len(vals)} samples, {where})"
+                sources.add(source_of(out_dir, r["config"], bench, where, vals[0][3]))
+        else:
+            for where, v, _, netlist in vals:
+                cells[where] = fmt(v)
+                sources.add(source_of(out_dir, r["config"], bench, where, netlist))
+        for c in CORNERS:
+            if c not in cells:
+                limited = r["corners"] is not None and c not in r["corners"]
+                sampled = r["samples"] and c != "tt"
+                cells[c] = "—" if (limited or sampled) else NOT_IN_RUN
+        name = r["name"] + (" (stretch)" if r["stretch"] else "")
+        if r["config"] != "sahdsm":
+            name += f" ({r['config']} alone)"
+        src = ", ".join(sorted(sources)) if sources else NOT_IN_RUN
+        status = status_text(reports.get(r["config"]), r, bool(vals))
+        why = pending_for(pending, r["config"], r["name"])
+        if why:
+            status += " — open: see below"
+            notes.append(f"- {r['name']}: {why}")
+        lines.append(f"| {name} | {r['figure']} | {limit_text(r)} | {r['unit']} | "
+                     f"{cells['tt']} | {cells['ss_cold']} | {cells['ff_hot']} | {src} | {status} |")
+    lines.append("")
+    lines.append("A dash marks a corner that the row does not hold (the specification names fewer,"
+                 " or mismatch samples run at tt only).")
+    if notes:
+        lines += ["", "Rows open in `signoff/pending`, with its reason:", ""] + notes
+    faults = []
+    for cfg, rep in reports.items():
+        if rep:
+            for f in rep["faults"]:
+                faults.append(f"- {f['name']} ({cfg}): {f['status']}: {short(f['text'], 200)}")
+    if faults:
+        lines += ["", "Planted faults of the run (each must be caught):", ""] + faults
+    verdicts = [f"{cfg}: {rep['verdict'] if rep else NOT_IN_RUN}" for cfg, rep in reports.items()]
+    lines += ["", "Verdicts of the run: " + "; ".join(verdicts) + "."]
+    return "\n".join(lines)
+
+
+def model_params_section(out_dir):
+    """The model bench's param_* figures at each corner, if the run kept them."""
+    got = {}
+    for c in CORNERS:
+        folder = os.path.join(out_dir, "sahdsm", "spec", "model", c)
+        logs = bench_logs(folder)
+        if logs:
+            got[c] = {k: v for k, v in read_figures(logs).items() if k.startswith("param_")}
+    names = sorted({k for d in got.values() for k in d})
+    if not names:
+        return ("The model's parameters at each corner (param_* figures of the model bench): "
+                f"{NOT_IN_RUN}.")
+    lines = ["The model's parameters at each corner, as the model bench printed them "
+             "(from the blocks' runs at that corner, int1 extracted; noise an estimate from .noise):",
+             "", "| parameter | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for n in names:
+        lines.append(f"| {n} | " + " | ".join(fmt(got.get(c, {}).get(n)) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
+def budget_section(path):
+    if not path:
+        return (f"Error budget: {NOT_IN_RUN} (`make error-budget PARAMS=FILE` writes it from "
+                "a model parameter file; `make datasheet BUDGET=FILE` takes it in).")
+    try:
+        with open(path) as f:
+            text = f.read().strip().splitlines()
+    except OSError as exc:
+        raise DatasheetError(f"cannot read the error budget {path}: {exc}") from exc
+    head = [ln for ln in text if ln.startswith("# error budget of")]
+    table = [ln for ln in text if ln.startswith("|")]
+    if not head or len(table) < 3:
+        raise DatasheetError(f"{path}: not a table of tools/error_budget.py")
+    src = head[0][len("# error budget of "):]
+    return "\n".join([f"From {src} (model runs, -6 dBFS 1 kHz tone; noise terms are estimates "
+                      "from .noise):", ""] + table)
+
+
+POWER_NAMES = [("clkgen_uw", "clock generator (VDD)"), ("bias_vdd_uw", "bias (VDD)"),
+               ("bias_vref_uw", "bias: reference resistor (VREF)"),
+               ("int1_vdd_uw", "int1 switches, common-mode feedback, bias copies (VDD)"),
+               ("int1_inverters_uw", "int1 inverters (VDDP, VDDN)"),
+               ("int1_vref_uw", "int1 DAC charge (VREF)"), ("int2_vdd_uw", "int2 (VDD)"),
+               ("int2_vref_uw", "int2 DAC charge (VREF)"), ("comp_uw", "comparator (VDD)"),
+               ("dacsel_uw", "DAC selects and BS driver (VDD)")]
+
+
+def power_section(folder, values):
+    whole = [(w, v) for w, v, _, _ in (values.get("sahdsm") or {}).get("power", []) if w == "tt"]
+    whole_text = (f"{fmt(whole[0][1])} µW" if whole else NOT_IN_RUN)
+    if not folder:
+        return f"Power by block: {NOT_IN_RUN}. whole.power_uw at tt: {whole_text}."
+    run = os.path.join(folder, "spec", "power_blocks", "tt")
+    logs = bench_logs(run)
+    if not logs:
+        raise DatasheetError(f"{run}: no log of the power_blocks run")
+    fig = read_figures(logs)
+    missing = [n for n, _ in POWER_NAMES if n not in fig] + \
+        [n for n in ("sum_uw", "power_uw") if n not in fig]
+    if missing:
+        raise DatasheetError(f"{run}: the power_blocks run printed no {', '.join(missing)}")
+    cells = os.path.join(run, "cells.spice")
+    if not os.path.exists(cells):
+        raise DatasheetError(f"{run}: no cells.spice: what the run simulated is unknown")
+    with open(cells) as f:
+        extracted = "sahdsm_int1, extracted" in f.read(4000)
+    src = "int1 extracted" if extracted else "every block on its schematic, int1 too"
+    lines = [f"At tt, DC input +0.25 FS, from one run of `make power-blocks` (bench power_blocks of "
+             f"benches/review.toml; {src}): the circuit of `whole` with an ammeter in each block's "
+             "VDD and VREF pin, mean power over 48 cycles after 5 from the stored state "
+             "(trapezoid on the simulator's points).", "",
+             "| block | µW | share |", "|---|---|---|"]
+    total = fig["sum_uw"]
+    for n, what in POWER_NAMES:
+        lines.append(f"| {what} | {fmt(fig[n])} | {100 * fig[n] / total:.1f} % |")
+    lines.append(f"| sum of the blocks | {fmt(total)} | |")
+    lines.append(f"| VDD and VREF sources, as whole.power_uw takes it | {fmt(fig['power_uw'])} | |")
+    lines += ["", f"Beside it, the `whole` bench's power_uw at tt in the sign-off run: {whole_text} "
+              "(int1 extracted, 200 cycles after 20); the specification's limit is 800 µW."]
+    return "\n".join(lines)
+
+
+def decimator_section(values, out_dir):
+    v = values.get("sahdsm") or {}
+    names = [("logic_bench", "self-checking bench around the model: failed checks"),
+             ("logic_reset", "reset test in Icarus: output bits unknown after reset"),
+             ("flow_setup_slow", "setup slack, slow corner, 5 % derate (ns)"),
+             ("flow_hold_slow", "hold slack, slow corner, 5 % derate (ns)"),
+             ("flow_setup_fast", "setup slack, fast corner, 5 % derate (ns)"),
+             ("flow_hold_fast", "hold slack, fast corner, 5 % derate (ns)"),
+             ("flow_route", "routing and antenna violations")]
+    lines = ["From the sign-off run (logic: Icarus; flow: the kit's stock OpenROAD flow, "
+             "sky130hd, slow and fast Liberty):", "", "| figure | value |", "|---|---|"]
+    for row, what in names:
+        got = v.get(row, [])
+        lines.append(f"| {what} | {fmt(got[0][1]) if got else NOT_IN_RUN} |")
+    flow_logs = bench_logs(os.path.join(out_dir, "sahdsm", "spec", "flow", "tt"))
+    extra = read_figures(flow_logs) if flow_logs else {}
+    gl = extra.get("gl_unknown_outputs")
+    lines.append(f"| reset test on the routed netlist: output bits unknown after reset | {fmt(gl)} |")
+    return "\n".join(lines)
+
+
+def read_captions(path):
+    out = {}
+    if not os.path.exists(path):
+        return out
+    with open(path) as f:
+        for i, line in enumerate(f, 1):
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            if ":" not in s:
+                raise DatasheetError(f"{path} line {i}: not `name: caption`")
+            k, c = s.split(":", 1)
+            out[k.strip()] = c.strip()
+    return out
+
+
+def plots_section(captions):
+    lines = []
+    for name in PLOTS:
+        png = os.path.join("docs", "plots", f"{name}.png")
+        cap = captions.get(name)
+        if not os.path.exists(os.path.join(ROOT, png)) or cap is None:
+            lines.append(f"- {name}: {NOT_IN_RUN} (`make datasheet-plots`)")
+            continue
+        lines += [f"![{name}](plots/{name}.png)", "", f"*{cap}*", ""]
+    return "\n".join(lines)
+
+
+def pending_section(pending):
+    lines = ["Every item of `signoff/pending` at this commit (rows not met and parts not built), "
+             "its reason cut at 300 characters:", ""]
+    for k, why in pending.items():
+        short = why if len(why) <= 300 else why[:300].rsplit(" ", 1)[0] + " …"
+        lines.append(f"- `{k}`: {short}")
+    return "\n".join(lines)
+
+
+def make_md(a):
+    out_dir = a.out_dir
+    rows = read_rows([os.path.join(ROOT, "signoff", "sahdsm.limits.toml"),
+                      os.path.join(ROOT, "signoff", "int1.toml")])
+    values = {c: read_values(os.path.join(out_dir, c, "spec", "values.csv"))
+              for c in ("sahdsm", "int1")}
+    if all(v is None for v in values.values()):
+        raise DatasheetError(f"no values.csv under {out_dir}: no sign-off run to read")
+    reports = {c: read_report(os.path.join(out_dir, c, "report.json")) for c in ("sahdsm", "int1")}
+    pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
+    with open(a.template) as f:
+        text = f.read()
+    header = (f"GENERATED by `python3 tools/datasheet.py md` (`make datasheet`) from the sign-off "
+              f"output in `{out_dir}` of the {a.run}, and from the hand-written text of "
+              "docs/datasheet.in.md; do not edit by hand. Every figure names its source: the "
+              "model, a schematic or int1's extracted layout.")
+    fills = {
+        "HEADER": header,
+        "ROWS": rows_section(rows, values, reports, pending, out_dir) + "\n\n" +
+        model_params_section(out_dir),
+        "BUDGET": budget_section(a.budget),
+        "POWER": power_section(a.power_blocks, values),
+        "DECIMATOR": decimator_section(values, out_dir),
+        "PLOTS": plots_section(read_captions(os.path.join(ROOT, CAPTIONS))),
+        "PENDING": pending_section(pending),
+    }
+    for k, v in fills.items():
+        mark = f"@@{k}@@"
+        if text.count(mark) != 1:
+            raise DatasheetError(f"{a.template}: {mark} is not there exactly once")
+        text = text.replace(mark, v)
+    left = re.findall(r"@@[A-Z]+@@", text)
+    if left:
+        raise DatasheetError(f"{a.template}: unknown marks {left}")
+    with open(a.output, "w") as f:
+        f.write(text)
+    print(f"datasheet: wrote {os.path.relpath(a.output, ROOT)}")
+
+
+# ---------------------------------------------------------------- plots
+
+def worst_sndr_corner(values):
+    got = [(w, v) for w, v, _, _ in (values or {}).get("sndr", []) if w in CORNERS]
+    if not got:
+        raise DatasheetError("the run holds no sndr figure: no worst corner to plot")
+    return min(got, key=lambda wv: wv[1])
+
+
+def corner_params(out_dir, corner):
+    found = sorted(glob.glob(os.path.join(out_dir, "sahdsm", "spec", "model", corner, "**",
+                                          "*.params"), recursive=True))
+    if not found:
+        raise DatasheetError(f"the run kept no model parameter file at {corner}")
+    return found[0]
+
+
+def step_plot(out_dir, png):
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import meas
+    fig, ax = plt.subplots(figsize=(6.0, 3.2))
+    for c in CORNERS:
+        path = os.path.join(out_dir, "sahdsm", "spec", "int1_step", c, "int1_step.txt")
+        tab = meas.read_wrdata(path)
+        t, vd = tab["time"], meas.column(tab, "vd")
+        step = np.max(np.abs(vd))
+        keep = np.linspace(0, t.size - 1, min(t.size, 1500)).astype(int)
+        ax.plot(t[keep] * 1e6, vd[keep], lw=0.8, label=c)
+    ax.set_xlabel("time (µs)")
+    ax.set_ylabel("int1 output, differential (V)")
+    ax.set_title("int1 full-scale step, int1_step (extracted int1)", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=80)
+    plt.close(fig)
+    return step
+
+
+def make_plots(a):
+    import model_run
+    import plot_model
+    out_dir = a.out_dir
+    dest = os.path.join(ROOT, "docs", "plots")
+    build = os.path.join(ROOT, "build", "datasheet_plots")
+    os.makedirs(build, exist_ok=True)
+    if a.params:
+        if not a.corner:
+            raise DatasheetError("--params needs --corner")
+        params, corner, how = a.params, a.corner, f"the parameter file {a.params} given"
+    else:
+        values = read_values(os.path.join(out_dir, "sahdsm", "spec", "values.csv"))
+        corner, s = worst_sndr_corner(values)
+        params = corner_params(out_dir, corner)
+        how = f"{corner}'s parameter file of the {a.run} (its sndr {s:.2f} dB, the least)"
+    caps = {}
+    try:
+        model = model_run.Model(params, 1, build)
+        bits = os.path.join(build, "spectrum.bits.txt")
+        s = model_run.tone_sndr(model, -6.0, keep=bits)
+        plot_model.plot_spectrum(bits, os.path.join(dest, "ds_spectrum.png"), corner)
+        caps["ds_spectrum"] = (f"Output spectrum at -6 dBFS, 1 kHz: real-number model with {how}, "
+                               f"seed 1, SNDR {s:.2f} dB.")
+        csv_path = os.path.join(build, f"{corner}.level.csv")
+        rows = []
+        for lv in range(-100, 1, 5):
+            rows.append((lv, model_run.tone_sndr(model, float(lv))))
+        with open(csv_path, "w") as f:
+            f.write(f"# SNDR against level, model, params {params}, seed 1\nlevel_dbfs,sndr_db\n")
+            for lv, v in rows:
+                f.write(f"{lv:g},{v:.3f}\n")
+        plot_model.plot_level([csv_path], os.path.join(dest, "ds_sndr_level.png"))
+        caps["ds_sndr_level"] = (f"SNDR against input level, -100 to 0 dBFS in 5 dB steps: "
+                                 f"real-number model with {how}, seed 1.")
+    except (model_run.RunError, Exception) as exc:
+        raise DatasheetError(f"model plots: {exc}") from exc
+    step_plot(out_dir, os.path.join(dest, "ds_int1_step.png"))
+    caps["ds_int1_step"] = (f"int1's full-scale step at each corner: the int1_step bench's "
+                            f"record (int1 extracted, other blocks schematic) of the {a.run}.")
+    caps["int1_layout"] = ("The first integrator's layout, drawn by layout/sahdsm_int1.tcl "
+                           "(`make layout-plot`, KLayout).")
+    with open(os.path.join(ROOT, CAPTIONS), "w") as f:
+        f.write("# GENERATED by `python3 tools/datasheet.py plots` (`make datasheet-plots`): "
+                "the datasheet's plot captions, each naming its run.\n")
+        for k in PLOTS:
+            f.write(f"{k}: {caps[k]}\n")
+    print("datasheet: wrote the plots and " + CAPTIONS)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The sahdsm datasheet and its plots.")
+    ap.add_argument("what", choices=["md", "plots"])
+    ap.add_argument("--run", required=True, help='e.g. "CI run of <commit>, <date>"')
+    ap.add_argument("--out-dir", default=os.path.join("build", "signoff"))
+    ap.add_argument("--budget", default=None)
+    ap.add_argument("--power-blocks", dest="power_blocks", default=None)
+    ap.add_argument("--template", default=os.path.join(ROOT, "docs", "datasheet.in.md"))
+    ap.add_argument("--output", default=os.path.join(ROOT, "docs", "datasheet.md"))
+    ap.add_argument("--params", default=None)
+    ap.add_argument("--corner", default=None)
+    a = ap.parse_args(argv)
+    if not a.run.strip():
+        print("datasheet: --run must name the run", file=sys.stderr)
+        return 2
+    try:
+        if a.what == "md":
+            make_md(a)
+        else:
+            make_plots(a)
+    except (DatasheetError, OSError) as exc:
+        print(f"datasheet: {exc}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
