@@ -148,3 +148,35 @@ power-blocks:
 	@n=$$(grep -c '^\.ic v(xdut\.xcore\.xint1\.xh[pn]\.' build/dev/power_blocks_ic.inc); \
 	  test "$$n" -gt 0 || { echo "power-blocks: no int1 inner net renamed in the stored state"; exit 1; }
 	signoff sim benches/review.toml power_blocks --corner tt
+
+# The datasheet, docs/datasheet.md, generated from the last sign-off run (build/signoff/
+# sahdsm and build/signoff/int1) and the hand-written docs/datasheet.in.md by
+# tools/datasheet.py; RUN names the run, e.g. RUN="CI run of <commit>, <date>".
+#   make error-budget [PARAMS=FILE] [RESIDUALS=1.25]  the error budget by model runs
+#                   (tools/error_budget.py) from a model parameter file, by default the
+#                   tt one that the last run's model bench kept: build/error_budget/budget.md
+#   make datasheet-plots RUN=...  the datasheet's plots (docs/plots/ds_*.png) and their
+#                   captions: the model at the corner of the least sndr with that corner's
+#                   parameter file, int1_step's records (needs matplotlib)
+#   make datasheet RUN=...  docs/datasheet.md; takes the error budget and the
+#                   power-blocks run where they exist, else prints "not in this run"
+.PHONY: error-budget datasheet-plots datasheet
+DS_OUT       := build/signoff
+BUDGET       := build/error_budget/budget.md
+POWER_DIR    := build/signoff/review.sim.power_blocks
+RESIDUALS    ?= 1.25
+TT_PARAMS    := $(firstword $(wildcard $(DS_OUT)/sahdsm/spec/model/tt/*.params $(DS_OUT)/sahdsm/spec/model/tt/*/*.params))
+error-budget:
+	@p="$(or $(PARAMS),$(TT_PARAMS))"; test -n "$$p" || { echo "error-budget: no model parameter file: give PARAMS=FILE"; exit 1; }; \
+	  echo "== error budget of $$p"; \
+	  $(PYTHON) tools/error_budget.py "$$p" --residual-pct $(RESIDUALS) --build build/error_budget/runs --out $(BUDGET)
+
+datasheet-plots:
+	@test -n "$(RUN)" || { echo 'datasheet-plots: give RUN="CI run of <commit>, <date>"'; exit 1; }
+	$(PYTHON) tools/datasheet.py plots --run "$(RUN)" --out-dir $(DS_OUT)
+
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: give RUN="CI run of <commit>, <date>"'; exit 1; }
+	$(PYTHON) tools/datasheet.py md --run "$(RUN)" --out-dir $(DS_OUT) \
+	  $(if $(wildcard $(BUDGET)),--budget $(BUDGET)) \
+	  $(if $(wildcard $(POWER_DIR)/spec/power_blocks/tt/post.log),--power-blocks $(POWER_DIR))

@@ -42,7 +42,6 @@ def test_reads_the_projects_parameter_files():
 
 
 @pytest.mark.parametrize("text, what", [
-    ("", "missing"),
     ("a1 0.25 0.5\n", "not `name value`"),
     ("a1 abc\n", "not a number"),
     ("a1 nan\n", "not finite"),
@@ -55,6 +54,8 @@ def test_garbled_lines_fail(tmp_path, text, what):
 def test_missing_repeated_unknown_and_bad_curve_fail(tmp_path):
     with pytest.raises(eb.BudgetError, match="cannot read"):
         eb.read_params(str(tmp_path / "none.params"))
+    with pytest.raises(eb.BudgetError, match="missing vref_v"):
+        eb.read_params(write(tmp_path, "# nothing but a comment\n"))
     text = ideal_text()
     with pytest.raises(eb.BudgetError, match="missing s1_err"):
         eb.read_params(write(tmp_path, "\n".join(l for l in text.splitlines()
@@ -98,7 +99,7 @@ def test_paired_term_both_orders():
     term = [2.0e-9, 2.2e-9, 1.9e-9]          # exactly 1e-9 more under each seed
     mean, sem = eb.paired_term(term, base)
     assert mean == pytest.approx(1e-9) and sem == pytest.approx(0.0, abs=1e-20)
-    assert eb.term_text(mean, sem).startswith("90.0")   # -6 - 10 log10(1e-9) = 84 + 6
+    assert eb.term_text(mean, sem).startswith("84.0")   # -6 dBFS - 10 log10(1e-9) = -6 + 90
     mean, sem = eb.paired_term(base, term)    # swapped: the term takes power away
     assert mean == pytest.approx(-1e-9)
     assert eb.term_text(mean, sem).startswith("not resolved")

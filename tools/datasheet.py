@@ -5,7 +5,7 @@
         [--out-dir build/signoff] [--budget FILE] [--power-blocks DIR]
         [--template docs/datasheet.in.md] [--output docs/datasheet.md]
     python3 tools/datasheet.py plots --run "CI run of <commit>, <date>"
-        [--out-dir build/signoff] [--params FILE --corner NAME]
+        [--out-dir build/signoff] [--params FILE --corner NAME [--params-note TEXT]]
 
 `md` fills the template (hand-written text with @@NAME@@ marks) from:
   OUT/sahdsm/spec/values.csv, OUT/int1/spec/values.csv   every row's figure at each
@@ -528,7 +528,8 @@ def make_plots(a):
     if a.params:
         if not a.corner:
             raise DatasheetError("--params needs --corner")
-        params, corner, how = a.params, a.corner, f"the parameter file {a.params} given"
+        params, corner = a.params, a.corner
+        how = f"the parameter file {a.params_note or a.params} at {corner}"
     else:
         values = read_values(os.path.join(out_dir, "sahdsm", "spec", "values.csv"))
         corner, s = worst_sndr_corner(values)
@@ -579,6 +580,8 @@ def main(argv=None):
     ap.add_argument("--output", default=os.path.join(ROOT, "docs", "datasheet.md"))
     ap.add_argument("--params", default=None)
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--params-note", dest="params_note", default=None,
+                    help="with --params: what the file is, for the captions")
     a = ap.parse_args(argv)
     if not a.run.strip():
         print("datasheet: --run must name the run", file=sys.stderr)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The modulator's error budget from a model parameter file, each term from a run.
 
-    python3 tools/error_budget.py PARAMS [--seeds 1,2,3,4] [--residual-pct 1.25,4.8]
+    python3 tools/error_budget.py PARAMS [--seeds 1,2,3,4,5,6,7,8] [--residual-pct 1.25,4.8]
                                   [--levels=-7,-6.5,-6,-5.5,-5] [--build DIR]
                                   [--out FILE]
 
@@ -338,7 +338,7 @@ def table(p, rows, params, seeds, levels):
 def main(argv=None):
     ap = argparse.ArgumentParser(description="Error budget of the model, a term a run.")
     ap.add_argument("params")
-    ap.add_argument("--seeds", default="1,2,3,4")
+    ap.add_argument("--seeds", default="1,2,3,4,5,6,7,8")
     ap.add_argument("--levels", default=",".join(f"{x:g}" for x in LEVELS_DBFS))
     ap.add_argument("--residual-pct", dest="residual", default="1.25")
     ap.add_argument("--build", default=None)

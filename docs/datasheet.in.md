@@ -61,23 +61,32 @@ capacitors high), ff_hot (ff, 1.9 V, 85 C, resistors and capacitors low).
 ## Error budget
 
 The specification asks for the error budget of kT/C noise, gain leakage, settling and the
-trim step. Each term below is a run of the real-number model (`tools/error_budget.py`,
-through `tools/model_run.py`) with that term alone on top of the ideal loop, its figure
-taken from a model parameter file that `tools/model_params.py` writes at a corner from
-the blocks' runs there (int1 extracted, other blocks on their schematics). The kT/C term
-is int1's folded white noise a sample: the sampled kT/C of the sampling, DAC and bias
-capacitors and the inverter's thermal noise, an estimate from .noise. Gain leakage is
-int1's gain curve (summing-node error against output), which gives the leakage a1/A1 and
-the distortion of a gain that falls with swing. Settling is the model's settling error of
-int1 after its integration phase. The trim step is the settling term again with the
-inverter current short by the trim's residual (2.5 % steps, so ±1.25 % at most after
-trim), through the model's own rule eps1 = s1_err^(i1/s1_i).
+trim step. Each term below is read from runs of the real-number model
+(`tools/error_budget.py`, through `tools/model_run.py`) with that term added to its base
+and nothing else, its figure taken from a model parameter file that `tools/model_params.py`
+writes at a corner from the blocks' runs there (int1 extracted, other blocks on their
+schematics). The kT/C term is int1's folded white noise a sample, added to the ideal loop:
+the sampled kT/C of the sampling, DAC and bias capacitors and the inverter's thermal
+noise, an estimate from .noise. Every other term is added to the ideal loop with that
+white noise in (the base "dithered"): a loop without noise is tonal, and its reading moves
+by more than a small term would. Gain leakage is int1's gain curve (summing-node error
+against output), which gives the leakage a1/A1 and the distortion of a gain that falls
+with swing. Settling is the model's settling error of int1 after its integration phase.
+The trim step is the settling run again with the inverter current short by the trim's
+residual (2.5 % steps, so ±1.25 % at most after trim), through the model's own rule
+eps1 = s1_err^(i1/s1_i). A term's power is the mean over seeds of its run's in-band error
+power less its base's under the same seed; a term whose mean is inside twice its standard
+error is printed only as a bound ("not resolved: below N dB").
 
 @@BUDGET@@
 
 The plan column is the plan's budget (architecture, section 5, "Budgets"), for
 comparison; the formula column is the power that the parameter alone puts into the
-measured bins (tools/sndr.py's 253 bins), a check of the run.
+measured bins (tools/sndr.py's 253 bins, 230 Hz to 20 kHz without the tone's), a check of
+the run. The measurement leaves out DC and the two bins above it, so flicker reads less
+than over the plan's 20 Hz to 20 kHz. The kT/C run's difference also holds the change
+that the noise makes to the quantization error of the noise-free loop; its formula is the
+noise alone.
 
 ## Power by block
 
