@@ -264,6 +264,8 @@ def rows_section(rows, values, reports, pending, out_dir):
             for where, v, _, netlist in vals:
                 cells[where] = fmt(v)
                 sources.add(source_of(out_dir, r["config"], bench, where, netlist))
+        if r["figure"].split(".")[1].startswith("model_") and bench != "model":
+            sources = {"model against " + x for x in sources}
         for c in CORNERS:
             if c not in cells:
                 limited = r["corners"] is not None and c not in r["corners"]
@@ -486,8 +488,10 @@ def worst_sndr_corner(values):
 
 
 def corner_params(out_dir, corner):
-    found = sorted(glob.glob(os.path.join(out_dir, "sahdsm", "spec", "model", corner, "**",
-                                          "*.params"), recursive=True))
+    folder = os.path.join(out_dir, "sahdsm", "spec", "model", corner)
+    if os.path.exists(os.path.join(folder, "model.params")):
+        return os.path.join(folder, "model.params")
+    found = sorted(glob.glob(os.path.join(folder, "**", "*.params"), recursive=True))
     if not found:
         raise DatasheetError(f"the run kept no model parameter file at {corner}")
     return found[0]
