@@ -498,28 +498,49 @@ def corner_params(out_dir, corner):
 
 
 def step_plot(out_dir, png):
+    """int1's differential output over the record (left) and, over the stretched phase 2
+    of the full-scale step, its distance from its own final value in % of the step
+    (right), with the nominal end of phase 2 where int1_step reads settle_err_pct."""
     import numpy as np
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import meas
-    fig, ax = plt.subplots(figsize=(6.0, 3.2))
+    fig, ax = plt.subplots(1, 2, figsize=(8.0, 3.2))
     for c in CORNERS:
         path = os.path.join(out_dir, "sahdsm", "spec", "int1_step", c, "int1_step.txt")
         tab = meas.read_wrdata(path)
-        t, vd = tab["time"], meas.column(tab, "vd")
-        step = np.max(np.abs(vd))
+        t, vd, p2 = tab["time"], meas.column(tab, "vd"), meas.column(tab, "p2")
         keep = np.linspace(0, t.size - 1, min(t.size, 1500)).astype(int)
-        ax.plot(t[keep] * 1e6, vd[keep], lw=0.8, label=c)
-    ax.set_xlabel("time (µs)")
-    ax.set_ylabel("int1 output, differential (V)")
-    ax.set_title("int1 full-scale step, int1_step (extracted int1)", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, alpha=0.3)
+        line, = ax[0].plot(t[keep] * 1e6, vd[keep], lw=0.8, label=c)
+        pulses = meas.clock_pulses(t, p2)
+        widths = np.array([f - r for r, f in pulses])
+        k = int(np.argmax(widths))
+        rise, fall = pulses[k]
+        w_nom = float(np.median(np.delete(widths, k)))
+        v0 = meas.value_at(t, vd, rise)
+        v_final = meas.value_at(t, vd, fall - 0.5e-9)
+        sel = (t >= rise) & (t <= fall - 0.5e-9)
+        err = np.abs(vd[sel] - v_final) / abs(v_final - v0) * 100.0
+        ax[1].semilogy((t[sel] - rise) * 1e9, np.maximum(err, 1e-5), lw=0.8,
+                       color=line.get_color(), label=c)
+    ax[1].axvline(w_nom * 1e9, color="k", ls="--", lw=0.8)
+    ax[1].text(w_nom * 1e9 * 1.03, 30, "end of\nphase 2", fontsize=7)
+    ax[1].axhline(0.1, color="r", ls=":", lw=0.8)
+    ax[1].text(2, 0.13, "row: 0.1 %", fontsize=7, color="r")
+    ax[1].set_xlim(0, 2.5 * w_nom * 1e9)
+    ax[1].set_ylim(1e-4, 200)
+    ax[1].set_xlabel("time from the start of phase 2 (ns)")
+    ax[1].set_ylabel("distance from final value (% of step)")
+    ax[0].set_xlabel("time (µs)")
+    ax[0].set_ylabel("int1 output, differential (V)")
+    ax[0].legend(fontsize=7)
+    for a_ in ax:
+        a_.grid(True, alpha=0.3)
+    fig.suptitle("int1 full-scale step, bench int1_step (int1 extracted)", fontsize=9)
     fig.tight_layout()
-    fig.savefig(png, dpi=80)
+    fig.savefig(png, dpi=100)
     plt.close(fig)
-    return step
 
 
 def make_plots(a):
@@ -560,7 +581,11 @@ def make_plots(a):
                                  f"real-number model with {how}, seed 1.")
     except (model_run.RunError, Exception) as exc:
         raise DatasheetError(f"model plots: {exc}") from exc
-    step_plot(out_dir, os.path.join(dest, "ds_int1_step.png"))
+    import meas
+    try:
+        step_plot(out_dir, os.path.join(dest, "ds_int1_step.png"))
+    except (meas.MeasError, ValueError, IndexError) as exc:
+        raise DatasheetError(f"int1 step plot: {exc}") from exc
     caps["ds_int1_step"] = (f"int1's full-scale step at each corner: the int1_step bench's "
                             f"record (int1 extracted, other blocks schematic) of the {a.run}.")
     caps["int1_layout"] = ("The first integrator's layout, drawn by layout/sahdsm_int1.tcl "
