@@ -395,10 +395,23 @@ def decimator_section(values, out_dir):
     for row, what in names:
         got = v.get(row, [])
         lines.append(f"| {what} | {fmt(got[0][1]) if got else NOT_IN_RUN} |")
-    flow_logs = bench_logs(os.path.join(out_dir, "sahdsm", "spec", "flow", "tt"))
-    extra = read_figures(flow_logs) if flow_logs else {}
+    def printed(bench):
+        log = os.path.join(out_dir, "sahdsm", "spec", bench, "tt", "command.log")
+        return read_figures([log]) if os.path.exists(log) else {}
+    extra = printed("flow")
+    logic = printed("logic")
     gl = extra.get("gl_unknown_outputs")
     lines.append(f"| reset test on the routed netlist: output bits unknown after reset | {fmt(gl)} |")
+    shown = {"setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+             "hold_slack_fast_ns", "route_violations", "gl_unknown_outputs"}
+    rest = [f"{k} = {fmt(v)}" for k, v in extra.items() if k not in shown]
+    if rest:
+        lines += ["", "Every other figure that the flow bench printed in the run: " +
+                  ", ".join(rest) + "."]
+    rest = [f"{k} = {fmt(v)}" for k, v in logic.items() if k not in ("failures", "unknown_outputs")]
+    if rest:
+        lines += ["", "Every other figure that the logic bench printed in the run: " +
+                  ", ".join(rest) + "."]
     return "\n".join(lines)
 
 
