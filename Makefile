@@ -165,6 +165,7 @@ DS_OUT       := build/signoff
 BUDGET       := build/error_budget/budget.md
 POWER_DIR    := build/signoff/review.sim.power_blocks
 RESIDUALS    ?= 1.25
+PENDING      ?= signoff/pending
 TT_PARAMS    := $(firstword $(wildcard $(DS_OUT)/sahdsm/spec/model/tt/*.params $(DS_OUT)/sahdsm/spec/model/tt/*/*.params))
 error-budget:
 	@p="$(or $(PARAMS),$(TT_PARAMS))"; test -n "$$p" || { echo "error-budget: no model parameter file: give PARAMS=FILE"; exit 1; }; \
@@ -177,6 +178,6 @@ datasheet-plots:
 
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: give RUN="CI run of <commit>, <date>"'; exit 1; }
-	$(PYTHON) tools/datasheet.py md --run "$(RUN)" --out-dir $(DS_OUT) \
+	$(PYTHON) tools/datasheet.py md --run "$(RUN)" --out-dir $(DS_OUT) --pending $(PENDING) \
 	  $(if $(wildcard $(BUDGET)),--budget $(BUDGET)) \
 	  $(if $(wildcard $(POWER_DIR)/spec/power_blocks/tt/post.log),--power-blocks $(POWER_DIR))

@@ -48,6 +48,7 @@ def args(out, tmp, **kw):
     a.power_blocks = kw.get("power_blocks")
     a.template = os.path.join(ROOT, "docs", "datasheet.in.md")
     a.output = str(tmp / "ds.md")
+    a.pending = os.path.join(ROOT, "signoff", "pending")
     return a
 
 
