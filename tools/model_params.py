@@ -255,8 +255,8 @@ def noise_run(layout):
 
 def comp_run():
     _, f = run_deck("comp", deck_body("benches/param_comp.sp"))
-    v = [need(f, f"p_cmp_{k}", "comp") for k in range(1, 25)]
-    d = [need(f, f"p_d_{k}", "comp") for k in range(1, 25)]
+    v = [need(f, f"p_cmp_{k}", "comp") for k in range(1, 13)]
+    d = [need(f, f"p_d_{k}", "comp") for k in range(1, 13)]
     return comparator_thresholds(v, d)
 
 

@@ -483,7 +483,9 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   decisions on a 0.2 mV-a-cycle ramp in no order (1, 1, 0, 1, 0, ... going up). Cause:
   the regeneration from a sub-millivolt imbalance is not resolved in 1 ns steps. Fix: a
   0.1 ns cap; the decisions then follow the input (six 0s, twelve 1s, six 0s), 61 s a run
-  on a loaded machine.
+  on a loaded machine. The ramp was then halved to 12 decisions over +-0.3 mV at the
+  same 0.1 mV a cycle (three 0s, six 1s, three 0s at tt): the same thresholds and the
+  same sndr_db 84.298 and dr_db 90.441 at tt, 41 s a run in place of about 60.
 - Noise split by device names does not serve the extracted int1, whose devices are
   renumbered; reading the spectrum plot by name failed too ("no such plot named noise1":
   ngspice numbers its plots across analyses). Fix: `benches/param_noise.sp` integrates
