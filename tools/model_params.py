@@ -22,7 +22,11 @@ comes from the runs below, made here, in SIGNOFF_DIR/params/, one plain ngspice 
          5 and its phase 2 stretched by 0.5 us in place of 2 us (about 45 time
          constants): s1_err, the settling error of a full-scale step at the end of
          phase 2 (tools/meas.py settle), and the inverter current of a half over cycles
-         1 and 2, before the step, through ammeters on int1's VDDP and VDDN.
+         1 and 2, before the step, through ammeters on int1's VDDP and VDDN. The trim
+         is applied as the part would have it: a first run at code 8, 1.8 V and 27 C
+         gives the current from which the code is predicted (the `trim` bench's rule,
+         tools/meas.py trim_code), and the run at the corner uses that code (at tt
+         with code 8 the first run serves).
   noise  benches/param_noise.sp, .noise in the phase states (ESTIMATES): the loop
          coefficient a1 as the circuit has it, int1's per-sample white noise (phase 1,
          phase 2 and the bias capacitors, folded) and its flicker coefficient, and
@@ -33,7 +37,8 @@ comes from the runs below, made here, in SIGNOFF_DIR/params/, one plain ngspice 
 a2 and c2 are int2's capacitor ratios Cs2/Cint2 and 2 Cdac2/Cs2, from the areas of its
 MIM capacitors in the netlist (perimeter not counted). The inverter current enters the
 model's settling as the ratio i1_ua / s1_i_ua; both are the current of the settling run
-at trim code 8 here (the trim's effect on settling is not applied: signoff/pending).
+at the trimmed code, whose settling error already holds the trim's effect (the ratio is
+1; it serves what-if files such as the error budget's).
 
 For an extracted int1 (its netlist names the nets inside a half xhp_gp), the decks' and
 benches/int1_start.inc's names of those nets (xint1.xhp.gp) are rewritten to match.
@@ -53,6 +58,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import meas  # noqa: E402
 
 GAIN_CYCLES = 8
+INOM_UA = 40.0          # int1 inverter current a half, nominal (plan section 5; as benches/trim.py)
 TCLK = 195.3125e-9
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -215,12 +221,17 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     return gain_db, max(errs)
 
 
-def step_run(layout):
-    """The settling error, and the mean inverter current of a half (uA) over cycles 2
-    to 4, before the step (int1's VDDP and VDDN on 0 V ammeters)."""
+def step_run(layout, code=8, at_27c=False, tag="step"):
+    """The settling error, and the mean inverter current of a half (uA) over cycles 1
+    and 2, before the step (int1's VDDP and VDDN on 0 V ammeters), with the trim pins
+    at `code`; at_27c runs at 1.8 V and 27 C in place of the corner's supply and
+    temperature (the trim's choice is made there)."""
+    bits = [(code >> k) & 1 for k in range(4)]
+    trim = "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4))
     body = deck_body("benches/int1_step.sp", subs=(
         (".param ncy = 5\n", ".param ncy = 3\n"),
         (".param tstr = 2u\n", ".param tstr = 0.5u\n"),
+        ("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n", trim),
         ("+ vbn1 vbp1 vcn1 vcp1 vdd 0 vdd vdd sahdsm_int1\n",
          "+ vbn1 vbp1 vcn1 vcp1 vdd 0 vddp1 vddn1 sahdsm_int1\nvmp1 vdd vddp1 0\nvmn1 vdd vddn1 0\n"),
         ("save v(outp) v(outn) v(p2) v(xint1.xp) v(xint1.xn)\n",
@@ -231,13 +242,28 @@ def step_run(layout):
          "meas tran ib avg i(vmn1) from=200.3n to=590.9n\n"
          "let ii = 0.5e6*(ia + ib)\necho \"p_i1_ua = $&ii\"\n"),
     ), layout=layout)
-    d, f = run_deck("step", body)
+    if at_27c:
+        body = ".param vdd=1.8\n.temp 27\n" + body
+    d, f = run_deck(tag, body)
     tab = meas.read_wrdata(os.path.join(d, "int1_step.txt"))
     err_pct, _, _ = meas.settle(tab["time"], meas.column(tab, "vd"), meas.column(tab, "p2"))
-    i1 = need(f, "p_i1_ua", "step")
+    i1 = need(f, "p_i1_ua", tag)
     if i1 <= 0:
-        raise ParamError(f"step run: inverter current {i1:g} uA")
+        raise ParamError(f"{tag} run: inverter current {i1:g} uA")
     return err_pct / 100.0, i1
+
+
+def trimmed_step(layout, typical):
+    """The trim as the part would have it (plan section 6): the code predicted from
+    the current at code 8 at 1.8 V and 27 C (tools/meas.py trim_code, nominal
+    INOM_UA), then the settling run at the corner with that code. At the typical
+    corner, or when the code is 8, the first run serves. Returns (code, s1_err, i1)."""
+    s8, i8 = step_run(layout, 8, at_27c=not typical, tag="step_code8_27c")
+    code = meas.trim_code(i8, INOM_UA)
+    if typical and code == 8:
+        return code, s8, i8
+    s, i = step_run(layout, code, tag="step")
+    return code, s, i
 
 
 def noise_run(layout):
@@ -305,7 +331,9 @@ def main(argv):
         vref = float(env("SIGNOFF_VREF"))
         a2, c2 = int2_ratios(net)
         g1u, g1e, g2, s2 = gain_run(layout)
-        s1, i1 = step_run(layout)
+        typical = (abs(float(env("SIGNOFF_VDD")) - 1.8) < 1e-9
+                   and abs(float(env("SIGNOFF_TEMP")) - 27) < 1e-9)
+        code, s1, i1 = trimmed_step(layout, typical)
         a1, k1, n1, od2 = noise_run(layout)
         n2 = od2 / a2
         off, hyst = comp_run()
@@ -326,6 +354,7 @@ def main(argv):
     lines += [f"g1_u_{k} {u:.6g}" for k, u in enumerate(g1u)]
     lines += [f"g1_e_{k} {e:.6g}" for k, e in enumerate(g1e)]
     lines += [
+        f"# trim code {code}, predicted from the current at code 8 at 1.8 V and 27 C",
         f"s1_err {s1:.6g}",
         f"s1_i_ua {i1:.6g}",
         f"i1_ua {i1:.6g}",

@@ -72,7 +72,7 @@ iq, startup) run with int1 extracted all the same (review L2).
 | — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.3 | 80.2 | 75.9 | extracted int1 |
 | cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 19.6 | 18.9 | 20.1 | extracted int1 |
 | — | int1_cm: inverter current a half (µA), int1 power (µW) | 41.1 / 41.6, 163 | 38.0 / 38.6, 142 | 45.8 / 46.3, 191 | extracted int1 |
-| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 | extracted int1 |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 | schematic (no int1: int2 driven from sources through 1 kohm) |
 | bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 3.7e-4 | 3.5e-4 | 3.7e-4 | schematic |
 | startup (≤ 50 µs) | startup.settle_us, from zero charge, against the corner's converged level | 7.98 | 8.56 | 11.7 | extracted int1 |
 | — | startup at 23–28 µs (still creeping): Iref, int1 inverter current P / N (µA) | 10.01, 39.6 / 39.1 | 9.19, 36.2 / 35.7 | 11.19, 45.1 / 45.6 | extracted int1 |

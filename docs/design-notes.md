@@ -535,3 +535,15 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
 - Cause: a `[[goal]]` bounds a row's figure; the flow bench's gate-level reset count had
   no row.
 - Fix: the row `flow_gl_reset` of the project's own in `signoff/sahdsm.toml` (at tt, 0).
+
+## The trim's effect on the model's settling
+- What: the model's settling parameter came from a run at trim code 8 at every corner, so
+  the trim's change of the inverter current was not in the model.
+- Fix: `tools/model_params.py` predicts the code as the part's trim does (plan section 6,
+  tools/meas.py trim_code) from int1's current at code 8 at 1.8 V and 27 C in its own
+  short run of the int1 bench circuit, and takes the settling run at the corner with that
+  code. At ss_cold (`signoff sim signoff/sahdsm.toml model --corner ss_cold`): 38.35 uA at
+  code 8, code 10, then 41.38 uA a half and s1_err 0.000244 in place of 0.000316 at code
+  8; sndr 84.37 dB in place of 84.56 dB (a change of the parameters moves the loop's
+  tones by as much). The `trim` bench chose code 11 there: its current at code 8 is read
+  in the whole modulator, 36.90 uA, against 38.35 uA in the int1 bench circuit.
