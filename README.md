@@ -39,15 +39,13 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit a888039 of 2026-12-23 (`make
+Run: `.ci/run` on a clean clone (HOME empty) of commit cb591c6 of 2026-12-23 (`make
 test`: the unit tests, `make layout`, then `signoff run` on `signoff/int1.toml` and
-`signoff/sahdsm.toml`), 46 min on 8 cores. `signoff/int1.toml` ended SIGNOFF PASS. In
-`signoff/sahdsm.toml` every row (21 of 21) was met and every planted fault (3 of 3) was
-caught; it ended SIGNOFF FAIL for one configuration error alone: a `[[goal]]` on the
-flow's gate-level reset figure, which a goal cannot bound (it bounds rows' figures). The
-next commit makes it a row of the project's own (`flow_gl_reset`, 0 unknown bits in that
-run) and computes `model_diff_pct` from the counts of ones (the same figures); the final
-commit's clean-clone run is named at the end of this section.
+`signoff/sahdsm.toml`), 35 min on 8 cores. Both configurations ended SIGNOFF PASS: every
+row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
+every corner, every planted fault (3 of 3, and the layout fault of `signoff/int1.toml`)
+caught. The commits after it change documentation only (this README, the review table,
+the design notes, `signoff/pending` and the datasheet generated from this run).
 
 The last column says what each bench simulated: "extracted int1" is int1 from its
 extracted layout (Magic, capacitance only) with every other block on its schematic;
@@ -59,8 +57,8 @@ iq, startup) run with int1 extracted all the same (review L2).
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| sndr (≥ 80 dB) | model.sndr_db, 1 kHz at −6 dBFS, 20 kHz band | 84.30 | 84.56 | 82.98 | model |
-| dr (stretch, ≥ 86 dB) | model.dr_db (unit-slope line through −70 to −40 dBFS, against a 0 dBFS sine) | 90.44 | 90.93 | 89.66 | model |
+| sndr (≥ 80 dB) | model.sndr_db, 1 kHz at −6 dBFS, 20 kHz band | 84.07 | 84.37 | 83.42 | model |
+| dr (stretch, ≥ 86 dB) | model.dr_db (unit-slope line through −70 to −40 dBFS, against a 0 dBFS sine) | 90.49 | 90.81 | 89.78 | model |
 | model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 0 | 0 | 1.0 (one decision in 200, at the limit) | model and extracted int1 |
 | density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 1.01 | extracted int1 |
 | — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | 0.113 | 0.159 | extracted int1 |
@@ -90,7 +88,7 @@ iq, startup) run with int1 extracted all the same (review L2).
 Planted faults, each caught in that run: the common-mode fault (int1's common-mode
 feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
 cm_err 571 / 581 / 579 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
-unit (c = 2) by `spec:sndr` through the model's parameters, sndr 68.9 / 69.7 / 68.9 dB;
+unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.1 / 69.5 / 69.6 dB;
 the decimator's offset written as 2^21 by `spec:logic_bench`, 285 failures; the layout
 fault (a Cs unit of the P half wired as the N half's) by LVS.
 
@@ -125,14 +123,15 @@ datasheet, with the error budget and the power by block, is `docs/datasheet.md`.
 ![int1 gain against output](docs/plots/int1_gain.png)
 
 Plots: `make plots`, from the runs above (int1 extracted); the layout plot from `make
-layout-plot`. Bench times: `make times` on the CI run of a888039 gives 226.3 bench
-core-minutes over both configurations and the faults (startup 14–16 min a corner, whole
-16–22 with the model's parameter runs, trim 1.6–8 a corner and 33.5 over its ten mismatch
-samples, model 4.1–6.5, the model fault 3.2–5.0, int1_gain 4.7–5.6, int1_cm 3.4–4.0, the
-common-mode fault 2.5–3.1, the flow 2.6 on two threads, the rest under 2.1), against 298
-before (60 µs start-up, 30-cycle trim runs from the typical state, no model). That is over
-the plan's 130 with the model, logic and flow: at two cores CI would take about 115
-minutes of benches, near CI's 120: listed in `signoff/pending` (`ci_bench_minutes`).
+layout-plot`. Bench times: `make times` on that CI run gives 174.4 bench core-minutes over
+both configurations and the faults (startup 10–11 min a corner, whole 10–14 with the
+model's parameter runs, trim 1.3–6.2 a corner and 24.2 over its ten mismatch samples,
+model 3.9–5.6, the model fault 2.9–5.6, int1_gain 3.8–4.9, int1_cm 2.6–3.1, the
+common-mode fault 2.6–3.4, the flow 2.0 on two threads, the rest under 2), against 298
+before this work (60 µs start-up, 30-cycle trim runs from the typical state, no model).
+That is over the plan's 130 with the model, logic and flow; at two cores the benches
+would take about 87 minutes if each ran as fast as here (an estimate: half the
+core-minutes), inside CI's 120: listed in `signoff/pending` (`ci_bench_minutes`).
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints; the review's findings and their runs are in `docs/review.md`, and the
