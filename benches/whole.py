@@ -19,7 +19,6 @@ Exits non-zero when any run or measurement fails.
 """
 
 import os
-import re
 import subprocess
 import sys
 
@@ -29,13 +28,12 @@ import model_params as mp  # noqa: E402
 
 SKIP, CYCLES = 20, 200
 SEED = 1
-FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def figures(text):
     out = {}
     for ln in text.splitlines():
-        m = FIG.match(ln.strip())
+        m = mp.FIG.match(ln.strip())
         if m:
             out[m.group(1)] = float(m.group(2))
     return out

@@ -3,7 +3,8 @@
 * cycles from zero charge at tt (plan section 5, review R4): the stored bias and common
 * mode need not build up again in every run; the `startup` bench shows the start from
 * zero charge. tools/meas.py counts decisions over 200 cycles after 20 settling cycles
-* (post command) and prints the state-corrected density beside the density (R5), and
+* (called by benches/whole.py, which runs this deck) and prints the state-corrected
+* density beside the density (R5), and
 * the power as a trapezoid on the simulator's own points. The time step is left to the
 * simulator between clock edges up to a 5 ns cap (a before-and-after comparison with the
 * 0.5 ns cap: docs/design-notes.md).
