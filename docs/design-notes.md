@@ -547,3 +547,48 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   8; sndr 84.37 dB in place of 84.56 dB (a change of the parameters moves the loop's
   tones by as much). The `trim` bench chose code 11 there: its current at code 8 is read
   in the whole modulator, 36.90 uA, against 38.35 uA in the int1 bench circuit.
+
+## Decimator, flow and logic benches
+- Routing violations: the first flow run kept 4 metal-spacing violations on met3. Cause:
+  the dvalid and bs pins on the right edge sat within spacing of the power grid's via
+  stack. Fix: pins on the top and bottom edges only (flow/config.mk, PLACE_PINS_ARGS);
+  the next run routed with 0 violations.
+- Unknown outputs reported on known ones: Icarus 13 reads `$isunknown` of a
+  concatenation as unknown when it is 0 (a five-line test: `{d, v}` = 0). Fix: each
+  output is tested alone, and the reset test compares each bit with `===`.
+- One bit too many a phase in the first draft of the decimator's bench: an extra
+  falling-edge wait after each phase. Fix: removed; each R7 phase holds 5 x 128 bits and
+  checks its word count.
+
+## Model and its measurement
+- The model took about 60 s a `model` call (12.3 s a run with flicker). Cause: Icarus's
+  cost for 64-bit generator arithmetic and loops, 13 noise draws a cycle. Fix: `$random`
+  with Box-Muller, the slow flicker sources updated every 16 cycles and held (-0.06 dB
+  at 20 kHz), the two fastest drawn as white of equal in-band density: about 3 s a run.
+- The first flicker test read +1.19 dB in 156 Hz to 2.5 kHz. Cause: Hann leakage from the
+  strong low frequencies biases the lowest bins, and one seed spreads by about 1 dB. Fix:
+  a longer record, bands from 312.5 Hz, tolerances from the measured spread of 12 seeds.
+- The ideal parameter file did not reproduce the plan's ideal loop at +0.25 FS: its
+  200 dB int2 gain leaks 5e-11 a cycle and u2 lands exactly on 0, so ties flip. Fix: the
+  test compares with the equations including that leakage; the model is unchanged.
+- "A 40 dB gain reads lower" was not robust at -6 dBFS alone (0.14 dB; a noise-free
+  loop's quantization error is tonal, 1.5 dB for a 0.25 dB level change). Fix: the test
+  compares the power mean over five levels.
+- Icarus 12 rejected `break` and `continue` in the parameter reader. Fix: the loop is
+  written without them.
+- Three expectations of the SNDR tests were wrong: a Hann-windowed component puts 1/6 of
+  its power in each side bin, so components 2 or 3 bins from the tone, or on the 20 kHz
+  edge, count only in part. Fix: the tests expect those values.
+
+## Datasheet runs
+- Power by block: the first run stopped on "no such function as i". Cause: a source
+  inside a subcircuit is named `v.xdut.xcore.vam_*`. Fix: its branch is saved and read
+  as `i(v.xdut.xcore.vam_*)`.
+- The stored state names int1's inner nets as the extracted layout does; on the
+  schematic (review.toml has no layout key) ngspice warns and signoff voids the run. Fix:
+  `make power-blocks` writes a copy with those names in schematic form and fails if none
+  was renamed.
+- The first error budget read small terms above the ideal loop (gain term 85.9 against
+  84.6 dB). Cause: the loop's tones move with any change. Fix: each term on a base with
+  int1's white noise, five levels, paired seeds, and a bound where a term is not
+  resolved; the white-noise term then reads 91.8 dB against 92.2 dB by formula.
