@@ -44,8 +44,9 @@ test`: the unit tests, `make layout`, then `signoff run` on `signoff/int1.toml` 
 `signoff/sahdsm.toml`), 35 min on 8 cores. Both configurations ended SIGNOFF PASS: every
 row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
 every corner, every planted fault (3 of 3, and the layout fault of `signoff/int1.toml`)
-caught. The commits after it change documentation only (this README, the review table,
-the design notes, `signoff/pending` and the datasheet generated from this run).
+caught. The commits after it change documentation, and `benches/whole.py`'s parsing of
+figures alone; `.ci/run` on a clean clone of 7076139 (that change) ended SIGNOFF PASS on
+both configurations again, with the same rows met and faults caught.
 
 The last column says what each bench simulated: "extracted int1" is int1 from its
 extracted layout (Magic, capacitance only) with every other block on its schematic;
