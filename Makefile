@@ -20,6 +20,9 @@
 #                   passive crossings (benches/crossings_extracted.toml)
 #   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
 #                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
+#   make extracted  the netlist that signoff/sahdsm.toml simulates: the layout extracted
+#                   by `signoff extract` (Magic, capacitance only), its parallel fingers
+#                   merged by tools/merge_fingers.py: build/extracted/sahdsm_int1_merged.spice
 #   make layout-plot  docs/plots/int1_layout.png from that GDS (KLayout in batch)
 #   make logic      the sinc3 decimator's bench around the model and its reset test
 #                   (Icarus); prints failures and unknown_outputs
@@ -32,17 +35,17 @@ PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all whole test unit signoff times plots review crossings crossings-extracted clean layout layout-plot
+.PHONY: all whole test unit signoff times plots review crossings crossings-extracted clean layout extracted layout-plot
 
 all: whole
 
-whole: layout
+whole: extracted
 	signoff sim signoff/sahdsm.toml whole --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \
@@ -94,6 +97,12 @@ layout:
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sahdsm_int1.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@grep -q "sahdsm_int1: written" build/layout.log || { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+
+# Magic's extraction of the layout just built, matched against the schematic by
+# `signoff extract`, then each group of parallel fingers written as one instance
+extracted: layout
+	signoff extract signoff/int1.toml sahdsm_int1 > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
+	$(PYTHON) tools/merge_fingers.py build/extracted/sahdsm_int1.spice build/extracted/sahdsm_int1_merged.spice
 
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=docs/plots/int1_layout.png
