@@ -49,12 +49,7 @@ INOM_UA = 40.0          # int1 inverter current per half, nominal (plan section 
 SETTLE_NEAR = 8
 SETTLE_FAR = 30
 STATE = os.path.join(ROOT, "benches", "trim_ic_{}.inc")
-# Cycles averaged: 4. Each cycle's current is about 34 or 45 uA with the bit pattern at
-# x = 0, so any window holds a part of the pattern (docs/design-notes.md, "Trim currents:
-# the window's position against the bit pattern"); 10 cycles, taken before, read the two
-# halves' mean 0.16 uA higher in the same run at tt, where the current still creeps by
-# about 0.05 uA a cycle ("Trim over 4 cycles")
-MEAN_CYCLES = 4
+MEAN_CYCLES = 10        # cycles averaged
 TMAX = "5n"             # time step cap (a before-and-after comparison with 1 ns)
 
 

@@ -592,3 +592,55 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   84.6 dB). Cause: the loop's tones move with any change. Fix: each term on a base with
   int1's white noise, five levels, paired seeds, and a bound where a term is not
   resolved; the white-noise term then reads 91.8 dB against 92.2 dB by formula.
+
+## Bench cost: unit devices and fingers, each its own instance
+- What: the CI run of cb591c6 spent 174.4 bench core-minutes against the budget's 90
+  (130 with the model, the logic and the flow). A profile of `int1_step` at tt (ngspice
+  `rusage`) put 39 s of its 57 s transient in loading the devices' equations, 9 s in the
+  matrix factor.
+- Cause: the number of transistor instances. The bias block wrote every unit device of
+  its mirrors and trim legs as a separate instance (156 transistors, 108 of them parallel
+  copies), for one mismatch draw each (note "Matched devices written as `m` copies"); the
+  extracted int1 holds every finger of a multi-finger device as a device (199, of which
+  78 are parallel fingers of another).
+- Fix: a group of parallel units or fingers is one instance with `m = N` and `mult = N`.
+  The kit's device subcircuits (libs.tech/combined) scale each mismatch draw by
+  1/sqrt(w l mult), so one draw with mult = N has the spread of the sum of N units'
+  independent draws: read on a 40-unit group of the bias's pass units, 12 seeds each,
+  sigma/mean 0.37 % as 40 instances and 0.40 % as one (the spread of a 12-sample sigma),
+  means within 0.002 %. The note on `m` copies stands for `m` alone; with `mult` the
+  draw is the group's. The bias schematic is rewritten so. For int1 the netlist
+  simulated is `signoff extract`'s with its parallel fingers merged by
+  `tools/merge_fingers.py` (same model, gate, bulk, w and l, the same diffusion nets;
+  junction areas and perimeters kept as their mean a finger on the group's own drain
+  and source), 199 -> 121 instances, given to signoff by the `extracted` key, which
+  matches it against the schematic (netgen: "Circuits match uniquely").
+- Before and after at tt (`signoff sim signoff/sahdsm.toml BENCH --corner tt`, int1
+  extracted): `int1_step` 78 s -> 50 s for the same deck run by hand (rusage, both merges;
+  63 s with int1's alone, 62 s with the bias's alone), settle_err 0.011586 -> 0.011672 %
+  (0.4 uV of a 0.45 V step, under the simulator's 1 uV tolerance); 4 us of `whole` 94.5 s
+  -> 71.8 s (a quarter of its time points are rejected by the truncation error, which
+  the merge does not change). Figures at tt: gain 81.80 dB (81.8), density_err 0.0187 %
+  (0.019), power 361.13 uW (361), model_diff 0 (0), startup 7.979 us (7.979), trim at
+  code 8 with 10 cycles 0.338 % (0.33), int2_step overshoot 9.42e-5 % (9.4e-5), bias_step
+  overshoot 3.65e-4 % and rise 175.8 ns (3.7e-4 %, 176 ns), all unchanged at their
+  printed digits. Moved: cm_err 19.64 -> 20.09 mV (row 100 mV; the common-mode
+  feedback's leftover of the start, which 12 lead-in cycles in place of 20 moved by as
+  much); sndr 84.07 -> 84.44 dB and dr 90.49 -> 90.30 dB, from int1's gain curve moved by
+  about 0.4 uV: the model's SNDR over seeds 1 to 6 reads 83.1 to 84.4 dB on the former
+  parameter file and 83.3 to 84.4 dB on the new one, so the move lies inside the seed's
+  own spread.
+
+## Trim over 4 cycles, undone
+- What: to cut `trim`'s cost (19.5 cycles a run, 22 runs in a CI run), its runs averaged
+  4 cycles in place of 10 (13.5 cycles a run).
+- Failed: in the CI run of 9b58642 the figures moved by more than before: iq_err 0.58 ->
+  2.52 % at ss_cold, 2.70 -> 5.78 % at ff_hot, the worst mismatch sample 1.90 -> 6.96 %.
+  On the same run at tt the two halves' mean moved by 0.16 uA only (39.95 against 40.11
+  uA), but the figure is the worse half.
+- Cause: each cycle's current of a half is about 34 or 45 uA with the bit pattern (note
+  "Trim currents: the window's position against the bit pattern"), so one cycle more of
+  either kind in a 4-cycle window moves that half's mean by about 2.7 uA, 7 % of 40 uA,
+  against about 1.1 uA (3 %) over 10 cycles. The shorter window made the figure's
+  resolution worse than its margin should bear.
+- Fix: back to 10 cycles; trim keeps its cost.
