@@ -39,17 +39,17 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit cb591c6 of 2026-12-23 (`make
-test`: the unit tests, `make layout`, then `signoff run` on `signoff/int1.toml` and
-`signoff/sahdsm.toml`), 35 min on 8 cores. Both configurations ended SIGNOFF PASS: every
+Run: `.ci/run` on a clean clone (HOME empty) of commit bc7c2e2 of 2026-12-23 (`make
+test`: the unit tests, `make extracted` (the layout, its extraction by `signoff extract`
+and the merge of its parallel fingers), then `signoff run` on `signoff/int1.toml` and
+`signoff/sahdsm.toml`), 28 min on 8 cores. Both configurations ended SIGNOFF PASS: every
 row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
 every corner, every planted fault (3 of 3, and the layout fault of `signoff/int1.toml`)
-caught. The commits after it change documentation, and `benches/whole.py`'s parsing of
-figures alone; `.ci/run` on a clean clone of 7076139 (that change) ended SIGNOFF PASS on
-both configurations again, with the same rows met and faults caught.
+caught. The commits after it change documentation only.
 
 The last column says what each bench simulated: "extracted int1" is int1 from its
-extracted layout (Magic, capacitance only) with every other block on its schematic;
+extracted layout (Magic, capacitance only, each group of parallel fingers one instance
+with m = mult = fingers, `tools/merge_fingers.py`) with every other block on its schematic;
 "schematic" is a bench without int1; "model" is the real-number model
 (`model/sahdsm_model.sv`) with the parameters of that corner's blocks, measured in the
 same bench by short runs with int1 extracted (`tools/model_params.py`; its noise figures
@@ -58,27 +58,27 @@ iq, startup) run with int1 extracted all the same (review L2).
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| sndr (≥ 80 dB) | model.sndr_db, 1 kHz at −6 dBFS, 20 kHz band | 84.07 | 84.37 | 83.42 | model |
-| dr (stretch, ≥ 86 dB) | model.dr_db (unit-slope line through −70 to −40 dBFS, against a 0 dBFS sine) | 90.49 | 90.81 | 89.78 | model |
-| model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 0 | 0 | 1.0 (one decision in 200, at the limit) | model and extracted int1 |
-| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 1.01 | extracted int1 |
-| — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | 0.113 | 0.159 | extracted int1 |
-| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 361 | 317 | 444 | extracted int1 |
-| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0117 | 0.0325 | 0.0047 | extracted int1 |
+| sndr (≥ 80 dB) | model.sndr_db, 1 kHz at −6 dBFS, 20 kHz band | 84.44 | 84.42 | 83.64 | model |
+| dr (stretch, ≥ 86 dB) | model.dr_db (unit-slope line through −70 to −40 dBFS, against a 0 dBFS sine) | 90.30 | 90.99 | 89.75 | model |
+| model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 0 | 0 | 0 | model and extracted int1 |
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 0.0065 | extracted int1 |
+| — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | 0.113 | 0.181 | extracted int1 |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 361 | 317 | 443 | extracted int1 |
+| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0117 | 0.0327 | 0.0047 | extracted int1 |
 | int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 5.9e-7 | 8.5e-6 | 1.9e-7 | extracted int1 |
 | — | int1_step: lowest summing node, highest output (V) | −0.061, 1.441 | −0.078, 1.323 | −0.039, 1.492 | extracted int1 |
-| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.8 | 80.7 | 79.5 | extracted int1 |
-| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.3 | 80.2 | 75.9 | extracted int1 |
-| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 19.6 | 18.9 | 20.1 | extracted int1 |
-| — | int1_cm: inverter current a half (µA), int1 power (µW) | 41.1 / 41.6, 163 | 38.0 / 38.6, 142 | 45.8 / 46.3, 191 | extracted int1 |
-| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 5.8e-5 | schematic (no int1: int2 driven from sources through 1 kohm) |
+| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.8 | 82.4 | 79.6 | extracted int1 |
+| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.6 | 80.5 | 75.9 | extracted int1 |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 20.1 | 18.9 | 20.1 | extracted int1 |
+| — | int1_cm: inverter current a half (µA), int1 power (µW) | 41.0 / 41.6, 162 | 38.0 / 38.6, 142 | 45.8 / 46.3, 191 | extracted int1 |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 8.6e-5 | schematic (no int1: int2 driven from sources through 1 kohm) |
 | bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 3.7e-4 | 3.5e-4 | 3.7e-4 | schematic |
-| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the corner's converged level | 7.98 | 8.56 | 11.7 | extracted int1 |
-| — | startup at 23–28 µs (still creeping): Iref, int1 inverter current P / N (µA) | 10.01, 39.6 / 39.1 | 9.19, 36.2 / 35.7 | 11.19, 45.1 / 45.6 | extracted int1 |
-| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.33 (code 8) | 0.58 (code 11) | 2.70 (code 3) | extracted int1 |
-| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.33 | 6.35 | 16.5 | extracted int1 |
-| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.90 | | | extracted int1 |
-| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 11.8 | | | extracted int1 |
+| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the corner's converged level | 7.98 | 8.56 | 12.9 | extracted int1 |
+| — | startup at 23–28 µs (still creeping): Iref, int1 inverter current P / N (µA) | 10.01, 39.1 / 39.5 | 9.19, 36.2 / 35.7 | 11.19, 45.1 / 45.5 | extracted int1 |
+| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.34 (code 8) | 0.59 (code 11) | 2.70 (code 3) | extracted int1 |
+| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.34 | 6.43 | 16.5 | extracted int1 |
+| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.55 | | | extracted int1 |
+| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 7.68 | | | extracted int1 |
 | logic_bench (0) / logic_reset (0) | logic.failures over 176 words / logic.unknown_outputs over 1317 clocks | 0 / 0 | | | decimator RTL, Icarus |
 | flow_setup_slow, flow_hold_slow (≥ 0 ns) | flow: setup / hold slack, ss 1.60 V 100 C, 5 % derate | 134.3 / 0.82 | | | routed decimator |
 | flow_setup_fast, flow_hold_fast (≥ 0 ns) | flow: setup / hold slack, ff 1.95 V −40 C, 5 % derate | 150.1 / 0.26 | | | routed decimator |
@@ -88,21 +88,22 @@ iq, startup) run with int1 extracted all the same (review L2).
 
 Planted faults, each caught in that run: the common-mode fault (int1's common-mode
 feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
-cm_err 571 / 581 / 579 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
-unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.1 / 69.5 / 69.6 dB;
+cm_err 579 / 571 / 581 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
+unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.6 / 68.9 / 69.7 dB;
 the decimator's offset written as 2^21 by `spec:logic_bench`, 285 failures; the layout
 fault (a Cs unit of the P half wired as the N half's) by LVS.
 
-At ff_hot the density window holds one 1 more than 0.625 (0.630): 1.0 % is the term that
-a 200-cycle window of the loop's 16-cycle pattern can read by its start alone (review R5),
-and the state-corrected figure beside it reads 0.16 %. The model, started from the
-transistors' state at the window's first cycle, reads 0.625 there: one decision in 200,
-which is model_agree's limit of 1 % exactly. Power at tt reads 361 µW with int1 extracted
+The figures moved from the CI run of cb591c6 by the netlists' rewrite alone (the bias
+block's unit devices and int1's parallel fingers as one instance each, electrically the
+same; design notes, "Bench cost: unit devices and fingers"): most at their printed
+digits; sndr and dr inside the model's seed-to-seed spread; at ff_hot the density window
+now holds 0.625 (0.630 before: one decision in 200 of the loop's 16-cycle pattern, review
+R5), so model_agree reads 0 there; startup at ff_hot 11.7 → 12.9 µs, gain at ss_cold
+80.7 → 82.4 dB (both sensitive to small numerical differences, as their notes show).
+Power at tt reads 361 µW with int1 extracted
 against 321 µW on its schematic (same measurement, before int1 was drawn); the cause was
 not separated by a run (the candidates are the extracted int1's wiring and junction
-capacitances on switched nodes). The trim figures moved from the run before this one
-(ss_cold 4.8 → 0.58 %, ff_hot 1.2 → 2.7 %): the runs at the corner now start from that
-corner's converged state (design notes).
+capacitances on switched nodes).
 
 On the extracted int1 its settling error is about four times the schematic's (0.0026 /
 0.0100 / 0.00064 %, `docs/review.md`); at the passive crossing ff_hot_rchigh, untrimmed,
@@ -124,15 +125,20 @@ datasheet, with the error budget and the power by block, is `docs/datasheet.md`.
 ![int1 gain against output](docs/plots/int1_gain.png)
 
 Plots: `make plots`, from the runs above (int1 extracted); the layout plot from `make
-layout-plot`. Bench times: `make times` on that CI run gives 174.4 bench core-minutes over
-both configurations and the faults (startup 10–11 min a corner, whole 10–14 with the
-model's parameter runs, trim 1.3–6.2 a corner and 24.2 over its ten mismatch samples,
-model 3.9–5.6, the model fault 2.9–5.6, int1_gain 3.8–4.9, int1_cm 2.6–3.1, the
-common-mode fault 2.6–3.4, the flow 2.0 on two threads, the rest under 2), against 298
-before this work (60 µs start-up, 30-cycle trim runs from the typical state, no model).
-That is over the plan's 130 with the model, logic and flow; at two cores the benches
-would take about 87 minutes if each ran as fast as here (an estimate: half the
-core-minutes), inside CI's 120: listed in `signoff/pending` (`ci_bench_minutes`).
+layout-plot`. Bench times: `make times` on that CI run gives 127.1 bench core-minutes over
+both configurations and the faults (startup 7.9–8.9 min a corner, whole 8.7–12.9 with the
+model's parameter runs and the model (2.0–3.9 of it), trim 1.0–4.7 a corner and 16.5 over
+its ten mismatch samples, model 2.5–4.6, the model fault 2.1–3.6, int1_gain 2.4–2.7,
+int1_cm 1.8–2.1, the common-mode fault 1.5–1.8, the flow 2.0 on two threads, the rest
+under 1.1), against 174.4 in the CI run of cb591c6. That is inside the plan's 130 with the
+model, logic and flow; without them (the model bench, its fault, the flow, the logic and
+`whole`'s model part, 27.8) it is 99.3, over the 90 set for the drawn int1 alone. The
+figure moves with the machine's load and speed: the CI run of 9b58642 (the same benches
+but trim's mean over 4 cycles, since undone) read 217.2 in 48 min, and one deck (4 us of
+`whole` at tt) took 27.5 s alone and 33 s each as 8 at once in the hour of bc7c2e2's run,
+72 s with two other runs an hour and a half before. At two cores the benches would take
+about 64 minutes if each ran as fast as here (an estimate: half the core-minutes), inside
+CI's 120. Listed in `signoff/pending` (`ci_bench_minutes`).
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints; the review's findings and their runs are in `docs/review.md`, and the
@@ -150,11 +156,14 @@ the pending list.
     make          # the main job: the whole modulator on transistors at tt (int1 from its
                   # extracted layout), DC input +0.25 FS, printing its bitstream density
                   # and power
-    make test     # CI's check: the measurement tests, the layout, then signoff run on
-                  # every configuration in signoff/ (int1.toml, sahdsm.toml)
+    make test     # CI's check: the measurement tests, the layout and its extracted
+                  # netlist, then signoff run on every configuration in signoff/
+                  # (int1.toml, sahdsm.toml)
 
 Other targets: `make layout` draws the first integrator (Magic in batch, into `build/layout/`;
-nothing it writes is committed); `make layout-plot` redraws `docs/plots/int1_layout.png`
+nothing it writes is committed); `make extracted` writes the netlist that
+`signoff/sahdsm.toml` simulates (`signoff extract`, then `tools/merge_fingers.py`, which
+writes each group of parallel fingers as one instance); `make layout-plot` redraws `docs/plots/int1_layout.png`
 (KLayout in batch); `make times` prints each bench's wall time per corner from the last
 `signoff run` of each configuration and the total (review R4, L5); `make review` runs the
 review's project benches (switch on-resistance, bias against supply, clock generator,
@@ -181,7 +190,8 @@ each corner and the converged level `startup` is judged against, after a circuit
 - `tools/meas.py` the measurements (settling, overshoot, common mode, gain, density,
   power, current, start-up); `tools/sndr.py` the SNDR and dynamic range;
   `tools/model_params.py` the model's parameter runs, `tools/model_run.py` the model's
-  runner; `tests/` their tests; `tests/faults/` planted faults
+  runner; `tools/merge_fingers.py` the finger merge of int1's extraction; `tests/` their
+  tests; `tests/faults/` planted faults
 - `model/` the real-number model and its tone bench; `rtl/` the decimator;
   `benches/logic/` its benches; `flow/` its flow script
 - `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; `int1.toml`, kind

@@ -634,7 +634,7 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
 ## Trim over 4 cycles, undone
 - What: to cut `trim`'s cost (19.5 cycles a run, 22 runs in a CI run), its runs averaged
   4 cycles in place of 10 (13.5 cycles a run).
-- Failed: in the CI run of 9b58642 the figures moved by more than before: iq_err 0.58 ->
+- Failed: in the CI run of 9b58642 the figures moved by more than their earlier moves: iq_err 0.58 ->
   2.52 % at ss_cold, 2.70 -> 5.78 % at ff_hot, the worst mismatch sample 1.90 -> 6.96 %.
   On the same run at tt the two halves' mean moved by 0.16 uA only (39.95 against 40.11
   uA), but the figure is the worse half.
@@ -643,4 +643,22 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   either kind in a 4-cycle window moves that half's mean by about 2.7 uA, 7 % of 40 uA,
   against about 1.1 uA (3 %) over 10 cycles. The shorter window made the figure's
   resolution worse than its margin should bear.
-- Fix: back to 10 cycles; trim keeps its cost.
+- Fix: back to 10 cycles; trim keeps its cost. The CI run of bc7c2e2, with 10 cycles and
+  the same netlists, read iq_err 0.34 / 0.59 / 2.70 % (tt / ss_cold / ff_hot) and 1.55 %
+  at the worst sample: the window, not the netlists, had moved them.
+
+## Start-up at ff_hot and gain at ss_cold moved with the netlists' rewrite
+- What: in the CI run of bc7c2e2, the first on the rewritten netlists (note "Bench cost:
+  unit devices and fingers"), settle_us at ff_hot read 12.86 us against 11.69 us, and
+  int1_gain's gain_db at ss_cold 82.40 dB against 80.70 dB; every other figure of those
+  benches, and both at the other corners, kept their digits (startup 7.979 / 8.565 us,
+  gain 81.80 / 79.59 dB at tt / ff_hot).
+- Cause: not a change of the circuit (the rewrite is electrically the same, and the side
+  by side runs at tt agree), but of the simulator's path: the ff_hot common mode comes
+  down slowly through the 5 mV band's edge from about 4 mV above its level (note
+  "Start-up judged against a converged level"), so a small difference moves the time at
+  which it enters by cycles, as the 2 ns cap moved it to 16.96 us; gain_db is the least
+  local slope of the summing node against the output, which resolves about +-1 dB
+  (int1_gain's header).
+- Fix: none needed: startup's row is 50 us, gain's 38 dB. Recorded as figures that move
+  by more than their resolution with the netlist's form.
