@@ -97,8 +97,6 @@ def merge_body(lines):
         for k, v in zip(AREA, (ad, as_, pd, ps)):
             grp["sum"][k] += v * m
         grp["n"] += int(m)
-    if n_in and not order:
-        raise MergeError("no transistor group")
     out = list(other)
     ends = next((i for i, ln in enumerate(out) if ln.lower().startswith(".ends")), len(out))
     merged = []

@@ -647,6 +647,19 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   the same netlists, read iq_err 0.34 / 0.59 / 2.70 % (tt / ss_cold / ff_hot) and 1.55 %
   at the worst sample: the window, not the netlists, had moved them.
 
+## A looser time-step tolerance moved the figures
+- What: to cut the iterations of `whole` and `startup` (a quarter of `whole`'s time
+  points are rejected by the truncation-error control), both decks ran at tt with
+  `option trtol=14` in place of the default 7, beside the same decks unchanged (4 runs at
+  once, int1's netlist merged).
+- Failed: the iterations halved (`whole` 261 524 -> 141 560, `startup` 196 504 -> 138 313),
+  but `whole`'s power read 376.3 uW against 360.9 uW, its density 0.630 against 0.625
+  (one decision in 200), `startup`'s inverter current 40.96 against 39.07 uA, and
+  `startup` failed its own check (the last sample outside the band).
+- Cause: the truncation error that trtol scales is what keeps the charge moved at each
+  clock edge exact; a looser one loses part of it every cycle.
+- Fix: not taken; the default stays.
+
 ## Start-up at ff_hot and gain at ss_cold moved with the netlists' rewrite
 - What: in the CI run of bc7c2e2, the first on the rewritten netlists (note "Bench cost:
   unit devices and fingers"), settle_us at ff_hot read 12.86 us against 11.69 us, and
