@@ -656,8 +656,9 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   but `whole`'s power read 376.3 uW against 360.9 uW, its density 0.630 against 0.625
   (one decision in 200), `startup`'s inverter current 40.96 against 39.07 uA, and
   `startup` failed its own check (the last sample outside the band).
-- Cause: the truncation error that trtol scales is what keeps the charge moved at each
-  clock edge exact; a looser one loses part of it every cycle.
+- Cause: trtol scales the truncation error that each time step may leave, and the
+  larger steps it lets through move these figures by more than their resolution; which
+  nodes' error does it was not separated by a run.
 - Fix: not taken; the default stays.
 
 ## Start-up at ff_hot and gain at ss_cold moved with the netlists' rewrite
