@@ -45,7 +45,11 @@ and the merge of its parallel fingers), then `signoff run` on `signoff/int1.toml
 `signoff/sahdsm.toml`), 28 min on 8 cores. Both configurations ended SIGNOFF PASS: every
 row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
 every corner, every planted fault (3 of 3, and the layout fault of `signoff/int1.toml`)
-caught. The commits after it change documentation only.
+caught. The commits after it remove a check in `tools/merge_fingers.py` that could not fire
+and change documentation; `.ci/run` on a clean clone of 329d386 (those changes) ended
+SIGNOFF PASS on both configurations again, every figure of `signoff/sahdsm.toml` the same
+to its printed digits, in 40 min: `make times` read 183.9 bench core-minutes there, the
+same benches on a slower hour (below).
 
 The last column says what each bench simulated: "extracted int1" is int1 from its
 extracted layout (Magic, capacitance only, each group of parallel fingers one instance
@@ -134,7 +138,7 @@ under 1.1), against 174.4 in the CI run of cb591c6. That is inside the plan's 13
 model, logic and flow; without them (the model bench, its fault, the flow, the logic and
 `whole`'s model part, 27.8) it is 99.3, over the 90 set for the drawn int1 alone. The
 figure moves with the machine's load and speed: the CI run of 9b58642 (the same benches
-but trim's mean over 4 cycles, since undone) read 217.2 in 48 min, and one deck (4 us of
+but trim's mean over 4 cycles, since undone) read 217.2 in 48 min, the CI run of 329d386 (the same benches) 183.9 in 40 min, and one deck (4 us of
 `whole` at tt) took 27.5 s alone and 33 s each as 8 at once in the hour of bc7c2e2's run,
 72 s with two other runs an hour and a half before. At two cores the benches would take
 about 64 minutes if each ran as fast as here (an estimate: half the core-minutes), inside

@@ -35,7 +35,7 @@ stand in `README.md`.
 | L2 | `trim`, `startup` and `int1_noise` probed int1's devices by name, which the extraction renumbers | `benches/trim.py` and `benches/startup.sp` read the currents into int1's VDDP and VDDN through 0 V ammeters on `sahdsm_core` (`spice/sahdsm.spice`); `make review` runs `int1_noise` with `--schematic`; `trim` and `startup` in the CI run on the extracted int1 | mended: in the CI run on the extracted int1, `trim` iq_err 0.10 / 4.8 / 1.2 % (codes 8 / 12 / 3), worst of 10 mismatch samples 1.66 %; `startup` settle_us 7.98 / 8.56 / 11.7 µs, inverter currents through VDDP / VDDN 40.9 / 40.2, 37.4 / 37.6, 45.7 / 46.3 µA (tt / ss_cold / ff_hot); no device probe of int1 left in a locked bench |
 | L3 | one shared n-well would short VDDP, VDDN and VDD | layout: switch PMOS in a VDD well, each half's inverter PMOS in its own VDDP or VDDN well with dummy fingers, the replica PMOS in a VDD well; LVS of `signoff run signoff/int1.toml` (CI run) | mended: LVS match |
 | L4 | the NMOS bias capacitors (2.5 pF) and Ch (0.5 pF) were no multiple of a 1 pF unit | schematic rewritten in drawn units before the layout (NMOS Cb = 1 + 1 + 0.5 pF units, Ch one 0.5 pF unit, every value unchanged); `int1_step` at tt on it (0.0020 %, as before); `signoff sim benches/review.toml int1_noise --corner ff_hot --schematic` | mended: NMOS gate divider 0.775 at ff_hot, PMOS 0.796 (≥ 0.75; estimate from `.noise`, schematic) |
-| L5 | CI budget: at most 90 bench core-minutes once int1 is drawn, 130 with the model, logic and flow | `make times` after the CI run (both configurations, the faults included) | 130 met, 90 not: 127.1 bench core-minutes in the CI run of bc7c2e2 (whole 31.5, trim 26.4, startup 25.1, model 9.7, model fault 8.1, int1_gain 7.5, int1_cm 5.7, common-mode fault 4.9, the rest 8.2), 99.3 without the model, its fault, the flow, the logic and `whole`'s model part; 174.4 in the CI run of cb591c6 and 298 in that of a69cd50 before. The figure moves with the machine (217.2 in the CI run of 9b58642, nearly the same benches); records and levers in `signoff/pending` |
+| L5 | CI budget: at most 90 bench core-minutes once int1 is drawn, 130 with the model, logic and flow | `make times` after the CI run (both configurations, the faults included) | 130 met, 90 not: 127.1 bench core-minutes in the CI run of bc7c2e2 (whole 31.5, trim 26.4, startup 25.1, model 9.7, model fault 8.1, int1_gain 7.5, int1_cm 5.7, common-mode fault 4.9, the rest 8.2), 99.3 without the model, its fault, the flow, the logic and `whole`'s model part; 174.4 in the CI run of cb591c6 and 298 in that of a69cd50 before. The figure moves with the machine (217.2 in the CI run of 9b58642, nearly the same benches; 183.9 in that of 329d386, the same benches and figures); records and levers in `signoff/pending` |
 | int1 drawn | the first integrator had no layout | `layout/sahdsm_int1.tcl` (`make layout`), `signoff run signoff/int1.toml` in the CI run: DRC (Magic's full rules and the kit's KLayout deck), LVS, extraction, its own row on `benches/int1_alone.sp`, the layout fault | done: SIGNOFF PASS; area 0.186 mm²; int1_alone settle_err 0.0062 / 0.0122 / 0.0043 % (tt / ss_cold / ff_hot, extracted, row 0.1 %); layout fault (one Cs unit of the P half entered as the N half's, `tests/faults/int1_layout_unit_wrong_half.patch`) caught by LVS; extracted wiring on X 120 / 124 fF and on the outputs 282 / 302 fF against the plan's 50 fF (unmet, `signoff/pending`) |
 | int1 extracted rows | settle, int1_overshoot, gain and cm were judged on the schematic | `signoff/sahdsm.toml` gives int1 its layout key; the int1 benches in the CI run | done: settle_err 0.0117 / 0.0325 / 0.0047 %, overshoot ≤ 8.5e-6 %, gain 81.8 / 80.7 / 79.5 dB, cm_err 19.8 / 18.6 / 19.7 mV (extracted; the schematic read 0.0026 / 0.0100 / 0.00064 % settle) |
 | crossings extracted | the passive crossings were run on the schematic only | `make crossings-extracted` (`benches/crossings_extracted.toml`): `int1_step` and `int1_cm` on the extracted int1 at ss_cold_rclow and ff_hot_rchigh | run: int1_cm 20.6 / 17.4 mV; int1_step 0.0013 % at ss_cold_rclow, **0.115 %** at ff_hot_rchigh at trim code 8 (row 0.1 %), 0.062 % at code 13, the code `trim` chose there; listed in `signoff/pending` with its records (design notes) |
