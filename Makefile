@@ -16,8 +16,8 @@
 #   make crossings  each block's shortest bench at the crossings of the
 #                   specification's ranges (benches/crossings.toml), and trim at
 #                   the two passive crossings; logs in build/signoff/crossings.sim.*
-#   make crossings-extracted  int1_step and int1_cm on the extracted int1 at the two
-#                   passive crossings (benches/crossings_extracted.toml)
+#   make crossings-extracted  int1_step at the held trim code and int1_cm on the
+#                   extracted int1 at the two passive crossings (benches/crossings_extracted.toml)
 #   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
 #                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
 #   make extracted  the netlist that signoff/sahdsm.toml simulates: the layout extracted
@@ -86,8 +86,8 @@ crossings:
 	done
 
 # int1_step and int1_cm on the extracted int1 at the two passive crossings
-crossings-extracted: layout
-	@set -e; for c in $(TRIM_CORNERS); do for b in int1_step int1_cm; do \
+crossings-extracted: extracted
+	@set -e; for c in $(TRIM_CORNERS); do for b in int1_step_held int1_cm; do \
 	  echo "== $$b at $$c (extracted int1)"; \
 	  signoff sim benches/crossings_extracted.toml $$b --corner $$c; \
 	done; done

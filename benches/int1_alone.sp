@@ -1,20 +1,6 @@
-* int1_alone: the first integrator alone, full-scale step in a stretched phase 2 (settling)
-*
-* sahdsm_int1 with no other block of the modulator but its load: its phases come from
-* sources with 1 ns edges through 50 ohm each (non-overlapping: P1 and P2 open 2 ns
-* apart, P1D/P2D fall 1 ns after P1/P2), its bias from current sources at code 8 (5.0 uA
-* into VBN, 5.0 uA out of VBP, 2.5 uA into VCN and out of VCP), VSUM from 0.40 V through
-* 1 kohm with 12 pF at the node (as the bias block holds it), VREF from 0.9 V through
-* 50 ohm, INP/INN through 1 kohm each. The DAC selects follow sahdsm_dacsel's function
-* (SELA = P1D.!D + P2D.D, SELB = P1D.D + P2D.!D) from the same sources, through 50 ohm.
-* The next stage is the load: sahdsm_int2 itself, with its own bias from current sources
-* (2.5 / 2.5 / 1.25 / 1.25 uA).
-*
-* Sequence (as int1_step): cycles 0..4 with x = 0 and D = 1, 0, 1, 0, 1; cycle 5 with
-* x = +FS and D = 0, so u1 steps by a1 (1 - (-1)) VREF = +0.45 V differential; phase 2 of
-* cycle 5 is held for tstr, and tools/meas.py settle reads the error at the nominal end
-* of phase 2 against the end of the stretched one. Starting state: benches/int1_start.inc.
-* Writes int1_alone.txt: vd = v(outp) - v(outn) and p2.
+* int1_alone: the first integrator alone, full-scale step in a stretched phase 2
+* Phases, selects and bias come from sources (bias at the nominal code-8 currents) and
+* int2 is the load, so that the drawn block is judged without the rest of the modulator.
 .param tclk = 195.3125n
 .param th = {tclk/2}
 .param tr0 = 10n
@@ -80,8 +66,8 @@ rinp inps inp 1k
 rinn inns inn 1k
 
 * bias at code 8: current into VBN/VCN, out of VBP/VCP
-ibn1 vdd vbn1 5u
-ibp1 vbp1 0 5u
+ibn1 vdd vbn1 7.5u
+ibp1 vbp1 0 7.5u
 icn1 vdd vcn1 2.5u
 icp1 vcp1 0 2.5u
 ibn2 vdd vbn2 2.5u

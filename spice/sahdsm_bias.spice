@@ -1,47 +1,8 @@
-* sahdsm_bias: trimmed reference current, bias currents and VSUM of the modulator
-*
-* Ports (in order):
-*   VREF        0.9 V reference input (the IP's VREF pin); R is held at VREF
-*   TRIM0..3    trim code (digital, 0 or VDD; TRIM3 is the MSB); code 8 = nominal
-*   VBN1 VCN1   current sourced into int1's NMOS replica / NMOS cascode-bias diodes
-*               (5.0 / 2.5 uA at code 8)
-*   VBP1 VCP1   current sunk from int1's PMOS replica / PMOS cascode-bias diodes
-*               (5.0 / 2.5 uA at code 8)
-*   VBN2 VCN2   as VBN1 VCN1 for int2 (2.5 / 1.25 uA); VBP2 VCP2 sunk (2.5 / 1.25 uA)
-*   VSUM        0.40 V summing-node and top-plate reference (4/9 of VREF), 12 pF MIM
-*   VDD VSS     supply 1.7 to 1.9 V
-*
-* How it works (plan section 3, review finding R1):
-*   Iref = VREF/R, R = 90 kohm res_high_po (10 uA nominal). A low-threshold PMOS pass
-*   device (40 unit devices) feeds R from VDD; an NMOS-input OTA (low-threshold pair at
-*   0.9 V, tail resistor to VSS, so no zero-current state) holds R's top (node nr) at
-*   VREF. Two stages (OTA, pass device into R) with Miller compensation ng -> nr (MIM
-*   with a nulling resistor). The pass gate ng drives binary trim legs of the same unit
-*   device: 32 units always on plus 1/2/4/8 units switched by TRIM0..3 through
-*   low-threshold PMOS series switches: I = Inom (0.8 + 0.025 code), Inom = Iref.
-*   The trimmed current enters a low-voltage cascode NMOS master; its cascode mirrors
-*   sink VBP/VCP and feed a low-voltage cascode PMOS master whose mirrors source VBN/VCN.
-*   Cascode bias VCN comes from an untrimmed leg of ng, VCP from the NMOS master, so the
-*   start-up needs no help: with VREF present the OTA pulls ng down from any state.
-*   The unit devices of a group in parallel are one instance of m = mult = N units: m
-*   multiplies the unit N times, and the kit's mult scales its mismatch draw by
-*   1/sqrt(N), the spread of N units' independent draws summed (one instance costs a
-*   transient one device's work in place of N; docs/design-notes.md).
-*
-* Figures (schematic, estimated wire loads; `signoff sim signoff/sahdsm.toml bias_step
-* --corner C` and `signoff sim benches/review.toml bias_vdd --corner C`, the latter run by
-* `make review`), tt / ss_cold / ff_hot:
-*   bias_step (VREF +20 mV): overshoot_pct below 0.001 % at each (limit 10 %; 0.001 % is
-*     0.2 uV of the step, under the simulator's 1 uV tolerance), also with the OTA current
-*     halved and doubled; rise 176 / 209 / 144 ns; OTA tail 3.5 / 2.8 / 4.3 uA
-*   bias_vdd (VDD 1.6, 1.7, 1.8, 1.9 V in one transient): |I(R) R / VREF - 1| at most
-*     0.043 / 0.028 / 0.072 %; pass-device VSD at least 0.70 V (at 1.6 V); VBN1 current
-*     moves at most 0.045 / 0.078 / 0.031 % over the supply range; VBN1 5.10 / 4.66 /
-*     5.71 uA at code 8 (R at its res corner, untrimmed); trim law within 0.36 / 0.58 /
-*     0.27 % of 0.8 + 0.025 code; power 99 / 90 / 112 uW with its stand-in loads
-*
-* Standard PMOS |Vt| is near 1 V at ss -40 C here, so every PMOS is low-threshold: the
-* pass gate then sits 0.8 V below VDD at ss_cold, inside the OTA's output range.
+* sahdsm_bias: trimmed reference current, bias currents and VSUM
+* Iref = VREF/R with a PMOS pass device and an NMOS-input OTA; the pass gate drives
+* binary trim legs, I = Iref (0.8 + 0.025 code). Every PMOS is low-threshold because
+* standard PMOS |Vt| nears 1 V at ss, -40 C. Groups of parallel unit devices are one
+* instance with m = mult = units, so the kit scales the group's mismatch by 1/sqrt(units).
 .subckt sahdsm_bias VREF TRIM0 TRIM1 TRIM2 TRIM3 VBN1 VBP1 VCN1 VCP1 VBN2 VBP2 VCN2 VCP2
 + VSUM VDD VSS
 *
@@ -107,9 +68,9 @@ XI3P tb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XN0 nmc nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
 * cascodes: W/L 2/1.5 per 1.25 uA (L >= 1.5: some L = 1 bins fail here); one instance each
 XMC0 nm vcn nmc VSS sky130_fd_pr__nfet_01v8 w=16 l=1.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBP1 sink 5 uA: 4 units
-XN1 n1c nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-XMC1 VBP1 vcn n1c VSS sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* VBP1 sink 7.5 uA: 6 units (int1 at 60 uA a half: settling at ss, 85 C)
+XN1 n1c nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
+XMC1 VBP1 vcn n1c VSS sky130_fd_pr__nfet_01v8 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * VCP1 sink 2.5 uA: 2 units
 XN2 n2c nm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XMC2 VCP1 vcn n2c VSS sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -138,9 +99,9 @@ XMB vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XQ0 npc np VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * cascodes W/L 4/1 per 1.25 uA
 XQC0 np vcp npc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBN1 source 5 uA: 4 units
-XQ1 p1c np VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-XQC1 VBN1 vcp p1c VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* VBN1 source 7.5 uA: 6 units
+XQ1 p1c np VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
+XQC1 VBN1 vcp p1c VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * VCN1 source 2.5 uA: 2 units
 XQ2 p2c np VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XQC2 VCN1 vcp p2c VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

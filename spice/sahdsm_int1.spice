@@ -1,67 +1,6 @@
-* sahdsm_int1: first integrator. Pseudo-differential switched-capacitor integrator whose
-* amplifier is a cascoded inverter per half, biased by the switched-capacitor technique:
-* each input gate is AC-coupled to the summing node through a bias capacitor Cb, two sets a
-* gate used in alternate phases; the set out of service is refreshed in full every cycle to
-* (bias level - VSUM). The PMOS bias level is VBP, copied from the trimmed reference current
-* by a replica beside the inverters; the NMOS bias level is VNR, the output of a
-* switched-capacitor common-mode feedback: VNR = VBN + (Vout_cm - VREF), updated in P1.
-*
-* Ports: INP INN     input (differential full scale +-VREF), through 1 kohm each
-*        VREF        0.9 V reference (DAC level, output common-mode target)
-*        VSUM        ~0.4 V summing-node and top-plate reference (review finding R2)
-*        OUTP OUTN   integrator outputs u1 (common mode VREF)
-*        P1 P1B P1D P1DB P2 P2B P2D P2DB   non-overlapping phases, high = on;
-*                    P1D/P2D fall ~1 ns after P1/P2 (bottom plates open last)
-*        SELA SELAB SELB SELBB   DAC selects: SELA = P1D.!D + P2D.D, SELB = P1D.D + P2D.!D
-*        VBN VBP     replica inputs: 5.0 uA sourced into VBN, 5.0 uA sunk from VBP (code 8)
-*        VCN VCP     cascode-bias inputs: 2.5 uA sourced into VCN, 2.5 uA sunk from VCP
-*        VDD VSS
-*        VDDP VDDN   supplies of the P and N halves' inverters (joined to VDD in the top;
-*                    apart so that each inverter's quiescent current can be read)
-*
-* Charge per half (plan sections 1-2): Cs = Cdac = 2 pF share the top plate T; T <- VSUM in
-* P1, T <- summing node X in P2. Cs bottom <- own input on P1D, <- other input on P2D, so
-* Cs takes Cs (INP - INN), free of input common mode. Cdac bottom: P half VREF on SELA, VSS
-* on SELB; N half VREF on SELB, VSS on SELA. Cint = 16 pF: a1 = 2 Cs / Cint = 0.25 on the
-* differential output. OUTP rises with INP - INN and falls when D = 1.
-* Bias sets: set A in service (gate plate on the gate, other plate on X) during P1 and
-* refreshed during P2 (other plate to VSUM on P2, gate plate to the bias level on P2D);
-* set B the other way round.
-*
-* Drawn: layout/sahdsm_int1.tcl (signoff/int1.toml: DRC, LVS, extraction). The input PMOS
-* devices sit on VDDI (VDDP, VDDN), each half's in its own n-well; the switch PMOS and the
-* replica on VDD in another: LVS keeps the three supplies apart. Figures on the extracted
-* int1 (Magic's capacitance extraction; `signoff sim signoff/sahdsm.toml BENCH --corner C`,
-* benches as written, trim code 8): int1_step settle_err_pct 0.0110 (tt), 0.0329
-* (ss_cold); int1_cm cm_err 19.6 mV, inverter current 41.2 / 41.7 uA a half, 163 uW (tt);
-* the CI run's figures at every corner are in the README. `signoff run signoff/int1.toml`
-* (int1 alone, sources for phases and bias, int2 as load): settle_err 0.0060 / 0.0127 /
-* 0.0042 % at tt / ss_cold / ff_hot. Magic counts metal 4 over metal 3 inside each MIM
-* unit as about 4 % more capacitance in parallel with every unit alike (design notes).
-*
-* Figures before the drawing: schematic with estimated wire loads (since removed), trim code 8, each run with
-* `signoff sim CONFIG BENCH --corner C` on the benches as written (real clock generator,
-* bias, DAC selects and int2 as load), with the NMOS Cb at 2 pF; after the NMOS Cb went to
-* 2.5 pF, int1_step and int1_cm were run again at tt only (settle_err 0.0020 %, cm_err
-* 22.7 mV with the target read as one sample, 21.6 mV once read as the mean over the cycle
-* before the step); the CI run's figures at every corner are in the README:
-*                                    tt        ss_cold   ff_hot    limit
-*   int1_step  settle_err_pct        0.0025    0.0116    0.00049   <= 0.1 (stretch 0.05)
-*   int1_step  overshoot_pct         3e-5      2e-5      8e-5      <= 5
-*   int1_gain  gain_db (+-0.3 V)     81.2      82.1      78.7      >= 38
-*   int1_gain  gain_db_650mv         78.6      80.6      78.4      (plan: >= 40)
-*   int1_cm    cm_err_mv             23.4      19.3      28.8      <= 100
-*   int1_cm    inverter current a half, uA     41.0/41.5 38.2/38.8 43.7/44.2 (40 nominal)
-*   int1_cm    int1 power from VDD, uW         162       143       183  (budget 200 at tt)
-* The kick at the start of a full-scale phase 2 takes the differential output from -0.23 V
-* to -1.22 V (tt), -1.10 V (ss_cold), -1.27 V (ff_hot) before it settles (review N2).
-* int1_noise (estimate from .noise, benches/int1_noise.sp, NMOS Cb 2.5 pF), tt / ss_cold /
-* ff_hot: flicker in band 7.92 / 6.96 / 8.64 uV, inverter thermal folded 5.44 / 4.02 /
-* 6.68 uV, all of int1 folded 11.3 / 9.5 / 12.9 uV at the input; gate-to-summing-node
-* ratio PMOS 0.81 / 0.83 / 0.80, NMOS 0.80 / 0.81 / 0.78. Rewritten in drawn units,
-* still with the estimated wire loads: int1_step settle_err 0.0020 % at tt (NMOS Cb as five
-* 0.5 pF units); int1_noise at ff_hot, NMOS Cb as 1 + 1 + 0.5 pF: gate-to-summing-node
-* ratio PMOS 0.796, NMOS 0.775 (schematic).
+* sahdsm_int1: first integrator, cascoded inverters with switched-capacitor bias
+* VDDP and VDDN feed the two halves' inverters only, so that each half's quiescent current
+* can be read; the top joins them to VDD.
 
 * ----------------------------------------------------------------- switches (own sizes)
 * Transmission gate, low-threshold, W 6/12: input, DAC VREF and gate-side bias switches
@@ -128,7 +67,7 @@ xci13 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 13 of 16
 xci14 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 14 of 16
 xci15 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 15 of 16
 xci16 X OUT sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cint unit 16 of 16
-* cascoded inverter, 40 uA at code 8 (set by VBP through the PMOS bias capacitors)
+* cascoded inverter, 60 uA at code 8 (set by VBP through the PMOS bias capacitors)
 xmp  SP GP VDDI VDDI sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=23.2 pd=183.3 ps=183.3 $ 80 um2 as one 16-finger device (one mismatch draw of its full area), alpha 0.84; gm/Id ~16: larger gm share, settling
 xmpc OUT VCP SP VDDI sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=74.3 ps=74.3 $ cascode, low Vdsat for +0.31 V swing at 1.7 V
 xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=38.3 ps=38.3 $ cascode, low Vdsat for -0.31 V swing
@@ -173,7 +112,7 @@ xhn INN INP VREF VSUM OUTN XN P1 P1B P1D P1DB P2 P2B P2D P2DB SELB SELBB SELA SE
 + VBP VNR VCN VCP VDD VSS VDDN sahdsm_int1_half
 * replicas of the inverters' input devices, cascoded so that the replica sees the same
 * drain voltage as the inverter device (current copy without channel-length error)
-xrp  RPM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/8 of xmp fingers: 5 uA -> 40 uA
+xrp  RPM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/8 of xmp fingers: 7.5 uA -> 60 uA
 xrpc VBP VCP RPM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/8 of xmpc
 xrn  RNM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=3 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of xmn fingers
 xrnc VBN VCN RNM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/8 of xmnc

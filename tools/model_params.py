@@ -58,7 +58,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import meas  # noqa: E402
 
 GAIN_CYCLES = 8
-INOM_UA = 40.0          # int1 inverter current a half, nominal (plan section 5; as benches/trim.py)
+INOM_UA = 60.0          # int1 inverter current a half, nominal (plan section 5; as benches/trim.py)
 TCLK = 195.3125e-9
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
@@ -230,7 +230,6 @@ def step_run(layout, code=8, at_27c=False, tag="step"):
     trim = "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4))
     body = deck_body("benches/int1_step.sp", subs=(
         (".param ncy = 5\n", ".param ncy = 3\n"),
-        (".param tstr = 2u\n", ".param tstr = 0.5u\n"),
         ("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n", trim),
         ("+ vbn1 vbp1 vcn1 vcp1 vdd 0 vdd vdd sahdsm_int1\n",
          "+ vbn1 vbp1 vcn1 vcp1 vdd 0 vddp1 vddn1 sahdsm_int1\nvmp1 vdd vddp1 0\nvmn1 vdd vddn1 0\n"),
