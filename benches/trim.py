@@ -6,11 +6,12 @@ section 6):
   1. one run at 1.8 V, 27 C, code 8 gives I8, the mean inverter current of the
      two halves;
   2. the code is predicted: code = 8 + round(40 (Inom / I8 - 1)), clipped to 0..15
-     (a step is 2.5 % of the nominal current);
-  3. that code is verified once at 1.8 V, 27 C;
-  4. the code is then held and the current measured at the corner's supply and
-     temperature (iq_err_pct), and so is code 8 (untrimmed_err_pct).
-At the typical corner (1.8 V, 27 C) runs 3 and 4 are the same runs as 3 and 1.
+     (a step is 2.5 % of the nominal current), and held as predicted, with no run
+     to verify it;
+  3. the current is measured at the held code at the corner's supply and temperature
+     (iq_err_pct), and so is code 8 (untrimmed_err_pct).
+At 1.8 V and 27 C (tt and its mismatch samples) the run at code 8 is run 1 itself, and
+the run at the held code is the corner's own (none when the code is 8).
 
 Each figure is the worse of the two halves' distance from Inom, in % of Inom.
 Currents are the currents into int1's VDDP and VDDN (each feeds only its half's
@@ -116,9 +117,10 @@ def main():
     try:
         i8 = run(8, 1.8, 27, "code8_27c", tt_state, SETTLE_NEAR)
         code = meas.trim_code(sum(i8) / 2, INOM_UA)
-        i_ver = run(code, 1.8, 27, "trimmed_27c", tt_state, SETTLE_NEAR) if code != 8 else i8
         if typical:
-            i_corner, i_untrim = i_ver, i8
+            i_untrim = i8
+            i_corner = run(code, 1.8, 27, "trimmed_27c", tt_state, SETTLE_NEAR) \
+                if code != 8 else i8
         else:
             i_corner = run(code, vdd, temp, "trimmed_corner", corner_state, corner_settle)
             i_untrim = run(8, vdd, temp, "code8_corner", corner_state, corner_settle)
@@ -127,7 +129,6 @@ def main():
         return 2
     meas.emit("code", code)
     meas.emit("i8_ua", sum(i8) / 2)
-    meas.emit("iq_27c_err_pct", meas.worst_err_pct(i_ver, INOM_UA))
     meas.emit("iq_ua", meas.worst(i_corner, INOM_UA))
     meas.emit("iq_err_pct", meas.worst_err_pct(i_corner, INOM_UA))
     meas.emit("untrimmed_err_pct", meas.worst_err_pct(i_untrim, INOM_UA))
