@@ -145,18 +145,23 @@ model-plots: model-records
 	    --png $(MODEL_RECORDS)/$$n.spectrum.png; \
 	done
 
-# The whole modulator's power split by block at tt (benches/power_blocks.sp, in
-# benches/review.toml; int1 on its schematic there). The stored state names int1's inner
-# nets as its extracted layout does (xint1.xhp_gp); the run takes them in the schematic's
-# form (xint1.xhp.gp), written to build/dev/power_blocks_ic.inc first. Log and figures
-# in build/signoff/review.sim.power_blocks/ (about 5 minutes of one core).
-.PHONY: power-blocks
-power-blocks:
-	@mkdir -p build/dev
-	sed -E 's/^(\.ic v\(xdut\.xcore\.xint1\.xh[pn])_/\1./' benches/whole_ic.inc > build/dev/power_blocks_ic.inc
-	@n=$$(grep -c '^\.ic v(xdut\.xcore\.xint1\.xh[pn]\.' build/dev/power_blocks_ic.inc); \
-	  test "$$n" -gt 0 || { echo "power-blocks: no int1 inner net renamed in the stored state"; exit 1; }
-	signoff sim benches/review.toml power_blocks --corner tt
+# Review runs of the whole modulator at tt outside CI (benches/review_extracted.toml), each
+# in its own folder under build/review/:
+#   make power-blocks  power by block with int1 extracted, and the same run with int1 on
+#                   its schematic (--schematic): the circuit, stored state and window of
+#                   `whole` with an ammeter in each block's supply and reference pin
+#                   (benches/power_blocks.py), about 10 minutes of one core each
+#   make dc-gain    gain error and offset from `whole` at -0.5, 0 and +0.5 FS, int1
+#                   extracted, with the model's beside (benches/dc_gain.py), about
+#                   35 minutes of one core
+.PHONY: power-blocks dc-gain
+REVIEW_OUT := build/review
+power-blocks: extracted
+	signoff sim benches/review_extracted.toml power_blocks --corner tt --out $(REVIEW_OUT)/power_blocks
+	signoff sim benches/review_extracted.toml power_blocks --corner tt --schematic --out $(REVIEW_OUT)/power_blocks_schematic
+
+dc-gain: extracted
+	signoff sim benches/review_extracted.toml dc_gain --corner tt --out $(REVIEW_OUT)/dc_gain
 
 # The datasheet, docs/datasheet.md, generated from the last sign-off run (build/signoff/
 # sahdsm and build/signoff/int1) and the hand-written docs/datasheet.in.md by
@@ -168,11 +173,13 @@ power-blocks:
 #                   captions: the model at the corner of the least sndr with that corner's
 #                   parameter file, int1_step's records (needs matplotlib)
 #   make datasheet RUN=...  docs/datasheet.md; takes the error budget and the
-#                   power-blocks run where they exist, else prints "not in this run"
+#                   power-blocks and dc-gain runs where they exist, else prints "not in
+#                   this run"
 .PHONY: error-budget datasheet-plots datasheet
 DS_OUT       := build/signoff
 BUDGET       := build/error_budget/budget.md
-POWER_DIR    := build/signoff/review.sim.power_blocks
+POWER_DIR    := $(REVIEW_OUT)/power_blocks
+DC_DIR       := $(REVIEW_OUT)/dc_gain
 RESIDUALS    ?= 1.25
 PENDING      ?= signoff/pending
 TT_PARAMS    := $(firstword $(wildcard $(DS_OUT)/sahdsm/spec/model/tt/*.params $(DS_OUT)/sahdsm/spec/model/tt/*/*.params))
@@ -189,4 +196,6 @@ datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: give RUN="CI run of <commit>, <date>"'; exit 1; }
 	$(PYTHON) tools/datasheet.py md --run "$(RUN)" --out-dir $(DS_OUT) --pending $(PENDING) \
 	  $(if $(wildcard $(BUDGET)),--budget $(BUDGET)) \
-	  $(if $(wildcard $(POWER_DIR)/spec/power_blocks/tt/post.log),--power-blocks $(POWER_DIR))
+	  $(if $(wildcard $(POWER_DIR)/spec/power_blocks/tt/command.log),--power-blocks $(POWER_DIR)) \
+	  $(if $(wildcard $(POWER_DIR)_schematic/spec/power_blocks/tt/command.log),--power-blocks-schematic $(POWER_DIR)_schematic) \
+	  $(if $(wildcard $(DC_DIR)/spec/dc_gain/tt/command.log),--dc-gain $(DC_DIR))

@@ -5,6 +5,7 @@ or missing input fails."""
 
 import json
 import os
+import re
 import sys
 
 import pytest
@@ -14,6 +15,9 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import datasheet as ds  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
+# every mark of the datasheet's template and nothing else, so that these tests do not
+# hang on its prose
+TEMPLATE = os.path.join(ROOT, "tests", "cases", "datasheet_marks.in.md")
 
 
 def make_run(tmp, values, extracted=("int1_step", "whole"), report=True):
@@ -46,7 +50,9 @@ def args(out, tmp, **kw):
     a.run = "test run of abc, 2026-01-01"
     a.budget = kw.get("budget")
     a.power_blocks = kw.get("power_blocks")
-    a.template = os.path.join(ROOT, "docs", "datasheet.in.md")
+    a.power_blocks_schematic = kw.get("power_blocks_schematic")
+    a.dc_gain = kw.get("dc_gain")
+    a.template = TEMPLATE
     a.output = str(tmp / "ds.md")
     a.pending = os.path.join(ROOT, "signoff", "pending")
     return a
@@ -133,24 +139,107 @@ def test_garbled_or_missing_inputs_fail(tmp_path):
     assert ds.main(["md", "--run", " "]) == 2
 
 
-def test_power_by_block_needs_every_block(tmp_path):
-    out = make_run(tmp_path, ["power,tt,361,uW,schematic\n"])
-    run = tmp_path / "pb" / "spec" / "power_blocks" / "tt"
+def review_run(folder, bench, figs, extracted=True, caps=""):
+    run = folder / "spec" / bench / "tt"
     run.mkdir(parents=True)
-    (run / "cells.spice").write_text("* The cells of bench power_blocks\n* sahdsm_bias\n")
-    figs = {n: 10.0 for n, _ in ds.POWER_NAMES}
-    figs["int1_inverters_uw"] = 150.0
+    head = "* The cells of bench x\n"
+    head += "* sahdsm_int1, extracted by the project\n" if extracted else "* sahdsm_int1\n"
+    (run / "cells.spice").write_text(
+        head + ".subckt sahdsm_int1 P1 P1B SELA VSS\n" + caps + ".ends\n")
+    (run / "command.log").write_text("# int1\n" + "".join(f"{k} = {v}\n" for k, v in figs.items()))
+    return str(folder)
+
+
+def power_figs(scale=1.0, int1=150.0):
+    figs = {f"{n}_uw": 10.0 * scale for n in ds.POWER_NAMES}
+    figs["xint1_vddp_uw"] = int1
     figs["sum_uw"] = sum(figs.values())
     figs["power_uw"] = figs["sum_uw"]
-    (run / "post.log").write_text("".join(f"{k} = {v}\n" for k, v in figs.items()))
-    ds.make_md(args(out, tmp_path, power_blocks=str(tmp_path / "pb")))
+    return figs
+
+
+def test_power_by_block_needs_every_block(tmp_path):
+    out = make_run(tmp_path, ["power,tt,361,uW,schematic\n"])
+    pb = review_run(tmp_path / "pb", "power_blocks", power_figs(), caps="C1 P1 VSS 100f\n")
+    ds.make_md(args(out, tmp_path, power_blocks=pb))
     text = (tmp_path / "ds.md").read_text()
-    assert "| int1 inverters (VDDP, VDDN) | 150 | 62.5 % |" in text
-    assert "| sum of the blocks | 240 | |" in text
-    assert "every block on its schematic" in text and "361 µW" in text
-    (run / "post.log").write_text("clkgen_uw = 10\n")
-    with pytest.raises(ds.DatasheetError, match="printed no"):
-        ds.make_md(args(out, tmp_path, power_blocks=str(tmp_path / "pb")))
+    assert "| int1 P-half inverter (VDDP) | 150 | 60.0 % |" in text
+    assert "| sum of the blocks | 250 | |" in text
+    assert "int1 extracted, every other block" in text and "361 µW" in text
+    # budgets: int1 is its three supply pins, the reference charge both DACs
+    assert "| int1 | 170 | ≤ 200 |" in text
+    assert "| reference charge | 20 | ≤ 40 |" in text
+    # a missing meter, or meters that do not add up to the run's sum, fail
+    figs = power_figs()
+    del figs["xcomp_vdd_uw"]
+    pb2 = review_run(tmp_path / "pb2", "power_blocks", figs)
+    with pytest.raises(ds.DatasheetError, match="printed no xcomp_vdd"):
+        ds.make_md(args(out, tmp_path, power_blocks=pb2))
+    figs = power_figs()
+    figs["sum_uw"] += 5
+    pb3 = review_run(tmp_path / "pb3", "power_blocks", figs)
+    with pytest.raises(ds.DatasheetError, match="add up"):
+        ds.make_md(args(out, tmp_path, power_blocks=pb3))
+
+
+def test_power_extracted_against_schematic(tmp_path):
+    out = make_run(tmp_path, ["power,tt,361,uW,schematic\n"])
+    ext = power_figs()
+    ext["xclk_vdd_uw"] = 38.0
+    ext["xint2_vdd_uw"] = 7.0
+    ext["sum_uw"] = sum(v for k, v in ext.items() if k not in ("sum_uw", "power_uw"))
+    ext["power_uw"] = ext["sum_uw"]
+    pb = review_run(tmp_path / "x", "power_blocks", ext, caps="C1 P1 VSS 100f\n")
+    sch = review_run(tmp_path / "s", "power_blocks", power_figs(), extracted=False)
+    ds.make_md(args(out, tmp_path, power_blocks=pb, power_blocks_schematic=sch))
+    text = (tmp_path / "ds.md").read_text()
+    assert "| clock generator (VDD) | 38 | 13.8 % | 10 | +28.00 |" in text
+    assert "| int2 (VDD) | 7 | 2.5 % | 10 | -3.00 |" in text
+    assert "adds 25.0 µW" in text
+    # largest term first, whichever its sign
+    assert "clock generator (VDD) +28.0; int2 (VDD) -3.0." in text
+    # 100 fF on P1 from VDD once a cycle: 1.66 µW
+    assert "phase lines (100 fF summed over the eight lines) takes 1.659 µW" in text
+    # the two runs swapped: each is checked for its netlist
+    with pytest.raises(ds.DatasheetError, match="not extracted"):
+        ds.make_md(args(out, tmp_path, power_blocks=sch, power_blocks_schematic=pb))
+
+
+DC_FIGS = {"density_m050": 0.255, "density_000": 0.5, "density_p050": 0.755,
+           "corrected_m050_fs": -0.5025, "corrected_000_fs": 0.001,
+           "corrected_p050_fs": 0.5045, "model_m050_fs": -0.5, "model_000_fs": 0.0,
+           "model_p050_fs": 0.5, "gain_err_pct": 0.7, "offset_pct": 0.1,
+           "residual_pct": 0.01, "model_gain_err_pct": 0.0, "model_offset_pct": 0.0,
+           "model_residual_pct": 0.0}
+
+
+def test_dc_gain_section(tmp_path):
+    out = make_run(tmp_path, [])
+    dc = review_run(tmp_path / "dc", "dc_gain", DC_FIGS)
+    ds.make_md(args(out, tmp_path, dc_gain=dc))
+    text = (tmp_path / "ds.md").read_text()
+    assert "| -0.5 | 0.255 | -0.50250 | -0.50000 |" in text
+    assert "| +0.5 | 0.755 | +0.50450 | +0.50000 |" in text
+    assert "| gain error, % (slope less 1) | +0.700 | +0.000 |" in text
+    assert "| offset, % of full scale | +0.100 | +0.000 |" in text
+    figs = dict(DC_FIGS)
+    del figs["model_offset_pct"]
+    bad = review_run(tmp_path / "bad", "dc_gain", figs)
+    with pytest.raises(ds.DatasheetError, match="printed no model_offset_pct"):
+        ds.make_md(args(out, tmp_path, dc_gain=bad))
+    sch = review_run(tmp_path / "sch", "dc_gain", DC_FIGS, extracted=False)
+    with pytest.raises(ds.DatasheetError, match="not extracted"):
+        ds.make_md(args(out, tmp_path, dc_gain=sch))
+    ds.make_md(args(out, tmp_path))
+    assert "Gain error and offset: not in this run" in (tmp_path / "ds.md").read_text()
+
+
+def test_the_template_holds_every_mark_once():
+    with open(os.path.join(ROOT, "docs", "datasheet.in.md")) as f:
+        text = f.read()
+    with open(TEMPLATE) as f:
+        marks = set(re.findall(r"@@[A-Z]+@@", f.read()))
+    assert {m: text.count(m) for m in marks} == {m: 1 for m in marks}
 
 
 def test_pending_reasons(tmp_path):

@@ -19,7 +19,9 @@
   signoff/sahdsm.limits.toml, signoff/int1.toml          the rows (limits, units, stretch)
   signoff/pending (or --pending FILE)                    why a row is open
   --budget FILE      the table that tools/error_budget.py wrote (--out)
-  --power-blocks DIR the `power_blocks` bench's run folder (signoff sim's out folder)
+  --power-blocks DIR the `power_blocks` run with int1 extracted (signoff sim's out folder),
+      --power-blocks-schematic DIR the same bench with int1 on its schematic
+  --dc-gain DIR      the `dc_gain` run (signoff sim's out folder)
   docs/plots/datasheet_plots.txt                         the plots' captions (`plots`)
 A figure that is not in the run is printed as "not in this run"; none is made up. A
 file that is given but cannot be read, or holds a line that cannot be parsed, stops the
@@ -337,47 +339,169 @@ def budget_section(path):
                       "noise terms estimates from .noise:", ""] + table)
 
 
-POWER_NAMES = [("clkgen_uw", "clock generator (VDD)"), ("bias_vdd_uw", "bias (VDD)"),
-               ("bias_vref_uw", "bias: reference resistor (VREF)"),
-               ("int1_vdd_uw", "int1 switches, common-mode feedback, bias copies (VDD)"),
-               ("int1_inverters_uw", "int1 inverters (VDDP, VDDN)"),
-               ("int1_vref_uw", "int1 DAC charge (VREF)"), ("int2_vdd_uw", "int2 (VDD)"),
-               ("int2_vref_uw", "int2 DAC charge (VREF)"), ("comp_uw", "comparator (VDD)"),
-               ("dacsel_uw", "DAC selects and BS driver (VDD)")]
+# each meter of the power_blocks bench (tools/power_split.py: instance and pin)
+POWER_NAMES = {
+    "xclk_vdd": "clock generator (VDD)",
+    "xbias_vdd": "bias (VDD)",
+    "xbias_vref": "bias: reference resistor (VREF)",
+    "xint1_vdd": "int1 switches, common-mode feedback, replicas (VDD)",
+    "xint1_vddp": "int1 P-half inverter (VDDP)",
+    "xint1_vddn": "int1 N-half inverter (VDDN)",
+    "xint1_vref": "int1 DAC charge (VREF)",
+    "xint2_vdd": "int2 (VDD)",
+    "xint2_vref": "int2 DAC charge (VREF)",
+    "xcomp_vdd": "comparator (VDD)",
+    "xdsel_vdd": "DAC selects and BS driver (VDD)",
+}
+# the plan's budgets by block at 1.8 V and 27 C (architecture, section 5), µW
+POWER_BUDGETS = [
+    ("int1", ("xint1_vdd", "xint1_vddp", "xint1_vddn"), 200),
+    ("int2", ("xint2_vdd",), 60),
+    ("bias, VSUM divider", ("xbias_vdd", "xbias_vref"), 150),
+    ("clock generator, DAC selects, switch drive", ("xclk_vdd", "xdsel_vdd"), 150),
+    ("comparator", ("xcomp_vdd",), 20),
+    ("reference charge", ("xint1_vref", "xint2_vref"), 40),
+]
+POWER_INPUT_FS = 0.25            # the input of `whole`, which power_blocks runs
 
 
-def power_section(folder, values):
-    whole = [(w, v) for w, v, _, _ in (values.get("sahdsm") or {}).get("power", []) if w == "tt"]
-    whole_text = (f"{fmt(whole[0][1])} µW" if whole else NOT_IN_RUN)
-    if not folder:
-        return f"Power by block: {NOT_IN_RUN}. whole.power_uw at tt: {whole_text}."
-    run = os.path.join(folder, "spec", "power_blocks", "tt")
-    logs = bench_logs(run)
-    if not logs:
-        raise DatasheetError(f"{run}: no log of the power_blocks run")
-    fig = read_figures(logs)
-    missing = [n for n, _ in POWER_NAMES if n not in fig] + \
-        [n for n in ("sum_uw", "power_uw") if n not in fig]
-    if missing:
-        raise DatasheetError(f"{run}: the power_blocks run printed no {', '.join(missing)}")
+def review_run(folder, bench, want_extracted):
+    """The figures of a review run at tt (signoff sim's --out folder) and its netlist.
+    Fails when the run is missing, printed nothing, or simulated the other netlist."""
+    run = os.path.join(folder, "spec", bench, "tt")
+    log = os.path.join(run, "command.log")
     cells = os.path.join(run, "cells.spice")
+    if not os.path.exists(log):
+        raise DatasheetError(f"{run}: no command.log of the {bench} run")
     if not os.path.exists(cells):
         raise DatasheetError(f"{run}: no cells.spice: what the run simulated is unknown")
     with open(cells) as f:
         extracted = "sahdsm_int1, extracted" in f.read(4000)
-    src = "int1 extracted" if extracted else "every block on its schematic, int1 too"
-    lines = [f"At tt, DC input +0.25 FS, from one run of `make power-blocks` (bench power_blocks of "
-             f"benches/review.toml; {src}): the circuit of `whole` with an ammeter in each block's "
-             "VDD and VREF pin, mean power over 48 cycles after 5 from the stored state "
-             "(trapezoid on the simulator's points).", "",
-             "| block | µW | share |", "|---|---|---|"]
-    total = fig["sum_uw"]
-    for n, what in POWER_NAMES:
-        lines.append(f"| {what} | {fmt(fig[n])} | {100 * fig[n] / total:.1f} % |")
-    lines.append(f"| sum of the blocks | {fmt(total)} | |")
-    lines.append(f"| VDD and VREF sources, as whole.power_uw takes it | {fmt(fig['power_uw'])} | |")
-    lines += ["", f"Beside it, the `whole` bench's power_uw at tt in the sign-off run: {whole_text} "
-              "(int1 extracted, 200 cycles after 20); the specification's limit is 800 µW."]
+    if extracted != want_extracted:
+        raise DatasheetError(f"{run}: int1 is {'extracted' if extracted else 'its schematic'} "
+                             f"there, not {'extracted' if want_extracted else 'its schematic'}")
+    return read_figures([log]), cells
+
+
+def power_figures(folder, want_extracted):
+    fig, cells = review_run(folder, "power_blocks", want_extracted)
+    blocks = {k[:-3]: v for k, v in fig.items() if k.endswith("_uw")
+              and k not in ("sum_uw", "power_uw")}
+    missing = [n for n in ("sum_uw", "power_uw") if n not in fig] + \
+        [n for n in POWER_NAMES if n not in blocks]
+    if missing:
+        raise DatasheetError(f"{folder}: the power_blocks run printed no {', '.join(missing)}")
+    if abs(sum(blocks.values()) - fig["sum_uw"]) > 1e-4 * fig["sum_uw"] + 0.01:
+        raise DatasheetError(f"{folder}: the blocks add up to {sum(blocks.values()):.6g} µW, "
+                             f"the run's sum_uw is {fig['sum_uw']:.6g}")
+    return blocks, fig["sum_uw"], fig["power_uw"], cells
+
+
+def power_section(folder, values, schematic=None, run_name=""):
+    whole = [(w, v) for w, v, _, _ in (values.get("sahdsm") or {}).get("power", []) if w == "tt"]
+    whole_text = (f"{fmt(whole[0][1])} µW" if whole else NOT_IN_RUN)
+    if not folder:
+        return f"Power by block: {NOT_IN_RUN}. whole.power_uw at tt: {whole_text}."
+    blocks, total, sources, cells = power_figures(folder, True)
+    base = power_figures(schematic, False)[0] if schematic else None
+    lines = ["At tt, DC input +0.25 FS: the circuit, stored state and window of `whole` "
+             "(200 cycles after 20) with a 0 V ammeter in each block's VDD, VDDP, VDDN and "
+             "VREF pin, each block's mean power a trapezoid on the simulator's points "
+             "(`make power-blocks`, bench power_blocks of benches/review_extracted.toml; "
+             "int1 extracted, every other block on its schematic"
+             + ("; beside it the same run with int1 on its schematic" if base else "") + ").",
+             ""]
+    head = "| block | µW, int1 extracted | share |"
+    rule = "|---|---|---|"
+    if base:
+        head += " µW, int1 schematic | extracted less schematic |"
+        rule += "---|---|"
+    lines += [head, rule]
+    for name in sorted(blocks, key=lambda n: list(POWER_NAMES).index(n)
+                       if n in POWER_NAMES else len(POWER_NAMES)):
+        row = f"| {POWER_NAMES.get(name, name)} | {fmt(blocks[name])} | " \
+              f"{100 * blocks[name] / total:.1f} % |"
+        if base:
+            b = base.get(name)
+            row += f" {fmt(b)} | {blocks[name] - b:+.2f} |" if b is not None \
+                else f" {NOT_IN_RUN} | |"
+        lines.append(row)
+    tail = f"| sum of the blocks | {fmt(total)} | |"
+    if base:
+        tail += f" {fmt(sum(base.values()))} | {total - sum(base.values()):+.2f} |"
+    lines += [tail, f"| VDD and VREF sources, as whole.power_uw takes them | {fmt(sources)} | |"
+              + (" | |" if base else "")]
+    lines += ["", f"The `whole` bench's power_uw at tt in the {run_name or 'sign-off run'}: "
+              f"{whole_text} (int1 extracted, the same window without the ammeters); the "
+              "specification's limit is 800 µW."]
+
+    # budgets
+    lines += ["", "Against the plan's budgets by block (architecture, section 5), int1 "
+              "extracted:", "", "| block | µW | budget µW |", "|---|---|---|"]
+    for what, names, budget in POWER_BUDGETS:
+        lines.append(f"| {what} | {fmt(sum(blocks.get(n, 0.0) for n in names))} | ≤ {budget} |")
+
+    if base:
+        terms = sorted(((blocks[n] - base[n], n) for n in blocks if n in base),
+                       key=lambda t: -abs(t[0]))
+        named = [f"{POWER_NAMES.get(n, n)} {d:+.1f}" for d, n in terms if abs(d) >= 0.1]
+        try:
+            import wire_power
+            with open(cells) as f:
+                caps = wire_power.capacitors(wire_power.body(f.read(), "sahdsm_int1"))
+            wp, wc = wire_power.switching_power(caps, 1.8, (1 + POWER_INPUT_FS) / 2)
+        except (OSError, wire_power.WireError) as exc:
+            raise DatasheetError(f"wiring power of {cells}: {exc}") from exc
+        lines += ["", f"The extracted int1 adds {total - sum(base.values()):.1f} µW to the "
+                  "schematic's sum. By block (µW, terms of 0.1 µW and more): "
+                  + "; ".join(named) + ".",
+                  "", "By arithmetic on the extracted int1 of the same run "
+                  "(`tools/wire_power.py`, each capacitor charged from VDD by its line's "
+                  "own swing and its neighbour's at the same edge, every other net still, "
+                  f"{100 * (1 + POWER_INPUT_FS) / 2:.1f} % ones), the wiring capacitance "
+                  f"of int1's phase lines ({wc.get('clkgen', 0.0) * 1e15:.0f} fF summed "
+                  f"over the eight lines) takes {fmt(wp.get('clkgen', 0.0) * 1e6)} µW from "
+                  "the clock generator, and that of its four DAC select lines "
+                  f"({wc.get('dacsel', 0.0) * 1e15:.0f} fF) takes "
+                  f"{fmt(wp.get('dacsel', 0.0) * 1e6)} µW from the DAC selects. The "
+                  "schematic int1 "
+                  "has no capacitor on those lines."]
+    return "\n".join(lines)
+
+
+DC_INPUTS = (("m050", -0.5), ("000", 0.0), ("p050", 0.5))
+
+
+def dc_section(folder):
+    if not folder:
+        return (f"Gain error and offset: {NOT_IN_RUN} (`make dc-gain` runs them; "
+                "`make datasheet` takes them in).")
+    fig, _ = review_run(folder, "dc_gain", True)
+    names = [f"{k}_{t}" for k in ("density", "corrected", "model") for t, _ in DC_INPUTS]
+    names = [n if n.startswith("density") else n + "_fs" for n in names]
+    names += [f"{p}{n}" for p in ("", "model_") for n in ("gain_err_pct", "offset_pct",
+                                                          "residual_pct")]
+    missing = [n for n in names if n not in fig]
+    if missing:
+        raise DatasheetError(f"{folder}: the dc_gain run printed no {', '.join(missing)}")
+    lines = ["At tt, `whole` at DC inputs of -0.5, 0 and +0.5 FS (`make dc-gain`, bench "
+             "dc_gain of benches/review_extracted.toml; transistors, int1 extracted): the "
+             "state-corrected density mean(v) + (u1 at the window's end less u1 at its "
+             "start) / (a1 N) over the same 200 cycles after 20, the input that the loop "
+             "integrated, in FS. Beside it the model with its parameters from the same "
+             "corner's runs, its mean feedback 2 d - 1 over 262 144 cycles.", "",
+             "| input, FS | density of ones, transistors | state-corrected, transistors, FS "
+             "| model, FS |", "|---|---|---|---|"]
+    for tag, x in DC_INPUTS:
+        level = f"{x:+.1f}" if x else "0"
+        lines.append(f"| {level} | {fmt(fig['density_' + tag])} | "
+                     f"{fig['corrected_' + tag + '_fs']:+.5f} | {fig['model_' + tag + '_fs']:+.5f} |")
+    lines += ["", "The line through the three points:", "",
+              "| figure | transistors | model |", "|---|---|---|"]
+    for n, what in (("gain_err_pct", "gain error, % (slope less 1)"),
+                    ("offset_pct", "offset, % of full scale"),
+                    ("residual_pct", "largest distance from the line, % of full scale")):
+        lines.append(f"| {what} | {fig[n]:+.3f} | {fig['model_' + n]:+.3f} |")
     return "\n".join(lines)
 
 
@@ -473,7 +597,8 @@ def make_md(a):
         "ROWS": rows_section(rows, values, reports, pending, out_dir) + "\n\n" +
         model_params_section(out_dir),
         "BUDGET": budget_section(a.budget),
-        "POWER": power_section(a.power_blocks, values),
+        "POWER": power_section(a.power_blocks, values, a.power_blocks_schematic, a.run),
+        "DCGAIN": dc_section(a.dc_gain),
         "DECIMATOR": decimator_section(values, out_dir),
         "PLOTS": plots_section(read_captions(os.path.join(ROOT, CAPTIONS))),
         "PENDING": pending_section(pending),
@@ -618,6 +743,8 @@ def main(argv=None):
     ap.add_argument("--out-dir", default=os.path.join("build", "signoff"))
     ap.add_argument("--budget", default=None)
     ap.add_argument("--power-blocks", dest="power_blocks", default=None)
+    ap.add_argument("--power-blocks-schematic", dest="power_blocks_schematic", default=None)
+    ap.add_argument("--dc-gain", dest="dc_gain", default=None)
     ap.add_argument("--template", default=os.path.join(ROOT, "docs", "datasheet.in.md"))
     ap.add_argument("--output", default=os.path.join(ROOT, "docs", "datasheet.md"))
     ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"),
