@@ -7,7 +7,8 @@
 #                   SIGNOFF PASS is signed off)
 #   make times      each bench's wall time per corner from the last signoff run of
 #                   every configuration in signoff/, its planted faults included,
-#                   and the total in bench core-minutes
+#                   the total in bench core-minutes, and the machine's load during
+#                   those runs (build/load/signoff.txt, sampled by `make signoff`)
 #   make plots      the README's plots (docs/plots/*.png) from the last signoff run
 #   make review     the review's project benches kept outside CI (switch
 #                   on-resistance, bias reference against supply, clock generator,
@@ -45,16 +46,24 @@ whole: extracted
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The machine's load beside the runs: /proc/loadavg every 15 s into LOAD_RECORD while the
+# configurations run, read by `make times`. The sampler is ended by its own id.
+LOAD_RECORD := build/load/signoff.txt
 signoff: extracted
-	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c; \
-	done
+	@mkdir -p $(dir $(LOAD_RECORD))
+	@echo "# cores $$(nproc)" > $(LOAD_RECORD); \
+	  sample() { echo "$$(date +%s) $$(cat /proc/loadavg)" >> $(LOAD_RECORD); }; \
+	  sample; ( while sleep 15; do sample; done ) & sampler=$$!; \
+	  trap 'kill $$sampler; sample' EXIT; \
+	  set -e; for c in $(CONFIGS); do \
+	    echo "== signoff run $$c"; \
+	    signoff run $$c; \
+	  done
 
 test: unit signoff
 
 times:
-	$(PYTHON) tools/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
+	$(PYTHON) tools/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) --load $(LOAD_RECORD)
 
 plots:
 	$(PYTHON) tools/plots.py build/signoff/sahdsm

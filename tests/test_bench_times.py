@@ -1,5 +1,6 @@
 """Tests of tools/bench_times.py: known times from files with set modification
-times, samples summed, and a missing or empty folder failing."""
+times, samples summed, the machine's load over the runs, and a missing or empty
+folder or a missing, garbled or short load record failing."""
 
 import os
 import sys
@@ -60,10 +61,21 @@ def test_samples_are_summed(tmp_path):
     assert t[("trim", "tt")] == (pytest.approx(90.0), 2)
 
 
+def write_load(path, times, loads, cores=8, running=None):
+    """A load record as `make signoff` writes it."""
+    with open(path, "w") as f:
+        f.write(f"# cores {cores}\n")
+        for k, (t, l) in enumerate(zip(times, loads)):
+            r = running[k] if running else 3
+            f.write(f"{t:.0f} {l:.2f} {l:.2f} {l:.2f} {r}/240 {1000 + k}\n")
+    return str(path)
+
+
 def test_missing_or_empty_fails(tmp_path, capsys):
-    assert bench_times.main(["x", str(tmp_path / "nothing")]) == 2
+    load = write_load(tmp_path / "load.txt", [0, 15], [1.0, 1.0])
+    assert bench_times.main(["x", str(tmp_path / "nothing"), "--load", load]) == 2
     (tmp_path / "out" / "spec").mkdir(parents=True)
-    assert bench_times.main(["x", str(tmp_path / "out")]) == 2
+    assert bench_times.main(["x", str(tmp_path / "out"), "--load", load]) == 2
     assert "no bench run" in capsys.readouterr().err
 
 
@@ -125,21 +137,24 @@ def test_total_over_two_configurations(tmp_path, capsys):
     make_run(a / "spec" / "whole" / "tt", 0.0, 600.0)          # 10 min
     make_run(b / "spec" / "int1_row" / "tt", 0.0, 120.0)       # 2 min
     make_run(b / "faults" / "f" / "run" / "spec" / "int1_row" / "tt", 0.0, 180.0)  # 3 min
-    assert bench_times.main(["x", str(a), str(b)]) == 0
+    load = write_load(tmp_path / "load.txt", range(0, 601, 15), [4.0] * 41)
+    assert bench_times.main(["x", str(a), str(b), "--load", load]) == 0
     out = capsys.readouterr().out.splitlines()
     subtotals = [float(l.split()[-1]) for l in out if l.startswith("subtotal")]
     assert subtotals == [pytest.approx(10.0), pytest.approx(5.0)]
-    assert out[-1].startswith("all configurations")
-    assert float(out[-1].split()[-1]) == pytest.approx(15.0)
+    assert out[-2].startswith("all configurations")
+    assert float(out[-2].split()[-1]) == pytest.approx(15.0)
+    assert out[-1].startswith("machine load over the runs' 10.0 minutes: 1-minute load mean 4.00")
     # either order gives the same total
-    assert bench_times.main(["x", str(b), str(a)]) == 0
-    assert float(capsys.readouterr().out.splitlines()[-1].split()[-1]) == pytest.approx(15.0)
+    assert bench_times.main(["x", str(b), str(a), "--load", load]) == 0
+    assert float(capsys.readouterr().out.splitlines()[-2].split()[-1]) == pytest.approx(15.0)
 
 
 def test_one_missing_configuration_fails(tmp_path, capsys):
     a = tmp_path / "a"
     make_run(a / "spec" / "whole" / "tt", 0.0, 600.0)
-    assert bench_times.main(["x", str(a), str(tmp_path / "int1")]) == 2
+    load = write_load(tmp_path / "load.txt", range(0, 601, 15), [4.0] * 41)
+    assert bench_times.main(["x", str(a), str(tmp_path / "int1"), "--load", load]) == 2
     assert "no spec folder" in capsys.readouterr().err
 
 
@@ -151,3 +166,65 @@ def test_corner_samples_are_summed(tmp_path):
     t = bench_times.collect(str(out))
     assert t[("trim", "tt")] == (pytest.approx(40.0), 1)
     assert t[("trim", "tt samples")] == (pytest.approx(90.0), 2)
+
+
+# ---------------------------------------------------------------- load
+
+def test_load_known_mean_and_peak_in_both_orders():
+    # runs from 100 to 400 s; samples outside that span do not count
+    spans = [(100.0, 250.0), (200.0, 400.0)]
+    times = [90, 100, 200, 300, 400, 410]
+    for loads in ([50.0, 2.0, 4.0, 6.0, 8.0, 50.0], [50.0, 8.0, 6.0, 4.0, 2.0, 50.0]):
+        got = bench_times.load_during(8, list(zip(times, loads, [3, 1, 2, 3, 6, 9])), spans)
+        assert got["mean"] == pytest.approx(5.0)
+        assert got["peak"] == pytest.approx(8.0)
+        assert got["samples"] == 4
+        assert got["running"] == pytest.approx(3.0)
+        assert got["minutes"] == pytest.approx(5.0)
+    line = bench_times.load_line(got)
+    assert "mean 5.00, peak 8.00 on 8 cores (mean 0.62 a core" in line
+
+
+def test_load_record_must_span_the_runs():
+    samples = [(t, 1.0, 1) for t in range(0, 301, 15)]
+    assert bench_times.load_during(2, samples, [(20.0, 290.0)])["samples"] > 0
+    # starts too late, ends too early: more than two intervals off
+    with pytest.raises(ValueError, match="does not span"):
+        bench_times.load_during(2, samples, [(-40.0, 290.0)])
+    with pytest.raises(ValueError, match="does not span"):
+        bench_times.load_during(2, samples, [(20.0, 340.0)])
+    with pytest.raises(ValueError, match="no run"):
+        bench_times.load_during(2, samples, [])
+
+
+def test_load_record_missing_or_garbled_fails(tmp_path, capsys):
+    out = tmp_path / "out"
+    make_run(out / "spec" / "whole" / "tt", 0.0, 600.0)
+    assert bench_times.main(["x", str(out), "--load", str(tmp_path / "none.txt")]) == 2
+    assert "cannot read the load record" in capsys.readouterr().err
+    assert bench_times.main(["x", str(out)]) == 2
+    p = tmp_path / "load.txt"
+    good = write_load(p, range(0, 601, 15), [3.0] * 41)
+    text = open(good).read()
+    for bad, why in ((text.replace("# cores 8\n", ""), "cores N"),
+                     (text.replace("# cores 8", "# cores 0"), "cores N"),
+                     (text.replace(" 3.00 3.00 3.00 3/240", " 3.00 3.00 3/240", 1), "not a load sample"),
+                     (text + "615 nan nan nan 1/2 3\n", "not a load sample"),
+                     ("# cores 8\n15 1.00 1.00 1.00 1/2 3\n", "need two"),
+                     ("", "empty")):
+        p.write_text(bad)
+        with pytest.raises(ValueError, match=why):
+            bench_times.read_load(str(p))
+    p.write_text("# cores 8\n30 1.00 1.00 1.00 1/2 3\n15 1.00 1.00 1.00 1/2 3\n")
+    with pytest.raises(ValueError, match="do not increase"):
+        bench_times.read_load(str(p))
+
+
+def test_load_record_of_this_machine():
+    # the sampler's own line: date +%s and /proc/loadavg
+    import time
+    with open("/proc/loadavg") as f:
+        line = f.read().strip()
+    cores, samples = bench_times.read_load_lines(
+        ["# cores 2", f"{int(time.time())} {line}", f"{int(time.time()) + 15} {line}"], "sample")
+    assert cores == 2 and len(samples) == 2

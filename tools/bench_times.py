@@ -18,14 +18,26 @@ times. A folder with no log, or a file system that keeps no birth time, fails.
 Samples of one corner are summed (the core time they took, each simulation
 being one thread) and their count printed.
 
-    python3 tools/bench_times.py build/signoff/sahdsm build/signoff/int1
+    python3 tools/bench_times.py build/signoff/sahdsm build/signoff/int1 \
+        --load build/load/signoff.txt
 
 prints a table per configuration with its subtotal, then the total over all of
-them in bench core-minutes. Fails when a folder named holds no bench run.
+them in bench core-minutes, and the machine's load while those runs ran. The
+load record is what `make signoff` samples from /proc/loadavg as it runs: a
+line `# cores N`, then one line a sample, `EPOCH LOAD1 LOAD5 LOAD15
+RUNNING/TOTAL LASTPID`. The record must span the runs (its first sample no
+later than the first run's start, its last no earlier than the last run's end,
+each within two sampling intervals); the samples inside the runs' span give the
+1-minute load's mean and peak, beside the cores. /proc/loadavg counts the whole
+machine, the runs' own simulations too: a mean near the cores is a machine that
+the sign-off alone kept busy. Fails when a folder named holds no bench run, and
+when the load record is missing, garbled or does not span the runs.
 """
 
+import argparse
 import os
 import re
+import statistics
 import subprocess
 import sys
 
@@ -44,8 +56,9 @@ def birth_time(path):
     return float(value)
 
 
-def run_seconds(folder):
-    """Time of one run folder in seconds: from its log's creation to its newest file."""
+def run_span(folder):
+    """Start and end of one run folder, epoch seconds: its log's creation and its
+    newest file."""
     names = [n for n in os.listdir(folder) if os.path.isfile(os.path.join(folder, n))]
     logs = [os.path.join(folder, n) for n in LOG_FILES if n in names]
     if not logs:
@@ -54,6 +67,11 @@ def run_seconds(folder):
     if start is None:
         raise ValueError(f"{folder}: the file system keeps no birth time for {logs[0]}")
     end = max(os.path.getmtime(os.path.join(folder, n)) for n in names)
+    return start, end
+
+
+def run_seconds(folder):
+    start, end = run_span(folder)
     return end - start
 
 
@@ -69,10 +87,10 @@ def _subdirs(folder):
     return [n for n in sorted(os.listdir(folder)) if os.path.isdir(os.path.join(folder, n))]
 
 
-def collect_spec(spec, prefix=""):
+def collect_spec(spec, prefix="", spans=None):
     """{(prefix + bench, corner): (seconds, runs)} for every run under a spec
     folder; the samples of a corner (CORNER_sample_N) are summed under
-    `CORNER samples`."""
+    `CORNER samples`. Each run's (start, end) is appended to `spans` if given."""
     times = {}
     for bench in _subdirs(spec):
         bdir = os.path.join(spec, bench)
@@ -85,24 +103,29 @@ def collect_spec(spec, prefix=""):
             m = re.fullmatch(r"(.+)_sample_\d+", corner)
             key = (prefix + bench, f"{m.group(1)} samples" if m else corner)
             sec, n = times.get(key, (0.0, 0))
-            times[key] = (sec + sum(run_seconds(r) for r in runs), n + len(runs))
+            for r in runs:
+                start, end = run_span(r)
+                sec += end - start
+                if spans is not None:
+                    spans.append((start, end))
+            times[key] = (sec, n + len(runs))
     return times
 
 
-def collect(out):
+def collect(out, spans=None):
     """{(bench, corner): (seconds, runs)} for every run of one configuration:
     its benches under out/spec and its planted faults' runs under
     out/faults/NAME/run/spec (bench named NAME/BENCH)."""
     spec = os.path.join(out, "spec")
     if not os.path.isdir(spec):
         raise ValueError(f"{out}: no spec folder (no signoff run there)")
-    times = collect_spec(spec)
+    times = collect_spec(spec, spans=spans)
     faults = os.path.join(out, "faults")
     if os.path.isdir(faults):
         for name in _subdirs(faults):
             fspec = os.path.join(faults, name, "run", "spec")
             if os.path.isdir(fspec):
-                times.update(collect_spec(fspec, prefix=f"{name}/"))
+                times.update(collect_spec(fspec, prefix=f"{name}/", spans=spans))
     if not times:
         raise ValueError(f"{out}: no bench run found")
     return times
@@ -119,21 +142,89 @@ def table(out, times):
     return lines, total
 
 
-def main(argv):
-    if len(argv) < 2:
-        print("usage: bench_times.py OUT_FOLDER [OUT_FOLDER ...]", file=sys.stderr)
-        return 2
-    lines, total = [], 0.0
+# ---------------------------------------------------------------- LOAD
+
+def read_load(path):
+    """(cores, [(epoch, load1, running)]) from a load record."""
     try:
-        for out in argv[1:]:
-            part, sec = table(out, collect(out))
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise ValueError(f"cannot read the load record {path}: {e.strerror}")
+    return read_load_lines(lines, path)
+
+
+def read_load_lines(lines, path):
+    lines = [ln.strip() for ln in lines if ln.strip()]
+    if not lines:
+        raise ValueError(f"the load record {path} is empty")
+    head = re.fullmatch(r"# cores (\d+)", lines[0])
+    if not head or int(head.group(1)) < 1:
+        raise ValueError(f"{path}: the first line is not '# cores N'")
+    samples = []
+    for k, ln in enumerate(lines[1:], start=2):
+        m = re.fullmatch(r"(\d+(?:\.\d+)?) (\d+\.\d+) (\d+\.\d+) (\d+\.\d+) (\d+)/(\d+) (\d+)", ln)
+        if not m:
+            raise ValueError(f"{path}:{k}: not a load sample: {ln[:60]!r}")
+        samples.append((float(m.group(1)), float(m.group(2)), int(m.group(5))))
+    if len(samples) < 2:
+        raise ValueError(f"{path}: {len(samples)} load sample(s), need two")
+    if any(b[0] <= a[0] for a, b in zip(samples, samples[1:])):
+        raise ValueError(f"{path}: sample times do not increase")
+    return int(head.group(1)), samples
+
+
+def load_during(cores, samples, spans):
+    """Mean and peak 1-minute load and mean running count over the runs' span.
+
+    The record must reach from the first run's start to the last run's end, within
+    two sampling intervals at either end."""
+    if not spans:
+        raise ValueError("no run to state the load of")
+    first = min(s for s, _ in spans)
+    last = max(e for _, e in spans)
+    step = statistics.median(b[0] - a[0] for a, b in zip(samples, samples[1:]))
+    if samples[0][0] > first + 2 * step or samples[-1][0] < last - 2 * step:
+        raise ValueError(f"the load record ({samples[0][0]:.0f} to {samples[-1][0]:.0f}) "
+                         f"does not span the runs ({first:.0f} to {last:.0f})")
+    inside = [s for s in samples if first <= s[0] <= last]
+    if not inside:
+        raise ValueError("no load sample falls inside the runs' span")
+    loads = [s[1] for s in inside]
+    return {"cores": cores, "samples": len(inside), "mean": sum(loads) / len(loads),
+            "peak": max(loads), "running": sum(s[2] for s in inside) / len(inside),
+            "minutes": (last - first) / 60}
+
+
+def load_line(load):
+    return (f"machine load over the runs' {load['minutes']:.1f} minutes: 1-minute load mean "
+            f"{load['mean']:.2f}, peak {load['peak']:.2f} on {load['cores']} cores "
+            f"(mean {load['mean'] / load['cores']:.2f} a core, {load['running']:.1f} running "
+            f"on average; {load['samples']} samples of /proc/loadavg)")
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description="bench core-minutes and the machine's load")
+    ap.add_argument("outs", nargs="+", metavar="OUT_FOLDER")
+    ap.add_argument("--load", required=True, metavar="RECORD")
+    try:
+        a = ap.parse_args(argv[1:])
+    except SystemExit:
+        return 2
+    lines, total, spans = [], 0.0, []
+    try:
+        for out in a.outs:
+            part, sec = table(out, collect(out, spans))
             lines += part
             total += sec
+        cores, samples = read_load(a.load)
+        load = load_during(cores, samples, spans)
     except (ValueError, OSError) as e:
         print(f"bench_times: {e}", file=sys.stderr)
         return 2
     print("\n".join(lines))
     print(f"{'all configurations (bench core-minutes)':<58} {total/60:8.1f}")
+    print(load_line(load))
     return 0
 
 
