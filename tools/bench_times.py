@@ -200,7 +200,8 @@ def load_line(load):
     return (f"machine load over the runs' {load['minutes']:.1f} minutes: 1-minute load mean "
             f"{load['mean']:.2f}, peak {load['peak']:.2f} on {load['cores']} cores "
             f"(mean {load['mean'] / load['cores']:.2f} a core, {load['running']:.1f} running "
-            f"on average; {load['samples']} samples of /proc/loadavg)")
+            f"on average; {load['samples']} sample{'s' if load['samples'] != 1 else ''} "
+            "of /proc/loadavg)")
 
 
 def main(argv):
