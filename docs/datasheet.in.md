@@ -92,6 +92,10 @@ noise alone.
 
 @@POWER@@
 
+## Gain error and offset
+
+@@DCGAIN@@
+
 ## Decimator
 
 `sahdsm_sinc3` (rtl/sahdsm_sinc3.sv) is a third-order CIC filter, R = 128:

@@ -676,3 +676,60 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   (int1_gain's header).
 - Fix: none needed: startup's row is 50 us, gain's 38 dB. Recorded as figures that move
   by more than their resolution with the netlist's form.
+
+## int1 settled too slowly at the slow process's hot end
+- What: with the step rows held at −40, 27 and 85 C, `int1_step` on the extracted int1
+  at trim code 8 read 0.0327 / 0.1003 / 0.2051 % at ss_cold's supply and passives
+  (`signoff sim signoff/sahdsm.toml int1_step --corner ss_cold --at temp=-40,27,85`,
+  int1 at 40 µA a half), against the row's 0.1 %. The same bench at codes 8, 10, 12 and
+  15 read 0.205, 0.165, 0.134 and 0.098 % at ss, 85 C. The record settles linearly after
+  the kick at the start of phase 2, with τ = 11.0 ns at code 10.
+- Cause: the error is exp(−t/τ) after about ten time constants, so every few percent of
+  gm or load moves it by tens of percent (it went as the inverter current to the power
+  −4.6 over codes 8 to 15). The reference current VREF/R falls by about 3 % from 27 to
+  85 C (the resistor's tc1 is +0.5e-3/K) while the inverter's gm/Id falls by about a
+  fifth, and the slow process and the high capacitors add their share. The trim holds
+  the current at 1.8 V and 27 C, not gm when hot.
+- Fix: int1's inverters run at 60 µA a half in place of 40 (the bias block sinks and
+  sources 7.5 µA into int1's replicas, six units in place of four; nothing in int1 or its
+  layout changed). We chose a uniform increase over a share with a positive temperature
+  coefficient, because at ss, −40 C a PTAT share large enough for 85 C would have cut the
+  current by about a quarter, where the error was already 0.033 %. At the held code
+  the step now reads at most 0.0224 % over the nine pairs of corner and temperature
+  (ss, 85 C: code 13, 0.0224 %, untrimmed 0.0418 %, τ = 8.8 ns), inside the stretch.
+  The cost is power: `whole` at tt reads 437.9 µW in place of 361 µW. The gain row
+  dropped by about 3 dB (76.8 dB least, at ff_hot) and `int1_cm` moved by under 1 mV.
+- The stored states (`benches/whole_ic.inc`, `benches/trim_ic_*.inc`) were generated
+  again by `tools/whole_ic.py`, since the stored gate levels moved (VBP1 0.814 → 0.788 V
+  at tt).
+
+## Where the extracted int1 loses its settling
+- `tools/settle_split.py --code 13` runs `int1_step` at ss, 1.7 V, 85 C (passives high),
+  code 13, on int1's schematic, then on the extracted devices with the extracted wiring
+  added one net group at a time (60 µA a half):
+
+  | netlist | wiring added (fF) | settle_err_pct |
+  |---|---|---|
+  | schematic | | 0.00647 |
+  | extracted devices, no wiring (drawn junctions) | | 0.00667 |
+  | + MIM plate overlap (metal 4 over metal 3 in every unit) | 3180 | 0.00970 |
+  | + summing nodes X | 244 | 0.01068 |
+  | + outputs | 565 | 0.01379 |
+  | + stored gates and bias plates | 1177 | 0.01929 |
+  | + top plates T | 128 | 0.02112 |
+  | + the rest (bottom plates, rails, clocks) | 2761 | 0.02239 |
+
+- The last row equals the full extraction's figure (0.02239 %), so the split accounts
+  for all of it. The extraction multiplies the error by 3.5. In log terms the shares
+  are the MIM overlap 30 %, the stored gates 27 %, the outputs 21 %, the top plates 13 %,
+  X 8 %, the rest 5 % and the junctions 2 %. The MIM overlap scales every unit by about
+  4 %, so it stretches τ by as much. The wiring of the stored gates lowers the gate
+  divider, and so the gm seen at X.
+- The wiring of X and the outputs, the one lever that `int1_wiring` names, is under a
+  third of the penalty. The gate nets are the next lever for a redrawn int1.
+
+## The step bench's stretched phase 2 shortened
+- The stretch after the step ran 2 µs to give the final value. Read from one record at
+  ss, 85 C, code 8, the error is 0.04048 % against the value at 0.5 µs and 0.04058 %
+  against the value at 2 µs. The stretch is now 0.5 µs, as in the model's parameter
+  run, which halves each step run.
