@@ -13,6 +13,8 @@
 #                   on-resistance, bias reference against supply, clock generator,
 #                   comparator, DAC selects, int1 noise on the schematic) at the
 #                   three corners; logs in build/signoff/review.sim.*
+#   make startup    the start-up bench at tt, ss_cold and ff_hot, and at ss_cold moved to
+#                   85 C; logs in build/sim/startup and build/sim/startup_ss_cold_85c
 #   make crossings  each block's shortest bench at the crossings of the
 #                   specification's ranges (benches/crossings.toml), and trim at
 #                   the two passive crossings; logs in build/signoff/crossings.sim.*
@@ -71,6 +73,11 @@ review:
 	  echo "== int1_noise at $$c (schematic)"; \
 	  signoff sim benches/review.toml int1_noise --corner $$c --schematic; \
 	done
+
+.PHONY: startup
+startup: extracted
+	signoff sim signoff/sahdsm.toml startup --corner tt,ss_cold,ff_hot -j 2 --out build/sim/startup
+	signoff sim signoff/sahdsm.toml startup --corner ss_cold --at temp=85 --out build/sim/startup_ss_cold_85c
 
 CROSS_BENCHES := clkgen bias_step int1_step int1_cm int2_step comp dacsel
 CROSS_CORNERS := ss_cold ff_hot_lowvdd ss_cold_rclow ff_hot_rchigh

@@ -423,111 +423,168 @@ def test_current_command_on_spiky_record(tmp_path, capsys):
     assert val == pytest.approx(40 + 5 * q / (5 * T) * 1e6, rel=2e-3)
 
 
-def startup_record(stop, tau=4e-6, level=0.9):
+T0 = 0.1e-6               # the supply's 10 % point in startup_record
+WIN = 26 * T              # an end window of the startup measurement
+
+
+def startup_record(stop, tau=3e-6, level=0.9, step=0.2):
     """A start-up as the bench sees it: P1 every cycle from 1 us, the supply ramping
-    over the first microsecond, the common mode rising to `level` with time constant tau."""
+    over the first microsecond, the common mode approaching `level` from `step` below
+    with time constant tau from the supply's 10 % point."""
     t = np.arange(0, stop, 1e-9)
     n = int((stop - 1e-6) / T)
     p1 = clock(t, [1e-6 + k * T for k in range(n)], [W] * n)
     vdd = np.clip(t / 1e-6, 0, 1) * 1.8
-    vcm = level - 0.5 * np.exp(-t / tau)
+    vcm = level - step * np.exp(-np.maximum(t - T0, 0) / tau)
     return t, vcm, p1, vdd
 
 
-def test_startup_settle_time_known():
-    # 0.5 V e^(-t/4us) falls below 5 mV at 4 us ln(100) = 18.4 us; t0 is the supply's
-    # 10 % point (0.1 us); rising and falling to the level alike
-    t, vcm, p1, vdd = startup_record(30e-6)
-    t0 = meas.crossings(t, vdd, 0.18, True)[0]
-    expect = 4e-6 * math.log(0.5 / 5e-3) - 0.1e-6
-    st = meas.settle_time(t, vcm, p1, t0, 5e-3, 0.9, 5e-6)
-    assert st == pytest.approx(expect, abs=T + 1e-9)
-    st = meas.settle_time(t, 1.8 - vcm, p1, t0, 5e-3, 0.9, 5e-6)
-    assert st == pytest.approx(expect, abs=T + 1e-9)
-    # a band twice as wide: 4 us ln(50) = 15.6 us, not 18.4 us
-    st = meas.settle_time(t, vcm, p1, t0, 10e-3, 0.9, 5e-6)
-    assert st == pytest.approx(4e-6 * math.log(0.5 / 10e-3) - 0.1e-6, abs=T + 1e-9)
+def run_startup(t, vcm, p1, vdd, band=5e-3):
+    return meas.startup(t, vcm, p1, vdd, band, 26, 3, 1e-3, 5e-6)
+
+
+def test_startup_fast_settling_known():
+    # 200 mV with tau = 3 us: within 5 mV after 3 us ln(40) = 11.07 us, rising or
+    # falling; a band twice as wide reads 3 us ln(20) = 8.99 us
+    t, vcm, p1, vdd = startup_record(40e-6)
+    expect = 3e-6 * math.log(0.2 / 5e-3)
+    for v in (vcm, 1.8 - vcm):
+        st, level, spread = run_startup(t, v, p1, vdd)
+        assert st == pytest.approx(expect, abs=T)
+        assert spread < 0.2e-3
+    assert level == pytest.approx(0.9, abs=1e-5)
+    st = run_startup(t, vcm, p1, vdd, band=10e-3)[0]
+    assert st == pytest.approx(3e-6 * math.log(0.2 / 10e-3), abs=T)
+
+
+def test_startup_reads_the_end_of_phase_1():
+    # the figure is the first fall of P1 (less 0.5 ns) after the exponential enters the
+    # band, from the supply's 10 % point: a rise read instead is W or T - W away
+    t, vcm, p1, vdd = startup_record(40e-6)
+    enter = T0 + 3e-6 * math.log(0.2 / 5e-3)
+    k = math.ceil((enter + 0.5e-9 - 1e-6 - W) / T)
+    assert run_startup(t, vcm, p1, vdd)[0] == pytest.approx(1e-6 + k * T + W - T0, abs=2e-9)
+
+
+def test_startup_slow_settling_cut_short_fails():
+    # tau = 20 us settles at 20 us ln(40) = 73.8 us; cut at 28 us it is 51 mV off and
+    # its window means move by about 13 mV: no figure, either direction
+    t, vcm, p1, vdd = startup_record(28e-6, tau=20e-6)
+    for v in (vcm, 1.8 - vcm):
+        with pytest.raises(meas.MeasError, match="not converged"):
+            run_startup(t, v, p1, vdd)
+
+
+def test_startup_slow_settling_run_long_enough():
+    # at 100 us the windows still spread 1.02 mV; at 130 us 0.23 mV, the last one
+    # 0.35 mV short of the level: it enters the band about that end between
+    # 20 us ln(200/5.35) and 20 us ln(200/5), within a cycle
+    t, vcm, p1, vdd = startup_record(100e-6, tau=20e-6)
+    with pytest.raises(meas.MeasError, match="spread 1.02"):
+        run_startup(t, vcm, p1, vdd)
+    t, vcm, p1, vdd = startup_record(130e-6, tau=20e-6)
+    st, level, spread = run_startup(t, vcm, p1, vdd)
+    assert 20e-6 * math.log(0.2 / 5.35e-3) - T <= st <= 20e-6 * math.log(0.2 / 5e-3) + T
+    assert spread < 0.3e-3 and level == pytest.approx(0.89965, abs=0.02e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_steady_drift(sign):
+    # a level that goes on moving 0.6 mV a window, under 1 mV from one window to the
+    # next, spreads 1.2 mV over three and fails; 0.45 mV a window passes
+    t, vcm, p1, vdd = startup_record(60e-6)
+    for rate, ok in ((0.6e-3, False), (0.45e-3, True)):
+        v = vcm + sign * rate / WIN * np.maximum(t - 15e-6, 0)
+        if ok:
+            assert run_startup(t, v, p1, vdd)[2] == pytest.approx(2 * rate, abs=0.01e-3)
+        else:
+            with pytest.raises(meas.MeasError, match="spread 1.20"):
+                run_startup(t, v, p1, vdd)
+
+
+@pytest.mark.parametrize("where", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_startup_one_window_off_fails(where, sign):
+    # any one of the three end windows 1.2 mV off the other two, either sign
+    t, vcm, p1, vdd = startup_record(40e-6)
+    lo = t[-1] - (3 - where) * WIN
+    v = vcm + sign * 1.2e-3 * ((t > lo) & (t <= lo + WIN))
+    with pytest.raises(meas.MeasError, match="not converged"):
+        run_startup(t, v, p1, vdd)
 
 
 def test_startup_ripple_around_level():
-    # a settled common mode that ripples +-1.5 mV with the bit pattern: the time is
-    # that of the exponential with the ripple on it
-    t, vcm, p1, _ = startup_record(30e-6)
-    ripple = 1.5e-3 * np.sign(np.sin(2 * np.pi * t / (16 * T)))
-    st = meas.settle_time(t, vcm + ripple, p1, 0.0, 5e-3, 0.9, 5e-6)
-    lo = 4e-6 * math.log(0.5 / 6.5e-3)              # 17.4 us
-    hi = 4e-6 * math.log(0.5 / 3.5e-3)              # 19.8 us
+    # a settled common mode that ripples +-1.5 mV with the bit pattern: the end holds,
+    # and the time is that of the exponential with the ripple on it
+    t, vcm, p1, vdd = startup_record(40e-6)
+    ripple = 1.5e-3 * np.sign(np.sin(2 * np.pi * (t - 1e-6 + T / 4) / (6 * T)))
+    st = run_startup(t, vcm + ripple, p1, vdd)[0]
+    lo = 3e-6 * math.log(0.2 / 6.5e-3)
+    hi = 3e-6 * math.log(0.2 / 3.5e-3)
     assert lo - T <= st <= hi + T
 
 
-def test_startup_short_run_against_converged_level():
-    # the run's own tail is 0.9 V, but the converged level is 3 mV away: more than
-    # band/2, either sign, fails; 2 mV away passes with the band taken about the level
-    t, vcm, p1, _ = startup_record(30e-6, tau=1.5e-6)
-    for level in (0.903, 0.897):
-        with pytest.raises(meas.MeasError, match="converged level"):
-            meas.settle_time(t, vcm, p1, 0.0, 5e-3, level, 5e-6)
-    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.902, 5e-6)
-    # rising from below into 0.902 +- 5 mV: once 0.5 e^(-t/1.5us) < 3 mV (7.67 us),
-    # not 7 mV (6.4 us): the band is about the level, not about the run's tail
-    assert st == pytest.approx(1.5e-6 * math.log(0.5 / 3e-3), abs=T + 1e-9)
-
-
 def test_startup_margin_before_the_end():
-    # settles at 1.5 us ln(100) = 6.9 us: a 10.5 us run holds it 3.6 us, less than
-    # 5 us: fails; a 13 us run holds it 6.1 us: passes
-    t, vcm, p1, _ = startup_record(10.5e-6, tau=1.5e-6)
-    with pytest.raises(meas.MeasError, match="margin"):
-        meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.9, 5e-6)
-    t, vcm, p1, _ = startup_record(13e-6, tau=1.5e-6)
-    st = meas.settle_time(t, vcm, p1, 0.0, 5e-3, 0.9, 5e-6)
-    assert st == pytest.approx(1.5e-6 * math.log(0.5 / 5e-3), abs=T + 1e-9)
+    # settled at 1 us, then a 7 mV excursion of two cycles: 4 us before the end it
+    # leaves the figure too little margin, though the window means hold; 6 us before
+    # the end it does not
+    t, vcm, p1, vdd = startup_record(40e-6, tau=0.2e-6)
+    for before, ok in ((4e-6, False), (6e-6, True)):
+        v = vcm + 7e-3 * ((t > t[-1] - before) & (t < t[-1] - before + 2 * T))
+        if ok:
+            st = run_startup(t, v, p1, vdd)[0]
+            assert st == pytest.approx(40e-6 - before + 2 * T - T0, abs=T)
+        else:
+            with pytest.raises(meas.MeasError, match="margin"):
+                run_startup(t, v, p1, vdd)
 
 
-def test_startup_late_drift_fails_either_sign():
-    # settled, then a 2 mV shift in the last eighth: inside the band and within
-    # band/2 of the level, but the last quarter's halves differ by 2 mV > band/4
-    t, base, p1, _ = startup_record(60e-6)
-    for sign in (1, -1):
-        v = base + sign * 2e-3 * (t > 52.5e-6)
-        with pytest.raises(meas.MeasError, match="drifts"):
-            meas.settle_time(t, v, p1, 0.0, 5e-3, 0.9, 5e-6)
+def test_startup_missing_end_fails():
+    # a record too short for three end windows, or reaching back to the ramp; phase
+    # ends that stop before the record does; no supply ramp
+    t, vcm, p1, vdd = startup_record(14e-6)
+    with pytest.raises(meas.MeasError, match="shorter"):
+        run_startup(t, vcm, p1, vdd)
+    t, vcm, p1, vdd = startup_record(40e-6)
+    with pytest.raises(meas.MeasError, match="before the supply"):
+        run_startup(t, vcm, p1, np.where(t > 30e-6, 1.8, 0.0))
+    stopped = np.where(t > 40e-6 - WIN / 2, 0.0, p1)
+    with pytest.raises(meas.MeasError, match="phase ends"):
+        run_startup(t, vcm, stopped, vdd)
+    with pytest.raises(meas.MeasError, match="never ramps"):
+        run_startup(t, vcm, p1, np.zeros_like(t))
 
 
-def test_startup_unsettled_fails():
-    t, _, p1, _ = startup_record(20e-6)
-    with pytest.raises(meas.MeasError, match="not settled"):
-        meas.settle_time(t, 0.9 - 0.5 * np.exp(-t / 20e-6), p1, 0.0, 5e-3, 0.9, 5e-6)
-
-
-def test_read_level(tmp_path):
-    f = tmp_path / "levels.csv"
-    f.write_text("# comment\ncorner,xin,vcm_v,run\nff_hot,0,0.91234,r\ntt,0,0.9001,r\n")
-    assert meas.read_level(str(f), "tt") == pytest.approx(0.9001)
-    assert meas.read_level(str(f), "ff_hot") == pytest.approx(0.91234)
-    with pytest.raises(meas.MeasError, match="nokit_corner"):
-        meas.read_level(str(f), "nokit_corner")
-    with pytest.raises(meas.MeasError, match="cannot read"):
-        meas.read_level(str(tmp_path / "none.csv"), "tt")
-    g = tmp_path / "bad.csv"
-    g.write_text("corner,xin,vcm_v,run\ntt,0,abc,r\n")
-    with pytest.raises(meas.MeasError, match="unparsed"):
-        meas.read_level(str(g), "tt")
-    g.write_text("tt,0,0.9,r\n")
-    with pytest.raises(meas.MeasError, match="header"):
-        meas.read_level(str(g), "tt")
+def test_converged_end_in_any_order():
+    for means in ([0.9, 0.9012, 0.9005], [0.9012, 0.9, 0.9005], [0.9005, 0.9012, 0.9]):
+        with pytest.raises(meas.MeasError, match="spread 1.20"):
+            meas.converged_end(means, 1e-3)
+    for means in ([0.9, 0.9008, 0.9004], [0.9008, 0.9004, 0.9]):
+        assert meas.converged_end(means, 1e-3) == pytest.approx(0.8e-3)
+    with pytest.raises(meas.MeasError, match="too few"):
+        meas.converged_end([0.9], 1e-3)
 
 
 def test_startup_command_line(tmp_path, capsys):
-    t, vcm, p1, vdd = startup_record(30e-6)
+    t, vcm, p1, vdd = startup_record(40e-6)
     f = write(tmp_path, ["time", "vcm", "p1", "vddv"], [t, vcm, p1, vdd])
-    lv = tmp_path / "levels.csv"
-    lv.write_text("corner,xin,vcm_v,run\ntt,0,0.9,r\n")
-    args = ["startup", f, "--supply", "vddv", "--levels", str(lv)]
-    assert meas.main(args + ["--corner", "tt"]) == 0
-    val = float(capsys.readouterr().out.split(" = ")[1])
-    assert val == pytest.approx(18.32, abs=0.2)
-    assert meas.main(args + ["--corner", "ss_cold"]) == 2      # no level for that corner
+    assert meas.main(["startup", f, "--supply", "vddv"]) == 0
+    got = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(got["settle_us"]) == pytest.approx(11.07, abs=0.2)
+    assert float(got["end_us"]) == pytest.approx(40.0, abs=0.01)
+    assert float(got["end_level_v"]) == pytest.approx(0.9, abs=1e-5)
+    assert float(got["end_spread_mv"]) < 0.2
+    assert meas.main(["startup", f, "--supply", "vdd"]) == 2
+    t, vcm, p1, vdd = startup_record(28e-6, tau=20e-6)
+    g = write(tmp_path, ["time", "vcm", "p1", "vddv"], [t, vcm, p1, vdd], name="slow.txt")
+    capsys.readouterr()
+    assert meas.main(["startup", g, "--supply", "vddv"]) == 2
+    assert capsys.readouterr().out == ""
+    with open(f) as src:
+        lines = src.read().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+    assert meas.main(["startup", str(cut), "--supply", "vddv"]) == 2
 
 
 # ---------------------------------------------------------------- trim

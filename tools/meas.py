@@ -29,6 +29,7 @@ Sub-commands (each names the bench and locked figure it serves):
   power     whole: supply power over whole clock cycles
   current   trim, startup: mean current over whole clock cycles
   startup   startup: time for the output common mode to settle within a band
+            of the run's own converged end
 """
 
 import argparse
@@ -342,48 +343,53 @@ def trim_code(i8, inom, step=0.025, mid=8, top=15):
     return min(top, max(0, code))
 
 
-def read_level(path, corner):
-    """The converged level (V) of `corner` in a levels file (CSV: corner, xin,
-    vcm_v, run; '#' lines are comments), as tools/whole_ic.py --levels writes it."""
-    if not corner:
-        raise MeasError("no corner given for the converged level")
-    try:
-        with open(path) as f:
-            lines = [ln.strip() for ln in f if ln.strip() and not ln.startswith("#")]
-    except OSError as e:
-        raise MeasError(f"cannot read the levels file: {e}")
-    if not lines or lines[0].split(",")[:3] != ["corner", "xin", "vcm_v"]:
-        raise MeasError(f"{path} has no header 'corner,xin,vcm_v,...'")
-    for ln in lines[1:]:
-        f = ln.split(",")
-        if len(f) < 3:
-            raise MeasError(f"{path}: unparsed line {ln!r}")
-        if f[0] == corner:
-            try:
-                v = float(f[2])
-            except ValueError:
-                raise MeasError(f"{path}: unparsed level {f[2]!r} for {corner}")
-            if not math.isfinite(v):
-                raise MeasError(f"{path}: level of {corner} is not finite")
-            return v
-    raise MeasError(f"{path} holds no converged level for corner {corner!r}")
+def phase_ends(t, v, clk, after, margin=0.5e-9):
+    """Times of the falls of clk after `after`, and v sampled `margin` before each."""
+    edges = np.array([f for f in falling_edges(t, clk) if f - margin > after])
+    return edges, np.array([value_at(t, v, e - margin) for e in edges])
+
+
+def clock_period(t, clk):
+    """Median time between rises of a clock."""
+    rises = [r for r, _ in clock_pulses(t, clk)]
+    if len(rises) < 3:
+        raise MeasError(f"{len(rises)} clock pulses: too few for a period")
+    return float(np.median(np.diff(rises)))
+
+
+def end_means(t, v, window, count):
+    """Means of v over the last `count` windows of `window` seconds, the last one
+    ending at the record's end, oldest first (window_mean, on the record's own
+    points, as ngspice's meas avg takes them)."""
+    stop = float(t[-1])
+    if stop - count * window < t[0]:
+        raise MeasError(f"the record ({(stop - t[0])*1e6:.2f} us) is shorter than "
+                        f"{count} windows of {window*1e6:.3f} us at its end")
+    return [window_mean(t, v, stop - (count - k) * window, stop - (count - k - 1) * window)
+            for k in range(count)]
+
+
+def converged_end(means, limit):
+    """Spread (largest less smallest) of the end's window means, or MeasError
+    unless it is under `limit`: the level has then moved by less than `limit`
+    from any window to any later one."""
+    if len(means) < 2:
+        raise MeasError(f"{len(means)} window means: too few to show an end")
+    spread = float(max(means) - min(means))
+    if not spread < limit:
+        moves = ", ".join(f"{(b - a)*1e3:+.2f}" for a, b in zip(means, means[1:]))
+        raise MeasError(f"the end has not converged: its window means spread "
+                        f"{spread*1e3:.2f} mV (moves {moves} mV), limit {limit*1e3:.2f} mV")
+    return spread
 
 
 def settle_time(t, v, clk, t0, band, level, hold):
     """Time from t0 until v, sampled 0.5 ns before each falling edge of clk,
-    enters and stays within +-band of `level`, the converged level of the same
-    circuit (from a long run, read_level).
-
-    The run must show it settled with margin, or the measurement fails: the
-    samples lie in the band for at least `hold` seconds before the run ends,
-    the last quarter's halves differ by at most band/4 (no drift left), and the
-    last quarter's mean lies within band/2 of the converged level (the short
-    run's end agrees with the converged state, not only with its own tail)."""
-    edges = [f for f in falling_edges(t, clk) if f > t0]
-    if len(edges) < 8:
-        raise MeasError(f"only {len(edges)} samples after start")
-    te = np.array(edges)
-    s = np.array([value_at(t, v, e - 0.5e-9) for e in edges])
+    enters and stays within +-band of `level`. The samples must lie in the band
+    for at least `hold` seconds before the record ends."""
+    te, s = phase_ends(t, v, clk, t0)
+    if len(s) < 8:
+        raise MeasError(f"only {len(s)} samples after start")
     outside = np.nonzero(np.abs(s - level) > band)[0]
     first = 0 if outside.size == 0 else int(outside[-1] + 1)
     if first >= len(s):
@@ -392,17 +398,29 @@ def settle_time(t, v, clk, t0, band, level, hold):
         raise MeasError(f"not settled with margin: in the band for only "
                         f"{(te[-1] - te[first])*1e6:.2f} us before the end, "
                         f"less than {hold*1e6:.2f} us")
-    tail = s[-max(4, len(s) // 4):]
-    h = len(tail) // 2
-    drift = float(np.mean(tail[h:]) - np.mean(tail[:h]))
-    if abs(drift) > band / 4:
-        raise MeasError(f"not settled by the end: last quarter drifts "
-                        f"{drift*1e3:.2f} mV between its halves")
-    off = float(np.mean(tail)) - level
-    if abs(off) > band / 2:
-        raise MeasError(f"not settled by the end: the last quarter lies {off*1e3:.2f} mV "
-                        f"from the converged level {level*1e3:.2f} mV")
-    return edges[first] - t0
+    return float(te[first] - t0)
+
+
+def startup(t, v, clk, supply, band, cycles, windows, limit, hold):
+    """Start-up from the supply's ramp (its 10 % point) to the settled level, the
+    level being the run's own end: the mean of the phase ends over the last
+    window of `cycles` clock periods. The means of v over the last `windows` such
+    windows must lie within `limit` of one another (converged_end). Returns the
+    settle time, the level and the spread."""
+    top = float(np.max(supply))
+    if not top > 0 or not np.any(supply > 0.1 * top):
+        raise MeasError("the supply never ramps")
+    t0 = float(crossings(t, supply, 0.1 * top, True)[0])
+    window = cycles * clock_period(t, clk)
+    means = end_means(t, v, window, windows)
+    if t[-1] - windows * window < t0:
+        raise MeasError("the end's windows reach back before the supply's ramp")
+    spread = converged_end(means, limit)
+    _, s = phase_ends(t, v, clk, t[-1] - window)
+    if len(s) < cycles - 1:
+        raise MeasError(f"only {len(s)} phase ends in the last window of {cycles} periods")
+    level = float(np.mean(s))
+    return settle_time(t, v, clk, t0, band, level, hold), level, spread
 
 
 # ---------------------------------------------------------------- command line
@@ -478,9 +496,12 @@ def main(argv=None):
     s.add_argument("--supply", default="vdd")
     s.add_argument("--clock", default="p1")
     s.add_argument("--band", type=float, default=5e-3)
-    s.add_argument("--levels", required=True,
-                   help="CSV of converged levels by corner (tools/whole_ic.py --levels)")
-    s.add_argument("--corner", required=True, help="the run's corner, a row of --levels")
+    s.add_argument("--cycles", type=int, default=26,
+                   help="clock periods in each end window (26: 5.08 us at 5.12 MHz)")
+    s.add_argument("--windows", type=int, default=3,
+                   help="end windows whose means must agree")
+    s.add_argument("--spread", type=float, default=1e-3,
+                   help="largest spread of the end windows' means (V)")
     s.add_argument("--hold", type=float, default=5e-6,
                    help="time in the band before the end that a settled run shows (s)")
 
@@ -532,14 +553,13 @@ def main(argv=None):
                                  a.skip, a.cycles)
             emit(a.name, m * a.scale)
         elif a.cmd == "startup":
-            sup = column(tab, a.supply)
-            t0 = float(crossings(t, sup, 0.1 * float(np.max(sup)), True)[0]) \
-                if np.any(sup > 0.1 * np.max(sup)) else None
-            if t0 is None:
-                raise MeasError("the supply never ramps")
-            level = read_level(a.levels, a.corner)
-            emit("settle_us", settle_time(t, column(tab, a.signal), column(tab, a.clock),
-                                          t0, a.band, level, a.hold) * 1e6)
+            settle, level, spread = startup(
+                t, column(tab, a.signal), column(tab, a.clock), column(tab, a.supply),
+                a.band, a.cycles, a.windows, a.spread, a.hold)
+            emit("settle_us", settle * 1e6)
+            emit("end_us", float(t[-1]) * 1e6)
+            emit("end_level_v", level)
+            emit("end_spread_mv", spread * 1e3)
     except MeasError as e:
         print(f"meas {a.cmd}: {e}", file=sys.stderr)
         return 2
