@@ -39,7 +39,7 @@ import meas  # noqa: E402
 # the currents into int1's P-half and N-half inverter supplies (benches/trim_body.sp)
 IP = "i(vinvp)"
 IN = "i(vinvn)"
-INOM_UA = 60.0          # int1 inverter current per half, nominal (plan section 5)
+INOM_UA = 60.0          # int1 inverter current per half, nominal
 # Cycles before the mean is taken. A run that starts from a state stored at its own supply
 # and temperature (every process corner and mismatch sample at 1.8 V and 27 C from the
 # typical state; a locked corner's own run from its own state) starts near its level and

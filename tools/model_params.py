@@ -58,7 +58,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import meas  # noqa: E402
 
 GAIN_CYCLES = 8
-INOM_UA = 60.0          # int1 inverter current a half, nominal (plan section 5; as benches/trim.py)
+INOM_UA = 60.0          # int1 inverter current a half, nominal (as benches/trim.py)
 TCLK = 195.3125e-9
 FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 

@@ -9,6 +9,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import model_params as mp  # noqa: E402
+
+TRIM_SOURCES = "vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n"
 
 # net groups, in the order they are added
 GROUPS = ("mim", "x", "out", "gates", "top", "rest")
@@ -21,6 +25,11 @@ LABELS = {
     "rest": "the rest",
 }
 GATE_NETS = {"gp", "gn", "pga", "pgb", "nga", "ngb", "pxa", "pxb", "nxa", "nxb"}
+CORNERS = {
+    "ss_cold": '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.7\ntemp = -40\n'
+               'res = "high"\ncap = "high"\nparams = {vref = 0.9}\n',
+    "tt": '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nparams = {vref = 0.9}\n',
+}
 WIRE = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 MIM = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b")
 
@@ -83,7 +92,7 @@ def variants(devices, wires):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--netlist", default="build/extracted/sahdsm_int1_merged.spice")
-    ap.add_argument("--corner", default="ss_cold")
+    ap.add_argument("--corner", default="ss_cold", choices=sorted(CORNERS))
     ap.add_argument("--temp", default="85")
     ap.add_argument("--code", type=int, required=True)
     ap.add_argument("--out", default="build/settle_split")
@@ -96,36 +105,42 @@ def main():
     os.makedirs(out, exist_ok=True)
 
     bits = [(a.code >> k) & 1 for k in range(4)]
-    with open(os.path.join(ROOT, "benches", "int1_step.sp")) as f:
-        deck = f.read()
-    old = "vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n"
-    if deck.count(old) != 1:
-        raise SystemExit("settle_split: benches/int1_step.sp has no single set of trim sources")
-    deck = deck.replace(old, "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4)))
-    with open(os.path.join(out, "step.sp"), "w") as f:
-        f.write(deck)
+    sources = "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4))
+    for flat in (False, True):
+        body = mp.deck_body("benches/int1_step.sp", subs=((TRIM_SOURCES, sources),), layout=flat)
+        with open(os.path.join(out, f"step_{'flat' if flat else 'schematic'}.sp"), "w") as f:
+            f.write(f"* int1_step at code {a.code}\n{body}.end\n")
 
     rows = [("schematic", None)] + list(variants(devices, wires))
 
+    cells = ("sahdsm_clkgen", "sahdsm_bias", "sahdsm_int1", "sahdsm_int2", "sahdsm_comp",
+             "sahdsm_dacsel")
+
     def run(row):
+        # each variant is int1's schematic in a folder of its own beside the other blocks'
         name, lines = row
+        folder = os.path.join(out, name)
+        os.makedirs(folder, exist_ok=True)
+        for cell in cells:
+            with open(os.path.join(ROOT, "spice", f"{cell}.spice")) as f:
+                text = f.read()
+            if cell == "sahdsm_int1" and lines is not None:
+                text = "\n".join(lines) + "\n"
+            with open(os.path.join(folder, f"{cell}.spice"), "w") as f:
+                f.write(text)
+        step = "step_schematic.sp" if lines is None else "step_flat.sp"
         config = os.path.join(out, f"{name}.toml")
         with open(config, "w") as f:
-            f.write('include = "benches/crossings.toml"\n\n')
-            if lines is not None:
-                path = os.path.join(out, f"{name}.spice")
-                with open(path, "w") as g:
-                    g.write("\n".join(lines) + "\n")
-                f.write('[[cell]]\nname = "sahdsm_int1"\nlayout = "build/layout/sahdsm_int1.gds"\n'
-                        f'extracted = "{os.path.relpath(path, ROOT)}"\n\n')
-            f.write('[[bench]]\nname = "split_step"\n'
-                    f'deck = "{os.path.relpath(os.path.join(out, "step.sp"), ROOT)}"\n'
+            f.write(f'kind = "models"\nkit = "sky130"\n\n[models]\nno_liberty = "review run"\n\n'
+                    f'[library]\ncells = {list(cells)!r}\n'.replace("'", '"')
+                    + f'schematic = "{os.path.relpath(folder, ROOT)}/{{cell}}.spice"\n\n'
+                    + CORNERS[a.corner] + '\n[[bench]]\nname = "split_step"\n'
+                    f'deck = "{os.path.relpath(os.path.join(out, step), ROOT)}"\n'
                     'post = "python3 tools/meas.py settle $SIGNOFF_DIR/int1_step.txt '
                     '--signal vd --clock p2"\n')
         r = subprocess.run(["signoff", "sim", os.path.relpath(config, ROOT), "split_step",
                             "--corner", a.corner, "--at", f"temp={a.temp}",
-                            "--out", os.path.relpath(os.path.join(out, f"run_{name}"), ROOT)]
-                           + (["--schematic"] if lines is None else []),
+                            "--out", os.path.relpath(os.path.join(out, f"run_{name}"), ROOT)],
                            cwd=ROOT, capture_output=True, text=True)
         m = re.search(r"settle_err_pct=([-+0-9.eE]+)", r.stdout)
         if r.returncode != 0 or not m:
