@@ -733,3 +733,28 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   ss, 85 C, code 8, the error is 0.04048 % against the value at 0.5 µs and 0.04058 %
   against the value at 2 µs. The stretch is now 0.5 µs, as in the model's parameter
   run, which halves each step run.
+
+## Start-up failed at a corner that its table lacked
+- What: `startup` read its converged level from a stored table, one row a locked corner.
+  At ss, 1.7 V, 85 C (`signoff sim signoff/sahdsm.toml startup --corner ss_cold --at
+  temp=85`, 40 µA a half) the corner kept its name, the bench read the −40 C row, and
+  failed: "last quarter lies 3.86 mV from the converged level 892.94 mV".
+- Cause: the final level belongs to the run's process, supply and temperature, not to a
+  corner's name.
+- Fix: the level is the run's own end, and the bench fails unless that end has
+  converged. The deck runs in chunks of 8 clock periods and stops once the means of the
+  common mode over its last three windows of 26 periods (5.08 µs each) agree within
+  1 mV, or at 50 µs, where the measurement then fails. The table is gone.
+- Tried first: two windows within 1 mV (the last 5 µs). Replayed on 60 µs records at
+  tt, ss_cold, ff_hot and ss, 85 C, it stopped ss_cold at 20.3 µs while the window
+  before had moved 16.6 mV, and left ss, 85 C 1.76 mV from its level at 60 µs. With
+  three windows the level at the stop lies 0.15, 0.69, 0.18 and 0.91 mV from its 60 µs
+  value at the four points (40 µA a half).
+- Tried and not kept: an exponential fitted to the tail. The bit pattern scatters the
+  window means by about ±0.5 mV at ff_hot, and the fitted tail jumped between zero and
+  infinity (infinite at 6 of 27 ends).
+- Stops fall on clock edges (multiples of 8 periods after the 5 ns delay), because
+  stops between edges changed the time points; the chunked records at tt and ss_cold
+  are bit-identical to uninterrupted runs up to the stop.
+- After the change to 60 µA a half, ss, 85 C reads settle_us = 8.56 µs, stopped at
+  25.0 µs with a spread of 0.44 mV over the last three windows.
