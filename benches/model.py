@@ -5,10 +5,12 @@
    here through the sign-off's header and netlist (int1 extracted): int1's gain curve,
    its settling, its noise (ESTIMATES from .noise), int2's gain, settling and noise,
    and the comparator's offset and hysteresis.
-2. tools/model_run.py model runs model/sahdsm_model.sv in Icarus with that file and a
-   fixed seed: a coherent 1 kHz tone at -6 dBFS (sndr_db) and the amplitude sweep of
-   the dynamic range (dr_db); tools/sndr.py and model/README.md define both.
-Prints sndr_db and dr_db, and the parameter file's main figures for the record.
+2. tools/model_run.py model runs model/sahdsm_model.sv in Icarus with that file and
+   the 8 fixed seeds 1 to 8, every record in one simulator call: a coherent 1 kHz tone
+   at -6 dBFS (sndr) and the amplitude sweep of the dynamic range (dr) for each seed;
+   tools/sndr.py and model/README.md define both.
+Prints sndr_db and dr_db, each the least over the seeds, with their mean and spread
+(largest less least) beside, and the parameter file's main figures for the record.
 Exits non-zero when any run fails.
 """
 
@@ -16,7 +18,7 @@ import os
 import subprocess
 import sys
 
-SEED = 1
+SEEDS = "1-8"
 SHOWN = ("a1", "s1_err", "n1_white_v", "n1_flicker_v2", "g2_gain_db", "cmp_offset_v")
 
 
@@ -30,7 +32,7 @@ def main():
     if r.returncode != 0:
         return 2
     r = subprocess.run([sys.executable, "tools/model_run.py", "model", "--params", params,
-                        "--seed", str(SEED), "--build", os.path.join(d, "model")],
+                        "--seeds", SEEDS, "--build", os.path.join(d, "model")],
                        capture_output=True, text=True)
     sys.stderr.write(r.stderr)
     if r.returncode != 0:

@@ -1,54 +1,9 @@
-// sahdsm_model: real-number model of the second-order, single-bit modulator.
-//
-// The loop of the plan (architecture, section 1), x, u and v normalised to
-// VREF, one update a rising clock edge:
-//
-//   v[n]    = +1 if vref*u2[n] >= cmp_offset_v + (last ? -1 : +1)*cmp_hyst_v/2
-//             else -1                          (decides on the old u2)
-//   e1[n]   = g1_e(u1[n]*vref)/vref            (int1's summing-node error, ~ -u1/A1)
-//   eps1    = s1_err ** (i1_ua/s1_i_ua)        (settling; ln(error) ~ current)
-//   u1[n+1] = u1[n] + a1*(1-eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n]
-//   u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1-s2_err)*(u1[n] + w2[n] - c2*v[n])
-//
-// Every figure comes from the parameter file named by +params=FILE at run
-// time (one "name value" a line, '#' starts a comment, SI units); the model
-// stops with $fatal when the file is missing or unreadable, when a line does
-// not parse, when a name is unknown or given twice, or when any name is
-// missing. +seed=N seeds every noise generator (same seed, same bitstream);
-// +u1_0=R and +u2_0=R give the integrators' start state applied at reset.
-//
-// Noise, normalised to VREF:
-//   w1 = white Gaussian of rms n1_white_v/vref a sample
-//      + flicker of one-sided density n1_flicker_v2/f (V^2/Hz, differential):
-//        a sum of NFL first-order (AR(1)) Gaussian sources with corners f_k
-//        spaced by r = sqrt(10) from 2 Hz to 2 MHz; a Lorentzian of variance
-//        s^2 and corner f_k has the one-sided density
-//        (2 s^2/(pi f_k)) / (1 + (f/f_k)^2), and a geometric ladder of them
-//        with s^2 = K ln(r) each sums to K/f between the end corners
-//        (pi/2 * integral of dt/(1+t^2) over a ladder of ratio r); each
-//        source starts from its stationary distribution. The density is
-//        checked in tests/test_model.py.
-//   w2 = white Gaussian of rms n2_white_v/vref a sample.
-// Gaussians come from one seeded generator (the standard's $random, its
-// state set by +seed, default 1) by the Box-Muller transform, drawn in a
-// fixed order.
-// To keep Icarus's time a cycle low, the ladder runs at three speeds:
-//   - the eight slow sources (corners 2 Hz .. 6.3 kHz) are updated once every
-//     DSLOW = 16 cycles (at fs/16 = 320 kHz, their pole raised to the 16th
-//     power) and held between updates; the hold shapes their density by
-//     sinc^2(f/320 kHz), -0.06 dB at 20 kHz;
-//   - the three sources at 20, 63 and 200 kHz are updated every cycle;
-//   - the two at 632 kHz and 2 MHz are flat in the band (within 0.004 dB at
-//     20 kHz), so they are drawn as white noise of the same density there:
-//     an AR(1) source of variance s^2 and pole p has the low-frequency
-//     one-sided density 2 s^2 (1+p)/((1-p) fs), white noise of variance q^2
-//     a sample 2 q^2/fs, so q^2 = s^2 (1+p)/(1-p); their q^2 add to int1's
-//     white variance and the one draw serves both.
-// By the formula (sum of the AR(1) densities, holds included) the ladder's
-// density is within 0.15 dB of K/f over 20 Hz .. 20 kHz.
+// Real-number model of the sahdsm second-order, single-bit modulator (model/README.md).
 `timescale 1ns/1ps
 
-module sahdsm_model (
+module sahdsm_model #(
+  parameter int INDEX = -1   // >= 0: seed from +seed<INDEX>=N, so that one run holds several models
+) (
   input  logic clk,    // the modulator clock: one loop update per rising edge
   input  logic rst_n,  // synchronous, active low: integrators to their start state
   input  real  x,      // input (INP - INN)/VREF: full scale is +-1
@@ -148,7 +103,7 @@ module sahdsm_model (
   endfunction
 
   task automatic read_params();
-    string fname;
+    string fname, seed_arg;
     integer fd, cnt, lineno, k, i, seed;
     logic [8*512-1:0] line;
     logic [8*64-1:0]  nm;
@@ -232,7 +187,10 @@ module sahdsm_model (
     sw2  = n2_white_v / vref_v;
     flicker_on = (n1_flicker_v2 > 0.0);
 
-    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    // a ternary around $sformatf crashes Icarus 13's compiler
+    if (INDEX < 0) seed_arg = "seed=%d";
+    else seed_arg = $sformatf("seed%0d=%%d", INDEX);
+    if (!$value$plusargs(seed_arg, seed)) seed = 1;
     rs = seed;
     gauss_has_spare = 0;
     // flicker ladder: corners 2 Hz * sqrt(10)^k, each of variance K ln(sqrt 10)
@@ -280,14 +238,39 @@ module sahdsm_model (
     ready = 1;
   end
 
+  // ---------------------------------------------------------------- loop equations
+  // Written as functions so that a testbench can step the model from a state of its
+  // choosing (tb_model, mode step) through the very equations that the loop runs.
+
+  // v[n] = sign(vref*u2[n] - threshold), threshold moved by hyst/2 away from the last side
+  function automatic real decision(input real u2_now, input bit last_now);
+    real thr;
+    thr = cmp_offset_v + (last_now ? -1.0 : 1.0) * cmp_hyst_v / 2.0;
+    return (vref_v * u2_now >= thr) ? 1.0 : -1.0;
+  endfunction
+
+  // u1[n+1] = u1[n] + a1*(1-eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n],  e1[n] = g1_e(u1[n]*vref)/vref
+  function automatic real next_u1(input real u1_now, input real x_now, input real v_now,
+                                  input real w1_now);
+    real e1;
+    e1 = g1_err(u1_now * vref_v) / vref_v;
+    return u1_now + a1 * (1.0 - eps1) * (x_now + w1_now - v_now) + a1 * e1;
+  endfunction
+
+  // u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1-s2_err)*(u1[n] + w2[n] - c2*v[n])
+  function automatic real next_u2(input real u2_now, input real u1_now, input real v_now,
+                                  input real w2_now);
+    return u2_now * k2 + a2 * (1.0 - s2_err) * (u1_now + w2_now - c2 * v_now);
+  endfunction
+
   // ---------------------------------------------------------------- loop
-  real v, e1, thr, u1n, u2n;
+  real v, u1n, u2n;
   integer k_fl, n_slow = 0;
   real    fl_slow = 0.0;                 // sum of the slow sources, held between updates
   always @(posedge clk) begin
     if (!ready) $fatal(1, "sahdsm_model: clock before the parameter file was read");
     if (!rst_n) begin
-      u1 = u1_0;                                   // start state at reset
+      u1 = u1_0;
       u2 = u2_0;
       last = 0;
       bs <= 1'b0;
@@ -295,35 +278,32 @@ module sahdsm_model (
       // noise of this cycle, in a fixed order
       w1f = 0.0;
       if (flicker_on) begin
-        if (n_slow == 0) begin                                           // slow sources, every DSLOW cycles:
+        // slow sources every DSLOW cycles, their sum held between updates
+        if (n_slow == 0) begin
           fl_slow = 0.0;
           for (k_fl = 0; k_fl < NSLOW; k_fl++) begin
-            fl_y[k_fl] = fl_p[k_fl] * fl_y[k_fl] + fl_b[k_fl] * gauss(); //   y = p y + s sqrt(1-p^2) g
-            fl_slow = fl_slow + fl_y[k_fl];                              //   their sum, held
+            fl_y[k_fl] = fl_p[k_fl] * fl_y[k_fl] + fl_b[k_fl] * gauss();
+            fl_slow = fl_slow + fl_y[k_fl];
           end
         end
         n_slow = (n_slow + 1) % DSLOW;
-        // fast sources, every cycle (written out: a loop costs more than its body in Icarus)
+        // fast sources written out: a loop costs more than its body in Icarus
         fl_y[8]  = fl_p[8]  * fl_y[8]  + fl_b[8]  * gauss();
         fl_y[9]  = fl_p[9]  * fl_y[9]  + fl_b[9]  * gauss();
         fl_y[10] = fl_p[10] * fl_y[10] + fl_b[10] * gauss();
-        w1f = fl_slow + fl_y[8] + fl_y[9] + fl_y[10];                    // flicker = sum of the ladder
+        w1f = fl_slow + fl_y[8] + fl_y[9] + fl_y[10];
       end
-      w1 = w1f + ((sw1 > 0.0) ? sw1 * gauss() : 0.0);                    // w1 = flicker + white (top sources in it)
-      w2 = (sw2 > 0.0) ? sw2 * gauss() : 0.0;                            // w2 = white
-      // v[n] = sign(vref*u2[n] - threshold), threshold moved by hyst/2 away from the last side
-      thr = cmp_offset_v + (last ? -1.0 : 1.0) * cmp_hyst_v / 2.0;
-      v   = (vref_v * u2 >= thr) ? 1.0 : -1.0;
-      // e1[n] = g1_e(u1[n]*vref)/vref
-      e1  = g1_err(u1 * vref_v) / vref_v;
-      // u1[n+1] = u1[n] + a1*(1-eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n]
-      u1n = u1 + a1 * (1.0 - eps1) * (x + w1 - v) + a1 * e1;
-      // u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1-s2_err)*(u1[n] + w2[n] - c2*v[n])
-      u2n = u2 * k2 + a2 * (1.0 - s2_err) * (u1 + w2 - c2 * v);
+      w1 = w1f + ((sw1 > 0.0) ? sw1 * gauss() : 0.0);
+      w2 = (sw2 > 0.0) ? sw2 * gauss() : 0.0;
+
+      // one update
+      v   = decision(u2, last);
+      u1n = next_u1(u1, x, v, w1);
+      u2n = next_u2(u2, u1, v, w2);
       u1 = u1n;
       u2 = u2n;
       last = (v > 0.0);
-      bs <= (v > 0.0);                                                   // bs = (v == +1)
+      bs <= (v > 0.0);
     end
   end
 

@@ -376,16 +376,61 @@ def figures(stdout):
 
 
 def test_command_line_model_mode(build):
-    # the model bench's call: both figures, nothing else as a figure
-    r = run_cli("model", "--params", IDEAL, "--build", build)
+    # the model bench's call: the least of the seeds with their mean and spread, every
+    # seed in one simulator call; each seed reads as a run of its own reads it
+    r = run_cli("model", "--params", NOISE, "--seeds", "2,5,3", "--build", build)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert set(f) == {"sndr_db", "dr_db"}
-    assert abs(f["sndr_db"] - 85.0) < 2.0
-    assert 85.0 < f["dr_db"] < 95.0
-    # dr alone reads the same (same seed, same runs)
-    r = run_cli("dr", "--params", IDEAL, "--build", build)
-    assert r.returncode == 0 and figures(r.stdout)["dr_db"] == f["dr_db"]
+    assert set(f) == {"sndr_db", "sndr_mean_db", "sndr_spread_db",
+                      "dr_db", "dr_mean_db", "dr_spread_db"}
+    seeds = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("# seed "):
+            head, rest = line[len("# seed "):].split(":", 1)
+            parts = rest.split(",")
+            seeds[int(head)] = (float(parts[0].split()[1]), float(parts[1].split()[1]))
+    assert sorted(seeds) == [2, 3, 5]
+    sndrs = [seeds[k][0] for k in (2, 5, 3)]
+    drs = [seeds[k][1] for k in (2, 5, 3)]
+    assert len(set(sndrs)) == 3, sndrs
+    for name, values in (("sndr", sndrs), ("dr", drs)):
+        assert f[f"{name}_db"] == pytest.approx(min(values), abs=1.5e-3)
+        assert f[f"{name}_mean_db"] == pytest.approx(np.mean(values), abs=1.5e-3)
+        assert f[f"{name}_spread_db"] == pytest.approx(max(values) - min(values), abs=3e-3)
+    assert 80.0 < f["sndr_db"] < 86.0 and 85.0 < f["dr_db"] < 95.0
+    alone = model(NOISE, build, seed=5)
+    assert model_run.tone_sndr(alone, -6.0) == pytest.approx(seeds[5][0], abs=1e-3)
+    assert model_run.dynamic_range(alone, lambda _: None) == pytest.approx(seeds[5][1], abs=1e-3)
+
+
+def test_records_of_one_call_equal_separate_runs(build):
+    m = model(NOISE, build)
+    many = m.run_many("tone", [0.5, 0.1, 0.5], [4, 4, 9], 3000, freq=sndr.TONE_HZ)
+    assert many.shape == (3, 3000)
+    for k, (amp, seed) in enumerate(((0.5, 4), (0.1, 4), (0.5, 9))):
+        alone = model(NOISE, build, seed=seed).run("tone", amp, 3000, freq=sndr.TONE_HZ)
+        assert np.array_equal(many[k], alone), k
+    assert not np.array_equal(many[0], many[2])
+
+
+def test_garbled_record_file_fails(tmp_path):
+    f = tmp_path / "r.txt"
+    f.write_text("010\n011\n")
+    assert model_run.read_records(str(f), 3).tolist() == [[-1, 1], [1, 1], [-1, -1]]
+    for text in ("010\n01\n", "010\n012\n", ""):
+        f.write_text(text)
+        with pytest.raises(model_run.RunError):
+            model_run.read_records(str(f), 3)
+    with pytest.raises(model_run.RunError):
+        model_run.read_records(str(tmp_path / "none.txt"), 3)
+
+
+def test_seeds_parse():
+    assert model_run.parse_seeds("1-8") == list(range(1, 9))
+    assert model_run.parse_seeds("3,1") == [3, 1]
+    for bad in ("", "0-3", "2,2", "a-b", "5-2"):
+        with pytest.raises(model_run.RunError):
+            model_run.parse_seeds(bad)
 
 
 def test_command_line_sweep_writes_csv(build, tmp_path):

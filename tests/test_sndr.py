@@ -202,3 +202,48 @@ def test_dr_unit_slope_fit():
 def test_dr_bad_input_fails(lv, sd):
     with pytest.raises(sndr.SndrError):
         sndr.dr(lv, sd)
+
+
+def test_seed_summary_least_mean_spread_in_both_orders():
+    reads = [84.44, 84.32, 83.25]
+    for order in (reads, reads[::-1], [84.32, 83.25, 84.44]):
+        s = sndr.seed_summary(order)
+        assert s["least"] == 83.25
+        assert s["mean"] == pytest.approx(np.mean(reads))
+        assert s["spread"] == pytest.approx(84.44 - 83.25)
+        assert s["sd"] == pytest.approx(np.std(reads, ddof=1))
+        assert s["count"] == 3
+    for bad in ([], [84.0, float("nan")], [[84.0, 83.0]]):
+        with pytest.raises(sndr.SndrError):
+            sndr.seed_summary(bad)
+
+
+def test_signal_and_noise_power_known_answer():
+    # a sine of amplitude A reads A^2/2; white noise of variance s^2 reads s^2 in
+    # the counted share of the band, 2 * 253 / N of it (mean of eight seeds)
+    sigma = 1e-4
+    reads = []
+    for seed in range(8):
+        r = sndr.sndr(tone() + sigma * np.random.default_rng(seed).standard_normal(N))
+        assert r["signal_power"] == pytest.approx(A6 ** 2 / 2, rel=1e-3)
+        reads.append(r["noise_power"])
+    assert np.mean(reads) / (sigma ** 2 * 2 * 253 / N) == pytest.approx(1.0, abs=0.06)
+    r = sndr.sndr(2 * tone() + sigma * np.random.default_rng(0).standard_normal(N))
+    assert r["signal_power"] == pytest.approx(4 * A6 ** 2 / 2, rel=1e-3)
+
+
+def test_harmonic_dbc_known_answer():
+    # tone in bin 5 of 4096 (6.25 kHz), its second at -75 dBc and its third at -62
+    n4 = 4096
+    k = np.arange(n4)
+    f0 = 6250.0
+    y = (A6 * np.sin(2 * np.pi * f0 * k / FS + 0.2)
+         + A6 * 10 ** (-75 / 20) * np.sin(2 * np.pi * 2 * f0 * k / FS + 1.0)
+         + A6 * 10 ** (-62 / 20) * np.sin(2 * np.pi * 3 * f0 * k / FS - 0.4))
+    assert sndr.harmonic_dbc(y, f0, 2) == pytest.approx(-75.0, abs=0.01)
+    assert sndr.harmonic_dbc(y, f0, 3) == pytest.approx(-62.0, abs=0.01)
+    assert sndr.harmonic_dbc(tone(nn=n4, f=f0), f0, 2) < -200
+    with pytest.raises(sndr.SndrError):
+        sndr.harmonic_dbc(y, f0, 500)
+    with pytest.raises(sndr.SndrError):
+        sndr.harmonic_dbc(y, f0, 1)

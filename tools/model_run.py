@@ -29,9 +29,11 @@ generator, default 1; --build DIR sets the build folder):
       VREF, applied at reset) for CYCLES decisions, the first on u2_0. Prints
       model_density = d   (the fraction of ones, 0 .. 1)
       model_mean_v = 2 d - 1   (the mean feedback, in FS: compare with X)
-  python3 tools/model_run.py model   --params PARAMS [--seed N]
-      the model bench: sndr at -6 dBFS, then dr. Prints  sndr_db = ...  and
-      dr_db = ...
+  python3 tools/model_run.py model   --params PARAMS [--seeds 1-8]
+      the model bench: for each seed, sndr at -6 dBFS and dr, every record in one
+      simulator call. Prints each seed's readings as a '#' line, then the least
+      over the seeds with their mean and spread (largest less least):
+      sndr_db, sndr_mean_db, sndr_spread_db, dr_db, dr_mean_db, dr_spread_db.
   python3 tools/model_run.py sweep   --params PARAMS [--seed N]
                                      [--levels=-100:0:5] [--csv FILE]
       SNDR against level (first:last:step dBFS, or a comma list, written
@@ -67,7 +69,8 @@ import sndr as meas  # noqa: E402
 SOURCES = [os.path.join(ROOT, "model", "sahdsm_model.sv"),
            os.path.join(ROOT, "model", "tb_model.sv")]
 SNDR_LEVEL_DBFS = -6.0
-TIMEOUT_S = 600          # one vvp run; a run past it fails
+TIMEOUT_S = 600          # one vvp run of one record; a run past it fails
+MODEL_SEEDS = "1-8"      # the model bench's fixed seeds
 
 
 class RunError(Exception):
@@ -75,7 +78,8 @@ class RunError(Exception):
 
 
 class Model:
-    """The model compiled once; run() drives one input and returns the bits."""
+    """The model compiled once a record count; run() and run_many() drive inputs and
+    return the bits, steps() applies the loop's equations to given states."""
 
     def __init__(self, params, seed=1, build=None):
         for tool in ("iverilog", "vvp"):
@@ -88,36 +92,100 @@ class Model:
         root = build or os.path.join(os.getcwd(), "build", "model_run")
         os.makedirs(root, exist_ok=True)
         self.dir = tempfile.mkdtemp(prefix="run_", dir=root)
-        self.sim = os.path.join(self.dir, "sim.vvp")
         self.count = 0
-        r = subprocess.run(["iverilog", "-g2012", "-o", self.sim] + SOURCES,
-                           capture_output=True, text=True)
-        if r.returncode != 0 or not os.path.isfile(self.sim):
-            raise RunError("iverilog failed:\n" + r.stdout + r.stderr)
+        self.sims = {}
+        self.sim(1)
 
-    def run(self, mode, amp, cycles, freq=None, u1_0=0.0, u2_0=0.0, flicker=None):
-        self.count += 1
-        out = os.path.join(self.dir, f"bits_{self.count}.txt")
-        args = ["vvp", "-n", self.sim, f"+params={self.params}", f"+seed={self.seed}",
-                f"+mode={mode}", f"+amp={amp:.17g}", f"+cycles={int(cycles)}",
-                f"+out={out}", f"+u1_0={u1_0:.17g}", f"+u2_0={u2_0:.17g}"]
-        if freq is not None:
-            args.append(f"+freq={freq:.17g}")
-        if flicker is not None:
-            args.append(f"+flicker={os.path.abspath(flicker)}")
+    def sim(self, records):
+        if records not in self.sims:
+            path = os.path.join(self.dir, f"sim_{records}.vvp")
+            r = subprocess.run(["iverilog", "-g2012", f"-Ptb_model.RECORDS={records}",
+                                "-o", path] + SOURCES, capture_output=True, text=True)
+            if r.returncode != 0 or not os.path.isfile(path):
+                raise RunError("iverilog failed:\n" + r.stdout + r.stderr)
+            self.sims[records] = path
+        return self.sims[records]
+
+    def vvp(self, records, args):
+        cmd = ["vvp", "-n", self.sim(records), f"+params={self.params}"] + args
         try:
-            r = subprocess.run(args, capture_output=True, text=True, timeout=TIMEOUT_S)
+            r = subprocess.run(cmd, capture_output=True, text=True,
+                               timeout=TIMEOUT_S * records)
         except subprocess.TimeoutExpired as exc:
-            raise RunError(f"vvp ran past {TIMEOUT_S} s") from exc
+            raise RunError(f"vvp ran past {TIMEOUT_S * records} s") from exc
         text = r.stdout + r.stderr
         bad = [l for l in text.splitlines()
                if l.lstrip().upper().startswith(("FATAL", "ERROR", "WARNING"))]
         if r.returncode != 0 or bad:
             raise RunError("the model stopped:\n" + text.strip())
-        bits = meas.read_bits(out)
-        if bits.size != int(cycles):
-            raise RunError(f"bitstream holds {bits.size} decisions, {cycles} were run")
+
+    def run(self, mode, amp, cycles, freq=None, u1_0=0.0, u2_0=0.0, flicker=None):
+        """One record at this model's seed: +-1 a decision."""
+        return self.run_many(mode, [amp], [self.seed], cycles, freq, u1_0, u2_0, flicker)[0]
+
+    def run_many(self, mode, amps, seeds, cycles, freq=None, u1_0=0.0, u2_0=0.0,
+                 flicker=None):
+        """One record a pair (amps[k], seeds[k]), all in one simulator call: an array
+        of shape (records, cycles), +-1 a decision."""
+        if len(amps) != len(seeds) or not amps:
+            raise RunError("give one seed for each amplitude")
+        records = len(amps)
+        self.count += 1
+        out = os.path.join(self.dir, f"bits_{self.count}.txt")
+        args = [f"+mode={mode}", f"+cycles={int(cycles)}", f"+out={out}",
+                f"+u1_0={u1_0:.17g}", f"+u2_0={u2_0:.17g}"]
+        args += [f"+amp{k}={a:.17g}" for k, a in enumerate(amps)]
+        args += [f"+seed{k}={int(s)}" for k, s in enumerate(seeds)]
+        if freq is not None:
+            args.append(f"+freq={freq:.17g}")
+        if flicker is not None:
+            args.append(f"+flicker={os.path.abspath(flicker)}")
+        self.vvp(records, args)
+        bits = read_records(out, records)
+        if bits.shape[1] != int(cycles):
+            raise RunError(f"the record holds {bits.shape[1]} decisions, {cycles} were run")
         return bits
+
+    def steps(self, u1, u2, x, v):
+        """The loop's equations, without noise, applied to each given state and
+        decision: (u1 next, u2 next, the model's own decision on u2), normalised."""
+        rows = np.column_stack([u1, u2, x, v]).astype(float)
+        if rows.ndim != 2 or rows.shape[0] == 0 or not np.all(np.isfinite(rows)):
+            raise RunError("steps need finite u1, u2, x and v of one length")
+        if not np.all(np.abs(rows[:, 3]) == 1.0):
+            raise RunError("a decision v is not +1 or -1")
+        self.count += 1
+        src = os.path.join(self.dir, f"steps_in_{self.count}.txt")
+        out = os.path.join(self.dir, f"steps_out_{self.count}.txt")
+        np.savetxt(src, rows, fmt="%.17e")
+        self.vvp(1, ["+mode=step", f"+in={src}", f"+out={out}", "+amp0=0"])
+        try:
+            got = np.loadtxt(out, ndmin=2)
+        except (OSError, ValueError) as exc:
+            raise RunError(f"cannot read the steps' output {out}: {exc}") from exc
+        if got.shape != (rows.shape[0], 3):
+            raise RunError(f"the steps' output holds {got.shape}, expected "
+                           f"({rows.shape[0]}, 3)")
+        return got[:, 0], got[:, 1], got[:, 2]
+
+
+def read_records(path, records):
+    """The testbench's record file: one line a cycle, one 0/1 a record, the last
+    record first. Returns +-1 in an array of shape (records, cycles)."""
+    try:
+        with open(path, "rb") as f:
+            text = f.read()
+    except OSError as exc:
+        raise RunError(f"cannot read the record file {path}: {exc}") from exc
+    lines = text.split()
+    if not lines:
+        raise RunError(f"the record file {path} is empty")
+    if any(len(l) != records for l in lines):
+        raise RunError(f"the record file {path}: a line is not {records} decisions")
+    a = np.frombuffer(b"".join(lines), dtype=np.uint8).reshape(len(lines), records)
+    if not np.all((a == ord("0")) | (a == ord("1"))):
+        raise RunError(f"the record file {path}: a decision is not 0 or 1")
+    return np.where(a[:, ::-1].T == ord("1"), 1.0, -1.0)
 
 
 def tone_sndr(model, level_dbfs, keep=None):
@@ -140,6 +208,41 @@ def dynamic_range(model, out=print):
     return meas.dr(meas.DR_LEVELS_DBFS, readings)
 
 
+def seed_figures(model, seeds, out=print):
+    """SNDR at -6 dBFS and DR of each seed, every record in one simulator call.
+    Returns (sndr_db, dr_db), one reading a seed in the order of seeds."""
+    levels = [SNDR_LEVEL_DBFS] + list(meas.DR_LEVELS_DBFS)
+    pairs = [(lv, s) for lv in levels for s in seeds]
+    bits = model.run_many("tone", [10.0 ** (lv / 20.0) for lv, _ in pairs],
+                          [s for _, s in pairs], meas.DROP + meas.N_RECORD,
+                          freq=meas.TONE_HZ)
+    reading = {pair: meas.sndr(meas.record(b))["sndr_db"] for pair, b in zip(pairs, bits)}
+    sndrs, drs = [], []
+    for s in seeds:
+        sndrs.append(reading[(SNDR_LEVEL_DBFS, s)])
+        drs.append(meas.dr(meas.DR_LEVELS_DBFS,
+                           [reading[(lv, s)] for lv in meas.DR_LEVELS_DBFS]))
+        out(f"# seed {s}: sndr {sndrs[-1]:.3f} dB, dr {drs[-1]:.3f} dB ("
+            + ", ".join(f"{reading[(lv, s)]:.2f}" for lv in meas.DR_LEVELS_DBFS)
+            + f" dB at {', '.join(f'{lv:g}' for lv in meas.DR_LEVELS_DBFS)} dBFS)")
+    return sndrs, drs
+
+
+def parse_seeds(text):
+    """Seeds as a range "1-8" or a list "1,4,7"."""
+    try:
+        if "-" in text:
+            a, b = (int(t) for t in text.split("-"))
+            seeds = list(range(a, b + 1))
+        else:
+            seeds = [int(t) for t in text.split(",")]
+    except ValueError as exc:
+        raise RunError(f"bad seeds {text!r}") from exc
+    if not seeds or len(set(seeds)) != len(seeds) or min(seeds) < 1:
+        raise RunError(f"bad seeds {text!r}: give distinct seeds from 1 up")
+    return seeds
+
+
 def parse_levels(text):
     if ":" in text:
         a, b, c = (float(t) for t in text.split(":"))
@@ -155,6 +258,7 @@ def main(argv=None):
     ap.add_argument("mode", choices=["sndr", "dr", "density", "model", "sweep", "flicker"])
     ap.add_argument("--params", required=True)
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--seeds", default=MODEL_SEEDS)
     ap.add_argument("--build", default=None)
     ap.add_argument("--level", type=float, default=SNDR_LEVEL_DBFS)
     ap.add_argument("--x", type=float, default=None)
@@ -181,9 +285,12 @@ def main(argv=None):
         elif a.mode == "dr":
             lines.append(f"dr_db = {dynamic_range(model, lines.append):.3f}")
         elif a.mode == "model":
-            s = tone_sndr(model, SNDR_LEVEL_DBFS)
-            d = dynamic_range(model, lines.append)
-            lines += [f"sndr_db = {s:.3f}", f"dr_db = {d:.3f}"]
+            sndrs, drs = seed_figures(model, parse_seeds(a.seeds), lines.append)
+            for name, values in (("sndr", sndrs), ("dr", drs)):
+                least = meas.seed_summary(values)
+                lines += [f"{name}_db = {least['least']:.3f}",
+                          f"{name}_mean_db = {least['mean']:.3f}",
+                          f"{name}_spread_db = {least['spread']:.3f}"]
         elif a.mode == "density":
             bits = model.run("dc", a.x, a.cycles, u1_0=a.u1_0, u2_0=a.u2_0)
             d = float(np.mean(bits > 0))

@@ -89,7 +89,9 @@ def sndr(y, fs=FS_HZ, tone_hz=TONE_HZ, band_hz=BAND_HZ, half_lobe=HALF_LOBE):
     """SNDR in dB of the record y (every sample is measured; see the module).
 
     Returns a dict: sndr_db, signal, noise (sums of P), tone_bin, band_bin,
-    counted (noise bins counted).
+    counted (noise bins counted), signal_power and noise_power (the same sums as
+    powers of the record: a sine of amplitude A reads A^2/2, white noise of variance
+    s^2 reads s^2 * 2 * counted / N).
     """
     y = np.asarray(y, dtype=float)
     n = y.size
@@ -113,9 +115,13 @@ def sndr(y, fs=FS_HZ, tone_hz=TONE_HZ, band_hz=BAND_HZ, half_lobe=HALF_LOBE):
         raise SndrError("no noise or distortion in the band: SNDR undefined")
     if not signal > 0.0:
         raise SndrError("no signal in the tone's bins")
+    # sums of P to powers of the record: a bin of P holds sum(w^2) times the power of a
+    # white sequence's bin, and each positive bin stands for its negative twin too
+    scale = 2.0 / (n * float(np.sum(hann(n) ** 2)))
     return {"sndr_db": 10.0 * math.log10(signal / noise), "signal": signal,
             "noise": noise, "tone_bin": kt, "band_bin": kb,
-            "counted": int(noise_mask.sum())}
+            "counted": int(noise_mask.sum()),
+            "signal_power": signal * scale, "noise_power": noise * scale}
 
 
 def record(bits, drop=DROP, n=N_RECORD):
@@ -143,6 +149,38 @@ def dr(levels_dbfs, sndrs_db):
     if np.any(lv > 0.0):
         raise SndrError("dr: a level above 0 dBFS")
     return float(np.mean(sd - lv))
+
+
+def harmonic_dbc(y, tone_hz, order, fs=FS_HZ, half_lobe=HALF_LOBE):
+    """A harmonic of a coherent tone against the tone, each summed over its bin
+    +-half_lobe (periodic Hann window), in dB. The harmonic must lie below fs/2."""
+    y = np.asarray(y, dtype=float)
+    n = y.size
+    if n < 16 or not np.all(np.isfinite(y)):
+        raise SndrError("record too short or not finite")
+    kt = int(round(tone_hz * n / fs))
+    kh = order * kt
+    if order < 2 or kt <= half_lobe or kh + half_lobe > n // 2:
+        raise SndrError(f"harmonic {order} of bin {kt} does not fit in a record of {n}")
+    p = np.abs(np.fft.rfft(y * hann(n))) ** 2
+    tone = float(p[kt - half_lobe:kt + half_lobe + 1].sum())
+    harm = float(p[kh - half_lobe:kh + half_lobe + 1].sum())
+    if not tone > 0:
+        raise SndrError("no signal in the tone's bins")
+    return 10.0 * math.log10(harm / tone) if harm > 0 else -math.inf
+
+
+def seed_summary(values):
+    """The least of a figure over seeds, with the mean and the spread (largest less
+    least) and the sample standard deviation beside it."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size == 0:
+        raise SndrError("no reading to summarise")
+    if not np.all(np.isfinite(v)):
+        raise SndrError("a reading is not finite")
+    return {"least": float(v.min()), "mean": float(v.mean()),
+            "spread": float(v.max() - v.min()),
+            "sd": float(v.std(ddof=1)) if v.size > 1 else 0.0, "count": int(v.size)}
 
 
 def main(argv=None):

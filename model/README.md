@@ -3,10 +3,10 @@
 `sahdsm_model.sv` is the behavioural model of the modulator in real-number
 SystemVerilog (`iverilog -g2012`; `tests/test_model.py` passed under Icarus 13
 and under Debian's Icarus 12 package, which gave the same bitstream with noise
-on); `tb_model.sv` drives it with a
-tone or a DC input and writes its bitstream; `tools/model_run.py` compiles and
-runs them and measures the bitstream with `tools/sndr.py`. Every figure of the
-model is read at run time from a parameter file; none is typed into it.
+on). `tb_model.sv` drives one or several copies of it in one run, or steps it
+from given states; `tools/model_run.py` compiles and runs them and measures the
+bitstreams with `tools/sndr.py`. Every figure of the model is read at run time
+from a parameter file; none is typed into it.
 
 ## The loop
 
@@ -20,6 +20,9 @@ section 1, with the non-ideal terms of the model's interface):
     u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1 - s2_err)*(u1[n] + w2[n] - c2*v[n]),  A2 = 10^(g2_gain_db/20)
 
 The comparator decides on the old u2; `bs` is 1 when v = +1 (DAC at +FS).
+The three equations are the model's functions `decision`, `next_u1` and
+`next_u2`; the clocked loop calls them, and so does the testbench's step mode,
+so the check against the transistors runs the very equations of the loop.
 `g1_e` is int1's gain curve (summing-node voltage against output, from
 `int1_gain`), interpolated linearly in u1 and held flat beyond its end points,
 so the int1 pole is 1 - a1/A1 at each swing and a gain that falls with swing
@@ -28,6 +31,27 @@ gives the third harmonic that one gain figure would hide (review case 1).
 Reset (`rst_n` low at a rising edge, synchronous) sets u1, u2 to the start
 state (`+u1_0`, `+u2_0`, default 0), the last decision to v = -1 and `bs` to
 0. The first edge after reset decides on u2_0.
+
+## Testbench
+
+`tb_model.sv` takes the number of models as its parameter `RECORDS`
+(`iverilog -Ptb_model.RECORDS=N`); model k is built with `INDEX = k` and reads
+its seed from `+seed<k>=`, so every record of a run has its own noise. A model
+built without `INDEX` (the decimator's bench) reads `+seed=`.
+
+| plusarg | meaning |
+|---|---|
+| `+params=FILE` | the parameter file, read by each model |
+| `+mode=tone`, `dc` or `step` | a sine `amp sin(2 pi f n / fs)`, a DC level `amp`, or single steps |
+| `+amp<k>=R`, `+seed<k>=N` | record k's amplitude (peak, or the DC level, of VREF) and seed |
+| `+freq=R`, `+cycles=N` | the tone's frequency in Hz and the cycles after reset, one line each |
+| `+u1_0=R`, `+u2_0=R` | the start state at reset, normalised to VREF, shared by every model |
+| `+out=FILE` | one line a cycle, one 0/1 a record, record 0 last (mode step: one line a step) |
+| `+flicker=FILE` | record 0's int1 input noise w1 of each cycle, in V differential |
+| `+in=FILE` | mode step: one line `u1 u2 x v` a step; the output line is `u1_next u2_next v_model` without noise, the decision taken with the previous line's v as the last one |
+
+Two reset cycles at x = 0 come first; cycle n = 0 is the first rising edge
+with `rst_n` high, the model's first decision on its start state.
 
 ## Parameter file
 
