@@ -18,7 +18,7 @@ module sahdsm_model #(
   localparam int  NPAR  = 15;        // names other than the curve's points
   localparam int  GMAX  = 64;        // most points of int1's gain curve
 
-  // ---------------------------------------------------------------- figures
+  // FIGURES
   real vref_v, a1, a2, c2, s1_err, s1_i_ua, i1_ua, n1_white_v, n1_flicker_v2;
   real g2_gain_db, s2_err, n2_white_v, cmp_offset_v, cmp_hyst_v;
   int  g1_n;
@@ -37,14 +37,14 @@ module sahdsm_model #(
   real fl_y  [0:NFL-1];              // its state, normalised to VREF
   bit  flicker_on;
 
-  // ---------------------------------------------------------------- state
+  // STATE
   real u1, u2;                       // integrator outputs, normalised
   real u1_0, u2_0;                   // start state (plusargs)
   bit  last;                         // last decision (1 = v was +1)
   real w1, w2, w1f;                  // this cycle's noise (w1f: flicker part less the top two)
   bit  ready = 0;
 
-  // ---------------------------------------------------------------- random
+  // RANDOM
   integer rs;                        // state of the seeded generator
   // uniform in (0, 1]: 32 bits of the standard's $random, seeded by +seed
   function real uniform01();
@@ -69,7 +69,7 @@ module sahdsm_model #(
     return r * $cos(th);
   endfunction
 
-  // ---------------------------------------------------------------- reading
+  // READING
   function automatic int index_of(input logic [8*64-1:0] nm);
     case (nm)
       "vref_v":        return 0;
@@ -238,7 +238,7 @@ module sahdsm_model #(
     ready = 1;
   end
 
-  // ---------------------------------------------------------------- loop equations
+  // LOOP EQUATIONS
   // Written as functions so that a testbench can step the model from a state of its
   // choosing (tb_model, mode step) through the very equations that the loop runs.
 
@@ -263,7 +263,7 @@ module sahdsm_model #(
     return u2_now * k2 + a2 * (1.0 - s2_err) * (u1_now + w2_now - c2 * v_now);
   endfunction
 
-  // ---------------------------------------------------------------- loop
+  // LOOP
   real v, u1n, u2n;
   integer k_fl, n_slow = 0;
   real    fl_slow = 0.0;                 // sum of the slow sources, held between updates

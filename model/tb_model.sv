@@ -12,7 +12,7 @@ module tb_model #(
   logic [RECORDS-1:0] bs;
   real  wave = 0.0;                  // sin(2 pi f n / fs) in mode tone, 1 in mode dc
 
-  // ---------------------------------------------------------------- models
+  // MODELS
   // Record k reads its amplitude from +amp<k>= and its seed from +seed<k>=.
   genvar k;
   generate
@@ -27,7 +27,7 @@ module tb_model #(
     end
   endgenerate
 
-  // ---------------------------------------------------------------- arguments
+  // ARGUMENTS
   string mode, out, flk, steps_in;
   real   freq;
   integer cycles, n, fd, ff;
@@ -43,7 +43,7 @@ module tb_model #(
     $finish;
   end
 
-  // ---------------------------------------------------------------- records
+  // RECORDS
   task automatic run_records();
     if (mode == "tone") begin
       if (!$value$plusargs("freq=%f", freq)) $fatal(1, "tb_model: no +freq");
@@ -73,7 +73,7 @@ module tb_model #(
     if (dump_flicker) $fclose(ff);
   endtask
 
-  // ---------------------------------------------------------------- steps
+  // STEPS
   // Each line of +in=FILE holds a state and the decision taken on it,
   // "u1 u2 x v" (normalised, v = +1 or -1). Each line of +out=FILE holds what the
   // model makes of it without noise, "u1_next u2_next v_model"; the model decides

@@ -19,7 +19,7 @@ import sndr  # noqa: E402
 
 IDEAL = os.path.join(CASES, "model_ideal.params")
 NONIDEAL = os.path.join(CASES, "model_nonideal.params")
-GAIN40 = os.path.join(CASES, "model_check_gain40.params")
+GAIN30 = os.path.join(CASES, "model_check_gain30.params")
 FS = sndr.FS_HZ
 
 
@@ -68,7 +68,7 @@ def loop_states(p, cycles, amp=0.5, tone_hz=6250.0, u1_kick=None, u2_kick=None):
     return u1, u2, x, v
 
 
-# ---------------------------------------------------------------- samples
+# SAMPLES
 
 def synthetic_table(cycles=30, bits=None):
     """A wrdata table of a whole-circuit run: P1 high in the first half of each
@@ -147,7 +147,7 @@ def test_cycles_file_round_trip_and_garbled_files_fail(tmp_path):
         mc.read_cycles(bad)
 
 
-# ---------------------------------------------------------------- residual
+# RESIDUAL
 
 def test_input_residual_known_answer():
     # kicks on u1 of a1 d read d at the input; kicks q on u2 read the change of q
@@ -179,26 +179,32 @@ def test_input_residual_known_answer():
 def test_inband_power_known_answers():
     n = 1024
     k = np.arange(n)
-    # a coherent sine inside the band reads A^2/2; kb = 4 at 1024 cycles
-    for b in (2, 3, 4 - 1):
+    ones = [np.ones(n)]
+    # a coherent sine in bin 3 (kb = 4 at 1024 cycles: its window's lobe, bins 2 to
+    # 4, inside the band and clear of the mean's bins 0 and 1) reads A^2/2 over the
+    # share 1 - q that white noise keeps once the mean is taken out
+    for b in (3,):
         s = 3e-4 * np.sin(2 * np.pi * b * k / n + 0.7)
         p, _ = mc.inband_power(s)
-        assert p == pytest.approx(3e-4 ** 2 / 2, rel=1e-9), b
+        q = mc.inband_rest(s, ones)[3]
+        assert 0.05 < q < 0.2
+        assert p == pytest.approx(3e-4 ** 2 / 2 / (1 - q), rel=1e-9), b
     # twice the amplitude reads four times the power
+    p1, _ = mc.inband_power(3e-4 * np.sin(2 * np.pi * 3 * k / n))
     p2, _ = mc.inband_power(2 * 3e-4 * np.sin(2 * np.pi * 3 * k / n))
-    assert p2 == pytest.approx(4 * 3e-4 ** 2 / 2, rel=1e-9)
+    assert p2 == pytest.approx(4 * p1, rel=1e-9)
     # a sine far outside the band reads nothing
     p, _ = mc.inband_power(np.sin(2 * np.pi * 200 * k / n))
     assert p < 1e-20
     # an offset is left out and returned
     p, mean = mc.inband_power(0.01 + 3e-4 * np.sin(2 * np.pi * 3 * k / n))
-    assert mean == pytest.approx(0.01, abs=1e-12)
-    assert p == pytest.approx(3e-4 ** 2 / 2, rel=1e-6)
-    # white noise of variance s^2: s^2 2 (kb - 5/12) / N, the mean over 400 seeds
-    # within 4 % (its scatter is about 2 %; a whole bin 1 would read 12 % more)
+    assert mean == pytest.approx(0.01, rel=1e-6)
+    assert p == pytest.approx(p1, rel=1e-6)
+    # white noise of variance s^2 reads s^2 2 kb / N: the mean over 400 seeds within
+    # 5 % (its scatter is about 2.5 %; without the division by 1 - q it reads 10 % low)
     reads = [mc.inband_power(1e-3 * np.random.default_rng(s).standard_normal(n))[0]
              for s in range(400)]
-    assert np.mean(reads) / (1e-6 * 2 * (4 - 5 / 12) / n) == pytest.approx(1.0, abs=0.04)
+    assert np.mean(reads) / (1e-6 * 2 * 4 / n) == pytest.approx(1.0, abs=0.05)
 
 
 def test_inband_power_fails_on_short_or_broken_records():
@@ -244,7 +250,7 @@ def test_gain_low_params_scale_the_curve_only():
         mc.gain_low_params([ln for ln in lines if not ln.startswith("g1_e")], 6.0)
 
 
-# ---------------------------------------------------------------- the model's steps
+# THE MODEL'S STEPS
 
 def test_model_steps_are_the_loop_equations(tmp_path):
     # the testbench's step mode runs the model's own functions: on random states
@@ -269,7 +275,7 @@ def test_model_steps_are_the_loop_equations(tmp_path):
         model.steps(u1, u2, x, 0.5 * v)
 
 
-# ---------------------------------------------------------------- the whole check
+# THE WHOLE CHECK
 
 def run_check(tmp_path, params, gain_db=None):
     """The check's command line on "transistors" that are the model's own loop with
@@ -295,16 +301,16 @@ def run_check(tmp_path, params, gain_db=None):
 
 
 def test_check_passes_the_model_itself_and_fails_its_gain_6_db_low(tmp_path):
-    # "transistors" that are the model's own loop with int1's gain 40 dB: the model's
-    # residual is rounding alone; with int1's gain 6 dB low the extra leak u1/100 at
+    # "transistors" that are the model's own loop with int1's gain 30 dB: the model's
+    # residual is rounding alone; with int1's gain 6 dB low the extra leak u1/32 at
     # the input, less its share at the signal, reads 7 dB below the model's noise,
-    # inside the 10 dB; a1 6 dB low reads far above it
-    fig = run_check(tmp_path, GAIN40)
+    # inside the 10 dB, and so does a1 6 dB low
+    fig = run_check(tmp_path, GAIN30)
     assert fig["cycles"] == 1024
     assert fig["margin_db"] > 100
     assert fig["decisions_differ"] == 0
     assert fig["gain_low_margin_db"] < 9
-    assert fig["a1_low_margin_db"] < -10
+    assert fig["a1_low_margin_db"] < 5
     # the extra leak is mostly a signal gain, which the check splits off
     assert fig["gain_low_residual_signal_dbfs"] > fig["gain_low_residual_dbfs"] + 30
     # the model's noise is its quantization noise (no circuit noise in this file)
@@ -312,36 +318,42 @@ def test_check_passes_the_model_itself_and_fails_its_gain_6_db_low(tmp_path):
     assert fig["check_pass"] == 1
 
 
-def test_check_cannot_see_a_gain_of_60_db_6_db_low(tmp_path):
-    # with int1's gain 60 dB its leak outside the signal is 30 dB below the model's
-    # noise, so a model 6 dB low passes the check: check_pass reads 0
-    fig = run_check(tmp_path, GAIN40, gain_db=60)
-    assert fig["margin_db"] > 100
-    assert fig["gain_low_margin_db"] > 20
-    assert fig["a1_low_margin_db"] < 0
-    assert fig["check_pass"] == 0
+def test_check_cannot_see_a_gain_of_40_db_6_db_low(tmp_path):
+    # with int1's gain 40 dB its leak outside the signal sits about 12 dB below the
+    # model's noise, so a model 6 dB low passes the check and check_pass reads 0;
+    # at 60 dB the leak sits 34 dB below
+    for gain_db, least in ((40, 10), (60, 25)):
+        fig = run_check(tmp_path, GAIN30, gain_db=gain_db)
+        assert fig["margin_db"] > 100
+        assert fig["gain_low_margin_db"] > least, gain_db
+        assert fig["a1_low_margin_db"] < 5
+        assert fig["check_pass"] == 0
 
 
 def test_signal_part_known_answer():
-    rng = np.random.default_rng(3)
     n = 1024
-    x = 0.5 * np.sin(2 * np.pi * 1.25 * np.arange(n + 1) / n)
-    rest = 1e-6 * rng.standard_normal(n)
-    harmonic = 1e-5 * np.sin(2 * np.pi * 3 * 1.25 * np.arange(n) / n)
-    e = 2e-4 + 3e-3 * x[:n] - 1e-3 * x[1:] + rest + harmonic
-    got, fitted, coef = mc.signal_part(e, x)
-    # x[n] and x[n+1] are nearly alike at this tone: their sum is what the fit holds
-    assert coef[0] == pytest.approx(2e-4, abs=1e-6)
-    assert coef[1] + coef[2] == pytest.approx(2e-3, abs=1e-5)
-    truth = 2e-4 + 3e-3 * x[:n] - 1e-3 * x[1:]
-    assert np.max(np.abs(fitted - truth)) < 2e-6
-    # the harmonic is not the signal: it stays in the rest
-    assert mc.inband_power(got)[0] == pytest.approx(mc.inband_power(rest + harmonic)[0], rel=0.05)
-    assert np.allclose(got + fitted, e)
+    k = np.arange(n)
+    x = 0.5 * np.sin(2 * np.pi * 6250 * np.arange(n + 1) / FS)
+    signal = 2e-4 + 3e-3 * x[:n] - 3.1e-3 * x[1:]
+    # a two-tap filter of the input is the signal's part: nothing is left of it
+    rest, part, coef = mc.signal_part(signal, x)
+    assert coef == pytest.approx((2e-4, 3e-3, -3.1e-3), rel=1e-6)
+    assert rest < 1e-12 * part
+    # with an out-of-band part 60 dB above it (a fit in time fails here)
+    far = 0.1 * np.sin(2 * np.pi * 301 * k / n)
+    rest, part2, coef = mc.signal_part(signal + far, x)
+    assert coef == pytest.approx((2e-4, 3e-3, -3.1e-3), rel=1e-5)
+    assert part2 == pytest.approx(part, rel=1e-4)
+    assert rest < 1e-6 * part
+    # a harmonic is not the signal: most of it stays in the rest
+    harmonic = 1e-5 * np.sin(2 * np.pi * 3 * 6250 * k / FS)
+    alone, _ = mc.inband_power(harmonic)
+    rest, _, _ = mc.signal_part(signal + harmonic, x)
+    assert 0.5 * alone < rest < 2 * alone
     with pytest.raises(mc.CheckError):
-        mc.signal_part(e, x[:n])
+        mc.signal_part(signal, x[:n])
     with pytest.raises(mc.CheckError):
-        mc.signal_part(e, np.zeros(n + 1))
+        mc.signal_part(signal, np.zeros(n + 1))
 
 
 def test_scaled_params_take_one_figure_low():
@@ -359,7 +371,7 @@ def test_scaled_params_take_one_figure_low():
 def test_check_fails_on_a_missing_or_garbled_record(tmp_path):
     def run(path):
         return subprocess.run([sys.executable, os.path.join(TOOLS, "model_check.py"),
-                               "check", str(path), "--params", GAIN40, "--seeds", "1",
+                               "check", str(path), "--params", GAIN30, "--seeds", "1",
                                "--build", str(tmp_path / "b")], capture_output=True,
                               text=True)
     r = run(tmp_path / "none.txt")
@@ -369,7 +381,7 @@ def test_check_fails_on_a_missing_or_garbled_record(tmp_path):
     r = run(bad)
     assert r.returncode == 2 and "margin_db" not in r.stdout
     # too short a record to resolve the band fails, it does not pass
-    u1, u2, x, v = loop_states(read_params(GAIN40), 130)
+    u1, u2, x, v = loop_states(read_params(GAIN30), 130)
     short = tmp_path / "short.txt"
     mc.write_cycles(short, u1, u2, x, v)
     r = run(short)

@@ -41,7 +41,7 @@ class CheckError(Exception):
     """A check that cannot be made."""
 
 
-# ---------------------------------------------------------------- samples
+# SAMPLES
 
 def cycle_samples(tab, vref, skip=LEAD_IN):
     """The state of each cycle from a wrdata table with the columns bsig, xs, u1, u2,
@@ -110,7 +110,7 @@ def read_cycles(path):
     return a[:, 0], a[:, 1], a[:, 2], a[:, 3]
 
 
-# ---------------------------------------------------------------- residual
+# RESIDUAL
 
 def input_residual(u1, u2, u1_model, u2_model, a1, a2):
     """The model's error referred to the input, one entry a cycle.
@@ -137,13 +137,16 @@ def input_residual(u1, u2, u1_model, u2_model, a1, a2):
     return e1 + e2, e1, e2
 
 
-def inband_power(e, fs=sndr.FS_HZ, band_hz=sndr.BAND_HZ):
-    """Power of e inside the band, its mean left out: periodic Hann window, the
-    window-weighted mean subtracted, then 2 sum |E_k|^2 / (N sum w^2) over the
-    bins k = 1 .. kb = band N / fs. A sine of amplitude A in bin 2 .. kb reads
-    A^2/2. White noise of variance s^2 reads s^2 2 (kb - 5/12) / N, since taking
-    out the mean takes 5/12 of bin 1 with it (0.48 dB low at kb = 4).
-    Returns (power, mean)."""
+def inband_rest(e, columns, fs=sndr.FS_HZ, band_hz=sndr.BAND_HZ):
+    """In-band power of e less its least-squares fit on the columns (arrays as long
+    as e), both taken on the periodic-Hann spectra over the bins 0 .. kb = band N/fs
+    alone; the power is 2 sum |E_k|^2 / (N sum w^2) over the bins 1 .. kb. The fit
+    also takes out a share of any noise, most of all with few bins in the band, so
+    the rest is divided by the share 1 - q that white noise keeps (computed for
+    this record and these columns): white noise of variance s^2 then reads
+    s^2 2 kb / N, and anything that the columns do not explain reads 1/(1 - q)
+    high. Returns (rest, power of the fitted part less its first column's, the
+    coefficients, q)."""
     e = np.asarray(e, dtype=float)
     if e.ndim != 1 or not np.all(np.isfinite(e)):
         raise CheckError("the residual is not a finite sequence")
@@ -152,10 +155,52 @@ def inband_power(e, fs=sndr.FS_HZ, band_hz=sndr.BAND_HZ):
     if kb < 2:
         raise CheckError(f"a record of {n} cycles resolves {kb} bin(s) inside "
                          f"{band_hz / 1e3:g} kHz: at least 2 are needed")
+    cols = [np.asarray(c, dtype=float) for c in columns]
+    if any(c.shape != e.shape or not np.all(np.isfinite(c)) for c in cols):
+        raise CheckError("a column of the fit is not a finite sequence as long as the residual")
     w = sndr.hann(n)
-    mean = float(np.sum(w * e) / np.sum(w))
-    spec = np.abs(np.fft.rfft((e - mean) * w)) ** 2
-    return 2.0 * float(np.sum(spec[1:kb + 1])) / (n * float(np.sum(w ** 2))), mean
+    k = np.arange(kb + 1)
+    # the windowed DFT over the bins 0 .. kb as a real matrix, real parts over imaginary
+    basis = np.exp(-2j * np.pi * np.outer(k, np.arange(n)) / n) * w
+    dft = np.vstack([basis.real, basis.imag])
+    a = dft @ np.column_stack(cols)
+    if np.linalg.matrix_rank(a) < len(cols):
+        raise CheckError("the columns of the fit are not independent inside the band")
+    project = np.eye(a.shape[0]) - a @ np.linalg.pinv(a)
+    keep = np.r_[k >= 1, k >= 1]
+    target = dft @ e
+    coef, *_ = np.linalg.lstsq(a, target, rcond=None)
+    scale = 2.0 / (n * float(np.sum(w ** 2)))
+    rest = (project @ target)[keep]
+    # share of white noise that survives: trace of the kept rows of project @ dft
+    kept = (project @ dft)[keep]
+    q = 1.0 - float(np.sum(kept ** 2)) / float(np.sum(dft[keep] ** 2))
+    fitted = (a[:, 1:] @ coef[1:])[keep]
+    return (scale * float(np.sum(rest ** 2)) / (1.0 - q),
+            scale * float(np.sum(fitted ** 2)), tuple(float(c) for c in coef), q)
+
+
+def inband_power(e, fs=sndr.FS_HZ, band_hz=sndr.BAND_HZ):
+    """In-band power of e, its mean left out (inband_rest on a constant column):
+    white noise of variance s^2 reads s^2 2 kb / N, and a coherent sine of amplitude A
+    whose window lobe (its bin +-1) lies in the bins 2 .. kb reads A^2/2 over the
+    share that white noise keeps (0.5 dB high at kb = 4). Returns (power, mean)."""
+    rest, _, coef, _ = inband_rest(e, [np.ones(np.asarray(e).size)], fs, band_hz)
+    return rest, coef[0]
+
+
+def signal_part(e, x, fs=sndr.FS_HZ, band_hz=sndr.BAND_HZ):
+    """The in-band part of e that a two-tap linear filter of the input explains,
+    c0 + c1 x[n] + c2 x[n+1] (an offset, and a gain and a phase error of the signal
+    at any one tone), split from the rest (inband_rest). x holds at least one entry
+    more than e. Returns (rest, power of the signal's part, (c0, c1, c2))."""
+    e = np.asarray(e, dtype=float)
+    x = np.asarray(x, dtype=float)
+    n = e.size
+    if x.size < n + 1:
+        raise CheckError("the input record is shorter than the residual's plus one")
+    rest, part, coef, _ = inband_rest(e, [np.ones(n), x[:n], x[1:n + 1]], fs, band_hz)
+    return rest, part, coef
 
 
 def dbfs(power):
@@ -174,7 +219,7 @@ def fit_terms(r, columns):
     return dict(zip(names, (float(c) for c in coef)))
 
 
-# ---------------------------------------------------------------- parameters
+# PARAMETERS
 
 def read_param_lines(path):
     try:
@@ -209,7 +254,7 @@ def gain_low_params(lines, low_db):
     return out
 
 
-# ---------------------------------------------------------------- the check
+# THE CHECK
 
 def model_noise(model, seeds):
     """The model's in-band noise and distortion at -6 dBFS: the power that its SNDR
@@ -222,23 +267,6 @@ def model_noise(model, seeds):
     return float(np.mean(powers)), powers
 
 
-def signal_part(e, x):
-    """Split e into the part that a two-tap linear filter of the input explains,
-    c0 + c1 x[n] + c2 x[n+1] (an offset, and a gain and a phase error of the
-    signal at any one tone), and the rest, by least squares. x holds at least one
-    entry more than e. Returns (rest, fitted part, (c0, c1, c2))."""
-    e = np.asarray(e, float)
-    x = np.asarray(x, float)
-    if x.size < e.size + 1:
-        raise CheckError("the input record is shorter than the residual's plus one")
-    a = np.column_stack([np.ones(e.size), x[:e.size], x[1:e.size + 1]])
-    if np.linalg.matrix_rank(a) < 3:
-        raise CheckError("the input does not move: no signal to split off")
-    coef, *_ = np.linalg.lstsq(a, e, rcond=None)
-    fitted = a @ coef
-    return e - fitted, fitted, tuple(float(c) for c in coef)
-
-
 def check(cycles, params, seeds, build):
     """Figures of one model (a parameter file) against the cycles."""
     u1, u2, x, v = cycles
@@ -247,10 +275,7 @@ def check(cycles, params, seeds, build):
     model = model_run.Model(params, seeds[0], build)
     u1m, u2m, vm = model.steps(u1[:-1], u2[:-1], x[:-1], v[:-1])
     e, e1, e2 = input_residual(u1, u2, u1m, u2m, a1, a2)
-    rest, fitted, coef = signal_part(e, x)
-    rest1, _, _ = signal_part(e1, x)
-    rest2, _, _ = signal_part(e2, x)
-    p = inband_power(rest)[0]
+    p, p_signal, coef = signal_part(e, x)
     noise, _ = model_noise(model, seeds)
     # the model's decision on the transistors' u2, from the second cycle (the first
     # has no last decision to hold its hysteresis)
@@ -258,9 +283,9 @@ def check(cycles, params, seeds, build):
     fig = {
         "cycles": float(e.size),
         "residual_dbfs": dbfs(p),
-        "residual_int1_dbfs": dbfs(inband_power(rest1)[0]),
-        "residual_int2_dbfs": dbfs(inband_power(rest2)[0]),
-        "residual_signal_dbfs": dbfs(inband_power(fitted)[0]),
+        "residual_int1_dbfs": dbfs(signal_part(e1, x)[0]),
+        "residual_int2_dbfs": dbfs(signal_part(e2, x)[0]),
+        "residual_signal_dbfs": dbfs(p_signal),
         "residual_with_signal_dbfs": dbfs(inband_power(e)[0]),
         "residual_offset": coef[0],
         "model_noise_dbfs": dbfs(noise),
