@@ -192,34 +192,35 @@ datasheet:
 	  $(if $(wildcard $(POWER_DIR)/spec/power_blocks/tt/post.log),--power-blocks $(POWER_DIR))
 
 # The model against the transistors, outside CI (benches/model_check.toml: int1 extracted,
-# at tt; logs and figures in the --out folder, spec/BENCH/tt/command.log):
+# at CORNER, tt unless given; figures in the --out folder, spec/BENCH/CORNER/command.log):
 #   make model-check    the model stepped from the transistors' state at each of 1024
 #                       cycles of a -6 dBFS tone (benches/whole_tone.py check); fails
-#                       unless check_pass = 1 (about 45 minutes of one core)
-#   make model-check-short  the same on 512 cycles (about 25 minutes)
+#                       unless check_pass = 1 (42 minutes of one core at tt)
+#   make model-check-short  the same on 512 cycles (about 23 minutes)
 #   make spectrum RUN=...  one record of 4096 cycles, tone in bin 5, beside the model's
 #                       SNDR on records of that length over 8 seeds, and its plot
 #                       docs/plots/ds_spectrum_transistors.png (about 2.5 hours of one core)
 #   make spectrum-plot RUN=...  the plot again from the last `make spectrum`
 .PHONY: model-check model-check-short spectrum spectrum-plot
+CORNER       ?= tt
 CHECK_OUT    := build/sim/model_check
 SPECTRUM_OUT := build/sim/spectrum
 SPECTRUM_PNG := docs/plots/ds_spectrum_transistors.png
 model-check: extracted
-	signoff sim benches/model_check.toml model_check --corner tt -j 1 --out $(CHECK_OUT)
-	@grep -q "^check_pass = 1$$" $(CHECK_OUT)/spec/model_check/tt/command.log || \
-	  { echo "model-check: the model does not pass (figures in $(CHECK_OUT)/spec/model_check/tt/command.log)"; exit 1; }
+	signoff sim benches/model_check.toml model_check --corner $(CORNER) -j 1 --out $(CHECK_OUT)
+	@grep -q "^check_pass = 1$$" $(CHECK_OUT)/spec/model_check/$(CORNER)/command.log || \
+	  { echo "model-check: the model does not pass (figures in $(CHECK_OUT)/spec/model_check/$(CORNER)/command.log)"; exit 1; }
 
 model-check-short: extracted
-	signoff sim benches/model_check.toml model_check_short --corner tt -j 1 --out $(CHECK_OUT)_short
-	@grep -q "^check_pass = 1$$" $(CHECK_OUT)_short/spec/model_check_short/tt/command.log || \
+	signoff sim benches/model_check.toml model_check_short --corner $(CORNER) -j 1 --out $(CHECK_OUT)_short
+	@grep -q "^check_pass = 1$$" $(CHECK_OUT)_short/spec/model_check_short/$(CORNER)/command.log || \
 	  { echo "model-check-short: the model does not pass"; exit 1; }
 
 spectrum: extracted
 	@test -n "$(RUN)" || { echo 'spectrum: give RUN="make spectrum of <commit>, <date>"'; exit 1; }
-	signoff sim benches/model_check.toml spectrum --corner tt -j 1 --out $(SPECTRUM_OUT)
+	signoff sim benches/model_check.toml spectrum --corner $(CORNER) -j 1 --out $(SPECTRUM_OUT)
 	$(MAKE) spectrum-plot RUN="$(RUN)"
 
 spectrum-plot:
 	@test -n "$(RUN)" || { echo 'spectrum-plot: give RUN="make spectrum of <commit>, <date>"'; exit 1; }
-	$(PYTHON) tools/plot_model.py tone $(SPECTRUM_OUT)/spec/spectrum/tt --run "$(RUN)" --png $(SPECTRUM_PNG)
+	$(PYTHON) tools/plot_model.py tone $(SPECTRUM_OUT)/spec/spectrum/$(CORNER) --run "$(RUN)" --png $(SPECTRUM_PNG)

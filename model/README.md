@@ -120,30 +120,118 @@ the level below 0 dBFS (a sine of amplitude VREF) where that line reaches
 
 ## Figures
 
-Runs of `python3 tools/model_run.py model --params FILE` (seed 1), model:
+The `model` bench prints `sndr_db` and `dr_db` as the least over the 8 fixed
+seeds 1 to 8, with their mean and spread (largest less least) beside, so that
+one seed's luck cannot carry a row: one parameter file read 84.44, 84.32 and
+83.25 dB with seeds 1, 2 and 3. Its 40 records (the -6 dBFS tone and the four
+levels of the dynamic range, for each seed) run as 40 models in one Icarus call.
+Runs of `python3 tools/model_run.py model --params FILE` (seeds 1 to 8), model:
 
-| parameter file | sndr_db at -6 dBFS | dr_db | wall time of the call |
+| parameter file | sndr_db (least, mean, spread) | dr_db (least, mean, spread) | wall time of the call |
 |---|---|---|---|
-| `model_ideal.params` | 84.70 | 89.33 | 3.7 s |
-| `model_gain40.params` | 84.56 | 89.85 | 3.3 s |
-| `model_noise.params` | 83.42 | 89.63 | 10.0 s |
-| `model_nonideal.params` | 64.16 | 83.75 | 3.8 s |
+| `model_ideal.params` | 84.70, 84.70, 0 | 89.33, 89.33, 0 | 41 s |
+| `model_gain40.params` | 84.56, 84.56, 0 | 89.85, 89.85, 0 | 32 s |
+| `model_noise.params` | 82.75, 83.25, 1.35 | 88.99, 89.75, 2.25 | 94 s |
+| `model_nonideal.params` | 64.16, 64.16, 0 | 83.75, 83.75, 0 | 27 s |
+| tt, int1 extracted (the `model` bench's own file) | 83.25, 84.06, 1.45 | 89.55, 90.23, 1.52 | 90 s |
 
-A call with noise and a 33-point gain curve took 14 s (one core, on a machine
-loaded by other runs). The plan's figures (architecture, section 1) are 85 dB
-ideal and 83.4 to 83.8 dB with 40 dB gains. A loop without noise is tonal: a
-change of level of 0.25 dB moves its reading by up to 1.5 dB, so at -6 dBFS
-alone the 40 dB file reads only 0.14 dB below the ideal one. Over the five
-levels -7 to -5 dBFS (the mean noise-to-signal ratio) the ideal file reads
-84.95 dB and the 40 dB file 83.59 dB (`tests/test_model.py`). With noise in
-the loop the readings are smoother and move with the seed: `model_noise.params`
-at -6 dBFS read 83.42, 82.96, 83.22, 83.33, 84.10 and 83.21 dB with seeds 1 to 6
-(`model_run.py sndr`).
+The last file was written by `signoff sim signoff/sahdsm.toml model --corner tt`
+on the circuit of 40c93aa; its seed 1 reads 84.44 and 90.30 dB, as the bench read
+with one seed. The files without noise read alike at every seed. The plan's
+figures (architecture, section 1) are 85 dB ideal and 83.4 to 83.8 dB with 40 dB
+gains. A loop without noise is tonal: a change of level of 0.25 dB moves its
+reading by up to 1.5 dB, so at -6 dBFS alone the 40 dB file reads only 0.14 dB
+below the ideal one. Over the five levels -7 to -5 dBFS (the mean
+noise-to-signal ratio) the ideal file reads 84.95 dB and the 40 dB file 83.59 dB
+(`tests/test_model.py`).
 
 Review case 1 (`docs/design_review.rst`): an int1 curve of incremental gain
 50 dB at the centre falling to 38 dB at ±0.3 V reads 73.4 dB SNDR at -6 dBFS
 with its third harmonic at -75.0 dBc; the flat 38 dB reads 84.1 dB and
 -118.7 dBc (model, test run).
+
+## Check against the transistors
+
+The density row compares 200 decisions at DC, which a model with a wrong leak
+or a wrong noise still meets. So the model is also checked one cycle at a time
+on a transistor record (`make model-check`, outside CI, 42 minutes of one core):
+
+- **Record.** `benches/whole_tone.sp` runs the whole modulator on transistors,
+  int1 extracted, with a 6.25 kHz tone at -6 dBFS through 1 kohm a side, from
+  the stored state of `whole`, for 20 lead-in cycles and 1026 more.
+- **States.** u1, u2 and the decision are read 0.5 ns before each fall of P1.
+  int1's input x is the mean of the source's INP - INN at that fall and at the
+  fall of P2 after it (the top-plate switches open there), over VREF.
+- **Prediction.** The model's own equations (`next_u1`, `next_u2`, through the
+  testbench's step mode) take each state with the transistors' decision and
+  predict the next, without noise. The residuals r1, r2 are the transistors'
+  next state less the prediction.
+- **Referred to the input.** e[n] = r1[n]/a1 + (r2[n+1] - r2[n])/(a1 a2): the
+  input that would move the model's loop as the residuals do.
+- **In the band.** Periodic Hann window over the record, bins 1 to 20 kHz
+  (4 bins at 1024 cycles). The part of e that an offset and a two-tap filter of
+  x explain is fitted on those bins and split off: a gain or phase error of the
+  signal moves no SNDR and is printed apart (`residual_signal_dbfs`). The fit
+  also takes a share of any noise, so the rest is divided by the share that
+  white noise keeps; white noise then reads its own in-band power.
+- **The model's noise.** The power that its SNDR divides by at -6 dBFS (1 kHz,
+  the bins that `tools/sndr.py` counts), the mean over the 8 seeds.
+- **Verdict.** The model passes when the rest sits at least 10 dB below its
+  noise. The same comparison is made with int1's gain curve 6 dB low (each
+  g1_e doubled), which must fail, and with the coefficient a1 6 dB low.
+
+All powers are in dB against a full-scale sine's power. The tool's tests run it
+on "transistors" that are the model's own loop: the right model reads its
+rounding alone, and with int1's gain at 30 dB the model 6 dB low fails by
+2.7 dB. At 40 dB or more it passes, because int1's leak is then mostly a
+signal gain, and what is left of it in the band sits more than 10 dB below the
+model's noise.
+
+Run of `make model-check` on the circuit of 40c93aa (tt, int1 extracted,
+1024 cycles), measured by `tools/model_check.py` of this commit:
+
+| model | residual, dBFS | of it int1, int2 | signal part | model noise, dBFS | margin, dB |
+|---|---|---|---|---|---|
+| the model | -85.4 | -85.5, -121.8 | -51.1 | -90.0 | -4.7 |
+| int1's gain 6 dB low | -85.4 | -85.5, -121.8 | -51.1 | -89.5 | -4.2 |
+| a1 6 dB low | -77.3 | -77.4, -115.8 | -42.5 | -85.6 | -8.3 |
+
+The model fails the check, and int1's gain 6 dB low cannot be told from it:
+
+- The rest is mostly a third harmonic of the input in int1's step, at
+  -82.6 dBFS (-76.6 dBc), and a second at -91.5 dBFS. A least-squares fit of
+  int1's residual over a1 gives an x^3 term of -1.27e-3 and an x^2 v term of
+  +7.3e-4 that the model's linear settling lacks; with the two taken out the
+  rest reads -93.1 dBFS. Their cause was not separated by a run.
+- int1's gain is 82 dB here. Its leak, u1/A1 at the input, is an error of
+  2e-5 FS at the signal itself; with the gain 6 dB low the rest still reads
+  -85.4 dBFS.
+  The model's SNDR with int1's gain 6, 20 and 40 dB low read 82.54, 82.52 and
+  83.28 dB least of 8 seeds against 83.25 dB (means 83.58, 83.45, 83.98 against
+  84.06): inside the seeds' spread.
+- The split-off signal part holds the linear errors that move no SNDR. In the
+  extracted int1, u1 moves in phase 1 by 3.6e-3 FS times v[n] + v[n+1] (3.2 mV
+  a half when the decision repeats) and back in the next phase 2; int1's
+  schematic shows none of it. int2's a2 and c2, taken from the MIM areas, read
+  0.4971 and 0.4906 against 0.5004 and 0.5002 fitted on the transistors' u2.
+- In 41 of 1023 cycles the comparator's decision differs from the sign of u2
+  read at the end of phase 1, with |u2| up to 58 mV: u2 kicks by tens of
+  millivolts at the rise of P1 (40 and 90 mV in two cycles read), while the
+  comparator decides. The check takes the
+  transistors' decisions, so this does not enter the residual.
+
+## Transistor spectrum
+
+`make spectrum RUN=...` (outside CI, about 2.9 hours of one core) runs the same
+deck for 4096 cycles, with the tone in bin 5 so that its second and third
+harmonics fall in the band, and measures the bitstream with `tools/sndr.py`
+(tone bins 3 to 7 and DC to bin 2 left out, noise over bins 8 to 16). The
+model runs the same record length at the same tone for the 8 seeds, and once
+without noise, since the transistors make no noise in a transient. A record of
+4096 cycles counts 9 noise bins, so one reading scatters: the model's 8 seeds
+at tt read with a standard deviation of 1.2 dB. `tools/plot_model.py tone` draws
+`docs/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
+The spectrum gates nothing.
 
 ## Records outside CI
 
