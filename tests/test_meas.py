@@ -109,6 +109,16 @@ def test_settle_known_exponential():
     assert err2 > 5 * err
 
 
+def test_settle_command_prints_the_error(tmp_path, capsys):
+    tau = 20e-9
+    t, vd, p2 = step_record(tau)
+    f = write(tmp_path, ["time", "vd", "p2"], [t, vd, p2])
+    assert meas.main(["settle", f, "--signal", "vd", "--clock", "p2"]) == 0
+    figs = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    expect = math.exp(-(W - 0.5e-9) / tau) * 100
+    assert float(figs["settle_err_pct"]) == pytest.approx(expect, rel=0.02)
+
+
 def test_settle_negative_step_same_error():
     t, vd, p2 = step_record(20e-9)
     err, _, step = meas.settle(t, -vd, p2)

@@ -553,10 +553,10 @@ def main(argv=None):
                                  a.skip, a.cycles)
             emit(a.name, m * a.scale)
         elif a.cmd == "startup":
-            settle, level, spread = startup(
+            settled, level, spread = startup(
                 t, column(tab, a.signal), column(tab, a.clock), column(tab, a.supply),
                 a.band, a.cycles, a.windows, a.spread, a.hold)
-            emit("settle_us", settle * 1e6)
+            emit("settle_us", settled * 1e6)
             emit("end_us", float(t[-1]) * 1e6)
             emit("end_level_v", level)
             emit("end_spread_mv", spread * 1e3)

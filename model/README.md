@@ -187,8 +187,16 @@ rounding alone, and with int1's gain at 30 dB the model 6 dB low fails by
 signal gain, and what is left of it in the band sits more than 10 dB below the
 model's noise.
 
-Run of `make model-check` on the circuit of 40c93aa (tt, int1 extracted,
-1024 cycles), measured by `tools/model_check.py` of this commit:
+Run of `make model-check` on the circuit of f04a57c (int1 at 60 µA a half; tt,
+int1 extracted, 1024 cycles), measured by `tools/model_check.py` of that commit:
+
+| model | residual, dBFS | of it int1, int2 | signal part | model noise, dBFS | margin, dB |
+|---|---|---|---|---|---|
+| the model | -92.3 | -92.1, -122.8 | -51.5 | -89.8 | +2.6 |
+| int1's gain 6 dB low | -92.3 | -92.1, -122.8 | -51.4 | -90.0 | +2.4 |
+| a1 6 dB low | -81.0 | -81.0, -116.8 | -42.6 | -85.7 | -4.7 |
+
+The same check on the circuit of 40c93aa (int1 at 40 µA a half) read:
 
 | model | residual, dBFS | of it int1, int2 | signal part | model noise, dBFS | margin, dB |
 |---|---|---|---|---|---|
@@ -196,7 +204,8 @@ Run of `make model-check` on the circuit of 40c93aa (tt, int1 extracted,
 | int1's gain 6 dB low | -85.4 | -85.5, -121.8 | -51.1 | -89.5 | -4.2 |
 | a1 6 dB low | -77.3 | -77.4, -115.8 | -42.5 | -85.6 | -8.3 |
 
-The model fails the check, and int1's gain 6 dB low cannot be told from it:
+The model fails the check on both circuits, and int1's gain 6 dB low cannot be told
+from it. The reasons below were found on the run at 40 µA a half:
 
 - The rest is mostly a third harmonic of the input in int1's step, at
   -82.6 dBFS (-76.6 dBc), and a second at -91.5 dBFS. A least-squares fit of
