@@ -108,6 +108,14 @@ crossings-extracted: extracted
 	  signoff sim benches/crossings_extracted.toml $$b --corner $$c; \
 	done; done
 
+# int1's extracted settling penalty split by net group (tools/settle_split.py, outside
+# CI): int1_step at ss, 1.7 V, 85 C at trim code CODE on the schematic, then on the
+# extracted devices with each group of wiring added in turn; a table on stdout
+CODE ?= 13
+.PHONY: settle-split
+settle-split: extracted
+	$(PYTHON) tools/settle_split.py --code $(CODE) --jobs 4
+
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build

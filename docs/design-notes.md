@@ -758,3 +758,13 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   are bit-identical to uninterrupted runs up to the stop.
 - After the change to 60 µA a half, ss, 85 C reads settle_us = 8.56 µs, stopped at
   25.0 µs with a spread of 0.44 mV over the last three windows.
+
+## The settle command failed after the start-up change
+- What: the first clean-clone CI run after the start-up change failed `int1.toml`: every
+  post of `int1_alone` stopped with "cannot access local variable 'settle'".
+- Cause: the start-up branch of `tools/meas.py`'s command named its result `settle`,
+  which made that name local to the whole command function and hid the `settle`
+  measurement from the branch above it. The unit tests called the functions, never
+  the command, so they passed.
+- Fix: the result has its own name, and `test_settle_command_prints_the_error` runs the
+  `settle` command on a record with a known answer (it fails on the old code).
