@@ -23,6 +23,11 @@
 *   p_wod2        int2's phase-2 output noise (od2 = (U2P - XP2) - (U2N - XN2)) over the
 *                 full band, V^2 (the caller refers it to int2's input by a2)
 .options sparse
+* START HINT
+* The first operating point fails at ss, -40 C, 1.7 V with int1 extracted unless the bias
+* nodes start near their levels. A nodeset steers only the first iterations.
+.nodeset v(vsum)=0.4 v(vbp1)={vdd-1.1} v(vbn1)=0.78 v(vbp2)={vdd-1.1} v(vbn2)=0.78
++ v(u1p)=0.9 v(u1n)=0.9 v(u2p)=0.9 v(u2n)=0.9
 vdd vdd 0 {vdd}
 vrs vrefs 0 {vref}
 rvr vrefs vref 50

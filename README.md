@@ -29,7 +29,7 @@ and dynamic range.
 |---|---|---|
 | clock generator | `spice/sahdsm_clkgen.spice` | non-overlapping phases P1, P2 and the delayed P1D, P2D, with complements |
 | bias | `spice/sahdsm_bias.spice` | Iref = VREF/R with a PMOS pass device and an NMOS-input OTA, 4-bit trim, replica currents, VSUM divider |
-| first integrator | `spice/sahdsm_int1.spice`, drawn in `layout/sahdsm_int1.tcl` | Cs = Cdac = 2 pF, Cint = 16 pF a half, in 1 pF MIM units (0.5 pF units where needed); cascoded inverter, 40 µA a half; common-centroid array of 40 units in a ring of dummies, 0.186 mm² |
+| first integrator | `spice/sahdsm_int1.spice`, drawn in `layout/sahdsm_int1.tcl` | Cs = Cdac = 2 pF, Cint = 16 pF a half, in 1 pF MIM units (0.5 pF units where needed); cascoded inverter, 60 µA a half; common-centroid array of 40 units in a ring of dummies, 0.186 mm² |
 | second integrator | `spice/sahdsm_int2.spice` | Cs2 = 0.5 pF, Cdac2 = 0.125 pF, Cint2 = 1 pF a half; 10 µA a half |
 | comparator | `spice/sahdsm_comp.spice` | StrongARM and SR latch |
 | DAC selects | `spice/sahdsm_dacsel.spice` | D and the delayed phases to the DAC switch controls |
@@ -164,24 +164,28 @@ the pending list.
                   # netlist, then signoff run on every configuration in signoff/
                   # (int1.toml, sahdsm.toml)
 
-Other targets: `make layout` draws the first integrator (Magic in batch, into `build/layout/`;
-nothing it writes is committed); `make extracted` writes the netlist that
-`signoff/sahdsm.toml` simulates (`signoff extract`, then `tools/merge_fingers.py`, which
-writes each group of parallel fingers as one instance); `make layout-plot` redraws `docs/plots/int1_layout.png`
-(KLayout in batch); `make times` prints each bench's wall time per corner from the last
-`signoff run` of each configuration and the total (review R4, L5); `make review` runs the
-review's project benches (switch on-resistance, bias against supply, clock generator,
-comparator, DAC selects, and int1 noise on the schematic) at the three corners; `make
-crossings` runs each block's shortest bench at the crossings of the specification's ranges
-(schematic) and `make crossings-extracted` int1_step and int1_cm on the extracted int1 at
-the two passive crossings; `make plots` redraws the plots above (needs matplotlib);
-`make logic` runs the decimator's bench around the model and its reset test, `make flow`
-the decimator's stock OpenROAD flow; `make model-records` and `make model-plots` write
-the model's SNDR against input level and its spectrum (outside CI, under
-`build/model_records/`); `tools/whole_ic.py` regenerates `benches/whole_ic.inc` (the state
-`whole` starts from) and, with `--xin 0 --corner C --layout --names both --out
-benches/trim_ic_C.inc --levels benches/startup_levels.csv`, the state `trim` starts from at
-each corner and the converged level `startup` is judged against, after a circuit change.
+Other targets, all outside CI unless CI's `make test` calls them:
+
+| target | what it does |
+|---|---|
+| `make layout`, `make extracted` | int1's layout (Magic in batch, into `build/layout/`), its extraction by `signoff extract` and the merge of its parallel fingers (`tools/merge_fingers.py`); nothing they write is committed |
+| `make layout-plot` | `docs/plots/int1_layout.png` (KLayout in batch) |
+| `make times` | each bench's wall time per corner from the last `signoff run` of each configuration, the total in bench core-minutes, and the machine's load over those runs (sampled by `make signoff`) |
+| `make review` | the review's project benches (switch on-resistance, bias against supply, clock generator, comparator, DAC selects, int1 noise on the schematic) at the three corners |
+| `make crossings`, `make crossings-extracted` | each block's shortest bench at the crossings of the specification's ranges (schematic); `int1_step` at the held code and `int1_cm` on the extracted int1 at the two passive crossings |
+| `make settle-split CODE=13` | `int1_step` at ss, 1.7 V, 85 C on int1's schematic and on its extraction with each net group's wiring added in turn |
+| `make startup` | `startup` at the three corners and at ss, 1.7 V, 85 C |
+| `make power-blocks`, `make dc-gain` | power by block at tt (int1 extracted, the schematic beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
+| `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`docs/plots/ds_spectrum_transistors.png`) |
+| `make logic`, `make flow` | the decimator's bench and reset test (Icarus); its stock OpenROAD flow |
+| `make model-records`, `make model-plots` | the model's SNDR against level and its spectrum, under `build/model_records/` |
+| `make error-budget`, `make datasheet RUN=...` | the error budget by model runs; `docs/datasheet.md` from the last sign-off run |
+| `make plots` | the README's plots (needs matplotlib) |
+
+After a circuit change that moves the stored bias, `tools/whole_ic.py` regenerates
+`benches/whole_ic.inc` (the state `whole` starts from) and, with `--xin 0 --corner C
+--layout --names both --out benches/trim_ic_C.inc`, the state `trim` starts from at each
+corner.
 
 ## Layout of the repository
 

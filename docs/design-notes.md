@@ -768,3 +768,16 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   the command, so they passed.
 - Fix: the result has its own name, and `test_settle_command_prints_the_error` runs the
   `settle` command on a record with a known answer (it fails on the old code).
+
+## The noise parameter run lost its operating point at ss_cold
+- What: in the first clean-clone CI run at 60 µA a half, `model` and `whole` failed at
+  ss_cold only: `benches/param_noise.sp`, the model's noise run, printed "Transient op
+  failed, timestep too small" at its first operating point, after gmin and source
+  stepping had failed. The same deck converged when run by hand, because signoff's
+  start-up file sets `ngbehavior=hsa` and the hand run did not.
+- Cause: at ss, −40 C, 1.7 V the larger replica currents put VBP1 near 0.55 V, far from
+  where the solver starts, and the clamped phase states leave it little to go on.
+- Fix: a `.nodeset` puts VSUM, the bias nodes and the outputs near their levels (VBP at
+  VDD − 1.1 V). The deck run again under signoff's start-up file printed the same
+  figures as before at tt and ff_hot to their printed digits, and at ss_cold converged
+  (a1 0.250683, white variance of phase 1 9.68e-10 V²).
