@@ -39,17 +39,12 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit bc7c2e2 of 2026-12-23 (`make
-test`: the unit tests, `make extracted` (the layout, its extraction by `signoff extract`
-and the merge of its parallel fingers), then `signoff run` on `signoff/int1.toml` and
-`signoff/sahdsm.toml`), 28 min on 8 cores. Both configurations ended SIGNOFF PASS: every
+Run: `.ci/run` on a clean clone (HOME empty) of commit f39c220 of 2026-12-24 (`make test`:
+the unit tests, `make extracted`, then `signoff run` on `signoff/int1.toml` and
+`signoff/sahdsm.toml`), 43 min on 8 cores. Both configurations ended SIGNOFF PASS: every
 row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
-every corner, every planted fault (3 of 3, and the layout fault of `signoff/int1.toml`)
-caught. The commits after it remove a check in `tools/merge_fingers.py` that could not fire
-and change documentation; `.ci/run` on a clean clone of 329d386 (those changes) ended
-SIGNOFF PASS on both configurations again, every figure of `signoff/sahdsm.toml` the same
-to its printed digits, in 40 min: `make times` read 183.9 bench core-minutes there, the
-same benches on a slower hour (below).
+every corner, the step rows at −40, 27 and 85 C at each, and every planted fault (3 of 3,
+and the layout fault of `signoff/int1.toml`) caught.
 
 The last column says what each bench simulated: "extracted int1" is int1 from its
 extracted layout (Magic, capacitance only, each group of parallel fingers one instance
@@ -62,87 +57,82 @@ iq, startup) run with int1 extracted all the same (review L2).
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| sndr (≥ 80 dB) | model.sndr_db, 1 kHz at −6 dBFS, 20 kHz band | 84.44 | 84.42 | 83.64 | model |
-| dr (stretch, ≥ 86 dB) | model.dr_db (unit-slope line through −70 to −40 dBFS, against a 0 dBFS sine) | 90.30 | 90.99 | 89.75 | model |
+| sndr (≥ 80 dB) | model.sndr_db, least of 8 seeds (mean), 1 kHz at −6 dBFS, 20 kHz band | 82.99 (83.79) | 82.83 (83.84) | 82.95 (83.37) | model |
+| dr (stretch, ≥ 86 dB) | model.dr_db, least of 8 seeds (mean) | 89.41 (90.14) | 89.93 (90.52) | 89.20 (89.76) | model |
 | model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 0 | 0 | 0 | model and extracted int1 |
-| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 0.0065 | extracted int1 |
-| — | whole.density_corr_err_pct (state-corrected, R5) | 0.116 | 0.113 | 0.181 | extracted int1 |
-| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 361 | 317 | 443 | extracted int1 |
-| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct | 0.0117 | 0.0327 | 0.0047 | extracted int1 |
-| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct | 5.9e-7 | 8.5e-6 | 1.9e-7 | extracted int1 |
-| — | int1_step: lowest summing node, highest output (V) | −0.061, 1.441 | −0.078, 1.323 | −0.039, 1.492 | extracted int1 |
-| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 81.8 | 82.4 | 79.6 | extracted int1 |
-| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 79.6 | 80.5 | 75.9 | extracted int1 |
-| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 20.1 | 18.9 | 20.1 | extracted int1 |
-| — | int1_cm: inverter current a half (µA), int1 power (µW) | 41.0 / 41.6, 162 | 38.0 / 38.6, 142 | 45.8 / 46.3, 191 | extracted int1 |
-| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 8.6e-5 | schematic (no int1: int2 driven from sources through 1 kohm) |
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 0.0082 | extracted int1 |
+| — | whole.density_corr_err_pct (state-corrected, R5) | 0.126 | 0.122 | 0.134 | extracted int1 |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 438 | 384 | 539 | extracted int1 |
+| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct at the held code, −40 / 27 / 85 C | 0.0017 / 0.0023 / 0.0050 | 0.0039 / 0.0103 / 0.0224 | 0.0028 / 0.0027 / 0.0035 | extracted int1 |
+| — | held code; int1_step.untrimmed_settle_err_pct (code 8), −40 / 27 / 85 C | 9; 0.0018 / 0.0026 / 0.0057 | 13; 0.0067 / 0.0187 / 0.0418 | 3; 0.0021 / 0.0020 / 0.0023 | extracted int1 |
+| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct, worst of the three temperatures | 9.9e-7 | 1.1e-5 | 0 | extracted int1 |
+| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 78.8 | 79.6 | 76.8 | extracted int1 |
+| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 76.6 | 77.5 | 73.7 | extracted int1 |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 20.2 | 19.3 | 20.6 | extracted int1 |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 1.0e-4 | schematic (no int1: int2 driven from sources through 1 kohm) |
 | bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 3.7e-4 | 3.5e-4 | 3.7e-4 | schematic |
-| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the corner's converged level | 7.98 | 8.56 | 12.9 | extracted int1 |
-| — | startup at 23–28 µs (still creeping): Iref, int1 inverter current P / N (µA) | 10.01, 39.1 / 39.5 | 9.19, 36.2 / 35.7 | 11.19, 45.1 / 45.5 | extracted int1 |
-| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C | 0.34 (code 8) | 0.59 (code 11) | 2.70 (code 3) | extracted int1 |
-| iq_untrimmed (reported) | trim.untrimmed_err_pct | 0.34 | 6.43 | 16.5 | extracted int1 |
-| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 1.55 | | | extracted int1 |
-| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 7.68 | | | extracted int1 |
-| logic_bench (0) / logic_reset (0) | logic.failures over 176 words / logic.unknown_outputs over 1317 clocks | 0 / 0 | | | decimator RTL, Icarus |
+| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the run's own converged end | 8.56 | 7.20 | 8.56 | extracted int1 |
+| — | startup: end of the run (µs), spread of its last three windows (mV) | 25.0, 0.36 | 25.0, 0.52 | 25.0, 0.87 | extracted int1 |
+| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C, nominal 60 µA | 0.68 (code 9) | 4.46 (code 13) | 2.24 (code 3) | extracted int1 |
+| iq_untrimmed (reported) | trim.untrimmed_err_pct | 1.94 | 9.07 | 12.5 | extracted int1 |
+| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 2.20 | | | extracted int1 |
+| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 5.51 | | | extracted int1 |
+| logic_bench (0) / logic_reset (0) | logic.failures / logic.unknown_outputs | 0 / 0 | | | decimator RTL, Icarus |
 | flow_setup_slow, flow_hold_slow (≥ 0 ns) | flow: setup / hold slack, ss 1.60 V 100 C, 5 % derate | 134.3 / 0.82 | | | routed decimator |
 | flow_setup_fast, flow_hold_fast (≥ 0 ns) | flow: setup / hold slack, ff 1.95 V −40 C, 5 % derate | 150.1 / 0.26 | | | routed decimator |
 | flow_route (0) | flow.route_violations (router DRC and antenna) | 0 | | | routed decimator |
-| int1 alone: settle (≤ 0.1 %, `signoff/int1.toml`) | int1_alone.settle_err_pct | 0.0062 | 0.0122 | 0.0043 | extracted int1 |
+| int1 alone: settle (≤ 0.1 %, `signoff/int1.toml`), −40 / 27 / 85 C | int1_alone.settle_err_pct | 0.0001 / 0.0002 / 0.0017 | 0.0031 / 0.0049 / 0.0103 | 0.0014 / 0.0010 / 1e-5 | extracted int1 |
 | int1: DRC, LVS (`signoff/int1.toml`) | zero errors, match; area 0.186 mm² | pass | | | layout |
 
 Planted faults, each caught in that run: the common-mode fault (int1's common-mode
 feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
-cm_err 579 / 571 / 581 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
-unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.6 / 68.9 / 69.7 dB;
+cm_err 561 / 558 / 554 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
+unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.2 / 68.5 / 68.6 dB;
 the decimator's offset written as 2^21 by `spec:logic_bench`, 285 failures; the layout
 fault (a Cs unit of the P half wired as the N half's) by LVS.
 
-The figures moved from the CI run of cb591c6 by the netlists' rewrite alone (the bias
-block's unit devices and int1's parallel fingers as one instance each, electrically the
-same; design notes, "Bench cost: unit devices and fingers"): most at their printed
-digits; sndr and dr inside the model's seed-to-seed spread; at ff_hot the density window
-now holds 0.625 (0.630 before: one decision in 200 of the loop's 16-cycle pattern, review
-R5), so model_agree reads 0 there; startup at ff_hot 11.7 → 12.9 µs, gain at ss_cold
-80.7 → 82.4 dB (both sensitive to small numerical differences, as their notes show).
-Power at tt reads 361 µW with int1 extracted
-against 321 µW on its schematic (same measurement, before int1 was drawn); the cause was
-not separated by a run (the candidates are the extracted int1's wiring and junction
-capacitances on switched nodes).
+We run int1's inverters at 60 µA a half, up from 40 µA. At 40 µA the extracted int1
+missed the settling row at the slow process's hot end (0.205 % at ss, 85 C, code 8), so
+the bias block now feeds int1's replicas 7.5 µA (design notes, "int1 settled too slowly
+at the slow process's hot end"). `int1_step` runs at the trim code that the part holds,
+predicted inside the bench as `trim` predicts it, and prints the untrimmed figure beside
+it. The extraction multiplies the error by 3.5 at ss, 85 C. A split by net group shows
+that the MIM plate overlap, the wiring of the stored gates and the outputs take most of
+that (`make settle-split`). At the passive crossings the extracted int1 now reads 0.0090 %
+at ff_hot_rchigh (held code 15, 0.0218 % untrimmed) and 0.0015 % at ss_cold_rclow
+(`make crossings-extracted`). The cost is power, 438 µW at tt against 361 µW before.
 
-On the extracted int1 its settling error is about four times the schematic's (0.0026 /
-0.0100 / 0.00064 %, `docs/review.md`); at the passive crossing ff_hot_rchigh, untrimmed,
-it misses the settle row (0.115 %; 0.062 % at the trim code chosen there), which
-`signoff/pending` lists with its records. The extracted wiring on the summing nodes and
-outputs misses the plan's 50 fF (listed).
+`startup` takes its final level from its own run and stops once the means of its last
+three 5.08 µs windows agree within 1 mV. At ss, 1.7 V, 85 C, a point that the old table
+of levels never held, it reads 8.56 µs (`make startup`).
 
-Beside the rows, from the review's own benches (`make review`, schematic; noise is an
-estimate from `.noise`): int1 noise at tt 11.3 µV rms at the input with sampled and folded
-white noise (flicker 7.9 µV, inverter thermal 5.4 µV against its 5 µV budget), gate
-divider ≥ 0.775 at every corner on the schematic in drawn units; every transmission gate
-within its Ron·C bound at every corner; bias reference I(R)·R/VREF within 0.08 % over VDD
-1.6–1.9 V; comparator resolves ±1 mV in 1.7 ns at ss_cold. The crossings of the ranges
-(`make crossings`, schematic, and `make crossings-extracted`) are in `docs/review.md`. The
-datasheet, with the error budget and the power by block, is `docs/datasheet.md`.
+Review runs beside the rows, each at tt with int1 extracted:
+
+| run | result |
+|---|---|
+| power by block (`make power-blocks`) | 437.6 µW, adding up to `whole`'s figure; 398.7 µW with int1 on its schematic, the 38.9 µW between them the clock generator and DAC selects charging int1's extracted phase and select lines |
+| gain error and offset (`make dc-gain`) | +0.52 % and +0.015 % FS from `whole` at −0.5, 0, +0.5 FS; the model reads −0.005 % and +0.0003 % FS |
+| model against transistors, cycle by cycle (`make model-check`, 1024 cycles) | not met: the residual sits 2.6 dB below the model's noise where 10 dB are asked, and int1's gain 6 dB low reads the same (model/README.md) |
+| transistor spectrum (`make spectrum`, 4096 cycles, 6.25 kHz at −6 dBFS) | SNDR 74.6 dB, HD3 −75.1 dBc, HD2 −84.2 dBc; the model on the same length 83.7 dB least and 85.9 dB mean of 8 seeds (sd 2.2 dB) |
+| int1 noise (`make review`, schematic, an estimate from `.noise`) | 11.0 µV rms at the input, flicker 7.5 µV, inverter thermal 5.3 µV against its 5 µV budget |
+
+The transistor spectrum shows a third harmonic that the model lacks. One record of 4096
+cycles counts nine noise bins and scatters by about ±1.5 dB, yet HD3 at −75 dBc alone
+holds its SNDR under 80 dB. The sndr row is judged on the model and is met, while the
+model check and the spectrum both say that the model misses this term. Both are listed
+in `signoff/pending` (`model_check`, `int1_distortion`).
 
 ![whole modulator at tt](docs/plots/whole_tt.png)
 
 ![int1 gain against output](docs/plots/int1_gain.png)
 
-Plots: `make plots`, from the runs above (int1 extracted); the layout plot from `make
-layout-plot`. Bench times: `make times` on that CI run gives 127.1 bench core-minutes over
-both configurations and the faults (startup 7.9–8.9 min a corner, whole 8.7–12.9 with the
-model's parameter runs and the model (2.0–3.9 of it), trim 1.0–4.7 a corner and 16.5 over
-its ten mismatch samples, model 2.5–4.6, the model fault 2.1–3.6, int1_gain 2.4–2.7,
-int1_cm 1.8–2.1, the common-mode fault 1.5–1.8, the flow 2.0 on two threads, the rest
-under 1.1), against 174.4 in the CI run of cb591c6. That is inside the plan's 130 with the
-model, logic and flow; without them (the model bench, its fault, the flow, the logic and
-`whole`'s model part, 27.8) it is 99.3, over the 90 set for the drawn int1 alone. The
-figure moves with the machine's load and speed: the CI run of 9b58642 (the same benches
-but trim's mean over 4 cycles, since undone) read 217.2 in 48 min, the CI run of 329d386 (the same benches) 183.9 in 40 min, and one deck (4 us of
-`whole` at tt) took 27.5 s alone and 33 s each as 8 at once in the hour of bc7c2e2's run,
-72 s with two other runs an hour and a half before. At two cores the benches would take
-about 64 minutes if each ran as fast as here (an estimate: half the core-minutes), inside
-CI's 120. Listed in `signoff/pending` (`ci_bench_minutes`).
+Plots: `make plots`, from the CI run above (int1 extracted); the layout plot from `make
+layout-plot`. Bench times: `make times` on that CI run gives 163.9 bench core-minutes over
+both configurations and the faults, with a 1-minute load mean of 5.99 and a peak of 9.28 on
+8 cores over its 32.5 minutes of runs (two long review runs shared the machine). That is
+over the plan's 130 (`ci_bench_minutes` in `signoff/pending`, with the breakdown). At two
+cores the benches would take about 82 minutes if each ran as fast as here (an estimate:
+half the core-minutes), inside CI's 120.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints; the review's findings and their runs are in `docs/review.md`, and the

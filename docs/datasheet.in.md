@@ -96,6 +96,26 @@ noise alone.
 
 @@DCGAIN@@
 
+## Transistor spectrum
+
+One record of the whole modulator on transistors at tt, int1 extracted, 4096 clocks with
+a 6.25 kHz tone at −6 dBFS (bin 5, so that HD2 and HD3 fall inside 20 kHz), from `make
+spectrum` on the circuit and decks of f39c220. It gates nothing. A record this short
+counts nine noise bins, so its SNDR scatters by about ±1.5 dB; the model's 8 seeds on
+the same length show the spread.
+
+| figure | transistors | model, least / mean of 8 seeds (sd) | model without noise |
+|---|---|---|---|
+| SNDR | 74.6 dB | 83.7 / 85.9 dB (2.2 dB) | 83.1 dB |
+| HD2 | −84.2 dBc | | |
+| HD3 | −75.1 dBc | | |
+
+The third harmonic sets the transistors' figure, and the model has no term for it. The
+model's check against the transistors cycle by cycle points the same way (model/README.md,
+"Check against the transistors"). Both are open items.
+
+![transistor spectrum at tt](plots/ds_spectrum_transistors.png)
+
 ## Decimator
 
 `sahdsm_sinc3` (rtl/sahdsm_sinc3.sv) is a third-order CIC filter, R = 128:

@@ -781,3 +781,15 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   VDD − 1.1 V). The deck run again under signoff's start-up file printed the same
   figures as before at tt and ff_hot to their printed digits, and at ss_cold converged
   (a1 0.250683, white variance of phase 1 9.68e-10 V²).
+
+## The transistor spectrum shows a third harmonic that the model lacks
+- What: `make spectrum` (tt, int1 extracted, 4096 cycles, 6.25 kHz at −6 dBFS, circuit
+  of f39c220) read SNDR 74.6 dB with HD3 −75.1 dBc and HD2 −84.2 dBc. The model on the
+  same length read 83.7 dB least and 85.9 dB mean of 8 seeds, and 83.1 dB without noise.
+  The sndr row, judged on the model, reads 82.8 dB at worst.
+- Cause: not separated by a run. The cycle-by-cycle check fits int1's step residual with
+  an x^3 and an x^2 v term that the model's linear settling lacks (model/README.md), so
+  the first suspect is int1's charge transfer over the input swing.
+- Fix: none in this landing. `int1_distortion` and `model_check` stand in
+  `signoff/pending`; the next step is a sweep of int1's step against the input level at
+  fixed decisions, to find which part bends.
