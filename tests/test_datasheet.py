@@ -90,6 +90,22 @@ def test_figures_sources_and_missing(tmp_path):
     assert "@@" not in text
 
 
+def test_row_at_three_temperatures(tmp_path):
+    out = make_run(tmp_path, [
+        "settle,ss_cold temp=-40,0.0039,%,schematic\n",
+        "settle,ss_cold temp=27,0.0103,%,schematic\n",
+        "settle,ss_cold temp=85,0.0224,%,schematic\n"])
+    for t in ("-40", "27", "85"):
+        d = out / "sahdsm" / "spec" / "int1_step" / f"ss_cold_temp_{t}"
+        d.mkdir(parents=True)
+        (d / "cells.spice").write_text("* sahdsm_int1, extracted by Magic\n")
+    ds.make_md(args(out, tmp_path))
+    settle = row_line((tmp_path / "ds.md").read_text(), "settle")
+    assert settle[5] == "0.0039 / 0.0103 / 0.0224 (-40, 27, 85 C)"
+    assert settle[4] == ds.NOT_IN_RUN
+    assert settle[7] == "extracted int1"
+
+
 def test_worst_sample_both_orders():
     r_max = {"name": "iq_mismatch", "min": None, "max": 15}
     r_min = {"name": "x", "min": 38, "max": None}

@@ -54,6 +54,7 @@ NOT_IN_RUN = "not in this run"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 PLOTS = ("ds_spectrum", "ds_sndr_level", "ds_int1_step", "int1_layout")
 CAPTIONS = os.path.join("docs", "plots", "datasheet_plots.txt")
+STEP_TEMP = 85          # the hot end, where int1 settles slowest
 
 
 class DatasheetError(Exception):
@@ -208,7 +209,8 @@ def source_of(out_dir, config, bench, where, netlist):
         return "routed netlist (OpenROAD)"
     if netlist == "layout":
         return "extracted int1"
-    folder = os.path.join(out_dir, config, "spec", bench, where.replace(" ", "_"))
+    folder = os.path.join(out_dir, config, "spec", bench,
+                          where.replace(" ", "_").replace("=", "_"))
     cells = os.path.join(folder, "cells.spice")
     if not os.path.exists(cells):
         return "schematic (run folder not kept)"
@@ -263,9 +265,17 @@ def rows_section(rows, values, reports, pending, out_dir):
                 cells[corner] = f"{fmt(v)} (worst of {len(vals)} samples, {where})"
                 sources.add(source_of(out_dir, r["config"], bench, where, vals[0][3]))
         else:
+            # a row held at several temperatures gives one value a temperature per corner
+            by_corner = {}
             for where, v, _, netlist in vals:
-                cells[where] = fmt(v)
+                by_corner.setdefault(where.split()[0], []).append((where, v))
                 sources.add(source_of(out_dir, r["config"], bench, where, netlist))
+            for corner, got in by_corner.items():
+                cells[corner] = " / ".join(fmt(v) for _, v in got)
+                if len(got) > 1:
+                    temps = [w.split("temp=")[1] if "temp=" in w else w for w, _ in got]
+                    notes_at = ", ".join(temps)
+                    cells[corner] += f" ({notes_at} C)"
         if r["figure"].split(".")[1].startswith("model_") and bench != "model":
             sources = {"model against " + x for x in sources}
         for c in CORNERS:
@@ -646,11 +656,12 @@ def step_plot(out_dir, png):
     import meas
     fig, ax = plt.subplots(1, 2, figsize=(8.0, 3.2))
     for c in CORNERS:
-        path = os.path.join(out_dir, "sahdsm", "spec", "int1_step", c, "int1_step.txt")
+        path = os.path.join(out_dir, "sahdsm", "spec", "int1_step", f"{c}_temp_{STEP_TEMP}",
+                            "held", "int1_step.txt")
         tab = meas.read_wrdata(path)
         t, vd, p2 = tab["time"], meas.column(tab, "vd"), meas.column(tab, "p2")
         keep = np.linspace(0, t.size - 1, min(t.size, 1500)).astype(int)
-        line, = ax[0].plot(t[keep] * 1e6, vd[keep], lw=0.8, label=c)
+        line, = ax[0].plot(t[keep] * 1e6, vd[keep], lw=0.8, label=f"{c}, {STEP_TEMP} C")
         pulses = meas.clock_pulses(t, p2)
         widths = np.array([f - r for r, f in pulses])
         k = int(np.argmax(widths))
@@ -661,7 +672,7 @@ def step_plot(out_dir, png):
         sel = (t >= rise) & (t <= fall - 0.5e-9)
         err = np.abs(vd[sel] - v_final) / abs(v_final - v0) * 100.0
         ax[1].semilogy((t[sel] - rise) * 1e9, np.maximum(err, 1e-5), lw=0.8,
-                       color=line.get_color(), label=c)
+                       color=line.get_color(), label=f"{c}, {STEP_TEMP} C")
     ax[1].axvline(w_nom * 1e9, color="k", ls="--", lw=0.8)
     ax[1].text(w_nom * 1e9 * 1.03, 30, "end of\nphase 2", fontsize=7)
     ax[1].axhline(0.1, color="r", ls=":", lw=0.8)
@@ -724,7 +735,8 @@ def make_plots(a):
         step_plot(out_dir, os.path.join(dest, "ds_int1_step.png"))
     except (meas.MeasError, ValueError, IndexError) as exc:
         raise DatasheetError(f"int1 step plot: {exc}") from exc
-    caps["ds_int1_step"] = (f"int1's full-scale step at each corner: the int1_step bench's "
+    caps["ds_int1_step"] = (f"int1's full-scale step at each corner's supply and passives at "
+                            f"{STEP_TEMP} C, at the trim code held there: the int1_step bench's "
                             f"record (int1 extracted, other blocks schematic) of the {a.run}.")
     caps["int1_layout"] = ("The first integrator's layout, drawn by layout/sahdsm_int1.tcl "
                            "(`make layout-plot`, KLayout).")
