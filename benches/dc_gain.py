@@ -21,23 +21,12 @@ MODEL_DROP = 1024
 MODEL_CYCLES = 262144
 
 
-def run_checked(tag, body, folder):
-    """One ngspice run; a stored-state node that the netlist lacks only warns in
-    ngspice and starts at 0 V, so such a warning fails the run here."""
-    mp.run_deck(tag, body, folder=folder)
-    with open(os.path.join(folder, f"{tag}.log")) as f:
-        missing = [ln.strip() for ln in f if "IC on non-existent node" in ln]
-    if missing:
-        raise mp.ParamError(f"run {tag}: {len(missing)} stored node(s) not in the netlist, "
-                            f"first: {missing[0]}")
-
-
 def transistor_point(x, tag, layout, folder):
     """One `whole` run at a DC input of x FS; returns (x as the run saw it, estimate)."""
     d = os.path.join(folder, f"x_{tag}")
     body = mp.deck_body("benches/whole.sp", subs=(
         (".param xin = 0.25\n", f".param xin = {x}\n"),), layout=layout)
-    run_checked("whole", body, d)
+    mp.run_checked("whole", body, d)
     x_run, est, density = dc.record_point(meas.read_wrdata(os.path.join(d, "whole.txt")),
                                           SKIP, CYCLES)
     meas.emit(f"density_{tag}", density)

@@ -15,17 +15,6 @@ TSTOP = "43.5u"
 STATE = os.path.join(ROOT, "benches", "whole_ic.inc")
 
 
-def run_checked(tag, body, folder):
-    """One ngspice run; a stored-state node that the netlist lacks only warns in
-    ngspice and starts at 0 V, so such a warning fails the run here."""
-    mp.run_deck(tag, body, folder=folder)
-    with open(os.path.join(folder, f"{tag}.log")) as f:
-        missing = [ln.strip() for ln in f if "IC on non-existent node" in ln]
-    if missing:
-        raise mp.ParamError(f"run {tag}: {len(missing)} stored node(s) not in the netlist, "
-                            f"first: {missing[0]}")
-
-
 def state_for(layout, folder):
     """The stored state, which names int1's inner nets as its layout does (xhp_gp).
 
@@ -58,7 +47,7 @@ def main():
                 + mp.deck_body("benches/whole_body.sp")
                 + f".include {state_for(layout, d)}\n"
                 + ps.deck_text(instances, meters, TSTOP))
-        run_checked("power_blocks", body, d)
+        mp.run_checked("power_blocks", body, d)
 
         # SPLIT
         tab = meas.read_wrdata(os.path.join(d, ps.RECORD))

@@ -141,6 +141,17 @@ def run_deck(tag, body, folder=None):
     return d, figs
 
 
+def run_checked(tag, body, folder):
+    """One ngspice run; a stored-state node that the netlist lacks only warns in
+    ngspice and starts at 0 V, so such a warning fails the run here."""
+    run_deck(tag, body, folder=folder)
+    with open(os.path.join(folder, f"{tag}.log")) as f:
+        missing = [ln.strip() for ln in f if "IC on non-existent node" in ln]
+    if missing:
+        raise ParamError(f"run {tag}: {len(missing)} stored node(s) not in the netlist, "
+                            f"first: {missing[0]}")
+
+
 def need(figs, name, tag):
     if name not in figs or not math.isfinite(figs[name]):
         raise ParamError(f"run {tag} printed no {name}")
