@@ -232,7 +232,7 @@ datasheet:
 #   make model-check-short  the same on 512 cycles (about 23 minutes)
 #   make spectrum RUN=...  one record of 4096 cycles, tone in bin 5, beside the model's
 #                       SNDR on records of that length over 8 seeds, and its plot
-#                       docs/plots/ds_spectrum_transistors.png (about 2.5 hours of one core)
+#                       docs/plots/ds_spectrum_transistors.png (about 2.6 hours of one core)
 #   make spectrum-plot RUN=...  the plot again from the last `make spectrum`
 .PHONY: model-check model-check-short spectrum spectrum-plot
 CORNER       ?= tt

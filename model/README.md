@@ -211,7 +211,9 @@ from it. The reasons below were found on the run at 40 µA a half:
   -82.6 dBFS (-76.6 dBc), and a second at -91.5 dBFS. A least-squares fit of
   int1's residual over a1 gives an x^3 term of -1.27e-3 and an x^2 v term of
   +7.3e-4 that the model's linear settling lacks; with the two taken out the
-  rest reads -93.1 dBFS. Their cause was not separated by a run.
+  rest reads -93.1 dBFS. The source's 1 kohm brings most of it: a what-if run
+  with 10 ohm a side (512 cycles, against the first 512 of the record above)
+  read the rest at -98.2 dBFS against -85.9 dBFS.
 - int1's gain is 82 dB here. Its leak, u1/A1 at the input, is an error of
   2e-5 FS at the signal itself; with the gain 6 dB low the rest still reads
   -85.4 dBFS.
@@ -231,15 +233,19 @@ from it. The reasons below were found on the run at 40 µA a half:
 
 ## Transistor spectrum
 
-`make spectrum RUN=...` (outside CI, about 2.9 hours of one core) runs the same
-deck for 4096 cycles, with the tone in bin 5 so that its second and third
-harmonics fall in the band, and measures the bitstream with `tools/sndr.py`
-(tone bins 3 to 7 and DC to bin 2 left out, noise over bins 8 to 16). The
-model runs the same record length at the same tone for the 8 seeds, and once
-without noise, since the transistors make no noise in a transient. A record of
-4096 cycles counts 9 noise bins, so one reading scatters: the model's 8 seeds
-at tt read with a standard deviation of 1.2 dB. `tools/plot_model.py tone` draws
+`make spectrum RUN=...` (outside CI, about 2.6 hours of one core, as the
+check's transient ran 2.2 s a cycle) runs the same deck for 4096 cycles, with
+the tone in bin 5 so that its second and third harmonics fall in the band, and
+measures the bitstream with `tools/sndr.py` (tone bins 3 to 7 and DC to bin 2
+left out, noise over bins 8 to 16). The model runs the same record length at
+the same tone for the 8 seeds, and once without noise, since the transistors
+make no noise in a transient. A record of 4096 cycles counts 9 noise bins, so
+one reading scatters: the model's 8 seeds at tt read with a standard deviation
+of 1.2 dB. `tools/plot_model.py tone` draws
 `docs/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
+The check above predicts an HD3 near -76.6 dBc in this record. No transistor
+record of 4096 cycles has been run yet: the first attempt was stopped from
+outside after 34 minutes.
 The spectrum gates nothing.
 
 ## Records outside CI
