@@ -296,8 +296,9 @@ def check(cycles, params, seeds, build):
                                       if differ.size else 0.0),
     }
     r1 = (u1[1:] - u1m)[:-1] / a1
-    columns = {"x": x[:-2], "v[n-1]": np.r_[0.0, v[:-3]], "v": v[:-2], "v[n+1]": v[1:-1],
-               "u1": u1[:-2]}
+    xn = x[:-2]
+    columns = {"x": xn, "v[n-1]": np.r_[0.0, v[:-3]], "v": v[:-2], "v[n+1]": v[1:-1],
+               "u1": u1[:-2], "x^2": xn ** 2, "x^2 v": xn ** 2 * v[:-2], "x^3": xn ** 3}
     terms = fit_terms(r1[1:], {k: c[1:] for k, c in columns.items()})
     return fig, terms
 
