@@ -787,9 +787,13 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   of f39c220) read SNDR 74.6 dB with HD3 −75.1 dBc and HD2 −84.2 dBc. The model on the
   same length read 83.7 dB least and 85.9 dB mean of 8 seeds, and 83.1 dB without noise.
   The sndr row, judged on the model, reads 82.8 dB at worst.
-- Cause: not separated by a run. The cycle-by-cycle check fits int1's step residual with
-  an x^3 and an x^2 v term that the model's linear settling lacks (model/README.md), so
-  the first suspect is int1's charge transfer over the input swing.
+- Cause: not fully separated. The cycle-by-cycle check fits int1's step residual with
+  an x^3 and an x^2 v term that the model's linear settling lacks (model/README.md). A
+  what-if check run with a 10 ohm source a side in place of the specification's 1 kohm
+  (512 cycles, int1 at 40 µA) read the residual at -98.2 dBFS against -85.9 dBFS, so
+  most of the term comes through the input's source resistance, that is, through the
+  charge that the sampling network draws from the source while the signal moves.
 - Fix: none in this landing. `int1_distortion` and `model_check` stand in
-  `signoff/pending`; the next step is a sweep of int1's step against the input level at
-  fixed decisions, to find which part bends.
+  `signoff/pending`; the next step is to find which path through the 1 kohm source
+  bends the charge (input switch, top-plate timing, the source's settling in phase 2),
+  and to give the model the term.

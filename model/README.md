@@ -243,9 +243,11 @@ make no noise in a transient. A record of 4096 cycles counts 9 noise bins, so
 one reading scatters: the model's 8 seeds at tt read with a standard deviation
 of 1.2 dB. `tools/plot_model.py tone` draws
 `docs/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
-The check above predicts an HD3 near -76.6 dBc in this record. No transistor
-record of 4096 cycles has been run yet: the first attempt was stopped from
-outside after 34 minutes.
+The check above predicts an HD3 near -76.6 dBc in this record. The record on
+the circuit of f39c220 (int1 at 60 µA a half) read SNDR 74.6 dB with HD3
+-75.1 dBc and HD2 -84.2 dBc; the model on the same length read 83.7 dB least
+and 85.9 dB mean of 8 seeds (sd 2.2 dB), and 83.1 dB without noise
+(docs/datasheet.md, "Transistor spectrum").
 The spectrum gates nothing.
 
 ## Records outside CI
