@@ -216,8 +216,15 @@ def test_load_record_missing_or_garbled_fails(tmp_path, capsys):
         with pytest.raises(ValueError, match=why):
             bench_times.read_load(str(p))
     p.write_text("# cores 8\n30 1.00 1.00 1.00 1/2 3\n15 1.00 1.00 1.00 1/2 3\n")
-    with pytest.raises(ValueError, match="do not increase"):
+    with pytest.raises(ValueError, match="go back"):
         bench_times.read_load(str(p))
+    p.write_text("# cores 8\n15 1.00 1.00 1.00 1/2 3\n15 1.00 1.00 1.00 1/2 3\n")
+    with pytest.raises(ValueError, match="span no time"):
+        bench_times.read_load(str(p))
+    # the closing sample in the same second as the last periodic one
+    p.write_text("# cores 8\n0 1.00 1.00 1.00 1/2 3\n15 2.00 1.00 1.00 1/2 3\n"
+                 "15 2.00 1.00 1.00 1/2 3\n")
+    assert len(bench_times.read_load(str(p))[1]) == 3
 
 
 def test_load_record_of_this_machine():

@@ -169,8 +169,11 @@ def read_load_lines(lines, path):
         samples.append((float(m.group(1)), float(m.group(2)), int(m.group(5))))
     if len(samples) < 2:
         raise ValueError(f"{path}: {len(samples)} load sample(s), need two")
-    if any(b[0] <= a[0] for a, b in zip(samples, samples[1:])):
-        raise ValueError(f"{path}: sample times do not increase")
+    # the closing sample may share the last periodic sample's second
+    if any(b[0] < a[0] for a, b in zip(samples, samples[1:])):
+        raise ValueError(f"{path}: sample times go back")
+    if samples[-1][0] <= samples[0][0]:
+        raise ValueError(f"{path}: the samples span no time")
     return int(head.group(1)), samples
 
 

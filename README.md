@@ -130,7 +130,7 @@ Plots: `make plots`, from the CI run above (int1 extracted); the layout plot fro
 layout-plot`. Bench times: `make times` on that CI run gives 163.9 bench core-minutes over
 both configurations and the faults, with a 1-minute load mean of 5.99 and a peak of 9.28 on
 8 cores over its 32.5 minutes of runs (two long review runs shared the machine). That is
-over the plan's 130 (`ci_bench_minutes` in `signoff/pending`, with the breakdown). At two
+over the plan's 130. A second clean-clone CI run, of be29e04 (the same benches, documentation and the datasheet generator changed), ended SIGNOFF PASS on both configurations again and read 134.5 core-minutes at a load mean of 4.51, still over 130 (`ci_bench_minutes` in `signoff/pending`, with the breakdown). At two
 cores the benches would take about 82 minutes if each ran as fast as here (an estimate:
 half the core-minutes), inside CI's 120.
 

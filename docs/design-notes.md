@@ -797,3 +797,11 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   `signoff/pending`; the next step is to find which path through the 1 kohm source
   bends the charge (input switch, top-plate timing, the source's settling in phase 2),
   and to give the model the term.
+
+## The load record's closing sample shared a second
+- What: `make times` after the clean-clone CI run of be29e04 stopped with "sample times
+  do not increase".
+- Cause: `make signoff` writes a closing sample when the runs end, and it fell in the
+  same second as the last sample of the 15 s loop.
+- Fix: the times must not go back and must span some time; equal times pass. Tests
+  cover both failures and the closing sample.
