@@ -117,19 +117,30 @@ settle-split: extracted
 	$(PYTHON) tools/settle_split.py --code $(CODE) --jobs 4
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/sahdsm_*.tcl))
 layout:
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sahdsm_int1.tcl </dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@grep -q "sahdsm_int1: written" build/layout.log || { tail -20 build/layout.log; echo "layout: no GDS written"; exit 1; }
+	@mkdir -p build/layout
+	@set -e; for c in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$c.tcl </dev/null > build/layout/$$c.log 2>&1 \
+	    || { tail -20 build/layout/$$c.log; exit 1; }; \
+	  grep -q "$$c: written" build/layout/$$c.log || { tail -20 build/layout/$$c.log; echo "layout: no GDS for $$c"; exit 1; }; \
+	done
 
-# Magic's extraction of the layout just built, matched against the schematic by
-# `signoff extract`, then each group of parallel fingers written as one instance
+# each drawn block extracted by `signoff extract` with its own configuration
+# (signoff/BLOCK.toml) and matched against its schematic, then each group of parallel
+# fingers written as one instance
 extracted: layout
-	signoff extract signoff/int1.toml sahdsm_int1 > build/extract.log 2>&1 || { tail -20 build/extract.log; exit 1; }
-	$(PYTHON) tools/merge_fingers.py build/extracted/sahdsm_int1.spice build/extracted/sahdsm_int1_merged.spice
+	@mkdir -p build/extracted
+	@set -e; for c in $(DRAWN); do \
+	  signoff extract signoff/$${c#sahdsm_}.toml $$c > build/extracted/$$c.log 2>&1 \
+	    || { tail -20 build/extracted/$$c.log; exit 1; }; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_merged.spice; \
+	done
 
 layout-plot: layout
-	klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=docs/plots/int1_layout.png
+	@set -e; for c in $(DRAWN); do \
+	  klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=docs/plots/$${c#sahdsm_}_layout.png; \
+	done
 
 clean:
 	rm -rf build
