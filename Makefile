@@ -9,7 +9,7 @@
 #                   every configuration in signoff/, its planted faults included,
 #                   the total in bench core-minutes, and the machine's load during
 #                   those runs (build/load/signoff.txt, sampled by `make signoff`)
-#   make plots      the README's plots (docs/plots/*.png) from the last signoff run
+#   make plots      the README's plots (doc/plots/*.png) from the last signoff run
 #   make review     the review's project benches kept outside CI (switch
 #                   on-resistance, bias reference against supply, clock generator,
 #                   comparator, DAC selects, int1 noise on the schematic) at the
@@ -26,7 +26,7 @@
 #   make extracted  the netlist that signoff/sahdsm.toml simulates: the layout extracted
 #                   by `signoff extract` (Magic, capacitance only), its parallel fingers
 #                   merged by tools/merge_fingers.py: build/extracted/sahdsm_int1_merged.spice
-#   make layout-plot  docs/plots/int1_layout.png from that GDS (KLayout in batch)
+#   make layout-plot  doc/plots/int1_layout.png from that GDS (KLayout in batch)
 #   make logic      the sinc3 decimator's bench around the model and its reset test
 #                   (Icarus); prints failures and unknown_outputs
 #   make flow       the decimator through the kit's stock OpenROAD flow (sky130hd) into
@@ -139,7 +139,7 @@ extracted: layout
 
 layout-plot: layout
 	@set -e; for c in $(DRAWN); do \
-	  klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=docs/plots/$${c#sahdsm_}_layout.png; \
+	  klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=doc/plots/$${c#sahdsm_}_layout.png; \
 	done
 
 clean:
@@ -198,16 +198,16 @@ power-blocks: extracted
 dc-gain: extracted
 	signoff sim benches/review_extracted.toml dc_gain --corner tt --out $(REVIEW_OUT)/dc_gain
 
-# The datasheet, docs/datasheet.md, generated from the last sign-off run (build/signoff/
-# sahdsm and build/signoff/int1) and the hand-written docs/datasheet.in.md by
+# The datasheet, doc/datasheet.md, generated from the last sign-off run (build/signoff/
+# sahdsm and build/signoff/int1) and the hand-written doc/datasheet.in.md by
 # tools/datasheet.py; RUN names the run, e.g. RUN="CI run of <commit>, <date>".
 #   make error-budget [PARAMS=FILE] [RESIDUALS=1.25]  the error budget by model runs
 #                   (tools/error_budget.py) from a model parameter file, by default the
 #                   tt one that the last run's model bench kept: build/error_budget/budget.md
-#   make datasheet-plots RUN=...  the datasheet's plots (docs/plots/ds_*.png) and their
+#   make datasheet-plots RUN=...  the datasheet's plots (doc/plots/ds_*.png) and their
 #                   captions: the model at the corner of the least sndr with that corner's
 #                   parameter file, int1_step's records (needs matplotlib)
-#   make datasheet RUN=...  docs/datasheet.md; takes the error budget and the
+#   make datasheet RUN=...  doc/datasheet.md; takes the error budget and the
 #                   power-blocks and dc-gain runs where they exist, else prints "not in
 #                   this run"
 .PHONY: error-budget datasheet-plots datasheet
@@ -243,13 +243,13 @@ datasheet:
 #   make model-check-short  the same on 512 cycles (about 23 minutes)
 #   make spectrum RUN=...  one record of 4096 cycles, tone in bin 5, beside the model's
 #                       SNDR on records of that length over 8 seeds, and its plot
-#                       docs/plots/ds_spectrum_transistors.png (about 2.6 hours of one core)
+#                       doc/plots/ds_spectrum_transistors.png (about 2.6 hours of one core)
 #   make spectrum-plot RUN=...  the plot again from the last `make spectrum`
 .PHONY: model-check model-check-short spectrum spectrum-plot
 CORNER       ?= tt
 CHECK_OUT    := build/sim/model_check
 SPECTRUM_OUT := build/sim/spectrum
-SPECTRUM_PNG := docs/plots/ds_spectrum_transistors.png
+SPECTRUM_PNG := doc/plots/ds_spectrum_transistors.png
 model-check: extracted
 	signoff sim benches/model_check.toml model_check --corner $(CORNER) -j 1 --out $(CHECK_OUT)
 	@grep -q "^check_pass = 1$$" $(CHECK_OUT)/spec/model_check/$(CORNER)/command.log || \

@@ -20,7 +20,7 @@
 * project's measurement code, and bias_step_half.txt, bias_step_double.txt for the other two runs.
 * Time step: at most 5 ns (rise 130 to 230 ns); against the former 1 ns cap at tt the
 * rise time read 175.78 against 175.83 ns and the overshoot 0.0004 against 0 % (both
-* under the simulator's 1 uV tolerance on the 20 mV step): docs/review.md.
+* under the simulator's 1 uV tolerance on the 20 mV step): doc/review.md.
 * Loads: the integrators' replica diodes stand in as an nfet_01v8 diode W/L 5/1 on each
 * VBN/VCN output and a pfet_01v8 diode W/L 10/1 on each VBP/VCP output. Trim code 8.
 

@@ -16,7 +16,7 @@
 * The run goes on for nafter cycles. Lead-in: 12 cycles (20 before): against the 20-cycle
 * run, cm_err moved by -0.14 / +0.30 / +0.37 mV at tt / ss_cold / ff_hot (19.64 / 18.91 /
 * 20.09 mV, extracted int1), the common-mode feedback's leftover of the start after 12
-* cycles at about a quarter a cycle (docs/design-notes.md).
+* cycles at about a quarter a cycle (doc/design-notes.md).
 *
 * Writes int1_cm.txt: vcm = (v(outp) + v(outn))/2, vicm = (v(inps) + v(inns))/2 at the
 * sources (the pins behind 1 kohm carry the sampling kicks, which are not the stimulus),

@@ -21,7 +21,7 @@
 * Time step: at most 1 ns. Against the former 0.2 ns cap at tt the curve's points differ
 * by 0.41 uV rms (as much as two 0.2 ns runs that differ only in their start), the line
 * over +-0.3 V by 0.01 dB; the least local slope, gain_db, resolves about +-1 dB
-* (docs/design-notes.md, resolution of the int1 figures). The P1 fall times that set the
+* (doc/design-notes.md, resolution of the int1 figures). The P1 fall times that set the
 * samples agree with the 0.2 ns run's to the printed digits (103.73 ns to 6158.4 ns).
 .param tclk = 195.3125n
 .param tr0 = 5n

@@ -14,7 +14,7 @@
 * from which tools/model_params.py takes the up and down thresholds. Time step capped at
 * 0.1 ns: with a 1 ns cap the decisions on these sub-millivolt inputs came out at random
 * (the regeneration from a 0.1 mV imbalance is not resolved), with 0.1 ns they follow the
-* input (docs/design-notes.md).
+* input (doc/design-notes.md).
 .param tclk = 195.3125n
 .param t0 = 10n
 vdd vdd 0 {vdd}

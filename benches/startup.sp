@@ -8,7 +8,7 @@
 * level at the stop lay 0.15 to 0.91 mV from its value at 60 us (tt, ss_cold, ff_hot,
 * ss_cold at 85 C); judged on two windows, ss_cold at 85 C stopped 1.76 mV from it.
 * Time step capped at 1 ns: a 2 ns cap moved settle_us at ff_hot from 11.69 to 16.96 us
-* (docs/design-notes.md).
+* (doc/design-notes.md).
 .param tclk = 195.3125n
 .include spice/sahdsm.spice
 vdd   vdd   0 pwl(0 0 1u 0 6u {vdd})

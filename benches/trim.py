@@ -46,7 +46,7 @@ INOM_UA = 60.0          # int1 inverter current per half, nominal
 # takes SETTLE_NEAR cycles; a run at another supply and temperature with no state of its
 # own moves its stored bias from the typical state (at ff_hot the current still moved by
 # about 1 uA between cycles 16 and 30 from the state at x = 0.25) and keeps SETTLE_FAR
-# (docs/design-notes.md).
+# (doc/design-notes.md).
 SETTLE_NEAR = 8
 SETTLE_FAR = 30
 STATE = os.path.join(ROOT, "benches", "trim_ic_{}.inc")

@@ -5,7 +5,7 @@
 * x = 0. benches/trim.py includes a stored state after this file (benches/trim_ic_CORNER.inc,
 * uic: the `whole` circuit after 400 cycles at x = 0 from zero charge), so that VSUM and the
 * stored bias start near their operating point: from an operating point VSUM starts near
-* 0.8 V and takes tens of microseconds to come down (docs/design-notes.md).
+* 0.8 V and takes tens of microseconds to come down (doc/design-notes.md).
 * The inverter quiescent current of each half of int1 is the current into its supply port
 * (VDDP, VDDN: each feeds only that half's input device and cascode), read through the 0 V
 * ammeters vinvp and vinvn and averaged over whole clock cycles by benches/trim.py. No

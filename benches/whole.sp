@@ -7,7 +7,7 @@
 * density beside the density (R5), and
 * the power as a trapezoid on the simulator's own points. The time step is left to the
 * simulator between clock edges up to a 5 ns cap (a before-and-after comparison with the
-* 0.5 ns cap: docs/design-notes.md).
+* 0.5 ns cap: doc/design-notes.md).
 * Written: whole.txt (bsig, vin, u1, u2, vrefi, p1, supply currents and voltages).
 .param xin = 0.25
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 1

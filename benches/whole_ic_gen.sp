@@ -5,7 +5,7 @@
 * `whole`. 400 cycles: the stored bias and VSUM still creep for about 45 us after a start
 * from zero charge (the `startup` bench at tt), and a state taken at 150 cycles left the
 * inverter currents 1.5 % low and rising through the first 30 cycles of a run
-* (docs/design-notes.md). Step cap 5 ns, as in `whole`.
+* (doc/design-notes.md). Step cap 5 ns, as in `whole`.
 * Only the last 9 cycles are kept (tstart), so that saving every node costs little; the
 * generator takes the state from the last point and the converged level from those cycles.
 .param xin = 0.25

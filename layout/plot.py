@@ -1,11 +1,11 @@
 # The layout plot in the docs: KLayout in batch draws the built GDS with the kit's layer
 # colours and saves a PNG. Run by `make layout-plot`:
-#   klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=docs/plots/int1_layout.png
+#   klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=doc/plots/int1_layout.png
 import os
 import pya
 
 gds = globals().get("gds", "build/layout/sahdsm_int1.gds")
-png = globals().get("png", "docs/plots/int1_layout.png")
+png = globals().get("png", "doc/plots/int1_layout.png")
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()

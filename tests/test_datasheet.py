@@ -251,7 +251,7 @@ def test_dc_gain_section(tmp_path):
 
 
 def test_the_template_holds_every_mark_once():
-    with open(os.path.join(ROOT, "docs", "datasheet.in.md")) as f:
+    with open(os.path.join(ROOT, "doc", "datasheet.in.md")) as f:
         text = f.read()
     with open(TEMPLATE) as f:
         marks = set(re.findall(r"@@[A-Z]+@@", f.read()))

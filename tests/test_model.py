@@ -193,7 +193,7 @@ def h3_dbc(y):
 
 
 def test_gain_curve_third_harmonic_review_case_1(build, tmp_path):
-    # docs/design_review.rst, case 1: incremental gain 50 dB at the centre
+    # doc/design_review.rst, case 1: incremental gain 50 dB at the centre
     # falling to 38 dB at +-0.3 V (e = -u/A0 - b u^3) leaves a third harmonic
     # near -73 dB that a constant gain of 38 dB cannot show. The model takes
     # the curve: its third harmonic reads above -80 dBc and its SNDR below

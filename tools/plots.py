@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots for the README (docs/plots/*.png), from the run folders of a sign-off run.
+"""Plots for the README (doc/plots/*.png), from the run folders of a sign-off run.
 
     python3 tools/plots.py OUT_FOLDER      # e.g. build/signoff/sahdsm
 
@@ -7,8 +7,8 @@ Reads OUT/spec/whole/tt/whole.txt (the whole modulator at tt) and
 OUT/spec/int1_gain/CORNER/int1_gain_curve.txt (int1's summing-node voltage against
 its output, one sample a cycle), and writes:
 
-  docs/plots/whole_tt.png       u1 and the bitstream over the measured window, tt
-  docs/plots/int1_gain.png      int1 incremental gain against output, each corner
+  doc/plots/whole_tt.png       u1 and the bitstream over the measured window, tt
+  doc/plots/int1_gain.png      int1 incremental gain against output, each corner
 
 Every plot is of the transistor circuits with int1 from its extracted layout (the
 configuration signoff/sahdsm.toml). Fails when a file is missing.
@@ -73,7 +73,7 @@ def main(argv):
     if len(argv) != 2:
         print("usage: plots.py OUT_FOLDER", file=sys.stderr)
         return 2
-    dest = os.path.join(ROOT, "docs", "plots")
+    dest = os.path.join(ROOT, "doc", "plots")
     os.makedirs(dest, exist_ok=True)
     try:
         whole(argv[1], os.path.join(dest, "whole_tt.png"))

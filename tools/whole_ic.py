@@ -14,7 +14,7 @@ and code. Without them a run with `uic` takes every such node as 0 V when it
 sets the capacitors' initial voltages: each capacitor to VDD (decoupling, PMOS
 junctions and gates) then starts with VDD too little across it, and the first
 time point puts VBP at 2.5 V and turns int1's inverters off for about 20
-cycles (docs/design-notes.md).
+cycles (doc/design-notes.md).
 
     python3 tools/whole_ic.py            # runs the generator deck (about 17 min of one core)
     python3 tools/whole_ic.py --raw FILE # only converts an existing raw file

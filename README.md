@@ -122,9 +122,9 @@ holds its SNDR under 80 dB. The sndr row is judged on the model and is met, whil
 model check and the spectrum both say that the model misses this term. Both are listed
 in `signoff/pending` (`model_check`, `int1_distortion`).
 
-![whole modulator at tt](docs/plots/whole_tt.png)
+![whole modulator at tt](doc/plots/whole_tt.png)
 
-![int1 gain against output](docs/plots/int1_gain.png)
+![int1 gain against output](doc/plots/int1_gain.png)
 
 Plots: `make plots`, from the CI run above (int1 extracted); the layout plot from `make
 layout-plot`. Bench times: `make times` on that CI run gives 163.9 bench core-minutes over
@@ -135,8 +135,8 @@ cores the benches would take about 82 minutes if each ran as fast as here (an es
 half the core-minutes), inside CI's 120.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
-which CI prints; the review's findings and their runs are in `docs/review.md`, and the
-design failures met on the way in `docs/design-notes.md`.
+which CI prints. The review's findings are in `doc/design_review.rst`, one row each; their
+runs and figures, and the design failures met on the way, are in `doc/design-notes.md`.
 
 ## Use
 
@@ -159,17 +159,17 @@ Other targets, all outside CI unless CI's `make test` calls them:
 | target | what it does |
 |---|---|
 | `make layout`, `make extracted` | int1's layout (Magic in batch, into `build/layout/`), its extraction by `signoff extract` and the merge of its parallel fingers (`tools/merge_fingers.py`); nothing they write is committed |
-| `make layout-plot` | `docs/plots/int1_layout.png` (KLayout in batch) |
+| `make layout-plot` | `doc/plots/int1_layout.png` (KLayout in batch) |
 | `make times` | each bench's wall time per corner from the last `signoff run` of each configuration, the total in bench core-minutes, and the machine's load over those runs (sampled by `make signoff`) |
 | `make review` | the review's project benches (switch on-resistance, bias against supply, clock generator, comparator, DAC selects, int1 noise on the schematic) at the three corners |
 | `make crossings`, `make crossings-extracted` | each block's shortest bench at the crossings of the specification's ranges (schematic); `int1_step` at the held code and `int1_cm` on the extracted int1 at the two passive crossings |
 | `make settle-split CODE=13` | `int1_step` at ss, 1.7 V, 85 C on int1's schematic and on its extraction with each net group's wiring added in turn |
 | `make startup` | `startup` at the three corners and at ss, 1.7 V, 85 C |
 | `make power-blocks`, `make dc-gain` | power by block at tt (int1 extracted, the schematic beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
-| `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`docs/plots/ds_spectrum_transistors.png`) |
+| `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`doc/plots/ds_spectrum_transistors.png`) |
 | `make logic`, `make flow` | the decimator's bench and reset test (Icarus); its stock OpenROAD flow |
 | `make model-records`, `make model-plots` | the model's SNDR against level and its spectrum, under `build/model_records/` |
-| `make error-budget`, `make datasheet RUN=...` | the error budget by model runs; `docs/datasheet.md` from the last sign-off run |
+| `make error-budget`, `make datasheet RUN=...` | the error budget by model runs; `doc/datasheet.md` from the last sign-off run |
 | `make plots` | the README's plots (needs matplotlib) |
 
 After a circuit change that moves the stored bias, `tools/whole_ic.py` regenerates
@@ -195,5 +195,5 @@ corner.
 - `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; `int1.toml`, kind
   analog: int1's DRC, LVS, extraction and its own row), the locked limits (a byte-equal
   copy) and `pending`
-- `docs/` the review table, design notes, plots, the datasheet's inputs so far;
-  `docs/design_review.rst` the second review's cases
+- `doc/` the review table (`design_review.rst`), the design notes, the datasheet and its
+  inputs, plots

@@ -145,7 +145,7 @@ below the ideal one. Over the five levels -7 to -5 dBFS (the mean
 noise-to-signal ratio) the ideal file reads 84.95 dB and the 40 dB file 83.59 dB
 (`tests/test_model.py`).
 
-Review case 1 (`docs/design_review.rst`): an int1 curve of incremental gain
+Review case 1 (`doc/design_review.rst`): an int1 curve of incremental gain
 50 dB at the centre falling to 38 dB at ±0.3 V reads 73.4 dB SNDR at -6 dBFS
 with its third harmonic at -75.0 dBc; the flat 38 dB reads 84.1 dB and
 -118.7 dBc (model, test run).
@@ -242,12 +242,12 @@ the same tone for the 8 seeds, and once without noise, since the transistors
 make no noise in a transient. A record of 4096 cycles counts 9 noise bins, so
 one reading scatters: the model's 8 seeds at tt read with a standard deviation
 of 1.2 dB. `tools/plot_model.py tone` draws
-`docs/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
+`doc/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
 The check above predicts an HD3 near -76.6 dBc in this record. The record on
 the circuit of f39c220 (int1 at 60 µA a half) read SNDR 74.6 dB with HD3
 -75.1 dBc and HD2 -84.2 dBc; the model on the same length read 83.7 dB least
 and 85.9 dB mean of 8 seeds (sd 2.2 dB), and 83.1 dB without noise
-(docs/datasheet.md, "Transistor spectrum").
+(doc/datasheet.md, "Transistor spectrum").
 The spectrum gates nothing.
 
 ## Records outside CI

@@ -25,7 +25,7 @@ crossings (`make crossings`).
 
 In every run above the lowest summing-node value is the P half's and the highest output
 the N half's (the kick at the start of phase 2, review N2). What they mean for the
-junctions and the cascodes is in `docs/design-notes.md` ("int1 summing-node and output
+junctions and the cascodes is in `doc/design-notes.md` ("int1 summing-node and output
 excursions"). Not run: mismatch samples.
 
 The same figures with int1 from its extracted layout, at the locked corners, from the CI
