@@ -1,25 +1,9 @@
-# sahdsm_int1 layout: the first integrator drawn from the kit's generators, placed and
-# wired by hand. Run by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sahdsm_int1.tcl
-# It writes build/layout/sahdsm_int1.gds (and the cells' .mag there); nothing it writes is committed.
-#
-# Plan (all in um):
-# - Capacitor array in the centre: Cs, Cdac and Cint of both halves, 40 units of 1 pF in
-#   10 columns x 4 rows, common-centroid about one centre, in a ring of dummy units tied to
-#   VSS. Columns: XN XP XP XN T T XN XP XP XN (Cint of the N and P halves; T: the Cs and
-#   Cdac units of both halves). Each column's top plates are joined by a metal-5 strap,
-#   its bottom plates (metal 3) by metal-4 jumpers on the kit's bottom-plate via strip, or
-#   leave on metal 2 under the units.
-# - One half below the array, the other the same cell mirrored above it (about the array's
-#   horizontal axis). A half is: its bias capacitors Cb beside the array, a signal channel
-#   (horizontal metal-3 tracks), one row of devices (switches, the cascoded inverter), and
-#   a clock channel. Device source/drain strips rise to the signal channel on metal 2;
-#   gates drop to the clock channel on metal 2; the array and the capacitors come down to
-#   the signal channel on metal 4. So X and T stay in the signal channel, which no clock
-#   track enters.
-# - The replicas, cascode-bias diodes, common-mode feedback and decoupling: a side bank on
-#   the left, built the same way; vertical metal-4 buses on the far left carry the ports.
-# Wells: NMOS on the substrate (VSS taps); switch PMOS in an n-well on VDD; each half's
+# sahdsm_int1 layout
+# Capacitor array in the centre: Cs, Cdac and Cint of both halves, 40 units of 1 pF in 10
+# columns by 4 rows, common-centroid, in a ring of dummies on VSS. One half lies below the
+# array and the other, the same cell mirrored, above it. A half is a row of devices between
+# a signal channel (metal-3 tracks, X and T nearest the row) and a clock channel, which no
+# signal track enters. Each inverter's PMOS has its own n-well on its half's supply.
 
 source layout/draw.tcl
 begin sahdsm_int1
