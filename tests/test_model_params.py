@@ -64,7 +64,29 @@ def test_int2_ratios_and_extracted():
     with pytest.raises(mp.ParamError):
         mp.extracted(".subckt other A\n.ends\n")
     with pytest.raises(mp.ParamError):
-        mp.int2_ratios(NETLIST.replace("xci ", "xcx "))
+        mp.int2_ratios(NETLIST.replace("xci  X OUT", "xci  X OUTX"))
+
+
+EXTRACTED_INT2 = """* cells
+.subckt sahdsm_int2 INP INN OUTP OUTN
+X1 xhp_t xhp_bs sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75
+X2 xhp_bs xhp_t sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=3
+X3 xhp_t xhp_bd sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75
+X4 xhn_t xhn_bs sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=9
+X5 xp OUTP sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=8
+X6 xhp_gp P1 xhp_pga VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+.subckt sahdsm_int1 A B
+X1 xhp_gp P1 xhp_t VDD sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_int2_ratios_extracted_by_nets():
+    a2, c2 = mp.int2_ratios(EXTRACTED_INT2)
+    assert a2 == pytest.approx(4 / 8)              # units in either plate order, m counted
+    assert c2 == pytest.approx(2 * 1 / 4)          # the N half's units are not the P half's
+    assert mp.extracted(EXTRACTED_INT2) == ("xint1", "xint2")
 
 
 def test_deck_body_substitutions(tmp_path, monkeypatch):
@@ -80,6 +102,10 @@ def test_deck_body_substitutions(tmp_path, monkeypatch):
     assert "v(xint1.xhp_gp)=0.8" in body and "v(xint1.xhn_t)" in body
     body = mp.deck_body("benches/d.sp")
     assert "v(xint1.xhp.gp)" in body
+    (tmp_path / "benches" / "e.sp").write_text(
+        "* title\nx v(xint1.xhp.gp) v(xint2.xhn.gn) v(xint2.xp)\n.end\n")
+    body = mp.deck_body("benches/e.sp", layout=("xint2",))
+    assert "v(xint1.xhp.gp)" in body and "v(xint2.xhn_gn)" in body and "v(xint2.xp)" in body
     with pytest.raises(mp.ParamError, match="0 times"):
         mp.deck_body("benches/d.sp", subs=((".param ncy = 5\n", "x\n"),))
 

@@ -80,18 +80,24 @@ def subckt(text, name):
     return m.group(0) if m else ""
 
 
+# the integrators' instances in the top, by cell; each has two halves (xhp, xhn) that
+# its extracted netlist, which is flat, names with an underscore (xhp_gp for xhp.gp)
+HALVED = {"sahdsm_int1": "xint1", "sahdsm_int2": "xint2"}
+
+
 def extracted(netlist_text):
-    """True when int1's subcircuit names the nets inside its halves xhp_* (a layout)."""
-    body = subckt(netlist_text, "sahdsm_int1")
-    if not body:
+    """The instances (xint1, xint2) whose cell is an extracted layout in the netlist: its
+    subcircuit names the nets inside its halves xhp_*; () when none is."""
+    if not subckt(netlist_text, "sahdsm_int1"):
         raise ParamError("the netlist holds no sahdsm_int1")
-    return re.search(r"\bxh[pn]_", body) is not None
+    return tuple(inst for cell, inst in HALVED.items()
+                 if re.search(r"\bxh[pn]_", subckt(netlist_text, cell)))
 
 
 def deck_body(path, subs=(), layout=False):
     """A deck's text without its title line and .end, with `.include benches/...`
-    inlined, each (old, new) of subs replaced exactly once, and for an extracted int1
-    the half nets renamed."""
+    inlined, each (old, new) of subs replaced exactly once, and the half nets of the
+    extracted integrators in `layout` (True: int1) renamed."""
     with open(os.path.join(ROOT, path)) as f:
         lines = f.read().splitlines()[1:]
     out = []
@@ -108,8 +114,8 @@ def deck_body(path, subs=(), layout=False):
         if n != 1:
             raise ParamError(f"{path}: {old!r} found {n} times, not once")
         text = text.replace(old, new)
-    if layout:
-        text = re.sub(r"\b(xint1\.xh[pn])\.", r"\1_", text)
+    for inst in (("xint1",) if layout is True else layout or ()):
+        text = re.sub(rf"\b({inst}\.xh[pn])\.", r"\1_", text)
     return text
 
 
@@ -317,15 +323,35 @@ def comparator_thresholds(v, d):
     return 0.5 * (t_up + t_dn), t_up - t_dn
 
 
-def int2_ratios(netlist_text):
-    body = subckt(netlist_text, "sahdsm_int2_half")
+MIM = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\b(.*)$", re.M | re.I)
 
-    def area(inst):
-        m = re.search(rf"^{inst}\s.*\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)", body, re.M | re.I)
-        if not m:
-            raise ParamError(f"int2: capacitor {inst} not found in the netlist")
-        return float(m.group(1)) * float(m.group(2))
-    cs, cd, ci = area("xcs"), area("xcd"), area("xci")
+
+def mim_area(body, a, b):
+    """Summed w*l (times m) of the MIM capacitors between nets a and b in body."""
+    total = 0.0
+    for m in MIM.finditer(body):
+        if {m.group(1).lower(), m.group(2).lower()} != {a, b}:
+            continue
+        size = dict(re.findall(r"\b(w|l|m)=([0-9.eE+-]+)", m.group(3), re.I))
+        size = {k.lower(): float(v) for k, v in size.items()}
+        if "w" not in size or "l" not in size:
+            raise ParamError(f"int2: a capacitor between {a} and {b} has no w or l")
+        total += size["w"] * size["l"] * size.get("m", 1.0)
+    return total
+
+
+def int2_ratios(netlist_text):
+    """a2 = Cs2/Cint2 and c = 2 Cdac2/Cs2 from the P half's capacitors, by their nets:
+    on the schematic inside sahdsm_int2_half, on an extracted int2 (flat) under the
+    half's flattened names."""
+    block = subckt(netlist_text, "sahdsm_int2")
+    if re.search(r"\bxhp_", block):
+        body, (t, bs, bd, x, out) = block, ("xhp_t", "xhp_bs", "xhp_bd", "xp", "outp")
+    else:
+        body, (t, bs, bd, x, out) = subckt(netlist_text, "sahdsm_int2_half"), ("t", "bs", "bd", "x", "out")
+    cs, cd, ci = mim_area(body, t, bs), mim_area(body, t, bd), mim_area(body, x, out)
+    if not (cs and cd and ci):
+        raise ParamError("int2: Cs2, Cdac2 or Cint2 not found in the netlist")
     return cs / ci, 2 * cd / cs
 
 

@@ -21,14 +21,14 @@ cycles (doc/design-notes.md).
     python3 tools/whole_ic.py --xin 0 --corner ss_cold --layout \
         --out benches/trim_ic_ss_cold.inc
                                          # the same at another DC input and corner, with
-                                         # int1 as its extracted layout: the `trim`
+                                         # the drawn blocks extracted: the `trim`
                                          # bench's state at that corner
 
 With --xin, the deck run is a copy of benches/whole_ic_gen.sp in build/dev/ whose
 `.param xin` line holds that input; nothing else of it changes. With --layout, the
-run simulates int1's extracted layout (build/layout/sahdsm_int1.gds, from `make
-layout`), as every bench of signoff/sahdsm.toml does, and the nets inside int1 keep
-the extracted netlist's names.
+run simulates every drawn block's extracted layout (the [[cell]] entries of
+signoff/sahdsm.toml, from `make extracted`), as every bench of that configuration does,
+and the nets inside them keep the extracted netlists' names.
 
 The output file says that it is generated, by this program, from which run.
 """
@@ -44,7 +44,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "benches", "whole_ic.inc")
 GEN_DECK = os.path.join("benches", "whole_ic_gen.sp")
 XIN_LINE = ".param xin = 0.25\n"
-LAYOUT = "build/layout/sahdsm_int1.gds"
 BENCH_NODES = {"vref", "inp", "inn", "clk", "bs"}
 TCLK = 195.3125e-9
 # the sources of benches/whole_body.sp, node: the source's value (keep in step with it);
@@ -94,11 +93,12 @@ def node_of(name):
     return None
 
 
-# int1 is drawn: on its extracted netlist, which is flat, a net of a sub-instance of the
-# schematic (xint1.xhp.gp) is named with an underscore (xint1.xhp_gp, `signoff help drawn`)
-EXTRACTED_CELLS = ("xdut.xcore.xint1.",)
-# the schematic's sub-instances of int1 (its two halves), whose nets a run of the extracted
-# layout names xhp_gp where the schematic has xhp.gp
+# the integrators are drawn: on an extracted netlist, which is flat, a net of a sub-instance
+# of the schematic (xint1.xhp.gp) is named with an underscore (xint1.xhp_gp, `signoff help
+# drawn`); the other blocks have no sub-instance with nets of its own
+EXTRACTED_CELLS = ("xdut.xcore.xint1.", "xdut.xcore.xint2.")
+# the schematic's sub-instances of an integrator (its two halves), whose nets a run of the
+# extracted layout names xhp_gp where the schematic has xhp.gp
 HALVES = ("xhp", "xhn")
 
 
@@ -124,6 +124,23 @@ def aliases(node, names="both", layout=False):
     return [node]
 
 
+def drawn_cells():
+    """The [[cell]] tables of signoff/sahdsm.toml (every drawn block, its layout and the
+    netlist simulated), for a generator run on the extracted layouts."""
+    import tomllib
+    with open(os.path.join(ROOT, "signoff", "sahdsm.toml"), "rb") as f:
+        cells = tomllib.load(f).get("cell", [])
+    if not cells:
+        raise SystemExit("whole_ic: signoff/sahdsm.toml has no [[cell]]: nothing is drawn")
+    text = ""
+    for c in cells:
+        for key in ("layout", "extracted"):
+            if key in c and not os.path.exists(os.path.join(ROOT, c[key])):
+                raise SystemExit(f"whole_ic: {c[key]} is missing (make extracted)")
+        text += "[[cell]]\n" + "".join(f'{k} = "{v}"\n' for k, v in c.items())
+    return text
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--raw", help="convert this raw file instead of running the deck")
@@ -131,12 +148,12 @@ def main():
                     help="DC input of the generator run, in FS (default 0.25, as in `whole`)")
     ap.add_argument("--out", default=OUT, help="the file written (default benches/whole_ic.inc)")
     ap.add_argument("--names", choices=("extracted", "both"), default="extracted",
-                    help="names of the nets inside int1's halves: the extracted layout's "
+                    help="names of the nets inside the integrators' halves: the extracted layout's "
                          "(default, for the `whole` deck) or both it and the schematic's "
                          "(for the `trim` command bench)")
     ap.add_argument("--corner", default="tt", help="corner of the generator run (default tt)")
     ap.add_argument("--layout", action="store_true",
-                    help="simulate int1's extracted layout (nets keep the extracted names)")
+                    help="simulate the drawn blocks' extracted layouts (nets keep the extracted names)")
     args = ap.parse_args()
     out = os.path.abspath(args.out)
     raw = args.raw
@@ -154,8 +171,6 @@ def main():
     config = os.path.join("build", "dev", f"whole_ic_{tag}.toml")
     out_dir = os.path.join("build", "signoff", f"whole_ic_{tag}")
     if raw is None:
-        if args.layout and not os.path.exists(os.path.join(ROOT, LAYOUT)):
-            raise SystemExit(f"whole_ic: {LAYOUT} is missing (make layout)")
         os.makedirs(os.path.join(ROOT, "build", "dev"), exist_ok=True)
         with open(os.path.join(ROOT, config), "w") as f:
             f.write('include = "signoff/sahdsm.limits.toml"\n'
@@ -164,7 +179,7 @@ def main():
                     '"sahdsm_int2", "sahdsm_comp", "sahdsm_dacsel"]\n'
                     'schematic = "spice/{cell}.spice"\n')
             if args.layout:
-                f.write(f'[[cell]]\nname = "sahdsm_int1"\nlayout = "{LAYOUT}"\n')
+                f.write(drawn_cells())
             f.write('[[bench]]\nname = "whole_ic_gen"\n'
                     f'deck = "{deck}"\nminutes = 90\n')
         rc = subprocess.run(["signoff", "sim", config, "whole_ic_gen", "--corner", args.corner,
@@ -188,8 +203,8 @@ def main():
         f.write(f"* Initial state at a DC input of {args.xin:g} FS: every node voltage of the modulator at\n")
         f.write(f"* t = {t_end*1e6:.4f} us ({t_end/TCLK:.0f} clock cycles, CLK low, phase 2) of the run\n")
         if args.layout:
-            f.write(f"* {GEN_DECK} (xin = {args.xin:g}) at {args.corner} from zero charge, int1 as its\n"
-                    "* extracted layout (build/layout/sahdsm_int1.gds), the other blocks as schematics.\n")
+            f.write(f"* {GEN_DECK} (xin = {args.xin:g}) at {args.corner} from zero charge, every drawn\n"
+                    "* block as its extracted layout (the [[cell]] entries of signoff/sahdsm.toml).\n")
         else:
             f.write(f"* {GEN_DECK} (xin = {args.xin:g}) at {args.corner} from zero charge, every block on its\n"
                     "* schematic (int1 too, not its extracted layout).\n")
@@ -198,14 +213,14 @@ def main():
         for n, expr in SOURCE_NODES.items():
             f.write(f".ic v({n})={expr}\n")
         if args.layout and args.names == "extracted":
-            f.write("* Nets inside int1 as the extracted layout names them (xhp_gp): a run on int1's\n"
-                    "* schematic (--schematic) misses them.\n")
+            f.write("* Nets inside the integrators' halves as the extracted layouts name them (xhp_gp):\n"
+                    "* a run on the schematics (--schematic) misses them.\n")
         elif args.names == "both":
-            f.write("* Nets inside int1's halves twice: as on the schematic and as on the extracted\n"
-                    "* layout (tools/whole_ic.py, aliases).\n")
+            f.write("* Nets inside the integrators' halves twice: as on the schematics and as on the\n"
+                    "* extracted layouts (tools/whole_ic.py, aliases).\n")
         else:
-            f.write("* Nets inside int1's halves as the extracted layout names them (xhp_gp): a\n"
-                    "* run on int1's schematic (--schematic) misses them (tools/whole_ic.py, aliases).\n")
+            f.write("* Nets inside the integrators' halves as the extracted layouts name them (xhp_gp):\n"
+                    "* a run on the schematics (--schematic) misses them (tools/whole_ic.py, aliases).\n")
         for n, v in rows:
             for a in aliases(n, args.names, args.layout):
                 f.write(f".ic v({a})={v:.6g}\n")
