@@ -137,6 +137,11 @@ extracted: layout
 	  $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/extracted/$${c}_merged.spice; \
 	done
 
+# the extracted wiring of each drawn block's nets against the schematics' estimates
+.PHONY: wiring
+wiring: extracted
+	$(PYTHON) tools/wiring.py layout/wire_estimates.csv build/extracted
+
 layout-plot: layout
 	@set -e; for c in $(DRAWN); do \
 	  klayout -zz -r layout/plot.py -rd gds=build/layout/$$c.gds -rd png=doc/plots/$${c#sahdsm_}_layout.png; \
