@@ -21,12 +21,15 @@
 #                   the two passive crossings; logs in build/signoff/crossings.sim.*
 #   make crossings-extracted  int1_step at the held trim code and int1_cm on the
 #                   extracted int1 at the two passive crossings (benches/crossings_extracted.toml)
-#   make layout     the first integrator's layout from layout/sahdsm_int1.tcl (Magic in
-#                   batch): build/layout/sahdsm_int1.gds, which `signoff run` reads
-#   make extracted  the netlist that signoff/sahdsm.toml simulates: the layout extracted
-#                   by `signoff extract` (Magic, capacitance only), its parallel fingers
-#                   merged by tools/merge_fingers.py: build/extracted/sahdsm_int1_merged.spice
-#   make layout-plot  doc/plots/int1_layout.png from that GDS (KLayout in batch)
+#   make layout     every drawn block from its script layout/sahdsm_BLOCK.tcl (Magic in
+#                   batch): build/layout/sahdsm_BLOCK.gds, which `signoff run` reads
+#   make extracted  the netlists that signoff/sahdsm.toml simulates: each layout extracted
+#                   by `signoff extract` with its own configuration (Magic, capacitance
+#                   only), parallel fingers merged by tools/merge_fingers.py:
+#                   build/extracted/sahdsm_BLOCK_merged.spice
+#   make wiring     each drawn block's extracted wiring on the nets whose wire loads the
+#                   schematics once estimated (layout/wire_estimates.csv), a Markdown table
+#   make layout-plot  doc/plots/BLOCK_layout.png of every drawn block (KLayout in batch)
 #   make logic      the sinc3 decimator's bench around the model and its reset test
 #                   (Icarus); prints failures and unknown_outputs
 #   make flow       the decimator through the kit's stock OpenROAD flow (sky130hd) into
