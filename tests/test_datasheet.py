@@ -269,3 +269,46 @@ def test_pending_reasons(tmp_path):
     p.write_text("sahdsm:spec:sndr\n")
     with pytest.raises(ds.DatasheetError, match="no reason"):
         ds.read_pending(str(p))
+
+
+def block_report(folder, block, area):
+    d = folder / block
+    d.mkdir(parents=True)
+    rep = {"verdict": "PASS", "figures": {f"sahdsm_{block}.area_um2": area},
+           "checks": {"spec": {"items": [], "notes": []}}}
+    (d / "report.json").write_text(json.dumps(rep))
+
+
+def test_layout_areas_sum_and_missing(tmp_path):
+    areas = {"int1": 186000.0, "int2": 30000.0, "comp": 900.0, "clkgen": 2500.0,
+             "dacsel": 1600.0, "bias": 40000.0}
+    reports = {}
+    for b, a in areas.items():
+        block_report(tmp_path, b, a)
+        reports[b] = ds.read_report(str(tmp_path / b / "report.json"))
+    text = ds.layout_section(reports, "test run")
+    assert "| bias | 40,000 |" in text and "| comp | 900 |" in text
+    assert "| the five beside int1 | 75,000 |" in text
+    assert "| all six | 261,000 |" in text
+    assert "75% of it" in text
+    # a block without a run reads "not in this run", and no sum is made up
+    reports["comp"] = None
+    text = ds.layout_section(reports, "test run")
+    assert f"| comp | {ds.NOT_IN_RUN} |" in text and "five beside" not in text
+    # a report without its block's area fails
+    reports["comp"] = {"figures": {"sahdsm_int2.area_um2": 1.0}}
+    with pytest.raises(ds.DatasheetError, match="sahdsm_comp.area_um2"):
+        ds.layout_section(reports, "test run")
+
+
+def test_source_names_the_extracted_blocks(tmp_path):
+    d = tmp_path / "sahdsm" / "spec" / "whole" / "tt"
+    d.mkdir(parents=True)
+    (d / "cells.spice").write_text("* cells\n* sahdsm_int2, extracted by Magic\n.subckt x\n"
+                                   "* sahdsm_int1, extracted by Magic\n")
+    assert ds.source_of(str(tmp_path), "sahdsm", "whole", "tt", "schematic") == "extracted int1, int2"
+    (d / "cells.spice").write_text("".join(f"* sahdsm_{b}, extracted by Magic\n" for b in ds.BLOCKS))
+    assert ds.source_of(str(tmp_path), "sahdsm", "whole", "tt", "schematic") == "extracted (every block)"
+    (d / "cells.spice").write_text("* sahdsm_int1\n")
+    assert ds.source_of(str(tmp_path), "sahdsm", "whole", "tt", "schematic") == "schematic"
+    assert ds.source_of(str(tmp_path), "comp", "comp_alone", "tt", "layout") == "extracted comp"

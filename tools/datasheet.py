@@ -8,15 +8,15 @@
         [--out-dir build/signoff] [--params FILE --corner NAME [--params-note TEXT]]
 
 `md` fills the template (hand-written text with @@NAME@@ marks) from:
-  OUT/sahdsm/spec/values.csv, OUT/int1/spec/values.csv   every row's figure at each
-      corner or sample (the sign-off's own table for datasheets)
-  OUT/sahdsm/report.json, OUT/int1/report.json           the sign-off's verdict on each
-      row, its stretch notes and its planted faults
-  OUT/*/spec/BENCH/CORNER/cells.spice                    what each run simulated: int1
-      extracted by Magic, or every block on its schematic
+  OUT/sahdsm/spec/values.csv, OUT/BLOCK/spec/values.csv every row's figure at each
+      corner or sample (the sign-off's own table for datasheets), BLOCK each drawn block
+  OUT/sahdsm/report.json, OUT/BLOCK/report.json         the sign-off's verdict on each
+      row, its stretch notes, its planted faults and each block's area
+  OUT/*/spec/BENCH/CORNER/cells.spice                    what each run simulated: which
+      blocks were extracted by Magic, the others on their schematics
   OUT/sahdsm/spec/model/CORNER/*.log, .../flow/tt/*.log  the model's parameter figures
       and the decimator flow's figures beside the rows (`name = number` lines)
-  signoff/sahdsm.limits.toml, signoff/int1.toml          the rows (limits, units, stretch)
+  signoff/sahdsm.limits.toml, signoff/BLOCK.toml        the rows (limits, units, stretch)
   signoff/pending (or --pending FILE)                    why a row is open
   --budget FILE      the table that tools/error_budget.py wrote (--out)
   --power-blocks DIR the `power_blocks` run with int1 extracted (signoff sim's out folder),
@@ -31,8 +31,8 @@ program with status 2 and writes nothing.
 the corner of the lowest sndr figure in the run, from that corner's parameter file),
 ds_sndr_level.png (the model's SNDR against level with that file, -100 to 0 dBFS),
 ds_int1_step.png (int1's full-scale step from int1_step's record at each corner), and
-doc/plots/datasheet_plots.txt, the captions naming the run. The layout plot,
-doc/plots/int1_layout.png, is `make layout-plot`'s.
+doc/plots/datasheet_plots.txt, the captions naming the run. The layout plots,
+doc/plots/BLOCK_layout.png, are `make layout-plot`'s.
 """
 
 import argparse
@@ -52,7 +52,10 @@ sys.path.insert(0, HERE)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 NOT_IN_RUN = "not in this run"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-PLOTS = ("ds_spectrum", "ds_sndr_level", "ds_int1_step", "int1_layout")
+PLOTS = ("ds_spectrum", "ds_sndr_level", "ds_int1_step")
+# the drawn blocks, each with its own configuration signoff/BLOCK.toml
+BLOCKS = ("int1", "int2", "comp", "clkgen", "dacsel", "bias")
+FIVE_AREA_BUDGET_UM2 = 0.1e6   # the five blocks beside int1 (architecture, section 9.1)
 CAPTIONS = os.path.join("doc", "plots", "datasheet_plots.txt")
 STEP_TEMP = 85          # the hot end, where int1 settles slowest
 
@@ -121,7 +124,8 @@ def read_report(path):
             if m:
                 stretch[m.group(1)] = m.group(2)
         faults = d["checks"].get("faults", {}).get("items", [])
-        return {"verdict": d["verdict"], "items": items, "stretch": stretch, "faults": faults}
+        return {"verdict": d["verdict"], "items": items, "stretch": stretch, "faults": faults,
+                "figures": d.get("figures", {})}
     except (OSError, ValueError, KeyError, TypeError) as exc:
         raise DatasheetError(f"cannot read the sign-off report {path}: {exc}") from exc
 
@@ -208,17 +212,24 @@ def source_of(out_dir, config, bench, where, netlist):
     if bench == "flow":
         return "routed netlist (OpenROAD)"
     if netlist == "layout":
-        return "extracted int1"
+        return f"extracted {config}" if config in BLOCKS else "extracted layout"
     folder = os.path.join(out_dir, config, "spec", bench,
                           where.replace(" ", "_").replace("=", "_"))
     cells = os.path.join(folder, "cells.spice")
     if not os.path.exists(cells):
         return "schematic (run folder not kept)"
     with open(cells) as f:
-        head = f.read(4000)
-    if re.search(r"sahdsm_int1, extracted", head):
-        return "extracted int1"
-    return "schematic"
+        drawn = set(re.findall(r"^\*\s*sahdsm_(\w+), extracted", f.read(), re.M))
+    return extracted_text(drawn)
+
+
+def extracted_text(drawn):
+    """Words for the blocks that a run simulated from their extracted layouts."""
+    if not drawn:
+        return "schematic"
+    if set(BLOCKS) <= drawn:
+        return "extracted (every block)"
+    return "extracted " + ", ".join(b for b in BLOCKS if b in drawn)
 
 
 def short(text, n=120):
@@ -243,12 +254,12 @@ def status_text(report, r, has_values):
 
 
 def rows_section(rows, values, reports, pending, out_dir):
-    lines = ["Every locked row, with its figure at each locked corner as the sign-off run read",
-             "it. Source: \"extracted int1\" is a run with the first integrator from its",
-             "extracted layout (Magic, capacitance only) and every other block on its schematic;",
-             "\"schematic\", every block on its schematic; \"model\", the real-number model with",
-             "the parameters that the model bench takes from the blocks' runs at that corner",
-             "(int1 extracted). Status is the sign-off's verdict on the row (`signoff run`).",
+    lines = ["Every locked row and each drawn block's own row, with its figure at each locked",
+             "corner as the sign-off run read it. Source: \"extracted\" names the blocks that the",
+             "run simulated from their extracted layouts (Magic, capacitance only), the others on",
+             "their schematics; \"model\", the real-number model with the parameters that the",
+             "model bench takes from the blocks' runs at that corner. Status is the sign-off's",
+             "verdict on the row (`signoff run`).",
              "",
              "| row | figure | limit | unit | tt | ss_cold | ff_hot | source | status |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -577,6 +588,40 @@ def plots_section(captions):
     return "\n".join(lines)
 
 
+def layout_section(reports, run):
+    """Each drawn block's area from its own configuration's run, the sum, and its plot."""
+    lines = [f"Each block's layout area as its own sign-off run read it (`signoff run "
+             f"signoff/BLOCK.toml`, {run}); the plots are `make layout-plot`'s (KLayout).", "",
+             "| block | area µm² |", "|---|---|"]
+    areas = {}
+    for b in BLOCKS:
+        rep = reports.get(b)
+        if rep is None:
+            lines.append(f"| {b} | {NOT_IN_RUN} |")
+            continue
+        key = f"sahdsm_{b}.area_um2"
+        if key not in rep["figures"]:
+            raise DatasheetError(f"the {b} report has no figure {key}")
+        areas[b] = float(rep["figures"][key])
+        lines.append(f"| {b} | {areas[b]:,.0f} |")
+    five = [b for b in BLOCKS if b != "int1"]
+    if all(b in areas for b in five):
+        s5 = sum(areas[b] for b in five)
+        lines.append(f"| the five beside int1 | {s5:,.0f} |")
+        if "int1" in areas:
+            lines.append(f"| all six | {s5 + areas['int1']:,.0f} |")
+        lines += ["", f"The plan's budget for the five beside int1 is about "
+                  f"{FIVE_AREA_BUDGET_UM2:,.0f} µm²; they take {s5 / FIVE_AREA_BUDGET_UM2:.0%} of it."]
+    for b in BLOCKS:
+        png = os.path.join("doc", "plots", f"{b}_layout.png")
+        if os.path.exists(os.path.join(ROOT, png)):
+            lines += ["", f"![{b} layout](plots/{b}_layout.png)", "",
+                      f"*{b}, drawn by layout/sahdsm_{b}.tcl.*"]
+        else:
+            lines += ["", f"- {b} layout plot: {NOT_IN_RUN} (`make layout-plot`)"]
+    return "\n".join(lines)
+
+
 def pending_section(pending):
     lines = ["Every item of the run's `signoff/pending` (rows not met and parts not built), "
              "its reason cut at 300 characters:", ""]
@@ -588,20 +633,21 @@ def pending_section(pending):
 
 def make_md(a):
     out_dir = a.out_dir
-    rows = read_rows([os.path.join(ROOT, "signoff", "sahdsm.limits.toml"),
-                      os.path.join(ROOT, "signoff", "int1.toml")])
-    values = {c: read_values(os.path.join(out_dir, c, "spec", "values.csv"))
-              for c in ("sahdsm", "int1")}
+    configs = ("sahdsm",) + tuple(b for b in BLOCKS
+                                  if os.path.exists(os.path.join(ROOT, "signoff", f"{b}.toml")))
+    rows = read_rows([os.path.join(ROOT, "signoff", "sahdsm.limits.toml")] +
+                     [os.path.join(ROOT, "signoff", f"{c}.toml") for c in configs[1:]])
+    values = {c: read_values(os.path.join(out_dir, c, "spec", "values.csv")) for c in configs}
     if all(v is None for v in values.values()):
         raise DatasheetError(f"no values.csv under {out_dir}: no sign-off run to read")
-    reports = {c: read_report(os.path.join(out_dir, c, "report.json")) for c in ("sahdsm", "int1")}
+    reports = {c: read_report(os.path.join(out_dir, c, "report.json")) for c in configs}
     pending = read_pending(a.pending)
     with open(a.template) as f:
         text = f.read()
     header = (f"GENERATED by `python3 tools/datasheet.py md` (`make datasheet`) from the sign-off "
               f"output in `{out_dir}` of the {a.run}, and from the hand-written text of "
               "doc/datasheet.in.md; do not edit by hand. Every figure names its source: the "
-              "model, a schematic or int1's extracted layout.")
+              "model, a schematic or the extracted layouts.")
     fills = {
         "HEADER": header,
         "ROWS": rows_section(rows, values, reports, pending, out_dir) + "\n\n" +
@@ -611,6 +657,7 @@ def make_md(a):
         "DCGAIN": dc_section(a.dc_gain),
         "DECIMATOR": decimator_section(values, out_dir),
         "PLOTS": plots_section(read_captions(os.path.join(ROOT, CAPTIONS))),
+        "LAYOUT": layout_section(reports, a.run),
         "PENDING": pending_section(pending),
     }
     for k, v in fills.items():
@@ -738,8 +785,6 @@ def make_plots(a):
     caps["ds_int1_step"] = (f"int1's full-scale step at each corner's supply and passives at "
                             f"{STEP_TEMP} C, at the trim code held there: the int1_step bench's "
                             f"record (int1 extracted, other blocks schematic) of the {a.run}.")
-    caps["int1_layout"] = ("The first integrator's layout, drawn by layout/sahdsm_int1.tcl "
-                           "(`make layout-plot`, KLayout).")
     with open(os.path.join(ROOT, CAPTIONS), "w") as f:
         f.write("# GENERATED by `python3 tools/datasheet.py plots` (`make datasheet-plots`): "
                 "the datasheet's plot captions, each naming its run.\n")

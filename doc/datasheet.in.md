@@ -137,6 +137,10 @@ model's check against the transistors cycle by cycle points the same way (model/
 
 @@PLOTS@@
 
+## Layout
+
+@@LAYOUT@@
+
 ## Open items
 
 @@PENDING@@

@@ -26,6 +26,10 @@
 
 @@PLOTS@@
 
+## Layout
+
+@@LAYOUT@@
+
 ## Open items
 
 @@PENDING@@
