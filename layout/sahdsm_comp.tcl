@@ -202,17 +202,18 @@ set PDEV [list \
   [list xm1b $NS "w 0.75 l 0.15 $G1" XP TAIL INP n] \
   [list dmb  $NS "w 0.75 l 0.15 $G1" VSS VSS VSS n] \
   [list xmtb $NS "w 1 l 0.15 $G1"    TAIL VSS CLK n] \
-  {- VSS}]
+  {- VSS/x}]
+# INP between VSS and INN, INN between INP and a ground track of its own
 load sahdsm_comp_pair -force
-lrow $PDEV {TAIL VSS XN XP} {CLK VSS INP INN} {} 1.0 {n VSS} 0.8
+lrow $PDEV {TAIL VSS XN XP} {CLK VSS INP INN VSS/x} {} 1.0 {n VSS} 0.8
 array set PT [array get TRK]
-# the pair's centre; XN spans XP's width, INN spans INP's
+# the pair's centre; XN spans XP's width, INN spans INP's, the ground tracks both
 set PC [expr {([lindex $PT(dev,xm2a) 1] + [lindex $PT(dev,xm2b) 0]) / 2.0}]
 set PW [expr {$PC - $PT(lo,c,INP)}]
-HW metal3 $PT(s,XN) [expr {$PC - $PW}] [expr {$PC + $PW}]
-HW metal3 $PT(s,XP) [expr {$PC - $PW}] [expr {$PC + $PW}]
-HW metal3 $PT(c,INN) [expr {$PC - $PW}] [expr {$PC + $PW}]
-HW metal3 $PT(c,INP) [expr {$PC - $PW}] [expr {$PC + $PW}]
+foreach {ch n} {s XN s XP c INN c INP c VSS} {
+  HW metal3 $PT($ch,$n) [expr {$PC - $PW}] [expr {$PC + $PW}]
+}
+HW metal3 $PT(c,VSS/x) [expr {$PC - $PW}] $PT(hi,c,VSS/x)
 save sahdsm_comp_pair
 
 # ------------------------------------------------------------------ the block
