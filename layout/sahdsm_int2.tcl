@@ -64,6 +64,10 @@ proc tunits {h} {
   }
   return $l
 }
+# the columns that hold a half's T units
+proc tcolumns {h} {
+  return [lsort -unique [lmap t [tunits $h] {lindex $t 0}]]
+}
 # where each half's lines land in its signal channel: X straps, T straps, OUT and the
 # Cs2 and Cdac2 bottom plates on metal 2 under the units
 proc landings {h} {
@@ -77,7 +81,7 @@ proc landings {h} {
     }
     incr c
   }
-  foreach c {2 3 4} { lappend l [list T [expr {$PX*$c + $OT($h)}] strap] }
+  foreach c [tcolumns $h] { lappend l [list T [expr {$PX*$c + $OT($h)}] strap] }
   foreach t [tunits $h] {
     lassign $t c r net k
     lappend l [list $net [expr {$PX*$c + [lindex $OB($h) $k]}] m2 $c $r]
@@ -298,7 +302,7 @@ foreach h {P N} {
     tab [expr {$PX*$c + $OT($h)}] $y
   }
   # each strap starts at its half's farthest unit in the column
-  foreach c {2 3 4} {
+  foreach c [tcolumns $h] {
     set rs {}
     foreach t [tunits $h] { lassign $t tc tr; if {$tc == $c} { lappend rs $tr } }
     set r [expr {$h eq "P" ? [tcl::mathfunc::max {*}$rs] : [tcl::mathfunc::min {*}$rs]}]
