@@ -2,9 +2,9 @@
 .param tclk = 195.3125n
 .param th = {tclk/2}
 .param tr0 = 20n
-.param ncy = 5
+.param ncy = 3
 .param tstep = {tr0 + ncy*tclk}
-.param tstr = 1u
+.param tstr = 0.5u
 .param t2s = {tstep + th}
 .param tend = {t2s + tstr}
 .param tu = {tstep - th + 20n}
@@ -93,6 +93,7 @@ cdb db 0 10f
 .csparam tend = {tend}
 .csparam tclk = {tclk}
 .csparam tr0 = {tr0}
+.csparam tstep = {tstep}
 .csparam vsup = {vdd}
 
 .control
@@ -105,10 +106,10 @@ let p2 = v(p2)
 set wr_singlescale
 set wr_vecnames
 wrdata int2_alone.txt vd p2
-* int2's supply current over cycles 1 to 4, before the step; a sentinel catches a failed measure
+* int2's supply current from cycle 1 to the step; a sentinel catches a failed measure
 let iq = 9
 let tq0 = tr0 + tclk
-let tq1 = tr0 + 5*tclk
+let tq1 = tstep
 meas tran iq avg i(vdd2) from=$&tq0 to=$&tq1
 if iq > 8
   echo "int2_alone: the current measure failed, no figure printed"

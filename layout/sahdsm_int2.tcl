@@ -1,8 +1,8 @@
 # sahdsm_int2 layout: the second integrator, drawn in the manner of sahdsm_int1
 # The capacitor array holds Cs2, Cdac2 and Cint2 of both halves in 0.125 pF units, each
 # capacitor centred on the array's centre, in a ring of dummy units tied to VSS. The P half
-# lies below the array and the N half is the same cell mirrored above it; the side bank and
-# its capacitors sit left of the port buses.
+# lies below the array and the N half is the same cell mirrored above it; the side banks and
+# their capacitors sit left of the port buses.
 
 source layout/draw.tcl
 begin sahdsm_int2
@@ -32,9 +32,11 @@ proc cap1 {inst s x y dir} {
 }
 
 # ------------------------------------------------------------------ ARRAY GEOMETRY
-# columns c = -1..7 at x = PX c, rows r = -1..4 at y = YA + PY r; the outer ones are dummies
+# columns c = -1..7 at x = AX + PX c, rows r = -1..4 at y = YA + PY r; the outer ones are
+# dummies, the left ring column just inside the halves' left edge
 set PX 11.6
 set PY 11.6
+set AX [expr {$PX + 5.5}]
 set COLS {XN XP T T T XP XN}
 # T units {column row half bottom-net}: each half's four Cs2 units centred on the array's
 # centre, the two Cdac2 units on either side of it; (3 0) and (3 3) are inner dummies
@@ -71,20 +73,20 @@ proc tcolumns {h} {
 # where each half's lines land in its signal channel: X straps, T straps, OUT and the
 # Cs2 and Cdac2 bottom plates on metal 2 under the units
 proc landings {h} {
-  global PX COLS OX OOUT OT OB
+  global AX PX COLS OX OOUT OT OB
   set l {}
   set c 0
   foreach k $COLS {
     if {$k eq "X$h"} {
-      lappend l [list X [expr {$PX*$c + $OX}] strap]
-      lappend l [list OUT [expr {$PX*$c + $OOUT}] m2]
+      lappend l [list X [expr {$AX + $PX*$c + $OX}] strap]
+      lappend l [list OUT [expr {$AX + $PX*$c + $OOUT}] m2]
     }
     incr c
   }
-  foreach c [tcolumns $h] { lappend l [list T [expr {$PX*$c + $OT($h)}] strap] }
+  foreach c [tcolumns $h] { lappend l [list T [expr {$AX + $PX*$c + $OT($h)}] strap] }
   foreach t [tunits $h] {
     lassign $t c r net k
-    lappend l [list $net [expr {$PX*$c + [lindex $OB($h) $k]}] m2 $c $r]
+    lappend l [list $net [expr {$AX + $PX*$c + [lindex $OB($h) $k]}] m2 $c $r]
   }
   return $l
 }
@@ -116,7 +118,7 @@ set HSIG {X - - T VSUM - OUT - GP - GN - BS BD PGA PGB NGA NGB PXA PXB NXA NXB V
 set HCLK {GP - GN - VCP VCN VDD VSS P1 P1B P2 P2B P1D P1DB P2D P2DB DR DRB DG DGB}
 
 # bias capacitors right of the array, two rows of two; their lines drop left and right
-set XC1 [expr {7*$PX + 4.81 + 5.0}]
+set XC1 [expr {$AX + 7*$PX + 4.81 + 5.0}]
 set XC2 [expr {$XC1 + 4*8.76 + 1.5}]
 load sahdsm_int2_half -force
 set ext {}
@@ -134,14 +136,58 @@ set e [cap1 xcnb h $XC2 $yb -1]; capexit $e [expr {$XC2+3}] [expr {$XC2+4}] $HT(
 save sahdsm_int2_half
 puts "half: [array get HT sigtop] [array get HT xend] [array get HT clkbot]"
 
-# ------------------------------------------------------------------ SIDE BANK
-# Common-mode feedback, the bottom-plate short, the replicas and cascode-bias diodes, with
-# their capacitors above
+# ------------------------------------------------------------------ SIDE BANKS
+# A bank with its capacitors in rows above it. rows: {left unit} {right unit}, either ""
+# or {inst size top bottom}; the left unit's lines drop at its left, the right one's at
+# its right, the lower rows' innermost. Leaves the bank's tracks in TRK, with TRK(top)
+# and TRK(right), the cell's top and right edge.
+proc sidecell {cell devs sig clk joins rows left right} {
+  global TRK UNIT
+  load $cell -force
+  set ext {}
+  set dl 1; set dr 1
+  foreach row $rows {
+    lassign $row l r
+    if {$l ne ""} { lappend ext [list [lindex $l 2] [expr {$left - $dl}]] [list [lindex $l 3] [expr {$left - $dl - 1}]]; incr dl 2 }
+    if {$r ne ""} { lappend ext [list [lindex $r 2] [expr {$right + $dr}]] [list [lindex $r 3] [expr {$right + $dr + 1}]]; incr dr 2 }
+  }
+  bank $devs $sig $clk $ext $joins 2.0 {n VSS p VDD}
+  set y [expr {$TRK(sigtop) + 0.5}]
+  set dl 1; set dr 1
+  foreach row $rows {
+    set h 0
+    foreach u $row { if {$u ne ""} { set h [expr {max($h, [lindex $UNIT([lindex $u 1]) 2])}] } }
+    set y [expr {$y + $h}]
+    foreach u $row x [list $left $right] s {1 -1} {
+      if {$u eq ""} continue
+      lassign $u inst size top bot
+      set d [expr {$s > 0 ? $dl : $dr}]
+      set e [cap1 $inst $size $x $y $s]
+      capexit $e [expr {$x - $s*$d}] [expr {$x - $s*($d+1)}] $TRK(s,$top) $TRK(s,$bot)
+      if {$s > 0} { incr dl 2 } else { incr dr 2 }
+    }
+    set y [expr {$y + $h + 1.5}]
+  }
+  set TRK(top) $y
+  set TRK(right) [expr {max($TRK(xend), $right + $dr)}]
+  save $cell
+}
+
+# common-mode feedback and the bottom-plate short, with Cc2 and Cc1
 set SSW {
   {xf1p tgc C2BP OUTP P1 P1B} {xf2p tgc C2TP VNR P1 P1B} {xf3p tgc C2BP VREF P2 P2B} {xf4p tgc C2TP VBN P2 P2B}
   {xf1n tgc C2BN OUTN P1 P1B} {xf2n tgc C2TN VNR P1 P1B} {xf3n tgc C2BN VREF P2 P2B} {xf4n tgc C2TN VBN P2 P2B}
   {xsh tgl BSP BSN P2D P2DB}
 }
+set FSIG {VSS VDD VBN VNR VREF C2TP C2BP C2TN C2BN OUTP OUTN BSP BSN}
+set FCLK {P1 P1B P2 P2B P2D P2DB}
+set FCAP {
+  {{xcc2p c C2TP C2BP} {xcc2n c C2TN C2BN}}
+  {{xcc1p q VNR OUTP} {xcc1n q VNR OUTN}}
+}
+sidecell sahdsm_int2_cmfb [tgrow $SSW] $FSIG $FCLK {} $FCAP 6.0 [expr {6.0 + 4*6.445 + 1.5}]
+array set SA [array get TRK]
+# the replicas and cascode-bias diodes, with the decoupling
 set SDEV [list \
   [list xrp  $PS "w 10 l 0.5 nf 1 guard 0 topc 0 botc 1" VDD RPM VBP p] \
   [list xrpc $PS "w 4 l 0.5 nf 1 guard 0 topc 0 botc 1" RPM VBP VCP p] \
@@ -149,46 +195,16 @@ set SDEV [list \
   [list xrn  $NS "w 2 l 3 nf 1 guard 0 topc 0 botc 1" VSS RNM VBN n] \
   [list xrnc $NS "w 2 l 0.5 nf 1 guard 0 topc 0 botc 1" RNM VBN VCN n] \
   [list xdn  $NS "w 0.5 l 10 nf 1 guard 0 topc 0 botc 1" VSS VCN VCN n]]
-set SSIG {VSS VDD RPM RNM VBP VCP VCN VBN VNR VREF C2TP C2BP C2TN C2BN OUTP OUTN BSP BSN}
-set SCLK {VBP VCP VCN VBN P1 P1B P2 P2B P2D P2DB}
-# capacitor rows from the channel up, {left unit, right unit} {size top bottom}; the left
-# one's lines drop at its left, the right one's at its right, the lower rows' innermost
-set SCAP {
-  {{xcc2p c C2TP C2BP} {xcc2n c C2TN C2BN}}
-  {{xcc1p q VNR OUTP} {xcc1n q VNR OUTN}}
-  {{xkcp h VCP VDD} {xkcn h VCN VSS}}
-  {{xkbp 1 VBP VDD} {xkbn 1 VBN VSS}}
+set RSIG {VSS VDD RPM RNM VBP VCP VCN VBN}
+# two empty slots keep the cmfb bank's clock tracks, mirrored below, away from the gates
+set RCLK {VBP VCP VCN VBN - -}
+set RCAP {
+  {{xkbp 1 VBP VDD} ""} {"" {xkbn 1 VBN VSS}} {{xkcp h VCP VDD} {xkcn h VCN VSS}}
 }
-set SL 10.0
-set SR [expr {$SL + 4*12.035 + 1.5}]
-load sahdsm_int2_side -force
-set ext {}
-set d 1
-foreach row $SCAP {
-  lassign $row l r
-  lappend ext [list [lindex $l 2] [expr {$SL - $d}]] [list [lindex $l 3] [expr {$SL - $d - 1}]]
-  lappend ext [list [lindex $r 2] [expr {$SR + $d}]] [list [lindex $r 3] [expr {$SR + $d + 1}]]
-  incr d 2
-}
-bank [concat [tgrow $SSW] $SDEV] $SSIG $SCLK $ext {VBP VCP VCN VBN} 2.0 {n VSS p VDD}
-array set ST [array get TRK]
-set y [expr {$ST(sigtop) + 0.5}]
-set d 1
-foreach row $SCAP {
-  lassign $row l r
-  set h [lindex $UNIT([lindex $l 1]) 2]
-  set y [expr {$y + $h}]
-  foreach u [list $l $r] x [list $SL $SR] s {1 -1} {
-    lassign $u inst size top bot
-    set e [cap1 $inst $size $x $y $s]
-    capexit $e [expr {$x - $s*$d}] [expr {$x - $s*($d+1)}] $ST(s,$top) $ST(s,$bot)
-  }
-  set y [expr {$y + $h + 1.5}]
-  incr d 2
-}
-set ST(top) $y
-save sahdsm_int2_side
-puts "side: [array get ST sigtop] [array get ST xend] [array get ST clkbot] top $ST(top)"
+sidecell sahdsm_int2_rep $SDEV $RSIG $RCLK {VBP VCP VCN VBN} $RCAP 6.0 [expr {6.0 + 4*8.76 + 1.5}]
+array set SB [array get TRK]
+puts "side: cmfb [array get SA sigtop] [array get SA right] [array get SA clkbot] top $SA(top)"
+puts "side: rep [array get SB sigtop] [array get SB right] [array get SB clkbot] top $SB(top)"
 
 # ------------------------------------------------------------------ BLOCK
 load sahdsm_int2 -force
@@ -217,7 +233,7 @@ set UQ [mkunit q]
 lassign $UNIT(q) w ua uh up1 up2 uph uq1 uq2 uqh
 for {set c -1} {$c <= 7} {incr c} {
   for {set r -1} {$r <= 4} {incr r} {
-    set x [expr {$PX*$c}]; set y [expr {$YA + $PY*$r}]
+    set x [expr {$AX + $PX*$c}]; set y [expr {$YA + $PY*$r}]
     place xu_${c}_[expr {$r+1}] $UQ $x $y
     set ring [expr {$c < 0 || $c > 6 || $r < 0 || $r > 3}]
     if {!$ring && [list $c $r] ni $TDUMMY} continue
@@ -269,7 +285,7 @@ proc land {h x y0 layer net} {
 # strips; both leave at their half's end of the column
 set c 0
 foreach k $COLS {
-  set x [expr {$PX*$c}]
+  set x [expr {$AX + $PX*$c}]
   if {$k ne "T"} {
     set h [string index $k 1]
     for {set r 0} {$r < 3} {incr r} {
@@ -296,17 +312,17 @@ foreach k $COLS {
 foreach h {P N} {
   foreach t [tunits $h] {
     lassign $t c r net k
-    set x [expr {$PX*$c + [lindex $OB($h) $k]}]
+    set x [expr {$AX + $PX*$c + [lindex $OB($h) $k]}]
     set y [expr {$YA + $PY*$r}]
     land $h $x [btab $x $y [expr {$h eq "P" ? -1 : 1}]] m2 $net
-    tab [expr {$PX*$c + $OT($h)}] $y
+    tab [expr {$AX + $PX*$c + $OT($h)}] $y
   }
   # each strap starts at its half's farthest unit in the column
   foreach c [tcolumns $h] {
     set rs {}
     foreach t [tunits $h] { lassign $t tc tr; if {$tc == $c} { lappend rs $tr } }
     set r [expr {$h eq "P" ? [tcl::mathfunc::max {*}$rs] : [tcl::mathfunc::min {*}$rs]}]
-    land $h [expr {$PX*$c + $OT($h)}] [expr {$YA + $PY*$r + 5.37}] m5 T
+    land $h [expr {$AX + $PX*$c + $OT($h)}] [expr {$YA + $PY*$r + 5.37}] m5 T
   }
 }
 
@@ -314,18 +330,17 @@ foreach h {P N} {
 foreach h {P N} r {-1 4} {
   set y [expr {$YA + $PY*$r}]
   set yk [ty $h s VSS]
-  VW metal4 [expr {-$PX}] $yk [expr {$y + ($h eq "P" ? -3 : 3)}] 0.8
-  V3 [expr {-$PX}] $yk
+  VW metal4 [expr {$AX - $PX}] $yk [expr {$y + ($h eq "P" ? -3 : 3)}] 0.8
+  V3 [expr {$AX - $PX}] $yk
 }
 
 # --- vertical metal-4 buses left of the halves: ports and the nets between banks
-set BUS {VSS VDD - OUTP - - OUTN - INP INN VREF VSUM VBP VNR VBN VCP VCN BSP BSN
+set BUS {VSS VDD - OUTP - - OUTN - INP INN VREF VSUM VBP VNR VBN VCP VCN BSP BSN -
   P1 P1B P1D P1DB P2 P2B P2D P2DB SELA SELAB SELB SELBB}
 set k 0
-foreach n $BUS { if {$n ne "-"} { set BX($n) [expr {-$PX - 8.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9 }; incr k }
+foreach n $BUS { if {$n ne "-"} { set BX($n) [expr {-2.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9 }; incr k }
 set BUS [lsearch -all -inline -not -exact $BUS -]
-set XS [expr {$BX(SELBB) - 3.0 - $ST(xend)}]
-set XS [expr {min($XS, $BX(SELBB) - 3.0 - $SR - 9.0)}]
+set XS [expr {$BX(SELBB) - 3.0 - max($SA(right), $SB(right))}]
 proc tobus {x0 y net} {
   global BX BLO BHI
   HW metal3 $y $BX($net) [expr {$x0 + 0.5}]
@@ -342,14 +357,20 @@ foreach h {P N} {
   foreach n $HCLK { if {$n in $GLOBAL} { tobus 0 [ty $h c $n] [expr {[info exists M($n)] ? $M($n) : $n}] } }
 }
 
-# --- the side bank, left of the buses, centred on the array
-set YS [expr {$YM - ($ST(top) + $ST(clkbot))/2.0}]
+# --- the side banks, left of the buses, their tracks between the halves' channels: the
+# cmfb bank mirrored (tracks up, capacitors down), the replica bank above it
+set YSA [expr {$HT(sigtop) + $SA(sigtop)}]
+set YSB [expr {$YSA - $SA(clkbot) + 1.0 - $SB(clkbot)}]
 box values 0 0 0 0
-getcell sahdsm_int2_side child 0 0 parent [U $XS] [U $YS]
-identify xside
+getcell sahdsm_int2_cmfb child 0 0 parent [U $XS] [U $YSA] v
+identify xcmfb
+box values 0 0 0 0
+getcell sahdsm_int2_rep child 0 0 parent [U $XS] [U $YSB]
+identify xrep
 select clear
-foreach n $SSIG { if {$n in $GLOBAL} { tobus $XS [expr {$YS + $ST(s,$n)}] $n } }
-foreach n $SCLK { if {$n in $GLOBAL && $n ni {VBP VCP VCN VBN}} { tobus $XS [expr {$YS + $ST(c,$n)}] $n } }
+foreach n $FSIG { if {$n in $GLOBAL} { tobus $XS [expr {$YSA - $SA(s,$n)}] $n } }
+foreach n $FCLK { tobus $XS [expr {$YSA - $SA(c,$n)}] $n }
+foreach n $RSIG { if {$n in $GLOBAL} { tobus $XS [expr {$YSB + $SB(s,$n)}] $n } }
 foreach n $BUS {
   VW metal4 $BX($n) [expr {min($BLO($n) - 0.2, ($BLO($n) + $BHI($n))/2.0 - 2.0)}] [expr {max($BHI($n) + 0.2, ($BLO($n) + $BHI($n))/2.0 + 2.0)}] 0.4
   # ports labelled on the bus, in the top cell; VNR and the bottom plates are inner nets
@@ -364,7 +385,6 @@ foreach h {P N} i {xhp xhn} {
     inner ${i}_$n metal3 [expr {$HT(x,s,$n) + 0.3}] [ty $h s $n]
   }
 }
-foreach n {RPM RNM C2TP C2BP C2TN C2BN} {
-  inner $n metal3 [expr {$XS + $ST(x,s,$n) + 0.3}] [expr {$YS + $ST(s,$n)}]
-}
+foreach n {C2TP C2BP C2TN C2BN} { inner $n metal3 [expr {$XS + $SA(x,s,$n) + 0.3}] [expr {$YSA - $SA(s,$n)}] }
+foreach n {RPM RNM} { inner $n metal3 [expr {$XS + $SB(x,s,$n) + 0.3}] [expr {$YSB + $SB(s,$n)}] }
 finish sahdsm_int2
