@@ -1,5 +1,5 @@
 * sahdsm_int2: second integrator, cascoded inverters with switched-capacitor bias
-* The topology of sahdsm_int1 at a quarter of its inverter current. Each half samples its
+* The topology of sahdsm_int1 with a quarter of its input fingers. Each half samples its
 * own input in phase 1 only; in phase 2 the two Cs2 bottom plates are shorted, so each half
 * takes Cs2 u1 / 2 free of u1's common mode. Capacitors are written as their drawn MIM
 * units: 7.756 um (0.125 pF) in the common-centroid array, 15.66 um (0.5 pF) and larger
@@ -59,11 +59,11 @@ xci7 X OUT sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756 $ Cint2 unit 7 of 8
 xci8 X OUT sky130_fd_pr__cap_mim_m3_1 w=7.756 l=7.756 $ Cint2 unit 8 of 8
 
 * CASCODED INVERTER
-* int1's finger sizes and current density at a quarter of its current
+* 10 uA a half at code 8, 2.5 uA an input finger
 xmp  SP GP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32 $ 4 fingers of int1's 10 um; 20 um2, alpha ~0.8 on Cb2
-xmpc OUT VCP SP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 2 of int1's 8 um fingers: same Vdsat
-xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 2 of int1's 4 um fingers: same Vdsat
-xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ int1's density at its L; 24 um2, alpha ~0.75 on Cb2
+xmpc OUT VCP SP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 2 of int1's 8 um fingers
+xmnc OUT VCN SN VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 2 of int1's 4 um fingers
+xmn  SN GN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=3 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ int1's L: low flicker; 24 um2, alpha ~0.75 on Cb2
 
 * PMOS BIAS CAPACITORS
 * set A in service in P1 and refreshed in P2, set B the other way round
