@@ -1,14 +1,4 @@
 * startup: power-up of the whole modulator from zero charge, clock running
-* Every node starts at 0 V (uic, no .ic) and VDD ramps to the corner's supply in 5 us,
-* VREF following it to 0.9 V. The run goes on in chunks of 8 clock periods until the means
-* of int1's output common mode over its last three windows of 26 periods (5.08 us each)
-* lie within 1 mV of one another, and stops at 50 us at the latest. tools/meas.py startup
-* checks the same windows and reads settle_us against the mean of the phase-1 ends in the
-* last one. The common mode creeps on while VSUM settles: in 60 us runs of this deck the
-* level at the stop lay 0.15 to 0.91 mV from its value at 60 us (tt, ss_cold, ff_hot,
-* ss_cold at 85 C); judged on two windows, ss_cold at 85 C stopped 1.76 mV from it.
-* Time step capped at 1 ns: a 2 ns cap moved settle_us at ff_hot from 11.69 to 16.96 us
-* (doc/design-notes.md).
 .param tclk = 195.3125n
 .include spice/sahdsm.spice
 vdd   vdd   0 pwl(0 0 1u 0 6u {vdd})
@@ -25,13 +15,23 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 pwl(0 0 1u 0 6u {vdd})
 cbs   bs    0 10f
-* the core of the IP top `sahdsm`, with int1's two inverter supplies on ammeters from VDD
+
+* CIRCUIT
+* int1's two inverter supplies on ammeters
 vinvp vdd vddp 0
 vinvn vdd vddn 0
 xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs vddp vddn sahdsm_core
+
+* Iref read on a copy of R held at R's top, because the extracted bias has no device names
+erc rct 0 xdut.xbias.nr 0 1
+vrc rct rc0 0
+xrc1 rc0 rc1 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrc4 rc3 0 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
 .control
 set num_threads=1
-save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) i(vdd) i(vinvp) i(vinvn) @r.xdut.xbias.xr1.rbody[i]
+save v(xdut.u1p) v(xdut.u1n) v(xdut.p1) v(vdd) i(vdd) i(vinvp) i(vinvn) i(vrc)
 
 * CHUNKS
 * Each chunk ends on a rise of the clock source, a breakpoint of the run in any case, so
@@ -84,7 +84,7 @@ set wr_vecnames
 wrdata startup.txt vcm p1 vddv
 
 * CURRENTS OVER THE LAST WINDOW
-meas tran iref_end avg @r.xdut.xbias.xr1.rbody[i] from=$&tc to=$&tend
+meas tran iref_end avg i(vrc) from=$&tc to=$&tend
 meas tran iinv_end avg i(vinvp) from=$&tc to=$&tend
 meas tran iinvn_end avg i(vinvn) from=$&tc to=$&tend
 meas tran idd_end avg i(vdd) from=$&tc to=$&tend

@@ -69,8 +69,8 @@ def test_int2_ratios_and_extracted():
 
 EXTRACTED_INT2 = """* cells
 .subckt sahdsm_int2 INP INN OUTP OUTN
-X1 xhp_t xhp_bs sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75
-X2 xhp_bs xhp_t sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=3
+X1 xhp_t bsp sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75
+X2 bsp xhp_t sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=3
 X3 xhp_t xhp_bd sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75
 X4 xhn_t xhn_bs sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=9
 X5 xp OUTP sky130_fd_pr__cap_mim_m3_1 l=7.75 w=7.75 m=8

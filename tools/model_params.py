@@ -346,7 +346,7 @@ def int2_ratios(netlist_text):
     half's flattened names."""
     block = subckt(netlist_text, "sahdsm_int2")
     if re.search(r"\bxhp_", block):
-        body, (t, bs, bd, x, out) = block, ("xhp_t", "xhp_bs", "xhp_bd", "xp", "outp")
+        body, (t, bs, bd, x, out) = block, ("xhp_t", "bsp", "xhp_bd", "xp", "outp")
     else:
         body, (t, bs, bd, x, out) = subckt(netlist_text, "sahdsm_int2_half"), ("t", "bs", "bd", "x", "out")
     cs, cd, ci = mim_area(body, t, bs), mim_area(body, t, bd), mim_area(body, x, out)
