@@ -1,23 +1,14 @@
-* clkgen bench: sahdsm_clkgen with its estimated switch loads
-* CLK: 5.12 MHz, 50 % duty, 1 ns edges, through 50 ohm. Loads: the switch gates that each
-* line drives in the top (int1, int2, comparator clock, dacsel inputs; gate capacitance
-* W L Cox + 2 W Cov summed from the netlists) plus ~0.15 pF of wire each: 0.3 pF on P1 P2,
-* 0.6 pF on P1B P2B, 0.25 pF on P1D P2D, 0.5 pF on P1DB P2DB. Prints, from cycles 3 and 4
-* (the first two settle), schematic:
-*   gap_min_ns    least non-overlap gap, 50 % points: from the last turn-off among one
-*                 phase's four signals (P fall, PB rise, PD fall, PDB rise) to the first
-*                 turn-on among the other phase's four (P rise, PB fall, PD rise, PDB fall)
-*   p1d_delay_ns  P1D fall after P1 fall (and p2d_delay_ns for phase 2), 50 % points
-*   skew_max_ns   largest distance between a phase and its complement crossing 50 %
-*   edge_max_ns   slowest 10-90 % edge at the loads, all eight signals, both edges
-*   power_uw      mean power from VDD over two whole cycles (load charging included)
+* clkgen: non-overlap, delays, skew, edges and power of sahdsm_clkgen at its loads
 .param tclk = 195.3125n
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 10n 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
+
 xdut clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 sahdsm_clkgen
-* switch-gate loads of both integrators, the comparator and the dacsel (summed from the
-* netlists: P 0.14-0.16 pF, PB 0.40-0.43, PD 0.09, PDB 0.31-0.33 pF) plus ~0.15 pF of wire
+
+* LOADS
+* The switch gates of both integrators, the comparator clock and the DAC select inputs,
+* W L Cox + 2 W Cov summed from their netlists, each with about 0.15 pF of wire.
 cl1  p1   0 0.3p
 cl1b p1b  0 0.6p
 cl2  p2   0 0.3p
@@ -29,7 +20,8 @@ cd2b p2db 0 0.5p
 .control
 set num_threads=1
 save v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)
-tran 20p 1000n
+* cycles 2 and 3 are measured: the first two settle
+tran 20p 800n 0 50p
 let tc = 195.3125e-9
 let bad = 0
 meas tran vsup find v(vdd) at=1n
@@ -43,9 +35,9 @@ let d1max = 0
 let d1min = 1
 let d2max = 0
 let d2min = 1
-let k = 3
-while k < 5
-  * ---- edge A: CLK rises, phase 2 turns off, phase 1 turns on
+let k = 2
+while k < 4
+  * CLK rises: phase 2 off, then phase 1 on
   let ts = 10.5e-9 + k*tc - 20e-9
   let m = -1
   meas tran m when v(p2)=$&vh fall=1 td=$&ts
@@ -120,7 +112,7 @@ while k < 5
   if sk > skewmax
     let skewmax = sk
   end
-  * ---- edge B: CLK falls, phase 1 turns off, phase 2 turns on
+  * CLK falls: phase 1 off, then phase 2 on
   let ts = 10.5e-9 + k*tc + tc/2 - 20e-9
   let m = -1
   meas tran m when v(p1)=$&vh fall=1 td=$&ts
@@ -197,8 +189,8 @@ while k < 5
   end
   let k = k + 1
 end
-* ---- 10-90 % edges at the loads, cycle 4 (rising and falling of each signal)
-let ts = 10.5e-9 + 4*tc - 30e-9
+* 10-90 % edges at the loads, cycle 3
+let ts = 10.5e-9 + 3*tc - 30e-9
 foreach s p1 p1b p1d p1db p2 p2b p2d p2db
   let m = -1
   meas tran m trig v($s) val=$&v10 rise=1 td=$&ts targ v($s) val=$&v90 rise=1 td=$&ts
@@ -217,8 +209,8 @@ foreach s p1 p1b p1d p1db p2 p2b p2d p2db
     let edgemax = m
   end
 end
-* ---- power over cycles 3 and 4
-let ta = 10.5e-9 + 3*tc
+* power over cycles 2 and 3, load charging included
+let ta = 10.5e-9 + 2*tc
 let tb = ta + 2*tc
 let m = 1
 meas tran m avg i(vdd) from=$&ta to=$&tb
