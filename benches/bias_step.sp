@@ -32,6 +32,14 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 {vdd}
 xdut vref t0 t1 t2 t3 vbn1 vbp1 vcn1 vcp1 vbn2 vbp2 vcn2 vcp2 vsum vdd 0 sahdsm_bias
+* the tail resistor's current, read on a copy of it held at the tail node (the
+* extracted netlist renumbers the block's devices)
+et  rtt 0 xdut.ntail 0 1
+vmt rtt rtc0 0
+xrt1 rtc0 rtc1 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt2 rtc1 rtc2 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt3 rtc2 rtc3 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt4 rtc3 0 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
 * bench current source on the OTA tail node (0 for the run as built)
 itx 0 xdut.ntail dc 0
 * stand-in replica diodes
@@ -44,7 +52,7 @@ xlcp1 vcp1 vcp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xlbp2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlcp2 vcp2 vcp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(xdut.nr) v(vrefs) v(xdut.ntail) @r.xdut.xrt.rbody[i]
+.save v(xdut.nr) v(vrefs) v(xdut.ntail) i(vmt)
 
 .control
 set num_threads=1
@@ -66,7 +74,7 @@ foreach run 0 1 2
     foreach k 1 2 3
       alter itx dc = $&ix
       op
-      let ix = ix + (@r.xdut.xrt.rbody[i] - ix) - target
+      let ix = ix + (i(vmt) - ix) - target
     end
   end
   alter itx dc = $&ix
@@ -83,7 +91,7 @@ foreach run 0 1 2
   meas tran v0 avg vr from=4u to=5u
   meas tran vf avg vr from=9u to=10u
   meas tran vmax max vr from=5u to=10u
-  meas tran ir avg @r.xdut.xrt.rbody[i] from=4u to=5u
+  meas tran ir avg i(vmt) from=4u to=5u
   let lo = v0 + 0.1*(vf - v0)
   let hi = v0 + 0.9*(vf - v0)
   meas tran t10 when vr=lo cross=1 from=5u

@@ -39,6 +39,14 @@ bt1 t1 0 v=v(vdd)*v(s1)
 bt2 t2 0 v=v(vdd)*v(s2)
 bt3 t3 0 v=v(vdd)*v(s3)
 xdut vref t0 t1 t2 t3 vbn1 vbp1 vcn1 vcp1 vbn2 vbp2 vcn2 vcp2 vsum vdd 0 sahdsm_bias
+* the tail resistor's current, read on a copy of it held at the tail node (the
+* extracted netlist renumbers the block's devices)
+et  rtt 0 xdut.ntail 0 1
+vmt rtt rtc0 0
+xrt1 rtc0 rtc1 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt2 rtc1 rtc2 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt3 rtc2 rtc3 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
+xrt4 rtc3 0 0 sky130_fd_pr__res_high_po w=0.69 l=46.6
 * stand-in replica diodes, each through a series source: node = diode + shift
 vmbn1 vbn1 lbn1 pwl(0 0 50u 0 51u 0.3 60u 0.3 61u 0)
 xlbn1 lbn1 lbn1 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -57,7 +65,7 @@ xlbp2 lbp2 lbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 vmcp2 vcp2 lcp2 pwl(0 0 50u 0 51u 0.3 60u 0.3 61u 0)
 xlcp2 lcp2 lcp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(vdd) v(vref) v(vrefs) v(xdut.nr) v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrs) @r.xdut.xrt.rbody[i]
+.save v(vdd) v(vref) v(vrefs) v(xdut.nr) v(t0) v(t1) v(t2) v(t3) i(vdd) i(vrs) i(vmt)
 + i(vmbn1) i(vmcn1) i(vmbn2) i(vmcn2) i(vmbp1) i(vmcp1) i(vmbp2) i(vmcp2)
 
 .control
@@ -96,7 +104,7 @@ meas tran b16 avg ibn1 from=10u to=15u
 meas tran b17 avg ibn1 from=20u to=25u
 meas tran b18 avg ibn1 from=30u to=35u
 meas tran b19 avg ibn1 from=40u to=45u
-meas tran it avg @r.xdut.xrt.rbody[i] from=30u to=35u
+meas tran it avg i(vmt) from=30u to=35u
 meas tran nr16 avg nr from=10u to=15u
 let bad = 0
 if r16 < 0 or r17 < 0 or r18 < 0 or r19 < 0 or s16 < 0 or s17 < 0 or s18 < 0 or s19 < 0
