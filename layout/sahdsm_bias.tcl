@@ -77,26 +77,10 @@ lappend ROWS [list pq [concat [units uq $PL 4 4 $QMAP $QSEQ] [list \
   [dv m3b $PL 4 2 {VDD nd nd p}] \
   [dv md1 $PL 4 2 {VDD VDD VDD p}]]] \
   {p1c p2c p3c p4c npc VBN1 VCN1 VBN2 VCN2 np nd ng vcp VDD} {np vcp nd VDD}]
-# row d: the pass and leg cascodes, the trim switches and the trim inverters' PMOS
-lappend ROWS [list pc [list \
-  [dv pc $PL 4 1 {npd nr d2 p} 10] \
-  [dv bc $PL 4 1 {nbd nm d2 p} 8] \
-  [dv tc3 $PL 4 1 {k3 l3 d2 p} 2] \
-  [dv tc2 $PL 4 1 {k2 l2 d2 p}] \
-  [dv tc1 $PL 2 1 {k1 l1 d2 p}] \
-  [dv tc0 $PL 1 1 {k0 l0 d2 p}] \
-  [dv s3 $PL 4 2 {l3 nm tb3 p}] \
-  [dv s2 $PL 4 2 {l2 nm tb2 p}] \
-  [dv s1 $PL 4 2 {l1 nm tb1 p}] \
-  [dv s0 $PL 4 2 {l0 nm tb0 p}] \
-  [dv i3p $PS 1.68 0.15 {VDD tb3 TRIM3 p}] \
-  [dv i2p $PS 1.68 0.15 {VDD tb2 TRIM2 p}] \
-  [dv i1p $PS 1.68 0.15 {VDD tb1 TRIM1 p}] \
-  [dv i0p $PS 1.68 0.15 {VDD tb0 TRIM0 p}]] \
-  {npd nr nbd nm k3 k2 k1 k0 l3 l2 l1 l0 tb3 tb2 tb1 tb0 VDD} {d2 tb3 tb2 tb1 tb0 TRIM3 TRIM2 TRIM1 TRIM0}]
-# row e: the NMOS sink units
+# row d: the NMOS sink units
 lappend ROWS [list nu [units un $NS 2 4 $NMAP $NSEQ] {nmc n1c n2c n3c n4c n5c vcp VSS} {nm VSS}]
-# row f: the sink cascodes, the VCN diode, the OTA pair (ABBA), the trim inverters' NMOS
+# row e: the sink cascodes, the VCN diode, the OTA pair (ABBA) and the trim inverters'
+# NMOS; then the pass and leg cascodes, the trim switches and the trim inverters' PMOS
 lappend ROWS [list nc [list \
   [dv mc0 $NS 4 3 {nmc nm vcn n} 8] \
   [dv mc1 $NS 4 3 {n1c VBP1 vcn n} 6] \
@@ -114,10 +98,23 @@ lappend ROWS [list nc [list \
   [dv i3n $NS 0.84 0.15 {VSS tb3 TRIM3 n}] \
   [dv i2n $NS 0.84 0.15 {VSS tb2 TRIM2 n}] \
   [dv i1n $NS 0.84 0.15 {VSS tb1 TRIM1 n}] \
-  [dv i0n $NS 0.84 0.15 {VSS tb0 TRIM0 n}]] \
-  {nmc n1c n2c n3c n4c n5c nm VBP1 VCP1 VBP2 VCP2 np vcn ntail nd ng tb3 tb2 tb1 tb0 VSS} \
-  {vcn nr VREF TRIM3 TRIM2 TRIM1 TRIM0 VSS}]
-
+  [dv i0n $NS 0.84 0.15 {VSS tb0 TRIM0 n}] \
+  [dv i0p $PS 1.68 0.15 {VDD tb0 TRIM0 p}] \
+  [dv i1p $PS 1.68 0.15 {VDD tb1 TRIM1 p}] \
+  [dv i2p $PS 1.68 0.15 {VDD tb2 TRIM2 p}] \
+  [dv i3p $PS 1.68 0.15 {VDD tb3 TRIM3 p}] \
+  [dv s0 $PL 4 2 {l0 nm tb0 p}] \
+  [dv s1 $PL 4 2 {l1 nm tb1 p}] \
+  [dv s2 $PL 4 2 {l2 nm tb2 p}] \
+  [dv s3 $PL 4 2 {l3 nm tb3 p}] \
+  [dv tc0 $PL 1 1 {k0 l0 d2 p}] \
+  [dv tc1 $PL 2 1 {k1 l1 d2 p}] \
+  [dv tc2 $PL 4 1 {k2 l2 d2 p}] \
+  [dv tc3 $PL 4 1 {k3 l3 d2 p} 2] \
+  [dv bc $PL 4 1 {nbd nm d2 p} 8] \
+  [dv pc $PL 4 1 {npd nr d2 p} 10]] \
+  {nmc n1c n2c n3c n4c n5c VBP1 VCP1 VBP2 VCP2 np vcn ntail nd ng tb3 tb2 tb1 tb0 l0 l1 l2 l3 k0 k1 k2 k3 nm nbd npd nr VSS VDD} \
+  {vcn nr VREF TRIM3 TRIM2 TRIM1 TRIM0 d2 tb0 tb1 tb2 tb3 VSS}]
 set BODY {n VSS p VDD}
 foreach row $ROWS {
   lassign $row name devs sig clk
@@ -214,7 +211,7 @@ set YTOP 84.0
 
 # the rows, from the band up
 set y $YTOP
-foreach name {nc nu pc pq arr0 arr1} {
+foreach name {nc nu pq arr0 arr1} {
   set y [expr {$y + 2.0 - [set T${name}(clkbot)]}]
   set RY($name) $y
   box values 0 0 0 0
@@ -232,7 +229,7 @@ set BUS {VSS VDD VREF VSUM TRIM0 TRIM1 TRIM2 TRIM3 VBN1 VBP1 VCN1 VCP1 VBN2 VBP2
   nr ntail nz ng nd d2 npd nbd k0 k1 k2 k3 nm vcn tb0 tb1 tb2 tb3 nmc n1c n2c n3c n4c n5c
   np vcp}
 set k 0
-foreach n $BUS { set BX($n) [expr {-2.0 - $k}]; set BLO($n) 1e9; set BHI($n) -1e9; incr k }
+foreach n $BUS { set BX($n) [expr {-2.0 - 0.8*$k}]; set BLO($n) 1e9; set BHI($n) -1e9; incr k }
 proc tobus {y net} {
   global BX BLO BHI
   HW metal3 $y $BX($net) 0.5
