@@ -144,7 +144,7 @@ proc bank {devs sig clk extra joins x0 body} {
       set net [expr {$j % 2 == 0 ? $n0 : $n1}]
       # on short channels the odd strips' vias sit lower, so that neighbouring via pads
       # keep their spacing
-      set stag [expr {[llength $sdl] > 1 && [lindex $sdl 1 0] - $a < 0.6 ? 0.45 : 0}]
+      set stag [expr {[llength $sdl] > 1 && [lindex $sdl 1 0] - [lindex $sdl 0 0] < 0.6 ? 0.45 : 0}]
       set vy [expr {$e + $oy - 0.12 - $stag*($j % 2)}]
       V1 $sx $vy
       VW metal2 $sx $vy $TRK(s,$net)
