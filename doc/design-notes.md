@@ -806,6 +806,167 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
 - Fix: the times must not go back and must span some time; equal times pass. Tests
   cover both failures and the closing sample.
 
+## The other five blocks drawn
+
+int2, the comparator, the DAC selects, the clock generator and the bias are drawn by
+`layout/sahdsm_int2.tcl`, `sahdsm_comp.tcl`, `sahdsm_dacsel.tcl`, `sahdsm_clkgen.tcl` and
+`sahdsm_bias.tcl` with the procedures of `layout/draw.tcl`, and each is signed off alone by
+its own configuration (`signoff/BLOCK.toml`: DRC, LVS, extraction and one row at the three
+locked corners, each at -40, 27 and 85 C). Every bench of `signoff/sahdsm.toml` now runs
+on the six extracted layouts. The matching drawn:
+
+- int2: 0.125 pF units in 7 columns by 4 rows inside a ring of dummies on VSS. Each half's
+  eight Cint2 units fill two columns symmetric about the centre, its four Cs2 units sit
+  in a checkerboard about the centre and its Cdac2 unit beside it. The N half is the P
+  half mirrored about the array.
+- comparator: tail, dummy, A B B A, dummy, tail for the input pair; the DB half of the
+  latch, restoring inverters and SR latch is the D half mirrored about the axis, and the
+  latch nodes and D, DB cross the axis in a twist of equal lengths on each metal.
+- DAC selects: one row of gates, each select driver next to its pin, the B side the A
+  side mirrored.
+- clock generator: each phase a cell of an NMOS row and a PMOS row, phase 2 the phase-1
+  cell mirrored above it, so that both phases drive equal wiring.
+- bias: the 92 PMOS units of the pass device, base and trim legs and VCN leg in two rows,
+  the second the first reversed, so that every leg's centroid is the array's centre; the
+  NMOS sink and PMOS source units in rows symmetric about their centres; the OTA pair and
+  mirror A B B A; R, the tail resistor and the nulling resistor interdigitated in one
+  array with end dummies, the VSUM divider's nine units in another.
+
+The figures of each block's own row and its area are in the datasheet.
+
+### Wiring against the schematics' estimates
+
+`make wiring` (tools/wiring.py) sums the capacitance that Magic extracted on each net
+whose wire load the schematic used to estimate (`layout/wire_estimates.csv`), to ground
+and coupling alike, less the overlap between the two plates of a MIM capacitor, which is
+in parallel with the capacitor. The sensitive nets, on the layouts of this landing (the P
+half where a net has two):
+
+| block | net | estimate fF | extracted fF | why the drawn figure is larger |
+|---|---|---|---|---|
+| int1 | X (xp) | 30 | 120 | four Cint columns' straps and the bias switches' tracks (`int1_wiring`) |
+| int1 | OUTP | 30 | 282 | 16 Cint bottom plates to the substrate, on the output side on purpose |
+| int2 | X (xp) | 15 | 49 | strap over the dummy row and the track to five switches |
+| int2 | T | 10 | 64 | straps of the T columns side by side with the other half's |
+| int2 | OUTP | 20 | 78 | Cint2 bottom plates and the line under the dummy ring to the CMFB bank |
+| int2 | GP, GN | 5 | 41, 39 | gate tracks along the whole row on both channels |
+| comp | xp, xn | 2 | 8.2, 8.1 | risers of 4 to 8 um from each strip to its track |
+| comp | on, op | 3 | 13.0, 13.4 | latch nodes cross the axis in the twist |
+| comp | D, DB | 10 | 16.6, 16.5 | run the half-width to their pins |
+| dacsel | fba, fbb | 5 | 22, 23 | cross-feedback across the row, about 90 um |
+| dacsel | dx, dbx | 4 | 24, 22 | each reaches both AOI gates across the axis |
+| clkgen | fb1, fb2 | 5 | 66, 63 | buses of 100 to 200 um between the phase cells |
+| clkgen | i1, i2 | 5 | 32 | each chain net crosses both drain channels on a 70 um line |
+| bias | ng | 30 | 261 | gate channels of the 92-unit array and the mirror, 190 um |
+| bias | nr | 20 | 98 | bus to the resistor array and the OTA |
+| bias | nm, vcn | 30 | 147, 154 | buses of about 230 um along the unit rows |
+| bias | np, vcp | 30 | 113, 118 | as nm |
+| bias | VSUM | 20 | 19 | the estimate held |
+
+Every drawn figure above the estimate sits on a node whose time constant was checked in
+the block's own run and in the whole modulator: the static bias nets (ng, nm, vcn, np,
+vcp) only slow the reference loop, whose `bias_step` overshoot stayed at 0.0003 %, and
+the signal nets of int2, the comparator and the selects are inside their rows with
+margin. The comparator's latch nodes were at 20 fF in the first drawing (see below).
+The full table of 134 nets is `make wiring`'s output.
+
+### Figures moved out of the netlists
+
+The headers of the blocks' netlists held figures of the schematics with estimated wire
+loads. They are kept here with their runs (`signoff sim benches/review.toml BENCH
+--corner C`, before the blocks were drawn), tt / ss_cold / ff_hot:
+
+- int2 (`signoff sim signoff/sahdsm.toml int2_step`): step 0.675 / 0.680 / 0.670 V,
+  overshoot 9e-5 / 1e-5 / 6e-5 %, settling error 5e-5 / 6e-4 / 3e-4 %, supply current
+  18.1 / 13.8 / 23.6 uA. Switches: low-threshold W 2/4 about 5 kohm at 0.9 V at ss_cold
+  (2.5 ns on 0.5 pF); W 1/2 about 10 kohm; standard W 1/2 about 1.3 kohm at 0.4 V; the
+  summing-node switch W 2/4 about 0.65 kohm, Ron (Cs2 + Cdac2) about 0.4 ns.
+- comparator (`comp`): +-1 mV decided in 1.01 / 1.72 / 0.79 ns, 0 errors, input kick
+  15 / 12 / 18 mV, 1.0 / 0.85 / 1.7 uW.
+- DAC selects (`dacsel`): overlap 0 ns, 0 level errors, settled 2.40 / 3.37 / 1.86 ns
+  after P1, 18.7 / 16.5 / 24.0 uW.
+- clock generator (`clkgen`): gap 4.05 / 4.99 / 3.47 ns, PD after P 1.11 / 1.32 /
+  0.96 ns, skew 0.09 / 0.14 / 0.06 ns, slowest edge 0.40 / 0.52 / 0.33 ns, 70 / 62 /
+  87 uW.
+- bias: OTA tail 3.5 / 2.8 / 4.3 uA; loop crossing 1.4 to 4 MHz with about 90 degrees of
+  phase margin over a 2x spread of OTA current (AC runs while designing); decoupling
+  12.2 pF (10.8 pF at low capacitance).
+
+Only the tt figures of the comparator, the DAC selects and the clock generator were run
+again on the old netlists before the change (1.01 ns, 2.40 ns, 4.05 ns: unchanged).
+
+## Drawing the five blocks
+
+- What: LVS of the first comparator found CLK shorted to the latch nodes and a device
+  floating, and a drawn bias left a drain open.
+- Cause: the via stagger in `bank` (layout/draw.tcl) compared the second strip with
+  the strip at hand, so every odd strip's via dropped 0.45 um on every device; on a
+  device under about 0.8 um wide it landed on the gate pad or missed the strip.
+- Fix: the stagger is judged on the pitch of the first two strips. int1 and int2, the
+  blocks that use `bank`, were rebuilt and pass DRC and LVS again; the comparator and
+  DAC selects draw their rows with a procedure of their own (`lrow`).
+
+- What: the extracted comparator resolved 1 mV in 2.68 ns against 0.67 ns on its
+  schematic at tt.
+- Cause: the latch devices were spread along the row, 20 fF on each latch node.
+- Fix: latch and first inverters next to the axis with shared tracks, 13 fF: 2.17 ns.
+
+- What: the bias missed its own row on the schematic, 2.03 % at tt.
+- Cause: the pass device's drain sits at VREF and the legs' drains at about 0.69 V, so
+  the legs copied the current 1.8 % high.
+- Fix: a PMOS cascode on the pass device and on each leg, gate at the divider's tap d2,
+  and one cascode unit for each sink and source unit: 0.39 % on the schematic. The
+  output currents moved by about -1.6 %, and the stored states were generated again.
+
+- What: short multi-finger devices lost half their gates in the clock generator and
+  DAC selects.
+- Cause: at L 0.15 the kit's generator puts every other finger's gate contact above the
+  channel, where a row that takes its gates below leaves it floating.
+- Fix: those drivers are written and drawn as single-finger units (m).
+
+- What: the first clock generator, one row a phase, read PD 6.9 ns after P and a gap of
+  21 ns at tt.
+- Cause: 60 to 70 fF on the inner nets of the delay chains.
+- Fix: an NMOS row and a PMOS row a phase joined by metal 4, and the delay devices sized
+  again on the drawn wiring: gap 4.17 / 5.38 / 3.48 ns extracted.
+
+- What: DRC of int2 failed on capm.2b and capm.11, and after the side banks were
+  stacked LVS found VSUM shorted to VSS; the bias had a VSUM to VSS short at the
+  capacitor exits.
+- Cause: lines ended 1.0 um from a MIM's plate where 1.2 um are needed; a side track
+  and a half's line to the buses crossed at one height; a VSS line crossed a VSUM exit.
+- Fix: buses moved, the side tracks placed between the halves' channels, the exit lines
+  reordered.
+
+- What: int2 was first drawn at 0.057 mm2; at 0.047 mm2 it is still over the 0.03 mm2
+  aimed at.
+- Cause: `bank`'s 1 um track pitch and the two halves' channels.
+- Fix: the array moved inside the halves' left edge and the side banks stacked in one
+  column. A denser track pitch is the lever left.
+
+- What: the model's planted fault (int2's Cdac2 drawn with Cs2's unit) no longer
+  reached the simulated netlist once int2 was extracted, and the model's reading of a2
+  and c looked for one capacitor instance by name.
+- Cause: a schematic-only slip is not in the extraction; the drawn capacitors are units
+  with Magic's names.
+- Fix: `int2_ratios` sums the MIM units by the nets they join, on the schematic or the
+  extraction. The fault is now a slip in int2's layout table with the schematic written
+  to match: the two inner dummies drawn as Cdac2 units, c = 1 in place of 0.5. Model
+  runs with the parameter files of the CI run of be29e04 and c = 1 read the least of 8
+  seeds 79.07 / 78.71 / 78.89 dB at tt / ss_cold / ff_hot (row 80 dB); c = 2 was 69 dB
+  but needs six more units than the array holds.
+
+- What: `startup` and `bias_step` read currents of the bias's resistors by device name,
+  which the extraction renumbers.
+- Cause: as L2 for int1.
+- Fix: each reads the current of a copy of the resistor in the bench held at the same
+  node voltage.
+
+- What: a `signoff run` of a block read a layout left faulted in `build/` by a fault
+  test.
+- Cause: `signoff run` does not rebuild the layout; only a fault's own build does.
+- Fix: `make layout` before `signoff run` while working; `make test` builds it.
+
 ## Review records
 
 The runs and figures behind each entry of the review table (`doc/design_review.rst`), as
