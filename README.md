@@ -27,12 +27,12 @@ and dynamic range.
 
 | block | file | what it is |
 |---|---|---|
-| clock generator | `spice/sahdsm_clkgen.spice` | non-overlapping phases P1, P2 and the delayed P1D, P2D, with complements |
-| bias | `spice/sahdsm_bias.spice` | Iref = VREF/R with a PMOS pass device and an NMOS-input OTA, 4-bit trim, replica currents, VSUM divider |
-| first integrator | `spice/sahdsm_int1.spice`, drawn in `layout/sahdsm_int1.tcl` | Cs = Cdac = 2 pF, Cint = 16 pF a half, in 1 pF MIM units (0.5 pF units where needed); cascoded inverter, 60 µA a half; common-centroid array of 40 units in a ring of dummies, 0.186 mm² |
-| second integrator | `spice/sahdsm_int2.spice` | Cs2 = 0.5 pF, Cdac2 = 0.125 pF, Cint2 = 1 pF a half; 10 µA a half |
-| comparator | `spice/sahdsm_comp.spice` | StrongARM and SR latch |
-| DAC selects | `spice/sahdsm_dacsel.spice` | D and the delayed phases to the DAC switch controls |
+| clock generator | `spice/sahdsm_clkgen.spice`, drawn in `layout/sahdsm_clkgen.tcl` | non-overlapping phases P1, P2 and the delayed P1D, P2D, with complements; the two phases mirrored cells with equal driver loads |
+| bias | `spice/sahdsm_bias.spice`, drawn in `layout/sahdsm_bias.tcl` | Iref = VREF/R with a cascoded PMOS pass device and an NMOS-input OTA, 4-bit trim, replica currents, VSUM divider; pass, leg and mirror units in common-centroid arrays, resistors interdigitated with end dummies |
+| first integrator | `spice/sahdsm_int1.spice`, drawn in `layout/sahdsm_int1.tcl` | Cs = Cdac = 2 pF, Cint = 16 pF a half, in 1 pF MIM units (0.5 pF units where needed); cascoded inverter, 60 µA a half; common-centroid array of 40 units in a ring of dummies |
+| second integrator | `spice/sahdsm_int2.spice`, drawn in `layout/sahdsm_int2.tcl` | Cs2 = 0.5 pF, Cdac2 = 0.125 pF, Cint2 = 1 pF a half in 0.125 pF units, common-centroid in a ring of dummies; 10 µA a half |
+| comparator | `spice/sahdsm_comp.spice`, drawn in `layout/sahdsm_comp.tcl` | StrongARM and SR latch; input pair A B B A between dummies, halves mirrored |
+| DAC selects | `spice/sahdsm_dacsel.spice`, drawn in `layout/sahdsm_dacsel.tcl` | D and the delayed phases to the DAC switch controls; one row of gates, each driver beside its pin |
 | top | `spice/sahdsm.spice` | `sahdsm_core` wires the six blocks with int1's inverter supplies as ports, `sahdsm` is the core with them on VDD (neither holds a device) |
 | decimator | `rtl/sahdsm_sinc3.sv` | sinc3, R = 128, bit entering as 0 or 1, DOUT = sum − 2^20 in [−2^20, +2^20], one-clock strobe DVALID, synchronous reset RST_N; `flow/` runs the kit's stock OpenROAD flow on it (sky130hd) |
 | model | `model/sahdsm_model.sv` | the loop's equations, one update a clock; int1's gain curve, settling and noise, int2's gain, settling and noise, the comparator's offset and hysteresis, all read at run time from a parameter file that `tools/model_params.py` writes at each corner (`model/README.md`) |
@@ -147,19 +147,20 @@ flow), Python 3 with NumPy, and pytest for the tests. Only a run whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on
 the pending list.
 
-    make          # the main job: the whole modulator on transistors at tt (int1 from its
-                  # extracted layout), DC input +0.25 FS, printing its bitstream density
-                  # and power
-    make test     # CI's check: the measurement tests, the layout and its extracted
-                  # netlist, then signoff run on every configuration in signoff/
-                  # (int1.toml, sahdsm.toml)
+    make          # the main job: the whole modulator on transistors at tt (every block
+                  # from its extracted layout), DC input +0.25 FS, printing its bitstream
+                  # density and power
+    make test     # CI's check: the measurement tests, the layouts and their extracted
+                  # netlists, then signoff run on every configuration in signoff/
+                  # (each block's own, and sahdsm.toml)
 
 Other targets, all outside CI unless CI's `make test` calls them:
 
 | target | what it does |
 |---|---|
-| `make layout`, `make extracted` | int1's layout (Magic in batch, into `build/layout/`), its extraction by `signoff extract` and the merge of its parallel fingers (`tools/merge_fingers.py`); nothing they write is committed |
-| `make layout-plot` | `doc/plots/int1_layout.png` (KLayout in batch) |
+| `make layout`, `make extracted` | every block's layout (Magic in batch, into `build/layout/`), its extraction by `signoff extract` and the merge of its parallel fingers (`tools/merge_fingers.py`); nothing they write is committed |
+| `make wiring` | each block's extracted wiring on the nets whose loads the schematics once estimated (`layout/wire_estimates.csv`) |
+| `make layout-plot` | `doc/plots/BLOCK_layout.png` for every block (KLayout in batch) |
 | `make times` | each bench's wall time per corner from the last `signoff run` of each configuration, the total in bench core-minutes, and the machine's load over those runs (sampled by `make signoff`) |
 | `make review` | the review's project benches (switch on-resistance, bias against supply, clock generator, comparator, DAC selects, int1 noise on the schematic) at the three corners |
 | `make crossings`, `make crossings-extracted` | each block's shortest bench at the crossings of the specification's ranges (schematic); `int1_step` at the held code and `int1_cm` on the extracted int1 at the two passive crossings |
@@ -180,20 +181,22 @@ corner.
 ## Layout of the repository
 
 - `spice/` one block a file, hand-written SPICE with the reason for each size beside it
-- `layout/` the Magic Tcl script that draws int1 from the kit's generators, and the plot
-  script of its layout
-- `benches/` ngspice decks, one a locked figure, int1's own bench (`int1_alone.sp`), the
+- `layout/` one Magic Tcl script a block, drawing it from the kit's generators with the
+  procedures of `draw.tcl`; the plot script; the schematics' former wire-load estimates
+- `benches/` ngspice decks, one a locked figure, each block's own bench (`BLOCK_alone.sp`,
+  `clkgen.sp`, `bias_ratio.sp`), the
   review's project benches (`review.toml`) and the crossings (`crossings.toml`,
   `crossings_extracted.toml`)
 - `tools/meas.py` the measurements (settling, overshoot, common mode, gain, density,
   power, current, start-up); `tools/sndr.py` the SNDR and dynamic range;
   `tools/model_params.py` the model's parameter runs, `tools/model_run.py` the model's
-  runner; `tools/merge_fingers.py` the finger merge of int1's extraction; `tests/` their
+  runner; `tools/merge_fingers.py` the finger merge of the extractions, `tools/wiring.py`
+  the wiring table; `tests/` their
   tests; `tests/faults/` planted faults
 - `model/` the real-number model and its tone bench; `rtl/` the decimator;
   `benches/logic/` its benches; `flow/` its flow script
-- `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; `int1.toml`, kind
-  analog: int1's DRC, LVS, extraction and its own row), the locked limits (a byte-equal
-  copy) and `pending`
+- `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; one of kind analog
+  for each block, `int1.toml` to `bias.toml`: its DRC, LVS, extraction and its own row),
+  the locked limits (a byte-equal copy) and `pending`
 - `doc/` the review table (`design_review.rst`), the design notes, the datasheet and its
   inputs, plots
