@@ -1,6 +1,5 @@
-# The layout plot in the docs: KLayout in batch draws the built GDS with the kit's layer
-# colours and saves a PNG. Run by `make layout-plot`:
-#   klayout -zz -r layout/plot.py -rd gds=build/layout/sahdsm_int1.gds -rd png=doc/plots/int1_layout.png
+# A block's layout plot: KLayout in batch draws the built GDS with the kit's layer colours
+# and saves a PNG (`make layout-plot`, one call a block)
 import os
 import pya
 
@@ -16,5 +15,5 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 700)
+view.save_image(png, 700, 600)
 print("wrote", png)
