@@ -146,6 +146,16 @@ def test_int2_figures_known():
         assert s == pytest.approx(eps, rel=0.02)
 
 
+def test_int2_figures_drift_is_not_gain():
+    steps = [0.1, 0.12, -0.05, 0.15, 0.1, -0.2, 0.1]
+    t, vo, vx, p1, p2 = clocked_int2(1000.0, 1e-3, steps)
+    # the summing node drifting 0.6 mV a cycle, as from a starting state not yet settled
+    g_db, _ = mp.int2_figures(t, vo, vx - 3e3 * t, p1, p2)
+    assert g_db == pytest.approx(60.0, abs=0.1)
+    g_db, _ = mp.int2_figures(t, vo, vx + 3e3 * t, p1, p2)
+    assert g_db == pytest.approx(60.0, abs=0.1)
+
+
 def test_int2_figures_fail():
     steps = [0.1, 0.12, -0.05, 0.15]
     t, vo, vx, p1, p2 = clocked_int2(100.0, 1e-3, steps)

@@ -208,17 +208,22 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     """int2's gain and settling from a run in which it integrates in phase 2 and holds
     in phase 1. Samples 0.5 ns before each fall of P1 (held) and of P2 (end of
     integration). Gain: 20 log10 of 1/|slope| of the summing node against the output
-    over the held samples with |output| < span (at least two). Settling: for each
+    over the held samples with |output| < span (at least four), fitted together with an
+    offset and a drift linear in time. Settling: for each
     phase 2 whose held output before and after lies inside the span and whose step
     exceeds 20 mV, |held after - end of phase 2| / |step|; the largest is returned."""
     falls = meas.falling_edges(t, p1)
     held = np.array([meas.value_at(t, vo2, f - 0.5e-9) for f in falls])
     hx = np.array([meas.value_at(t, vx2, f - 0.5e-9) for f in falls])
     sel = np.abs(held) < span
-    if np.count_nonzero(sel) < 2:
+    if np.count_nonzero(sel) < 4:
         raise ParamError(f"int2: only {np.count_nonzero(sel)} held samples inside "
-                         f"+-{span} V")
-    slope = np.polyfit(held[sel], hx[sel], 1)[0]
+                         f"+-{span} V (4 needed)")
+    # the summing node may still drift from the run's starting state: a term linear in
+    # time keeps that drift out of the slope
+    tf = np.array(falls)[sel]
+    basis = np.column_stack([np.ones(len(tf)), held[sel], (tf - tf[0]) / (tf[-1] - tf[0])])
+    slope = np.linalg.lstsq(basis, hx[sel], rcond=None)[0][1]
     if slope >= 0:
         raise ParamError(f"int2: its summing node rises with its output ({slope:g})")
     gain_db = 20 * math.log10(1 / abs(slope))

@@ -967,6 +967,34 @@ again on the old netlists before the change (1.01 ns, 2.40 ns, 4.05 ns: unchange
 - Cause: `signoff run` does not rebuild the layout; only a fault's own build does.
 - Fix: `make layout` before `signoff run` while working; `make test` builds it.
 
+## int2's parameters on its extracted layout
+
+- What: the model's int2 gain read 50.5 dB with int2 extracted, against 81.5 dB on the
+  schematic (`signoff sim signoff/sahdsm.toml model --corner tt`, the parameter run
+  `int1_gain`).
+- Cause: the summing node of the extracted int2 still drifts by about 0.6 mV a cycle
+  from the run's starting state, and the fit of the summing node against the output over
+  eight held samples read that drift as gain.
+- Fix: the fit takes an offset and a drift linear in time beside the slope
+  (`int2_figures`, with a test of a drifting node): 81.2 dB extracted, 81.5 dB on the
+  schematic, at tt.
+
+- What: the same run reads int2's settling parameter s2 = 0.135 extracted, against
+  0.0002 on the schematic, and `int2_alone` and `int2_step` settle within 0.005 %.
+- Cause, as far as it was followed: at the start of phase 1 the common-mode feedback
+  capacitors Cc2 join the outputs and pull both towards the common mode by about a
+  quarter of the differential output; the schematic recovers in 30 ns, while the
+  extracted int2 ends phase 1 with its summing node 5 to 9 mV off (differential) and its
+  held output 12 to 20 mV below the end of phase 2. The offset takes the same sign for
+  every step, so it is an offset of the held output that `int2_figures` reads as
+  incomplete settling. The two bias capacitor sets of a half see different extracted
+  gate wiring (PGA 33.5 fF, PGB 38.3 fF), which is the suspected cause; it was not run
+  apart.
+- Fix: none yet. The model takes the figure as it is read, which overstates int2's error,
+  and its SNDR at tt stays at 83.3 dB (least of 8 seeds, every block extracted, row
+  80 dB). The comparator decides at the rise of phase 1, before the pull, on the sign of
+  the output, which the pull does not change.
+
 ## Review records
 
 The runs and figures behind each entry of the review table (`doc/design_review.rst`), as
