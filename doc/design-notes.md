@@ -981,19 +981,17 @@ again on the old netlists before the change (1.01 ns, 2.40 ns, 4.05 ns: unchange
 
 - What: the same run reads int2's settling parameter s2 = 0.135 extracted, against
   0.0002 on the schematic, and `int2_alone` and `int2_step` settle within 0.005 %.
-- Cause, as far as it was followed: at the start of phase 1 the common-mode feedback
-  capacitors Cc2 join the outputs and pull both towards the common mode by about a
-  quarter of the differential output; the schematic recovers in 30 ns, while the
-  extracted int2 ends phase 1 with its summing node 5 to 9 mV off (differential) and its
-  held output 12 to 20 mV below the end of phase 2. The offset takes the same sign for
-  every step, so it is an offset of the held output that `int2_figures` reads as
-  incomplete settling. The two bias capacitor sets of a half see different extracted
-  gate wiring (PGA 33.5 fF, PGB 38.3 fF), which is the suspected cause; it was not run
-  apart.
+- Cause, as far as it was followed: within a few ns of the end of phase 2 both outputs
+  are pulled towards the common mode by a quarter of the differential output and recover
+  during phase 1. The schematic recovers fully within 30 ns. The extracted int2 ends
+  phase 1 with its summing node 5 to 9 mV off (differential) and its held output 12 to
+  20 mV below the end of phase 2, with the same sign for every step, so the figure is an
+  offset of the held output that `int2_figures` reads as incomplete settling. Neither the
+  pull nor the residual was traced to a device. The two bias capacitor sets of a half see
+  different extracted gate wiring (PGA 33.5 fF, PGB 38.3 fF), which is one candidate.
 - Fix: none yet. The model takes the figure as it is read, which overstates int2's error,
   and its SNDR at tt stays at 83.3 dB (least of 8 seeds, every block extracted, row
-  80 dB). The comparator decides at the rise of phase 1, before the pull, on the sign of
-  the output, which the pull does not change.
+  80 dB).
 
 ## Review records
 
