@@ -1,20 +1,4 @@
 * param_comp: the comparator's offset and hysteresis for the real-number model
-* Run by tools/model_params.py, which puts the sign-off's header and netlist in front.
-* The circuit of benches/comp.sp: the real sahdsm_clkgen with
-* its estimated switch loads clocks sahdsm_comp by P1 (CLK 5.12 MHz, 1 ns edges, 50 ohm),
-* D and DB drive the real sahdsm_dacsel with its select loads; each input comes from a
-* source through 10 kohm with 50 fF at the pin (an integrator output's stand-in), common
-* mode 0.9 V.
-* Stimulus: the differential input ramps from -0.3 mV to +0.3 mV over cycles 1 to 7 and
-* back to -0.3 mV over cycles 7 to 13 (0.1 mV a cycle), so that the comparator decides
-* on each level once going up (after 0 decisions) and once going down (after 1
-* decisions). The control part reads D at the end of every cycle and prints each
-* decision's input (the differential source at the P1 rise) and D as
-*   p_cmp_K = input_V   p_d_K = 0 or 1      (K = 1 .. 12)
-* from which tools/model_params.py takes the up and down thresholds. Time step capped at
-* 0.1 ns: with a 1 ns cap the decisions on these sub-millivolt inputs came out at random
-* (the regeneration from a 0.1 mV imbalance is not resolved), with 0.1 ns they follow the
-* input (doc/design-notes.md).
 .param tclk = 195.3125n
 .param t0 = 10n
 vdd vdd 0 {vdd}
@@ -33,12 +17,14 @@ cd1  p1d  0 0.25p
 cd1b p1db 0 0.5p
 cd2  p2d  0 0.25p
 cd2b p2db 0 0.5p
-* the ramp, as a differential source split about 0.9 V
+* RAMP
+* -3 mV to +3 mV and back in 0.5 mV steps, one decision a step: the drawn comparator's
+* own offset reaches beyond -0.3 mV at ff_hot
 .param ta = {t0 + 0.5n + 1*tclk}
-.param tb = {t0 + 0.5n + 7*tclk}
-.param tc = {t0 + 0.5n + 13*tclk}
-vsp sp 0 pwl(0 {0.9 - 0.15m} {ta} {0.9 - 0.15m} {tb} {0.9 + 0.15m} {tc} {0.9 - 0.15m})
-vsn sn 0 pwl(0 {0.9 + 0.15m} {ta} {0.9 + 0.15m} {tb} {0.9 - 0.15m} {tc} {0.9 + 0.15m})
+.param tb = {t0 + 0.5n + 13*tclk}
+.param tc = {t0 + 0.5n + 25*tclk}
+vsp sp 0 pwl(0 {0.9 - 1.5m} {ta} {0.9 - 1.5m} {tb} {0.9 + 1.5m} {tc} {0.9 - 1.5m})
+vsn sn 0 pwl(0 {0.9 + 1.5m} {ta} {0.9 + 1.5m} {tb} {0.9 - 1.5m} {tc} {0.9 + 1.5m})
 rsp sp inp 10k
 rsn sn inn 10k
 cip inp 0 50f
@@ -55,11 +41,11 @@ cbs  bs    0 10f
 set num_threads=1
 save v(vdd) v(p1) v(d) v(sp) v(sn)
 let tcl = 195.3125e-9
-let tstop = t0c + 14*tcl
+let tstop = t0c + 26*tcl
 tran 0.02n $&tstop 0 0.1n
 let vh = 0.5*v(vdd)[0]
 let k = 1
-while k < 13
+while k < 25
   let ts = t0c + k*tcl - 2e-9
   let m = -1
   meas tran m when v(p1)=$&vh rise=1 td=$&ts

@@ -314,3 +314,69 @@ blocks). "CI" is ``.ci/run``, whose run the README names.
      - step sized from the model's largest one-cycle step
      - variant's step bench
      - open: the variant is not built
+   * - B1
+     - int2 had no layout
+     - high
+     - ``layout/sahdsm_int2.tcl``: 0.125 pF units common-centroid in a ring of dummies, halves mirrored
+     - ``signoff/int2.toml`` (CI)
+     - done: DRC and LVS pass, settle at most 0.0077 % (ss_cold, 85 C; row 0.1 %), layout fault caught, 0.047 mm2
+   * - B2
+     - The comparator had no layout
+     - high
+     - ``layout/sahdsm_comp.tcl``: input pair A B B A between dummies, halves mirrored
+     - ``signoff/comp.toml`` (CI)
+     - done: DRC and LVS pass, +-1 mV resolved in at most 4.11 ns (ss_cold, -40 C; row 10 ns), layout fault caught
+   * - B3
+     - The DAC selects had no layout
+     - high
+     - ``layout/sahdsm_dacsel.tcl``: one row of gates, drivers beside their pins
+     - ``signoff/dacsel.toml`` (CI)
+     - done: DRC and LVS pass, selects settled at most 2.99 ns after D (row 10 ns)
+   * - B4
+     - The clock generator had no layout
+     - high
+     - ``layout/sahdsm_clkgen.tcl``: the two phases mirrored cells
+     - ``signoff/clkgen.toml`` (CI)
+     - done: DRC and LVS pass, gap at least 3.47 ns (ff_hot; row 2 ns)
+   * - B5
+     - The bias had no layout, and its copies missed their ratio by 2 %
+     - high
+     - ``layout/sahdsm_bias.tcl``: unit arrays common-centroid, resistors interdigitated; cascodes on the pass device, legs and units
+     - ``signoff/bias.toml`` (CI)
+     - done: DRC and LVS pass, ratio error at most 0.39 % (ff_hot; row 1 %), layout fault caught
+   * - B6
+     - ``bank`` dropped every odd strip's via, opening or shorting narrow devices
+     - medium
+     - via stagger judged on the strips' pitch
+     - DRC and LVS of every block (CI)
+     - mended
+   * - B7
+     - The model's planted fault, in int2's schematic alone, no longer reached the extracted int2
+     - high
+     - slip in int2's layout table and schematic together; int2's ratios read by nets
+     - faults check (CI)
+     - caught
+   * - B8
+     - ``startup`` and ``bias_step`` read the bias's resistor currents by device name
+     - high
+     - copies of the resistors in the benches
+     - ``startup``, ``bias_step`` (CI)
+     - mended
+   * - B9
+     - int2's gain parameter read a drifting summing node as gain (50 dB)
+     - medium
+     - offset and drift fitted beside the slope
+     - ``tests/test_model_params.py`` (CI), ``model``
+     - mended
+   * - B10
+     - The extracted int2's held output moves 12 to 20 mV in phase 1, read as settling error 0.135
+     - medium
+     - none yet: not traced to a device; the model's figure overstates the error and the SNDR row holds
+     - ``model`` (CI)
+     - open (design notes)
+   * - B11
+     - The five blocks beside int1 take 0.129 mm2 against about 0.1
+     - low
+     - none yet: a denser track pitch and the bias's decoupling are the levers
+     - area of each block's ``signoff run`` (CI)
+     - open (``blocks_area`` in ``signoff/pending``)

@@ -300,10 +300,13 @@ def noise_run(layout):
     return a1, k1, math.sqrt(w[0] + w[1] + w[2]), math.sqrt(w[3])
 
 
+COMP_DECISIONS = 24     # benches/param_comp.sp: 12 steps up, 12 down
+
+
 def comp_run():
     _, f = run_deck("comp", deck_body("benches/param_comp.sp"))
-    v = [need(f, f"p_cmp_{k}", "comp") for k in range(1, 13)]
-    d = [need(f, f"p_d_{k}", "comp") for k in range(1, 13)]
+    v = [need(f, f"p_cmp_{k}", "comp") for k in range(1, COMP_DECISIONS + 1)]
+    d = [need(f, f"p_d_{k}", "comp") for k in range(1, COMP_DECISIONS + 1)]
     return comparator_thresholds(v, d)
 
 

@@ -17,9 +17,9 @@ reference current. The inverter so tracks process, supply and temperature, and a
 switched-capacitor common-mode feedback moves the stored NMOS bias. The second integrator
 is a smaller copy of the same topology; a StrongARM comparator with an SR latch decides,
 and a non-overlapping clock generator drives every switch, each a transmission gate.
-Capacitors are the kit's MIM, resistors its high-resistance poly. The first integrator is
-drawn (Magic, common-centroid capacitor array in a ring of dummies) and simulated from its
-extracted layout.
+Capacitors are the kit's MIM, resistors its high-resistance poly. Every block is drawn
+(Magic, from the kit's generators, with common-centroid capacitor and device arrays in
+rings of dummies), and the whole modulator is simulated from the extracted layouts.
 
 ## Pins
 
@@ -64,8 +64,8 @@ The specification asks for the error budget of kT/C noise, gain leakage, settlin
 trim step. Each term below is read from runs of the real-number model
 (`tools/error_budget.py`, through `tools/model_run.py`) with that term added to its base
 and nothing else, its figure taken from a model parameter file that `tools/model_params.py`
-writes at a corner from the blocks' runs there (int1 extracted, other blocks on their
-schematics). The kT/C term is int1's folded white noise a sample, added to the ideal loop:
+writes at a corner from the blocks' runs there (the run that made the parameter file is
+named below). The kT/C term is int1's folded white noise a sample, added to the ideal loop:
 the sampled kT/C of the sampling, DAC and bias capacitors and the inverter's thermal
 noise, an estimate from .noise. Every other term is added to the ideal loop with that
 white noise in (the base "dithered"): a loop without noise is tonal, and its reading moves
