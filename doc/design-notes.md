@@ -993,6 +993,20 @@ again on the old netlists before the change (1.01 ns, 2.40 ns, 4.05 ns: unchange
   and its SNDR at tt stays at 83.3 dB (least of 8 seeds, every block extracted, row
   80 dB).
 
+## The comparator's parameter run missed the drawn comparator's offset
+
+- What: the first CI run with every block extracted (clean clone of b05470a) voided
+  `model` and `whole` at ff_hot: the comparator's parameter run found D = 1 on every
+  decision of its ramp.
+- Cause: the ramp spanned only -0.3 to +0.3 mV, sized for the schematic's zero offset;
+  the drawn comparator, loaded as in the parameter run, sits at -0.15 mV at tt and near
+  -0.3 mV at ff_hot (its threshold lay between -1.9 and 0 mV at tt, ss_cold and ff_hot in
+  a run with a -6 to +6 mV ramp). Its own row, +-1 mV decided right and within 10 ns, was
+  met at every corner.
+- Fix: the ramp spans -3 to +3 mV in 0.5 mV steps, 24 decisions (offset -0.25 mV and
+  hysteresis 0.03 mV at ff_hot); the run takes about 30 s more of one core. The model
+  takes the offset, which both integrators shape.
+
 ## Review records
 
 The runs and figures behind each entry of the review table (`doc/design_review.rst`), as
