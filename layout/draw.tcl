@@ -93,6 +93,22 @@ proc place {inst key x y {o ""}} {
   select clear
 }
 
+# a substrate tap strip (region n) or an n-well with its tap strip, at y = ty, from x1 to
+# x2, the well reaching up to top
+proc tap {rg x1 x2 ty top} {
+  if {$rg eq "n"} {
+    R psubdiff $x1 [expr {$ty-.25}] $x2 [expr {$ty+.25}]
+    R psubdiffcont [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
+  } else {
+    R nwell [expr {$x1-.6}] [expr {$ty-.6}] [expr {$x2+.6}] [expr {$top+.5}]
+    R nsubdiff $x1 [expr {$ty-.25}] $x2 [expr {$ty+.25}]
+    R nsubdiffcont [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
+  }
+  R locali [expr {$x1+.1}] [expr {$ty-.17}] [expr {$x2-.1}] [expr {$ty+.17}]
+  R viali [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
+  R metal1 [expr {$x1+.1}] [expr {$ty-.16}] [expr {$x2-.1}] [expr {$ty+.16}]
+}
+
 # ------------------------------------------------------------------ a bank of devices
 # devs: {inst type {generator args} net_even net_odd gate region}, left to right.
 # Source/drain strips alternate net_even, net_odd from the left. Regions: n (substrate,
@@ -176,17 +192,7 @@ proc bank {devs sig clk extra joins x0 body} {
     lassign $r rg x1 x2
     set net [dict get $body $rg]
     set ty -1.5
-    if {$rg eq "n"} {
-      R psubdiff $x1 [expr {$ty-.25}] $x2 [expr {$ty+.25}]
-      R psubdiffcont [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
-    } else {
-      R nwell [expr {$x1-.6}] [expr {$ty-.6}] [expr {$x2+.6}] [expr {$top+.5}]
-      R nsubdiff $x1 [expr {$ty-.25}] $x2 [expr {$ty+.25}]
-      R nsubdiffcont [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
-    }
-    R locali [expr {$x1+.1}] [expr {$ty-.17}] [expr {$x2-.1}] [expr {$ty+.17}]
-    R viali [expr {$x1+.2}] [expr {$ty-.085}] [expr {$x2-.2}] [expr {$ty+.085}]
-    R metal1 [expr {$x1+.1}] [expr {$ty-.16}] [expr {$x2-.1}] [expr {$ty+.16}]
+    tap $rg $x1 $x2 $ty $top
     set rx [expr {$x1 + 0.5}]
     V1 $rx $ty
     VW metal2 $rx $ty $TRK(s,$net)
@@ -309,4 +315,145 @@ proc tgrow {sw} {
 proc inner {name layer x y} {
   R $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
   LBL $name $layer $x $y 0
+}
+
+# ------------------------------------------------------------------ a row of small devices
+# As bank in draw.tcl, for single-finger devices down to the kit's least width: each
+# drain and source strip rises to its track on metal 2 through a via whose metal runs
+# along the strip (no staggering, which would land on the gate pad of a short device),
+# and each gate drops to its track. devs, left to right: devices {inst type {generator
+# args} net_even net_odd gate region}, each centred in its own width, or risers {- NET}, a
+# metal-2 slot joining NET's two tracks. A gate net written NET/k takes its own clock track
+# that a riser {- NET/k} joins to NET's signal track. sig, clk: the channels' tracks from
+# the row outward, each a list of nets that share it ("-" an empty track). extra:
+# {channel net x} points that a track must reach. Returns in TRK each track's y, each
+# net's drawn span (lo,s,NET hi,s,NET), each device's strip x (dev,INST) and xend.
+proc V1v {x y} {
+  R via1 [expr {$x-.13}] [expr {$y-.13}] [expr {$x+.13}] [expr {$y+.13}]
+  R metal1 [expr {$x-.13}] [expr {$y-.16}] [expr {$x+.13}] [expr {$y+.16}]
+  R metal2 [expr {$x-.13}] [expr {$y-.16}] [expr {$x+.13}] [expr {$y+.16}]
+}
+proc lrow {devs sig clk extra x0 body {dgap 1.2} {rgap 1.5}} {
+  global DEF TRK
+  array unset TRK
+  set top 0
+  foreach d $devs {
+    lassign $d inst type gargs
+    if {$inst eq "-"} continue
+    set k [eval mkdef $type $gargs]
+    set g0 [lindex $DEF($k,g) 0 1]
+    foreach g $DEF($k,g) {
+      if {abs([lindex $g 1] - $g0) > 0.01} { error "lrow: $inst has gate contacts on both sides" }
+    }
+    set gy [expr {($g0 + [lindex $DEF($k,g) 0 3]) / 2.0}]
+    foreach s $DEF($k,sd) { set top [expr {max($top, [lindex $s 3] - $gy)}] }
+  }
+  set TRK(top) $top
+  set ys [expr {$top + 1.6}]
+  set i 0
+  foreach row $sig { foreach n $row { if {$n ne "-"} { set TRK(s,$n) [expr {$ys + $i}] } }; incr i }
+  set TRK(sigtop) [expr {$ys + $i}]
+  set i 0
+  foreach row $clk { foreach n $row { if {$n ne "-"} { set TRK(c,$n) [expr {-3.0 - $i}] } }; incr i }
+  set TRK(clkbot) [expr {-3.0 - $i}]
+  array set lo {}; array set hi {}
+  # a point that a track must reach
+  set mark {{ch n x} {
+    upvar lo lo hi hi
+    if {![info exists ::TRK($ch,$n)]} { error "lrow: no $ch track for $n" }
+    set lo($ch,$n) [expr {[info exists lo($ch,$n)] ? min($lo($ch,$n), $x) : $x}]
+    set hi($ch,$n) [expr {[info exists hi($ch,$n)] ? max($hi($ch,$n), $x) : $x}]
+  }}
+  set x $x0; set reg ""; set regs {}
+  foreach d $devs {
+    lassign $d inst type gargs n0 n1 gn rg
+    if {$inst eq "-"} {
+      # a riser: the slot is its via's width
+      set net $type
+      set sn [lindex [split $net /] 0]
+      set xr [expr {$x + 0.14}]
+      V2 $xr $TRK(s,$sn); V2 $xr $TRK(c,$net)
+      VW metal2 $xr $TRK(c,$net) $TRK(s,$sn)
+      apply $mark s $sn $xr; apply $mark c $net $xr
+      set x [expr {$x + 0.28 + $dgap}]
+      continue
+    }
+    set k [eval mkdef $type $gargs]
+    if {$rg ne $reg} {
+      if {$reg ne ""} { lappend regs [list $reg $rx $x]; set x [expr {$x + $rgap}] }
+      set reg $rg; set rx $x; set x [expr {$x + 1.0}]
+    }
+    set sdl $DEF($k,sd)
+    set ox [expr {$x - [lindex $sdl 0 0] + 0.3}]
+    set gy [expr {([lindex $DEF($k,g) 0 1] + [lindex $DEF($k,g) 0 3]) / 2.0}]
+    set oy [expr {-$gy}]
+    place $inst $k $ox $oy
+    set j 0; set sxs {}
+    foreach s $sdl {
+      lassign $s a b c e
+      set sx [expr {($a + $c)/2.0 + $ox}]
+      set net [expr {$j % 2 == 0 ? $n0 : $n1}]
+      set vy [expr {$e + $oy - 0.12}]
+      V1v $sx $vy
+      VW metal2 $sx $vy $TRK(s,$net)
+      V2 $sx $TRK(s,$net)
+      apply $mark s $net $sx
+      lappend sxs $sx
+      incr j
+      set x [expr {max($x, $c + $ox)}]
+    }
+    set TRK(dev,$inst) $sxs
+    foreach g $DEF($k,g) {
+      lassign $g a b c e
+      set gx [expr {($a + $c)/2.0 + $ox}]
+      R metal1 [expr {$gx-.16}] -.13 [expr {$gx+.16}] .13
+      V1 $gx 0
+      VW metal2 $gx 0 $TRK(c,$gn)
+      V2 $gx $TRK(c,$gn)
+      apply $mark c $gn $gx
+    }
+    set x [expr {$x + 0.3 + $dgap}]
+  }
+  lappend regs [list $reg $rx $x]
+  # wells and taps: a tap strip under each region, joined to its track by a riser
+  foreach r $regs {
+    lassign $r rg x1 x2
+    set net [dict get $body $rg]
+    set ty -1.5
+    tap $rg $x1 $x2 $ty $top
+    set tx [expr {$x1 + 0.5}]
+    V1 $tx $ty
+    VW metal2 $tx $ty $TRK(s,$net)
+    V2 $tx $TRK(s,$net)
+    apply $mark s $net $tx
+  }
+  set TRK(xend) $x
+  foreach e $extra { lassign $e ch n ex; apply $mark $ch $n $ex }
+  # tracks, and nets that share one kept apart
+  foreach {ch rows} [list s $sig c $clk] {
+    foreach row $rows {
+      set spans {}
+      foreach n $row {
+        if {$n eq "-"} continue
+        if {![info exists lo($ch,$n)]} { error "lrow: $ch track of $n reaches nothing" }
+        set a [expr {$lo($ch,$n) - 0.2}]
+        set b [expr {max($hi($ch,$n) + 0.2, $a + 1.0)}]
+        HW metal3 $TRK($ch,$n) $a $b
+        set TRK(lo,$ch,$n) $a; set TRK(hi,$ch,$n) $b
+        lappend spans [list $a $b $n]
+      }
+      set spans [lsort -real -index 0 $spans]
+      for {set i 1} {$i < [llength $spans]} {incr i} {
+        lassign [lindex $spans [expr {$i-1}]] a0 b0 n0
+        lassign [lindex $spans $i] a1 b1 n1
+        if {$a1 - $b0 < 0.4} { error "lrow: $n0 and $n1 overlap on one $ch track" }
+      }
+    }
+  }
+}
+
+# a port labelled on a square of metal, in the top cell
+proc pin {name layer x y} {
+  R $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+  LBL $name $layer $x $y
 }
