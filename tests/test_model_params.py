@@ -156,6 +156,19 @@ def test_int2_figures_drift_is_not_gain():
     assert g_db == pytest.approx(60.0, abs=0.1)
 
 
+def test_int2_figures_unresolved_gain_is_a_bound():
+    import numpy as np
+    steps = [0.1, 0.12, -0.05, 0.15, 0.1, -0.2, 0.1]
+    t, vo, vx, p1, p2 = clocked_int2(1e7, 1e-3, steps)
+    rng = np.random.default_rng(3)
+    # the summing node's samples scattered by 10 uV, far above vo/1e7
+    noise = np.repeat(rng.normal(0, 1e-5, len(steps) + 2), len(t) // (len(steps) + 2) + 1)[:len(t)]
+    g_db, _ = mp.int2_figures(t, vo, vx + noise, p1, p2)
+    assert 65 < g_db < 110                         # a bound set by the scatter, not 140 dB
+    g_db, _ = mp.int2_figures(t, vo, -vo / 1000 + noise, p1, p2)
+    assert g_db == pytest.approx(60.0, abs=0.5)   # a resolved gain is read as before
+
+
 def test_int2_figures_fail():
     steps = [0.1, 0.12, -0.05, 0.15]
     t, vo, vx, p1, p2 = clocked_int2(100.0, 1e-3, steps)

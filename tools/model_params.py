@@ -209,7 +209,8 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     in phase 1. Samples 0.5 ns before each fall of P1 (held) and of P2 (end of
     integration). Gain: 20 log10 of 1/|slope| of the summing node against the output
     over the held samples with |output| < span (at least four), fitted together with an
-    offset and a drift linear in time. Settling: for each
+    offset and a drift linear in time; a slope within two standard errors of zero gives
+    the gain's lower bound 1/(2 se). Settling: for each
     phase 2 whose held output before and after lies inside the span and whose step
     exceeds 20 mV, |held after - end of phase 2| / |step|; the largest is returned."""
     falls = meas.falling_edges(t, p1)
@@ -223,10 +224,17 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     # time keeps that drift out of the slope
     tf = np.array(falls)[sel]
     basis = np.column_stack([np.ones(len(tf)), held[sel], (tf - tf[0]) / (tf[-1] - tf[0])])
-    slope = np.linalg.lstsq(basis, hx[sel], rcond=None)[0][1]
-    if slope >= 0:
+    coef, res, _, _ = np.linalg.lstsq(basis, hx[sel], rcond=None)
+    slope = coef[1]
+    resid = hx[sel] - basis @ coef
+    var = float(resid @ resid) / (len(resid) - 3)
+    se = math.sqrt(var * np.linalg.inv(basis.T @ basis)[1, 1])
+    if slope > 2 * se:
         raise ParamError(f"int2: its summing node rises with its output ({slope:g})")
-    gain_db = 20 * math.log10(1 / abs(slope))
+    # a slope inside two standard errors of zero is a gain beyond what the samples
+    # resolve: its lower bound is taken
+    gain_db = 20 * math.log10(1 / max(abs(slope), 2 * se)) if slope < -2 * se \
+        else 20 * math.log10(1 / (2 * se))
     errs = []
     for f2 in meas.falling_edges(t, p2):
         before = [k for k, f in enumerate(falls) if f < f2]
