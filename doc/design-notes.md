@@ -1007,6 +1007,20 @@ again on the old netlists before the change (1.01 ns, 2.40 ns, 4.05 ns: unchange
   hysteresis 0.03 mV at ff_hot); the run takes about 30 s more of one core. The model
   takes the offset, which both integrators shape.
 
+## The model's fault read int2's gain with the wrong sign
+
+- What: the second CI run with every block extracted (clean clone of f76fbdc) met every
+  row, but the planted fault of int2's Cdac2 was not counted as caught: its `sndr` fell
+  to 79.57 and 78.99 dB at tt and ss_cold, while at ff_hot the model bench stopped, so
+  the row read as an error instead of a failure.
+- Cause: with the drift term, the faulted int2's gain fit at ff_hot gave a slope of
+  +8.6e-5, inside its own scatter; the parameter run took any slope that was not
+  negative as a summing node that rises with the output.
+- Fix: the fit's standard error decides. A slope more than two standard errors above
+  zero still stops the run; one within two standard errors of zero gives the gain's
+  lower bound, 1/(2 se). The faulted int2 at ff_hot then reads 75.0 dB, the unfaulted
+  ones 81.2 dB (tt) and 83.1 dB (ff_hot), as before.
+
 ## Review records
 
 The runs and figures behind each entry of the review table (`doc/design_review.rst`), as
