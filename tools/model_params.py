@@ -224,7 +224,7 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     # time keeps that drift out of the slope
     tf = np.array(falls)[sel]
     basis = np.column_stack([np.ones(len(tf)), held[sel], (tf - tf[0]) / (tf[-1] - tf[0])])
-    coef, res, _, _ = np.linalg.lstsq(basis, hx[sel], rcond=None)
+    coef = np.linalg.lstsq(basis, hx[sel], rcond=None)[0]
     slope = coef[1]
     resid = hx[sel] - basis @ coef
     var = float(resid @ resid) / (len(resid) - 3)
@@ -233,8 +233,7 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
         raise ParamError(f"int2: its summing node rises with its output ({slope:g})")
     # a slope inside two standard errors of zero is a gain beyond what the samples
     # resolve: its lower bound is taken
-    gain_db = 20 * math.log10(1 / max(abs(slope), 2 * se)) if slope < -2 * se \
-        else 20 * math.log10(1 / (2 * se))
+    gain_db = 20 * math.log10(1 / (-slope if slope < -2 * se else 2 * se))
     errs = []
     for f2 in meas.falling_edges(t, p2):
         before = [k for k, f in enumerate(falls) if f < f2]
