@@ -39,74 +39,78 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit f39c220 of 2026-12-24 (`make test`:
-the unit tests, `make extracted`, then `signoff run` on `signoff/int1.toml` and
-`signoff/sahdsm.toml`), 43 min on 8 cores. Both configurations ended SIGNOFF PASS: every
-row (22 of 22 in `signoff/sahdsm.toml`, the project's `flow_gl_reset` among them) met at
-every corner, the step rows at −40, 27 and 85 C at each, and every planted fault (3 of 3,
-and the layout fault of `signoff/int1.toml`) caught.
+Run: `.ci/run` on a clean clone (HOME empty) of commit b75cea3 of 2026-12-24 (`make test`:
+the unit tests, `make extracted`, then `signoff run` on the six block configurations and
+on `signoff/sahdsm.toml`), 44 min on 8 cores. Every configuration ended SIGNOFF PASS:
+every row of `signoff/sahdsm.toml` (22 of 22, the project's `flow_gl_reset` among them) met
+at every corner, the step rows at −40, 27 and 85 C at each; each block's own row met at
+the three corners; every planted fault caught.
 
-The last column says what each bench simulated: "extracted int1" is int1 from its
-extracted layout (Magic, capacitance only, each group of parallel fingers one instance
-with m = mult = fingers, `tools/merge_fingers.py`) with every other block on its schematic;
-"schematic" is a bench without int1; "model" is the real-number model
-(`model/sahdsm_model.sv`) with the parameters of that corner's blocks, measured in the
-same bench by short runs with int1 extracted (`tools/model_params.py`; its noise figures
-are estimates from `.noise`). The rows that the specification names (schematic) (power,
-iq, startup) run with int1 extracted all the same (review L2).
+Every bench of `signoff/sahdsm.toml` simulated the six blocks from their extracted layouts
+(Magic, capacitance only, each group of parallel fingers one instance with m = mult =
+fingers, `tools/merge_fingers.py`): "extracted" in the last column. "model" is the
+real-number model (`model/sahdsm_model.sv`) with the parameters of that corner's blocks,
+measured in the same bench by short runs on the extracted blocks (`tools/model_params.py`;
+its noise figures are estimates from `.noise`). A block's own row runs that block
+extracted with sources and schematic loads around it.
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| sndr (≥ 80 dB) | model.sndr_db, least of 8 seeds (mean), 1 kHz at −6 dBFS, 20 kHz band | 82.99 (83.79) | 82.83 (83.84) | 82.95 (83.37) | model |
-| dr (stretch, ≥ 86 dB) | model.dr_db, least of 8 seeds (mean) | 89.41 (90.14) | 89.93 (90.52) | 89.20 (89.76) | model |
-| model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 0 | 0 | 0 | model and extracted int1 |
-| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.019 | 0.017 | 0.0082 | extracted int1 |
-| — | whole.density_corr_err_pct (state-corrected, R5) | 0.126 | 0.122 | 0.134 | extracted int1 |
-| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 438 | 384 | 539 | extracted int1 |
-| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct at the held code, −40 / 27 / 85 C | 0.0017 / 0.0023 / 0.0050 | 0.0039 / 0.0103 / 0.0224 | 0.0028 / 0.0027 / 0.0035 | extracted int1 |
-| — | held code; int1_step.untrimmed_settle_err_pct (code 8), −40 / 27 / 85 C | 9; 0.0018 / 0.0026 / 0.0057 | 13; 0.0067 / 0.0187 / 0.0418 | 3; 0.0021 / 0.0020 / 0.0023 | extracted int1 |
-| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct, worst of the three temperatures | 9.9e-7 | 1.1e-5 | 0 | extracted int1 |
-| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 78.8 | 79.6 | 76.8 | extracted int1 |
-| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 76.6 | 77.5 | 73.7 | extracted int1 |
-| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 20.2 | 19.3 | 20.6 | extracted int1 |
-| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 9.4e-5 | 1.3e-5 | 1.0e-4 | schematic (no int1: int2 driven from sources through 1 kohm) |
-| bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 3.7e-4 | 3.5e-4 | 3.7e-4 | schematic |
-| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the run's own converged end | 8.56 | 7.20 | 8.56 | extracted int1 |
-| — | startup: end of the run (µs), spread of its last three windows (mV) | 25.0, 0.36 | 25.0, 0.52 | 25.0, 0.87 | extracted int1 |
-| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C, nominal 60 µA | 0.68 (code 9) | 4.46 (code 13) | 2.24 (code 3) | extracted int1 |
-| iq_untrimmed (reported) | trim.untrimmed_err_pct | 1.94 | 9.07 | 12.5 | extracted int1 |
-| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 2.20 | | | extracted int1 |
-| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 5.51 | | | extracted int1 |
-| logic_bench (0) / logic_reset (0) | logic.failures / logic.unknown_outputs | 0 / 0 | | | decimator RTL, Icarus |
-| flow_setup_slow, flow_hold_slow (≥ 0 ns) | flow: setup / hold slack, ss 1.60 V 100 C, 5 % derate | 134.3 / 0.82 | | | routed decimator |
-| flow_setup_fast, flow_hold_fast (≥ 0 ns) | flow: setup / hold slack, ff 1.95 V −40 C, 5 % derate | 150.1 / 0.26 | | | routed decimator |
-| flow_route (0) | flow.route_violations (router DRC and antenna) | 0 | | | routed decimator |
-| int1 alone: settle (≤ 0.1 %, `signoff/int1.toml`), −40 / 27 / 85 C | int1_alone.settle_err_pct | 0.0001 / 0.0002 / 0.0017 | 0.0031 / 0.0049 / 0.0103 | 0.0014 / 0.0010 / 1e-5 | extracted int1 |
-| int1: DRC, LVS (`signoff/int1.toml`) | zero errors, match; area 0.186 mm² | pass | | | layout |
+| sndr (≥ 80 dB) | model.sndr_db, least of 8 seeds (mean), 1 kHz at −6 dBFS, 20 kHz band | 83.51 (84.18) | 83.39 (84.20) | 82.90 (83.56) | model |
+| dr (stretch, ≥ 86 dB) | model.dr_db, least of 8 seeds (mean) | 89.23 (90.18) | 89.52 (90.55) | 89.21 (89.78) | model |
+| model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 1 | 0 | 1 | model and extracted |
+| density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.021 | 1.02 | 0.00409 | extracted |
+| — | whole.density_corr_err_pct (state-corrected, R5) | 0.106 | 0.0981 | 0.152 | extracted |
+| power (≤ 800 µW, tt) | whole.power_uw, VDD and VREF | 494 | 430 | 593 | extracted |
+| settle (≤ 0.1 %; stretch ≤ 0.05 %) | int1_step.settle_err_pct at the held code, −40 / 27 / 85 C | 2.5e-04 / 9.4e-04 / 0.00458 | 0.00336 / 0.00988 / 0.0259 | 0.00289 / 0.00275 / 0.00342 | extracted |
+| — | held code; int1_step.untrimmed_settle_err_pct (code 8), −40 / 27 / 85 C | 9; 1.3e-04 / 0.00125 / 0.00544 | 13; 0.00703 / 0.0196 / 0.048 | 4; 0.00239 / 0.00218 / 0.0025 | extracted |
+| int1_overshoot (≤ 5 %) | int1_step.overshoot_pct, worst of the three temperatures | 0.00334 | 0.00364 | 2.5e-05 | extracted |
+| gain (≥ 38 dB) | int1_gain.gain_db, least over ±0.3 V | 79.5 | 79.8 | 76.8 | extracted |
+| — | int1_gain.gain_db_650mv, least over ±0.65 V (plan ≥ 40) | 78.1 | 77.8 | 74.2 | extracted |
+| cm (≤ 100 mV) | int1_cm.cm_err_mv, 100 mV input common-mode step | 20.2 | 18.2 | 15.1 | extracted |
+| int2_overshoot (≤ 5 %) | int2_step.overshoot_pct | 3.5e-05 | 2.8e-04 | 4.3e-05 | extracted (int2 driven from sources through 1 kohm) |
+| bias_overshoot (≤ 10 %) | bias_step.overshoot_pct | 2.5e-04 | 2.4e-04 | 2.5e-04 | extracted bias |
+| startup (≤ 50 µs) | startup.settle_us, from zero charge, against the run's own converged end | 8.37 | 8.17 | 8.57 | extracted |
+| — | startup: end of the run (µs), spread of its last three windows (mV); Iref (µA) | 25.0, 0.43; 10.00 | 25.0, 0.46; 9.18 | 25.0, 0.49; 11.18 | extracted |
+| iq (≤ 15 %) | trim.iq_err_pct, code chosen at 1.8 V, 27 C, nominal 60 µA | 0.72 (code 9) | 1.40 (code 13) | 1.59 (code 4) | extracted |
+| iq_untrimmed (reported) | trim.untrimmed_err_pct | 1.91 | 10.34 | 9.82 | extracted |
+| iq_mismatch (≤ 15 %, 10 samples at tt) | trim.iq_err_pct, worst sample | 3.51 |  |  | extracted |
+| iq_untrimmed_mismatch (reported) | trim.untrimmed_err_pct, worst sample | 5.61 |  |  | extracted |
+| logic_bench (0) / logic_reset (0) | logic.failures / logic.unknown_outputs | 0 / 0 |  |  | decimator RTL, Icarus |
+| flow_setup_slow, flow_hold_slow (≥ 0 ns) | flow: setup / hold slack, ss 1.60 V 100 C, 5 % derate | 134.3 / 0.82 |  |  | routed decimator |
+| flow_setup_fast, flow_hold_fast (≥ 0 ns) | flow: setup / hold slack, ff 1.95 V −40 C, 5 % derate | 150.1 / 0.26 |  |  | routed decimator |
+| flow_route (0) | flow.route_violations (router DRC and antenna) | 0 |  |  | routed decimator |
+| int1 alone: settle (≤ 0.1 %, `signoff/int1.toml`) | int1_alone.settle_err_pct, −40 / 27 / 85 C | 1.1e-04 / 2.2e-04 / 0.00168 | 0.00316 / 0.00484 / 0.0103 | 0.00145 / 9.8e-04 / 4.9e-05 | extracted int1 |
+| int2 alone: settle (≤ 0.1 %, `signoff/int2.toml`) | int2_alone.settle_err_pct, −40 / 27 / 85 C | 4.8e-04 / 9.0e-04 / 0.00474 | 3.8e-04 / 0.00165 / 0.00767 | 9.8e-04 / 9.2e-04 / 0.00329 | extracted int2 |
+| comp alone: resolve (≤ 10 ns, `signoff/comp.toml`) | comp_alone.resolve_ns, ±1 mV, −40 / 27 / 85 C | 2.47 / 2.17 / 2.1 | 4.11 / 3.17 / 2.83 | 1.65 / 1.6 / 1.63 | extracted comp |
+| dacsel alone: sel_settle (≤ 10 ns, `signoff/dacsel.toml`) | dacsel_alone.sel_settle_ns after D, −40 / 27 / 85 C | 2.21 / 2.25 / 2.25 | 2.99 / 2.96 / 2.98 | 1.75 / 1.76 / 1.78 | extracted dacsel |
+| clkgen alone: gap (≥ 2 ns, `signoff/clkgen.toml`) | clkgen.gap_min_ns | 4.17 | 5.37 | 3.47 | extracted clkgen |
+| bias alone: ratio (≤ 1 %, `signoff/bias.toml`) | bias_ratio.ratio_err_pct, worst of eight outputs | 0.185 | 0.1 | 0.386 | extracted bias |
+| DRC, LVS of the six blocks (`signoff/BLOCK.toml`) | zero errors, match | pass | | | layouts |
+
+Areas, from each block's own run: int1 0.186 mm², bias 0.053, int2 0.047, clkgen 0.022,
+dacsel 0.005, comp 0.003; the five beside int1 take 0.129 mm² against the plan's about
+0.1 (`blocks_area` in `signoff/pending`). The layouts are plotted in the datasheet.
 
 Planted faults, each caught in that run: the common-mode fault (int1's common-mode
 feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
-cm_err 561 / 558 / 554 mV at tt / ss_cold / ff_hot; int2's DAC capacitor drawn with Cs2's
-unit (c = 2) by `spec:sndr` through the model's parameters, sndr 69.2 / 68.5 / 68.6 dB;
-the decimator's offset written as 2^21 by `spec:logic_bench`, 285 failures; the layout
-fault (a Cs unit of the P half wired as the N half's) by LVS.
+cm_err 542 to 556 mV over the three corners; the two inner dummies of int2's array drawn as Cdac2 units
+(c = 1, layout table and schematic alike) by `spec:sndr` through the model's parameters,
+sndr 78.3 to 79.3 dB over the three corners; the decimator's offset written as 2^21 by
+`spec:logic_bench`, 285 failures; and by LVS, a Cs unit of int1's P half
+wired as the N half's, a Cdac2 unit of int2's P half entered as the N half's, a dummy of
+the comparator's input pair tied to INP, and a trim-leg unit of the bias on the wrong leg.
 
-We run int1's inverters at 60 µA a half, up from 40 µA. At 40 µA the extracted int1
-missed the settling row at the slow process's hot end (0.205 % at ss, 85 C, code 8), so
-the bias block now feeds int1's replicas 7.5 µA (design notes, "int1 settled too slowly
-at the slow process's hot end"). `int1_step` runs at the trim code that the part holds,
-predicted inside the bench as `trim` predicts it, and prints the untrimmed figure beside
-it. The extraction multiplies the error by 3.5 at ss, 85 C. A split by net group shows
-that the MIM plate overlap, the wiring of the stored gates and the outputs take most of
-that (`make settle-split`). At the passive crossings the extracted int1 now reads 0.0090 %
-at ff_hot_rchigh (held code 15, 0.0218 % untrimmed) and 0.0015 % at ss_cold_rclow
-(`make crossings-extracted`). The cost is power, 438 µW at tt against 361 µW before.
+We run int1's inverters at 60 µA a half. At 40 µA the extracted int1 missed the settling
+row at the slow process's hot end (design notes, "int1 settled too slowly at the slow
+process's hot end"). `int1_step` runs at the trim code that the part holds, predicted
+inside the bench as `trim` predicts it, and prints the untrimmed figure beside it. With
+every block drawn, power at tt is 494 µW against 438 µW with int1 alone drawn (CI run of
+f39c220); the split by block was not run again. The bias now has cascodes on its pass
+device and legs, which its own 1 % row needed (design notes, "Drawing the five blocks").
 
-`startup` takes its final level from its own run and stops once the means of its last
-three 5.08 µs windows agree within 1 mV. At ss, 1.7 V, 85 C, a point that the old table
-of levels never held, it reads 8.56 µs (`make startup`).
-
-Review runs beside the rows, each at tt with int1 extracted:
+Review runs of the circuit of f39c220, with int1 extracted and every other block on its
+schematic (not run again on the drawn blocks):
 
 | run | result |
 |---|---|
@@ -126,13 +130,16 @@ in `signoff/pending` (`model_check`, `int1_distortion`).
 
 ![int1 gain against output](doc/plots/int1_gain.png)
 
-Plots: `make plots`, from the CI run above (int1 extracted); the layout plot from `make
-layout-plot`. Bench times: `make times` on that CI run gives 163.9 bench core-minutes over
-both configurations and the faults, with a 1-minute load mean of 5.99 and a peak of 9.28 on
-8 cores over its 32.5 minutes of runs (two long review runs shared the machine). That is
-over the plan's 130. A second clean-clone CI run, of be29e04 (the same benches, documentation and the datasheet generator changed), ended SIGNOFF PASS on both configurations again and read 134.5 core-minutes at a load mean of 4.51, still over 130 (`ci_bench_minutes` in `signoff/pending`, with the breakdown). At two
-cores the benches would take about 82 minutes if each ran as fast as here (an estimate:
-half the core-minutes), inside CI's 120.
+Plots: `make plots`, from the CI run above (every block extracted); the layout plots from
+`make layout-plot`. Bench times: `make times` on that CI run gives 185.0 bench
+core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml` 174.7,
+the six blocks' own 10.3), with a 1-minute load mean of 4.87 and a peak of 9.07 on 8 cores
+over its 41.2 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
+`signoff/pending`, with the breakdown): with every block extracted a transient of the
+whole modulator costs about 1.4 times what it did with int1 alone drawn (134.5 in the CI
+run of be29e04). On two cores the run would take about 95 to 110 minutes, an estimate
+from these core-minutes and the load, not a measurement, inside CI's 120 but with little
+margin.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints. The review's findings are in `doc/design_review.rst`, one row each; their
@@ -166,7 +173,7 @@ Other targets, all outside CI unless CI's `make test` calls them:
 | `make crossings`, `make crossings-extracted` | each block's shortest bench at the crossings of the specification's ranges (schematic); `int1_step` at the held code and `int1_cm` on the extracted int1 at the two passive crossings |
 | `make settle-split CODE=13` | `int1_step` at ss, 1.7 V, 85 C on int1's schematic and on its extraction with each net group's wiring added in turn |
 | `make startup` | `startup` at the three corners and at ss, 1.7 V, 85 C |
-| `make power-blocks`, `make dc-gain` | power by block at tt (int1 extracted, the schematic beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
+| `make power-blocks`, `make dc-gain` | power by block at tt (every block extracted, the schematics beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
 | `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`doc/plots/ds_spectrum_transistors.png`) |
 | `make logic`, `make flow` | the decimator's bench and reset test (Icarus); its stock OpenROAD flow |
 | `make model-records`, `make model-plots` | the model's SNDR against level and its spectrum, under `build/model_records/` |
