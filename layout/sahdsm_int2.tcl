@@ -221,12 +221,6 @@ box values 0 0 0 0
 getcell sahdsm_int2_half child 0 0 parent 0 [U $YN] v
 identify xhn
 select clear
-# a half's track y in the block's frame
-proc ty {h kind net} {
-  global HT YN
-  set y $HT($kind,$net)
-  return [expr {$h eq "P" ? $y : $YN - $y}]
-}
 
 # --- the capacitor array
 set UQ [mkunit q]
@@ -260,26 +254,6 @@ proc btab {x y dir} {
   R metal3 [expr {$x-0.3}] [expr {$y + $dir*3.875}] [expr {$x+0.3}] [expr {$y + $dir*5.975}]
   V2 $x [expr {$y + $dir*5.375}]
   return [expr {$y + $dir*5.375}]
-}
-# landing of a line in its half's signal channel: metal 5 or metal 2 from the array, to
-# metal 4, down to the track
-proc land {h x y0 layer net} {
-  global ytrP ytrN
-  set s [expr {$h eq "P" ? -1 : 1}]
-  set yt [expr {$h eq "P" ? $ytrP : $ytrN}]
-  set yk [ty $h s $net]
-  if {$layer eq "m5"} {
-    R metal5 [expr {$x-0.8}] $y0 [expr {$x+0.8}] $yt
-    V4 $x $yt
-    VW metal4 $x $yt $yk 0.4
-  } else {
-    VW metal2 $x $y0 [expr {$yt - $s*0.5}] 0.2
-    V2 $x [expr {$yt - $s*0.5}]
-    VW metal3 $x [expr {$yt - $s*0.5}] [expr {$yt + $s*0.5}] 0.4
-    V3 $x [expr {$yt + $s*0.5}]
-    VW metal4 $x [expr {$yt + $s*0.5}] $yk 0.4
-  }
-  V3 $x $yk
 }
 # Cint2 columns: top plates joined across the row gaps, bottom plates along the kit's via
 # strips; both leave at their half's end of the column
