@@ -318,7 +318,7 @@ proc inner {name layer x y} {
 }
 
 # ------------------------------------------------------------------ a row of small devices
-# As bank in draw.tcl, for single-finger devices down to the kit's least width: each
+# As bank above, for single-finger devices down to the kit's least width: each
 # drain and source strip rises to its track on metal 2 through a via whose metal runs
 # along the strip (no staggering, which would land on the gate pad of a short device),
 # and each gate drops to its track. devs, left to right: devices {inst type {generator
