@@ -247,17 +247,26 @@ datasheet:
 # at CORNER, tt unless given; figures in the --out folder, spec/BENCH/CORNER/command.log):
 #   make model-check    the model stepped from the transistors' state at each of 1024
 #                       cycles of a -6 dBFS tone (benches/whole_tone.py check); fails
-#                       unless check_pass = 1 (42 minutes of one core at tt)
-#   make model-check-short  the same on 512 cycles (about 23 minutes)
+#                       unless check_pass = 1 (42 minutes of one core at tt at ngspice's
+#                       default tolerance; whole_tone.sp now sets reltol 1e-5, not timed)
+#   make model-check-short  the same on 512 cycles
 #   make spectrum RUN=...  one record of 4096 cycles, tone in bin 5, beside the model's
 #                       SNDR on records of that length over 8 seeds, and its plot
-#                       doc/plots/ds_spectrum_transistors.png (about 2.6 hours of one core)
+#                       doc/plots/ds_spectrum_transistors.png (2.6 hours of one core at
+#                       the default tolerance)
 #   make spectrum-plot RUN=...  the plot again from the last `make spectrum`
-.PHONY: model-check model-check-short spectrum spectrum-plot
+#   make int1-tone      int1's own error on the 1 kHz, -6 dBFS tone at CORNER, its second
+#                       and third harmonics, at reltol 1e-5 and at ngspice's default
+#                       (benches/int1_tone.py: 8 segments side by side, 8 cores)
+.PHONY: model-check model-check-short spectrum spectrum-plot int1-tone
 CORNER       ?= tt
 CHECK_OUT    := build/sim/model_check
 SPECTRUM_OUT := build/sim/spectrum
 SPECTRUM_PNG := doc/plots/ds_spectrum_transistors.png
+TONE_OUT     := build/sim/int1_tone
+int1-tone: extracted
+	signoff sim benches/model_check.toml int1_tone --corner $(CORNER) -j 1 --out $(TONE_OUT)_$(CORNER)
+	signoff sim benches/model_check.toml int1_tone_default --corner $(CORNER) -j 1 --out $(TONE_OUT)_default_$(CORNER)
 model-check: extracted
 	signoff sim benches/model_check.toml model_check --corner $(CORNER) -j 1 --out $(CHECK_OUT)
 	@grep -q "^check_pass = 1$$" $(CHECK_OUT)/spec/model_check/$(CORNER)/command.log || \

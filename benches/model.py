@@ -4,7 +4,8 @@
 1. tools/model_params.py writes the parameter file from short runs of its own, made
    here through the sign-off's header and netlist (int1 extracted): int1's gain curve,
    its settling, its noise (ESTIMATES from .noise), int2's gain, settling and noise,
-   and the comparator's offset and hysteresis.
+   the comparator's offset and hysteresis, and int1's static distortion at its input
+   through the 1 kohm sources (d1_x2, d1_x3).
 2. tools/model_run.py model runs model/sahdsm_model.sv in Icarus with that file and
    the 8 fixed seeds 1 to 8, every record in one simulator call: a coherent 1 kHz tone
    at -6 dBFS (sndr) and the amplitude sweep of the dynamic range (dr) for each seed;
@@ -19,7 +20,8 @@ import subprocess
 import sys
 
 SEEDS = "1-8"
-SHOWN = ("a1", "s1_err", "n1_white_v", "n1_flicker_v2", "g2_gain_db", "cmp_offset_v")
+SHOWN = ("a1", "s1_err", "n1_white_v", "n1_flicker_v2", "g2_gain_db", "cmp_offset_v",
+         "d1_x2", "d1_x3")
 
 
 def main():

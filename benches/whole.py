@@ -9,7 +9,8 @@ window (command bench).
    density_err_pct, density, input_fs, density_corr_err_pct over 200 cycles after 20,
    the window's start state u1_start_fs and u2_start_fs, and power_uw.
 2. tools/model_params.py writes the model's parameters at this corner from short runs
-   of its own, made here (nothing is read from another bench's run).
+   of its own, made here (nothing is read from another bench's run), all but int1's
+   distortion (--without-dist: at 0.25 FS it moves the input by less than 1e-5 FS).
 3. The model (tools/model_run.py density) runs the same 200 cycles at the same input
    from the transistors' u1 and u2 at the window's first cycle (end of its phase 1;
    review R5), with a fixed seed. model_diff_pct = |(2 d_model - 1) - (2 d - 1)| in %
@@ -64,7 +65,7 @@ def main():
             if k not in f:
                 raise mp.ParamError(f"the density measurement printed no {k}")
         params = os.path.join(d, "model.params")
-        tool(["tools/model_params.py", params], "model parameters")
+        tool(["tools/model_params.py", params, "--without-dist"], "model parameters")
         out = tool(["tools/model_run.py", "density", "--params", params,
                     "--x", repr(f["input_fs"]), "--u1-0", repr(f["u1_start_fs"]),
                     "--u2-0", repr(f["u2_start_fs"]), "--cycles", str(CYCLES),

@@ -3,6 +3,9 @@
 * starts from the stored state of `whole` (benches/whole_ic.inc, trim code 8), and the
 * first 20 cycles are lead-in. The tone sits in bin 5 of a 4096-cycle record, so that
 * its second and third harmonics fall inside 20 kHz.
+* Tolerance: reltol 1e-5. At ngspice's default 1e-3 the simulator's own error in int1's
+* charge, about 300 ppm of full scale a cycle, reads as harmonics near -80 dBc
+* (doc/design-notes.md).
 .param tclk = 195.3125n
 .param xamp = 0.501187
 .param ftone = 6250
@@ -29,6 +32,7 @@ cbs   bs    0 10f
 
 xdut vdd 0 vref inp inn clk t0 t1 t2 t3 bs sahdsm
 .include benches/whole_ic.inc
+.options reltol=1e-5
 
 .control
 set num_threads=1

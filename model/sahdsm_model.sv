@@ -15,12 +15,13 @@ module sahdsm_model #(
   localparam int  NFL   = 13;        // flicker sources, 2 Hz .. 2 MHz, two a decade
   localparam int  NSLOW = 8;         // the first NSLOW of them updated every DSLOW cycles
   localparam int  DSLOW = 16;        // (8 .. 10 are written out in the loop; 11, 12 drawn as white)
-  localparam int  NPAR  = 15;        // names other than the curve's points
+  localparam int  NPAR  = 17;        // names other than the curve's points
   localparam int  GMAX  = 64;        // most points of int1's gain curve
 
   // FIGURES
   real vref_v, a1, a2, c2, s1_err, s1_i_ua, i1_ua, n1_white_v, n1_flicker_v2;
   real g2_gain_db, s2_err, n2_white_v, cmp_offset_v, cmp_hyst_v;
+  real d1_x2, d1_x3;                 // int1's static distortion at its input, FS
   int  g1_n;
   real g1_u [0:GMAX-1];              // curve: int1 output u1, V differential
   real g1_e [0:GMAX-1];              // curve: summing-node voltage, V
@@ -87,6 +88,8 @@ module sahdsm_model #(
       "n2_white_v":    return 12;
       "cmp_offset_v":  return 13;
       "cmp_hyst_v":    return 14;
+      "d1_x2":         return 15;
+      "d1_x3":         return 16;
       default:         return -1;
     endcase
   endfunction
@@ -98,6 +101,7 @@ module sahdsm_model #(
       6: return "s1_i_ua";       7: return "i1_ua";         8: return "n1_white_v";
       9: return "n1_flicker_v2"; 10: return "g2_gain_db";   11: return "s2_err";
       12: return "n2_white_v";   13: return "cmp_offset_v"; 14: return "cmp_hyst_v";
+      15: return "d1_x2";        16: return "d1_x3";
       default: return "?";
     endcase
   endfunction
@@ -143,6 +147,7 @@ module sahdsm_model #(
             6: s1_i_ua = val;       7: i1_ua = val;          8: n1_white_v = val;
             9: n1_flicker_v2 = val; 10: g2_gain_db = val;    11: s2_err = val;
             12: n2_white_v = val;   13: cmp_offset_v = val;  14: cmp_hyst_v = val;
+            15: d1_x2 = val;        16: d1_x3 = val;
           endcase
           if (i == 4 && real'(g1_n) != val)
             $fatal(1, "sahdsm_model: %0s: g1_n is not an integer", fname);
@@ -249,12 +254,14 @@ module sahdsm_model #(
     return (vref_v * u2_now >= thr) ? 1.0 : -1.0;
   endfunction
 
-  // u1[n+1] = u1[n] + a1*(1-eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n],  e1[n] = g1_e(u1[n]*vref)/vref
+  // u1[n+1] = u1[n] + a1*(1-eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n] + a1*(d1_x2*x[n]^2 + d1_x3*x[n]^3),
+  // e1[n] = g1_e(u1[n]*vref)/vref
   function automatic real next_u1(input real u1_now, input real x_now, input real v_now,
                                   input real w1_now);
     real e1;
     e1 = g1_err(u1_now * vref_v) / vref_v;
-    return u1_now + a1 * (1.0 - eps1) * (x_now + w1_now - v_now) + a1 * e1;
+    return u1_now + a1 * (1.0 - eps1) * (x_now + w1_now - v_now) + a1 * e1
+           + a1 * (d1_x2 * x_now * x_now + d1_x3 * x_now * x_now * x_now);
   endfunction
 
   // u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1-s2_err)*(u1[n] + w2[n] - c2*v[n])

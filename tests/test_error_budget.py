@@ -137,6 +137,9 @@ def test_configurations_turn_on_one_term_each(tmp_path):
     assert g["n1_white_v"] == 1e-4 and g["cmp_offset_v"] == 0 and g["s1_err"] == 0
     s, _ = cfg["settling"]
     assert (s["s1_err"], s["i1_ua"]) == (0.01, 30) and s["g1_n"] == 2
+    d, base = cfg["distortion"]
+    assert base == "dithered" and (d["d1_x2"], d["d1_x3"]) == (0.002, -0.008) and d["s1_err"] == 0
+    assert cfg["ideal"][0]["d1_x3"] == 0 and g["d1_x2"] == 0
     c, _ = cfg["comparator"]
     assert (c["cmp_offset_v"], c["cmp_hyst_v"]) == (0.01, 0.004) and c["g2_gain_db"] == 200
     t, base = cfg["trim 1.25 %"]

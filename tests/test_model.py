@@ -89,7 +89,8 @@ def reference_loop(p, x, u1=0.0, u2=0.0):
         thr = p["cmp_offset_v"] + (-1.0 if last else 1.0) * p["cmp_hyst_v"] / 2.0
         v = 1.0 if vref * u2 >= thr else -1.0
         e1 = g1(u1 * vref) / vref
-        u1, u2 = (u1 + a1 * (1.0 - eps1) * (xn + 0.0 - v) + a1 * e1,
+        d1 = p["d1_x2"] * xn * xn + p["d1_x3"] * xn * xn * xn
+        u1, u2 = (u1 + a1 * (1.0 - eps1) * (xn + 0.0 - v) + a1 * e1 + a1 * d1,
                   u2 * k2 + a2 * (1.0 - s2) * (u1 + 0.0 - c2 * v))
         last = v > 0
         bits[n] = 1 if v > 0 else 0
@@ -132,7 +133,7 @@ def test_ideal_file_at_dc_matches_the_equations(build):
     ("cmp_offset_v", -0.01, {}), ("cmp_hyst_v", 0.02, {}), ("s1_err", 0.05, {}),
     ("i1_ua", 60.0, {"s1_err": 0.02}), ("g2_gain_db", 20.0, {}), ("c2", 0.4, {}),
     # a scale of u2 alone cannot move a single-bit decision: with an offset it can
-    ("s2_err", 0.1, {"cmp_offset_v": 0.01})])
+    ("s2_err", 0.1, {"cmp_offset_v": 0.01}), ("d1_x2", 0.02, {}), ("d1_x3", -0.02, {})])
 def test_each_term_alone_matches_the_equations(build, tmp_path, name, value, base):
     # one term at a time on the ideal file: a sign or a factor wrong in any
     # single term shows here
@@ -212,6 +213,26 @@ def test_gain_curve_third_harmonic_review_case_1(build, tmp_path):
         reads[name] = (sndr.sndr(y)["sndr_db"], h3_dbc(y))
     assert reads["curve"][1] > -80.0 and reads["curve"][0] < 78.0, reads
     assert reads["flat38"][1] < -100.0 and reads["flat38"][0] > 80.0, reads
+
+
+def test_int1_distortion_reads_its_third_harmonic(build, tmp_path):
+    # e = k3 x^3 at int1's input passes the loop as the signal does (STF = z^-2):
+    # a tone of amplitude A carries a third harmonic k3 A^3/4, -71.9 dBc for
+    # k3 = 4e-3 at -6 dBFS; k3 twice as large reads 6 dB higher, and -k3 as k3.
+    # The ideal loop's own third harmonic at -6 dBFS sits below -100 dBc.
+    amp = 10 ** (-6 / 20)
+    reads = {}
+    for k3 in (4e-3, 8e-3, -4e-3):
+        p = read_params(IDEAL)
+        p["d1_x3"] = k3
+        f = tmp_path / f"k3_{k3:g}.params"
+        write_params(f, p)
+        bits = model(str(f), build).run("tone", amp, sndr.DROP + sndr.N_RECORD, freq=sndr.TONE_HZ)
+        reads[k3] = h3_dbc(sndr.record(bits))
+    want = 20 * math.log10(4e-3 * amp ** 2 / 4)
+    assert abs(reads[4e-3] - want) < 1.0, (want, reads)
+    assert abs(reads[8e-3] - reads[4e-3] - 6.02) < 1.0, reads
+    assert abs(reads[-4e-3] - reads[4e-3]) < 1.0, reads
 
 
 def test_white_noise_of_known_rms_reads_its_sndr(build, tmp_path):

@@ -42,7 +42,8 @@ def equations(p, u1, u2, x, v, last):
     gu = [p[f"g1_u_{k}"] for k in range(gn)]
     ge = [p[f"g1_e_{k}"] for k in range(gn)]
     e1 = np.interp(u1 * vref, gu, ge) / vref
-    u1n = u1 + p["a1"] * (1 - eps1) * (x - v) + p["a1"] * e1
+    d1 = p["d1_x2"] * x * x + p["d1_x3"] * x * x * x
+    u1n = u1 + p["a1"] * (1 - eps1) * (x - v) + p["a1"] * e1 + p["a1"] * d1
     u2n = u2 * k2 + p["a2"] * (1 - p["s2_err"]) * (u1 - p["c2"] * v)
     thr = p["cmp_offset_v"] + (-1.0 if last else 1.0) * p["cmp_hyst_v"] / 2
     return u1n, u2n, (1.0 if vref * u2 >= thr else -1.0)

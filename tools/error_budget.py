@@ -25,6 +25,7 @@ program writes into the build folder, each term read against its base:
   gain        dithered + int1's gain curve g1_* (gain leakage, and the
               distortion of a gain that moves with swing)
   settling    dithered + int1's settling s1_err, s1_i_ua, i1_ua
+  distortion  dithered + int1's static distortion at its input d1_x2, d1_x3
   int2        dithered + int2's gain g2_gain_db, settling s2_err, noise n2_white_v
   comparator  dithered + cmp_offset_v, cmp_hyst_v
   all         PARAMS as it is
@@ -64,7 +65,7 @@ import sndr as meas  # noqa: E402
 
 NAMES = ("vref_v", "a1", "a2", "c2", "g1_n", "s1_err", "s1_i_ua", "i1_ua",
          "n1_white_v", "n1_flicker_v2", "g2_gain_db", "s2_err", "n2_white_v",
-         "cmp_offset_v", "cmp_hyst_v")
+         "cmp_offset_v", "cmp_hyst_v", "d1_x2", "d1_x3")
 ROW_LEVEL_DBFS = -6.0
 LEVELS_DBFS = (-7.0, -6.5, -6.0, -5.5, -5.0)
 
@@ -76,6 +77,7 @@ PLAN_DB = {
     "flicker": 92.0,      # 8 uV, 20 Hz to 20 kHz
     "gain": 90.0,         # distortion at most -90 dB; leakage a1/A with A1 >= 50 dB
     "settling": None,
+    "distortion": 90.0,   # the same budget, int1's distortion at its input measured alone
     "int2": None,         # int2 and comparator together 2 uV, shaped
     "comparator": None,
     "all": 83.0,          # total with quantization: 83 dB SNDR
@@ -138,7 +140,8 @@ def ideal_of(p):
             "g1_n": 2, "g1_u_0": -4.0, "g1_u_1": 4.0, "g1_e_0": 0.0, "g1_e_1": 0.0,
             "s1_err": 0.0, "s1_i_ua": p["s1_i_ua"], "i1_ua": p["s1_i_ua"],
             "n1_white_v": 0.0, "n1_flicker_v2": 0.0, "g2_gain_db": 200.0,
-            "s2_err": 0.0, "n2_white_v": 0.0, "cmp_offset_v": 0.0, "cmp_hyst_v": 0.0}
+            "s2_err": 0.0, "n2_white_v": 0.0, "cmp_offset_v": 0.0, "cmp_hyst_v": 0.0,
+            "d1_x2": 0.0, "d1_x3": 0.0}
 
 
 def with_terms(p, **over):
@@ -170,6 +173,8 @@ def configurations(p, residuals_pct):
          with_terms(p, **white, **curve_of(p)), "dithered"),
         ("settling", "int1 settling", with_terms(p, **white, **pick("s1_err", "s1_i_ua", "i1_ua")),
          "dithered"),
+        ("distortion", "int1 static distortion at its input",
+         with_terms(p, **white, **pick("d1_x2", "d1_x3")), "dithered"),
         ("int2", "int2 gain, settling and white noise",
          with_terms(p, **white, **pick("g2_gain_db", "s2_err", "n2_white_v")), "dithered"),
         ("comparator", "comparator offset and hysteresis",

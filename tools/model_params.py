@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Parameters of the real-number model at one corner, from short circuit runs of its own.
 
-    python3 tools/model_params.py OUT.params
+    python3 tools/model_params.py OUT.params [--without-dist]
 
 Run from the project's root by a command bench (the `model` bench, and `whole` for the
 model's agreement), with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and
@@ -33,6 +33,17 @@ comes from the runs below, made here, in SIGNOFF_DIR/params/, one plain ngspice 
          int2's per-sample white noise (its phase-2 output noise over a2).
   comp   benches/param_comp.sp: the comparator's thresholds on a slow ramp up and down:
          cmp_offset_v (their mean) and cmp_hyst_v (their difference).
+  dist   benches/int1_dist.sp at the held trim code: int1 at four DC levels through the
+         1 kohm sources, D from the ideal loop's decisions; int1's error at each level
+         from its output's drift over one period of them, less the share of the gain
+         curve above, and the cubic through the four (tools/int1_dist.py): its x^2 and
+         x^3 terms are d1_x2 and d1_x3. Its offset and gain terms are written as
+         comments: they move no SNDR.
+
+--without-dist leaves the dist run out and writes d1_x2 and d1_x3 as 0, saying so in
+the file: the `whole` bench's DC check at 0.25 FS takes it, where the two terms move the
+input by less than 1e-5 FS (the dist run at ss_cold reads 2.3e-4 x^3 and 2.4e-5 x^2),
+a two-thousandth of one decision in its 200.
 
 a2 and c2 are int2's capacitor ratios Cs2/Cint2 and 2 Cdac2/Cs2, from the areas of its
 MIM capacitors in the netlist (perimeter not counted). The inverter current enters the
@@ -55,6 +66,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import int1_dist  # noqa: E402
 import meas  # noqa: E402
 
 GAIN_CYCLES = 8
@@ -250,16 +262,19 @@ def int2_figures(t, vo2, vx2, p1, p2, span=0.5):
     return gain_db, max(errs)
 
 
+def trim_sources(code):
+    bits = [(code >> k) & 1 for k in range(4)]
+    return "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4))
+
+
 def step_run(layout, code=8, at_27c=False, tag="step"):
     """The settling error, and the mean inverter current of a half (uA) over cycles 1
     and 2, before the step (int1's VDDP and VDDN on 0 V ammeters), with the trim pins
     at `code`; at_27c runs at 1.8 V and 27 C in place of the corner's supply and
     temperature (the trim's choice is made there)."""
-    bits = [(code >> k) & 1 for k in range(4)]
-    trim = "".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}\n" for k in range(4))
     body = deck_body("benches/int1_step.sp", subs=(
         (".param ncy = 5\n", ".param ncy = 3\n"),
-        ("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n", trim),
+        ("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n", trim_sources(code)),
         ("+ vbn1 vbp1 vcn1 vcp1 vdd 0 vdd vdd sahdsm_int1\n",
          "+ vbn1 vbp1 vcn1 vcp1 vdd 0 vddp1 vddn1 sahdsm_int1\nvmp1 vdd vddp1 0\nvmn1 vdd vddn1 0\n"),
         ("save v(outp) v(outn) v(p2) v(xint1.xp) v(xint1.xn)\n",
@@ -305,6 +320,23 @@ def noise_run(layout):
     # int1: the three per-sample variances add; int2: its phase-2 output noise referred
     # to its input by its coefficient a2 (returned as the output's rms, divided by the caller)
     return a1, k1, math.sqrt(w[0] + w[1] + w[2]), math.sqrt(w[3])
+
+
+def dist_run(layout, code, a1, vref, curve):
+    """int1's static error against the input that its gain curve `curve` = (g1u, g1e)
+    does not hold, e(x) = e0 + g x + k2 x^2 + k3 x^3 in full scale, from
+    benches/int1_dist.sp at trim code `code`; returns (e0, g, k2, k3)."""
+    body = deck_body("benches/int1_dist.sp", subs=(
+        ("vt0 t0 0 0\nvt1 t1 0 0\nvt2 t2 0 0\nvt3 t3 0 {vdd}\n", trim_sources(code)),),
+        layout=layout)
+    d, _ = run_deck("dist", body)
+    tab = meas.read_wrdata(os.path.join(d, "int1_dist.txt"))
+    *_, windows = int1_dist.schedule()
+    (vo,), _ = samples_at_p1_falls(tab, ["vo"])
+    try:
+        return int1_dist.cubic(int1_dist.level_errors(vo, windows, a1, vref, curve))
+    except int1_dist.DistError as e:
+        raise ParamError(f"dist run: {e}") from e
 
 
 COMP_DECISIONS = 24     # benches/param_comp.sp: 12 steps up, 12 down
@@ -371,10 +403,12 @@ def int2_ratios(netlist_text):
 
 
 def main(argv):
-    if len(argv) != 2:
+    without_dist = "--without-dist" in argv[1:]
+    args = [a for a in argv[1:] if a != "--without-dist"]
+    if len(args) != 1:
         print(__doc__.splitlines()[2].strip(), file=sys.stderr)
         return 2
-    out = argv[1]
+    out = args[0]
     try:
         with open(env("SIGNOFF_NETLIST")) as f:
             net = f.read()
@@ -388,13 +422,15 @@ def main(argv):
         a1, k1, n1, od2 = noise_run(layout)
         n2 = od2 / a2
         off, hyst = comp_run()
+        if not without_dist:
+            e0, g1, k2, k3 = dist_run(layout, code, a1, vref, (g1u, g1e))
     except (ParamError, meas.MeasError, OSError, ValueError) as e:
         print(f"model_params: {e}", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     lines = [
         f"# sahdsm model parameters at {corner}, int1 {'extracted' if layout else 'schematic'};",
-        "# GENERATED by tools/model_params.py from its own runs (gain, step, noise, comp)",
+        "# GENERATED by tools/model_params.py from its own runs (gain, step, noise, comp, dist)",
         "# in this folder's params/; noise figures are ESTIMATES from .noise.",
         f"vref_v {vref:.6g}",
         f"a1 {a1:.6g}",
@@ -417,6 +453,13 @@ def main(argv):
         f"cmp_offset_v {off:.6g}",
         f"cmp_hyst_v {hyst:.6g}",
     ]
+    if without_dist:
+        lines += ["# d1_x2 and d1_x3 not measured in this run (--without-dist): set to 0",
+                  "d1_x2 0", "d1_x3 0"]
+    else:
+        lines += [f"# int1's error at the input: offset {e0:.4g} FS and gain error {g1:.4g}, "
+                  "not taken (they move no SNDR); its distortion:",
+                  f"d1_x2 {k2:.6g}", f"d1_x3 {k3:.6g}"]
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
     return 0

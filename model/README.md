@@ -15,8 +15,9 @@ section 1, with the non-ideal terms of the model's interface):
 
     v[n]    = +1 if vref*u2[n] >= cmp_offset_v + (last ? -1 : +1)*cmp_hyst_v/2, else -1
     e1[n]   = g1_e(u1[n]*vref)/vref     int1's summing-node error, ~ -u1/A1
+    d1[n]   = d1_x2*x[n]^2 + d1_x3*x[n]^3  int1's static distortion at its input
     eps1    = s1_err ** (i1_ua/s1_i_ua)  settling: ln(error) scales with the current
-    u1[n+1] = u1[n] + a1*(1 - eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n]
+    u1[n+1] = u1[n] + a1*(1 - eps1)*(x[n] + w1[n] - v[n]) + a1*e1[n] + a1*d1[n]
     u2[n+1] = u2[n]*(1 - a2/A2) + a2*(1 - s2_err)*(u1[n] + w2[n] - c2*v[n]),  A2 = 10^(g2_gain_db/20)
 
 The comparator decides on the old u2; `bs` is 1 when v = +1 (DAC at +FS).
@@ -27,6 +28,8 @@ so the check against the transistors runs the very equations of the loop.
 `int1_gain`), interpolated linearly in u1 and held flat beyond its end points,
 so the int1 pole is 1 - a1/A1 at each swing and a gain that falls with swing
 gives the third harmonic that one gain figure would hide (review case 1).
+`d1` is what int1 does to its input charge beyond that curve, measured at DC
+levels through the 1 kohm sources (the `dist` run of `tools/model_params.py`).
 
 Reset (`rst_n` low at a rising edge, synchronous) sets u1, u2 to the start
 state (`+u1_0`, `+u2_0`, default 0), the last decision to v = -1 and `bs` to
@@ -58,7 +61,7 @@ with `rst_n` high, the model's first decision on its start state.
 One `name value` a line, `#` starts a comment (also after a value), SI units.
 The names are those of the interface: `vref_v a1 a2 c2 g1_n g1_u_K g1_e_K s1_err
 s1_i_ua i1_ua n1_white_v n1_flicker_v2 g2_gain_db s2_err n2_white_v
-cmp_offset_v cmp_hyst_v`. The model stops with `$fatal` when the file is
+cmp_offset_v cmp_hyst_v d1_x2 d1_x3`. The model stops with `$fatal` when the file is
 missing or unreadable, a name is missing, unknown or given twice, a line has no
 value or more than a name and a value, `g1_n` is outside 2 .. 64 or not an
 integer, the curve's `g1_u_K` do not increase or a point lies beyond `g1_n`,
@@ -79,7 +82,7 @@ falls in the band.
 | `model_ideal.params` | the ideal loop: plan coefficients, no error, no noise |
 | `model_gain40.params` | the ideal loop with 40 dB of flat gain in int1 (g1_e = -u1/100) and int2 |
 | `model_noise.params` | the ideal loop with noise at about the plan's budgets (int1 white 109 µV a sample, flicker K = 9.27e-12 V^2, int2 white 200 µV) |
-| `model_nonideal.params` | every non-ideal term at once (three-point curve, settling, int2 gain, offset, hysteresis), no noise |
+| `model_nonideal.params` | every non-ideal term at once (three-point curve, settling, int2 gain, offset, hysteresis, int1 distortion), no noise |
 
 ## Noise
 
@@ -132,7 +135,7 @@ Runs of `python3 tools/model_run.py model --params FILE` (seeds 1 to 8), model:
 | `model_ideal.params` | 84.70, 84.70, 0 | 89.33, 89.33, 0 | 41 s |
 | `model_gain40.params` | 84.56, 84.56, 0 | 89.85, 89.85, 0 | 32 s |
 | `model_noise.params` | 82.75, 83.25, 1.35 | 88.99, 89.75, 2.25 | 94 s |
-| `model_nonideal.params` | 64.16, 64.16, 0 | 83.75, 83.75, 0 | 27 s |
+| `model_nonideal.params` | 65.33, 65.33, 0 | 83.89, 83.89, 0 | 46 s |
 | tt, int1 extracted (the `model` bench's own file) | 83.25, 84.06, 1.45 | 89.55, 90.23, 1.52 | 90 s |
 
 The last file was written by `signoff sim signoff/sahdsm.toml model --corner tt`
