@@ -257,7 +257,8 @@ datasheet:
 #   make spectrum-plot RUN=...  the plot again from the last `make spectrum`
 #   make int1-tone      int1's own error on the 1 kHz, -6 dBFS tone at CORNER, its second
 #                       and third harmonics, at reltol 1e-5 and at ngspice's default
-#                       (benches/int1_tone.py: 8 segments side by side, 8 cores)
+#                       (benches/int1_tone.py: 8 segments side by side, 8 cores; 63
+#                       and 16 minutes at ss_cold)
 .PHONY: model-check model-check-short spectrum spectrum-plot int1-tone
 CORNER       ?= tt
 CHECK_OUT    := build/sim/model_check

@@ -8,7 +8,8 @@
 * Writes int1_dist.txt: vo = v(outp) - v(outn) and p1; tools/int1_dist.py reads vo
 * 0.5 ns before each P1 fall.
 * Tolerance: reltol 1e-4. At the default 1e-3 the simulator's own error in int1's charge
-* reads as a third harmonic near -80 dBc (doc/design-notes.md).
+* reads as a third harmonic near -80 dBc (design notes, "The third harmonic in int1's
+* charge was the simulator's").
 .param tclk = 195.3125n
 .param tr0 = 5n
 .param vcm = 0.9

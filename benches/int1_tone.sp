@@ -4,7 +4,7 @@
 * (benches/trim_ic_CORNER.inc), from which every node starts; the source starts at the
 * segment's phase of the tone.
 * Writes int1_tone.txt: bsig, xs = v(inps) - v(inns), u1, p1, p2 and theta, the tone's
-* phase in radians, for tools/int1_tone.py.
+* phase in radians, for tools/int1_error.py.
 .param tclk = 195.3125n
 .param xamp = 0.501187
 .param ftone = 1000

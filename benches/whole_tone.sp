@@ -5,7 +5,7 @@
 * its second and third harmonics fall inside 20 kHz.
 * Tolerance: reltol 1e-5. At ngspice's default 1e-3 the simulator's own error in int1's
 * charge, about 300 ppm of full scale a cycle, reads as harmonics near -80 dBc
-* (doc/design-notes.md).
+* (design notes, "The third harmonic in int1's charge was the simulator's").
 .param tclk = 195.3125n
 .param xamp = 0.501187
 .param ftone = 6250

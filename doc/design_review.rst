@@ -188,6 +188,12 @@ blocks). "CI" is ``.ci/run``, whose run the README names.
      - ``tools/datasheet.py``, ``tools/error_budget.py``
      - ``make datasheet``
      - built
+   * - D18
+     - int1's error on a -6 dBFS tone: HD3 -80 dBc at ss_cold, absent from the model
+     - high
+     - simulator error at reltol 1e-3 (-100 dBc at 1e-5); the model takes int1's measured distortion
+     - ``model`` (CI), ``make int1-tone``
+     - mended
    * - L1
      - Common-mode fault planted in the schematic only is no longer caught
      - high
@@ -283,7 +289,7 @@ blocks). "CI" is ``.ci/run``, whose run the README names.
      - medium
      - cycle-by-cycle check and one transistor spectrum
      - ``make model-check``, ``make spectrum``
-     - run; ``model_check`` and ``int1_distortion`` in ``signoff/pending``
+     - run at ngspice's default tolerance (D18); ``model_check`` and ``int1_distortion`` in ``signoff/pending``
    * - P5
      - The variant's noise budget does not follow from its sizes
      - high

@@ -21,9 +21,9 @@ import numpy as np
 # LEVELS
 # Each level (of VREF) with the period of its decisions in the ideal loop, entered in
 # this order: each settles on a short period there (+-0.5 on 4 after +-1/3, where
-# it takes 8 from rest), and the run takes 38 cycles. A slow drift of the run reads
-# in the odd parts at +-1/3 and +-1/2 in nearly the proportion of a gain error, so it
-# moves the cubic term little.
+# it takes 8 from rest), and the run takes 38 cycles. Each pair of opposite levels is
+# run back to back, so a slow drift of d a level reads as d/2 in each pair's odd part
+# and moves the cubic term by about 3.6 d.
 LEVELS = ((-1 / 3, 3), (1 / 3, 6), (-0.5, 4), (0.5, 4))
 LEAD_FIRST = 8          # cycles from the deck's start state to the first window
 LEAD = 4                # cycles from a level change to its window

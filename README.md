@@ -39,9 +39,9 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit b75cea3 of 2026-12-24 (`make test`:
+Run: `.ci/run` on a clean clone (HOME empty) of commit d1f66d6 of 2026-12-25 (`make test`:
 the unit tests, `make extracted`, then `signoff run` on the six block configurations and
-on `signoff/sahdsm.toml`), 44 min on 8 cores. Every configuration ended SIGNOFF PASS:
+on `signoff/sahdsm.toml`), 48 min on 8 cores. Every configuration ended SIGNOFF PASS:
 every row of `signoff/sahdsm.toml` (22 of 22, the project's `flow_gl_reset` among them) met
 at every corner, the step rows at −40, 27 and 85 C at each; each block's own row met at
 the three corners; every planted fault caught.
@@ -56,8 +56,9 @@ extracted with sources and schematic loads around it.
 
 | row (limit) | figure | tt | ss_cold | ff_hot | bench on |
 |---|---|---|---|---|---|
-| sndr (≥ 80 dB) | model.sndr_db, least of 8 seeds (mean), 1 kHz at −6 dBFS, 20 kHz band | 83.51 (84.18) | 83.39 (84.20) | 82.90 (83.56) | model |
-| dr (stretch, ≥ 86 dB) | model.dr_db, least of 8 seeds (mean) | 89.23 (90.18) | 89.52 (90.55) | 89.21 (89.78) | model |
+| sndr (≥ 80 dB) | model.sndr_db, least of 8 seeds (mean), 1 kHz at −6 dBFS, 20 kHz band, int1's distortion included | 82.64 (83.58) | 83.06 (84.00) | 82.15 (82.77) | model |
+| — | int1's distortion at its input, d1_x2 / d1_x3 (the model's `dist` run, reltol 1e-4) | −4.3e-5 / 1.21e-4 | −8.8e-6 / 1.65e-4 | −4.5e-5 / 3.00e-4 | extracted |
+| dr (stretch, ≥ 86 dB) | model.dr_db, least of 8 seeds (mean) | 89.28 (90.23) | 89.41 (90.61) | 89.16 (89.78) | model |
 | model_agree (≤ 1 %) | whole.model_diff_pct, the model from the transistors' u1, u2 over the same 200 cycles | 1 | 0 | 1 | model and extracted |
 | density_typ (≤ 2 %, tt) / density (≤ 3 %) | whole.density_err_pct, +0.25 FS, 200 cycles after 20 | 0.021 | 1.02 | 0.00409 | extracted |
 | — | whole.density_corr_err_pct (state-corrected, R5) | 0.106 | 0.0981 | 0.152 | extracted |
@@ -96,7 +97,7 @@ Planted faults, each caught in that run: the common-mode fault (int1's common-mo
 feedback refreshed from VSUM, in the layout script and the schematic alike) by `spec:cm`,
 cm_err 542 to 556 mV over the three corners; the two inner dummies of int2's array drawn as Cdac2 units
 (c = 1, layout table and schematic alike) by `spec:sndr` through the model's parameters,
-sndr 78.3 to 79.3 dB over the three corners; the decimator's offset written as 2^21 by
+sndr 78.4 to 78.9 dB over the three corners; the decimator's offset written as 2^21 by
 `spec:logic_bench`, 285 failures; and by LVS, a Cs unit of int1's P half
 wired as the N half's, a Cdac2 unit of int2's P half entered as the N half's, a dummy of
 the comparator's input pair tied to INP, and a trim-leg unit of the bias on the wrong leg.
@@ -116,30 +117,35 @@ schematic (not run again on the drawn blocks):
 |---|---|
 | power by block (`make power-blocks`) | 437.6 µW, adding up to `whole`'s figure; 398.7 µW with int1 on its schematic, the 38.9 µW between them the clock generator and DAC selects charging int1's extracted phase and select lines |
 | gain error and offset (`make dc-gain`) | +0.52 % and +0.015 % FS from `whole` at −0.5, 0, +0.5 FS; the model reads −0.005 % and +0.0003 % FS |
-| model against transistors, cycle by cycle (`make model-check`, 1024 cycles) | not met: the residual sits 2.6 dB below the model's noise where 10 dB are asked, and int1's gain 6 dB low reads the same (model/README.md) |
-| transistor spectrum (`make spectrum`, 4096 cycles, 6.25 kHz at −6 dBFS) | SNDR 74.6 dB, HD3 −75.1 dBc, HD2 −84.2 dBc; the model on the same length 83.7 dB least and 85.9 dB mean of 8 seeds (sd 2.2 dB) |
+| model against transistors, cycle by cycle (`make model-check`, 1024 cycles) | not met: the residual sits 2.6 dB below the model's noise where 10 dB are asked, and int1's gain 6 dB low reads the same (model/README.md); run at ngspice's default tolerance, so the residual includes the simulator's own error in int1's charge |
+| transistor spectrum (`make spectrum`, 4096 cycles, 6.25 kHz at −6 dBFS) | SNDR 74.6 dB, HD3 −75.1 dBc, HD2 −84.2 dBc; the model on the same length 83.7 dB least and 85.9 dB mean of 8 seeds (sd 2.2 dB); run at ngspice's default tolerance, whose own error in int1's charge reads as harmonics near −80 dBc, so its HD3 and SNDR include that error |
 | int1 noise (`make review`, schematic, an estimate from `.noise`) | 11.0 µV rms at the input, flicker 7.5 µV, inverter thermal 5.3 µV against its 5 µV budget |
 
-The transistor spectrum shows a third harmonic that the model lacks. One record of 4096
-cycles counts nine noise bins and scatters by about ±1.5 dB, yet HD3 at −75 dBc alone
-holds its SNDR under 80 dB. The sndr row is judged on the model and is met, while the
-model check and the spectrum both say that the model misses this term. Both are listed
-in `signoff/pending` (`model_check`, `int1_distortion`).
+At ngspice's default reltol of 1e-3, int1's charge carries about 300 ppm of full scale a
+cycle of the simulator's own error, which reads as harmonics of the tone; neither record
+above has been run at a tighter tolerance. At reltol 1e-5, int1's own error on a 1 kHz,
+−6 dBFS tone at ss_cold (`make int1-tone CORNER=ss_cold`, every block extracted, circuit
+of d1f66d6) reads HD3 −100.3 dBc and HD2 −116.0 dBc (design notes, "The third harmonic in
+int1's charge was the simulator's"). The model takes int1's distortion at its input
+(d1_x2, d1_x3 in the table above, at reltol 1e-4), so the sndr row reads it.
+`model_check` and `int1_distortion` stay in `signoff/pending` until the two records run
+at reltol 1e-5.
 
 ![whole modulator at tt](doc/plots/whole_tt.png)
 
 ![int1 gain against output](doc/plots/int1_gain.png)
 
 Plots: `make plots`, from the CI run above (every block extracted); the layout plots from
-`make layout-plot`. Bench times: `make times` on that CI run gives 185.0 bench
-core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml` 174.7,
-the six blocks' own 10.3), with a 1-minute load mean of 4.87 and a peak of 9.07 on 8 cores
-over its 41.2 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
+`make layout-plot`. Bench times: `make times` on that CI run gives 190.5 bench
+core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml` 181.2,
+the six blocks' own 9.3), with a 1-minute load mean of 4.49 and a peak of 8.24 on 8 cores
+over its 45.3 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
 `signoff/pending`, with the breakdown): with every block extracted a transient of the
 whole modulator costs about 1.4 times what it did with int1 alone drawn (134.5 in the CI
-run of be29e04). On two cores the run would take about 95 to 110 minutes, an estimate
-from these core-minutes and the load, not a measurement, inside CI's 120 but with little
-margin.
+run of be29e04), and the model's distortion run adds about 10 core-minutes to the `model`
+bench and as much to its fault. On two cores the run would take about 100 to 115
+minutes, an estimate from these core-minutes and the load, not a measurement, inside
+CI's 120 but with little margin.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints. The review's findings are in `doc/design_review.rst`, one row each; their
@@ -175,6 +181,7 @@ Other targets, all outside CI unless CI's `make test` calls them:
 | `make startup` | `startup` at the three corners and at ss, 1.7 V, 85 C |
 | `make power-blocks`, `make dc-gain` | power by block at tt (every block extracted, the schematics beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
 | `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`doc/plots/ds_spectrum_transistors.png`) |
+| `make int1-tone CORNER=...` | int1's own error on the 1 kHz, −6 dBFS tone, fitted cycle by cycle over 8 segments of the tone's period run side by side, its second and third harmonics, at reltol 1e-5 and at ngspice's default |
 | `make logic`, `make flow` | the decimator's bench and reset test (Icarus); its stock OpenROAD flow |
 | `make model-records`, `make model-plots` | the model's SNDR against level and its spectrum, under `build/model_records/` |
 | `make error-budget`, `make datasheet RUN=...` | the error budget by model runs; `doc/datasheet.md` from the last sign-off run |
@@ -196,10 +203,11 @@ corner.
   `crossings_extracted.toml`)
 - `tools/meas.py` the measurements (settling, overshoot, common mode, gain, density,
   power, current, start-up); `tools/sndr.py` the SNDR and dynamic range;
-  `tools/model_params.py` the model's parameter runs, `tools/model_run.py` the model's
-  runner; `tools/merge_fingers.py` the finger merge of the extractions, `tools/wiring.py`
-  the wiring table; `tests/` their
-  tests; `tests/faults/` planted faults
+  `tools/model_params.py` the model's parameter runs, `tools/int1_dist.py` the schedule and
+  reading of its int1 distortion run, `tools/model_run.py` the model's runner;
+  `tools/int1_error.py` int1's own error on a tone; `tools/merge_fingers.py` the finger
+  merge of the extractions, `tools/wiring.py` the wiring table; `tests/` their tests;
+  `tests/faults/` planted faults
 - `model/` the real-number model and its tone bench; `rtl/` the decimator;
   `benches/logic/` its benches; `flow/` its flow script
 - `signoff/` the sign-off configurations (`sahdsm.toml`, kind models; one of kind analog

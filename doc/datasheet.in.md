@@ -72,8 +72,10 @@ white noise in (the base "dithered"): a loop without noise is tonal, and its rea
 by more than a small term would. Gain leakage is int1's gain curve (summing-node error
 against output), which gives the leakage a1/A1 and the distortion of a gain that falls
 with swing. Settling is the model's settling error of int1 after its integration phase.
-The trim step is the settling run again with the inverter current short by the trim's
-residual (2.5 % steps, so ±1.25 % at most after trim), through the model's own rule
+Distortion is int1's static distortion at its input beyond its gain curve (d1_x2 and
+d1_x3), measured at DC levels through the 1 kohm sources. The trim step is the settling
+run again with the inverter current short by the trim's residual (2.5 % steps, so
+±1.25 % at most after trim), through the model's own rule
 eps1 = s1_err^(i1/s1_i). A term's power is the mean over seeds of its run's in-band error
 power less its base's under the same seed; a term whose mean is inside twice its standard
 error is printed only as a bound ("not resolved: below N dB").
@@ -110,9 +112,13 @@ the same length show the spread.
 | HD2 | −84.2 dBc | | |
 | HD3 | −75.1 dBc | | |
 
-The third harmonic sets the transistors' figure, and the model has no term for it. The
-model's check against the transistors cycle by cycle points the same way (model/README.md,
-"Check against the transistors"). Both are open items.
+The record ran at ngspice's default tolerance (reltol 1e-3), whose own error in int1's
+charge, about 300 ppm of full scale a cycle, reads as harmonics near −80 dBc, so its HD3
+and SNDR include that error; it has not been run at a tighter tolerance. At reltol 1e-5,
+int1's own error on a 1 kHz, −6 dBFS tone at ss_cold (`make int1-tone`, every block
+extracted, circuit of d1f66d6) reads HD3 −100.3 dBc and HD2 −116.0 dBc. The model takes
+int1's distortion at its input (d1_x2 and d1_x3, measured at each corner at reltol 1e-4),
+so the sndr row reads it.
 
 ![transistor spectrum at tt](plots/ds_spectrum_transistors.png)
 

@@ -157,11 +157,13 @@ with its third harmonic at -75.0 dBc; the flat 38 dB reads 84.1 dB and
 
 The density row compares 200 decisions at DC, which a model with a wrong leak
 or a wrong noise still meets. So the model is also checked one cycle at a time
-on a transistor record (`make model-check`, outside CI, 42 minutes of one core):
+on a transistor record (`make model-check`, outside CI; 42 minutes of one core at
+ngspice's default tolerance, not timed at the 1e-5 that it now sets):
 
 - **Record.** `benches/whole_tone.sp` runs the whole modulator on transistors,
   int1 extracted, with a 6.25 kHz tone at -6 dBFS through 1 kohm a side, from
-  the stored state of `whole`, for 20 lead-in cycles and 1026 more.
+  the stored state of `whole`, for 20 lead-in cycles and 1026 more, at reltol
+  1e-5 (the runs below were made at ngspice's default 1e-3).
 - **States.** u1, u2 and the decision are read 0.5 ns before each fall of P1.
   int1's input x is the mean of the source's INP - INN at that fall and at the
   fall of P2 after it (the top-plate switches open there), over VREF.
@@ -208,15 +210,19 @@ The same check on the circuit of 40c93aa (int1 at 40 µA a half) read:
 | a1 6 dB low | -77.3 | -77.4, -115.8 | -42.5 | -85.6 | -8.3 |
 
 The model fails the check on both circuits, and int1's gain 6 dB low cannot be told
-from it. The reasons below were found on the run at 40 µA a half:
+from it. Both records ran at ngspice's default tolerance, at which the simulator's own
+error in int1's charge, about 300 ppm of full scale a cycle, reads as harmonics near
+-80 dBc (design notes, "The third harmonic in int1's charge was the simulator's"), so
+the residual below includes that error; the check has not been run at reltol 1e-5.
+The reasons below were found on the run at 40 µA a half:
 
 - The rest is mostly a third harmonic of the input in int1's step, at
   -82.6 dBFS (-76.6 dBc), and a second at -91.5 dBFS. A least-squares fit of
   int1's residual over a1 gives an x^3 term of -1.27e-3 and an x^2 v term of
-  +7.3e-4 that the model's linear settling lacks; with the two taken out the
-  rest reads -93.1 dBFS. The source's 1 kohm brings most of it: a what-if run
-  with 10 ohm a side (512 cycles, against the first 512 of the record above)
-  read the rest at -98.2 dBFS against -85.9 dBFS.
+  +7.3e-4; with the two taken out the rest reads -93.1 dBFS. At reltol 1e-5,
+  int1's own error on a 1 kHz tone at ss_cold reads HD3 -100.3 dBc (`make
+  int1-tone`), and the model's d1_x3 (at reltol 1e-4) is 1.2e-4 to 3.0e-4 over
+  the corners.
 - int1's gain is 82 dB here. Its leak, u1/A1 at the input, is an error of
   2e-5 FS at the signal itself; with the gain 6 dB low the rest still reads
   -85.4 dBFS.
@@ -236,8 +242,8 @@ from it. The reasons below were found on the run at 40 µA a half:
 
 ## Transistor spectrum
 
-`make spectrum RUN=...` (outside CI, about 2.6 hours of one core, as the
-check's transient ran 2.2 s a cycle) runs the same deck for 4096 cycles, with
+`make spectrum RUN=...` (outside CI, about 2.6 hours of one core at the default
+tolerance, as the check's transient ran 2.2 s a cycle) runs the same deck for 4096 cycles, with
 the tone in bin 5 so that its second and third harmonics fall in the band, and
 measures the bitstream with `tools/sndr.py` (tone bins 3 to 7 and DC to bin 2
 left out, noise over bins 8 to 16). The model runs the same record length at
@@ -246,12 +252,12 @@ make no noise in a transient. A record of 4096 cycles counts 9 noise bins, so
 one reading scatters: the model's 8 seeds at tt read with a standard deviation
 of 1.2 dB. `tools/plot_model.py tone` draws
 `doc/plots/ds_spectrum_transistors.png` with both SNDRs beside the spectrum.
-The check above predicts an HD3 near -76.6 dBc in this record. The record on
-the circuit of f39c220 (int1 at 60 µA a half) read SNDR 74.6 dB with HD3
--75.1 dBc and HD2 -84.2 dBc; the model on the same length read 83.7 dB least
-and 85.9 dB mean of 8 seeds (sd 2.2 dB), and 83.1 dB without noise
-(doc/datasheet.md, "Transistor spectrum").
-The spectrum gates nothing.
+The record on the circuit of f39c220 (int1 at 60 µA a half), made at ngspice's
+default tolerance, read SNDR 74.6 dB with HD3 -75.1 dBc and HD2 -84.2 dBc; the
+model on the same length read 83.7 dB least and 85.9 dB mean of 8 seeds
+(sd 2.2 dB), and 83.1 dB without noise (doc/datasheet.md, "Transistor
+spectrum"). Its HD3 and SNDR include the simulator's error (above); the record
+has not been run at reltol 1e-5. The spectrum gates nothing.
 
 ## Records outside CI
 
