@@ -190,11 +190,12 @@ model-plots: model-records
 
 # Review runs of the whole modulator at tt outside CI (benches/review_extracted.toml), each
 # in its own folder under build/review/:
-#   make power-blocks  power by block with int1 extracted, and the same run with int1 on
-#                   its schematic (--schematic): the circuit, stored state and window of
-#                   `whole` with an ammeter in each block's supply and reference pin
-#                   (benches/power_blocks.py), about 10 minutes of one core each
-#   make dc-gain    gain error and offset from `whole` at -0.5, 0 and +0.5 FS, int1
+#   make power-blocks  power by block with every block extracted, and the same run on the
+#                   schematics (--schematic; it stops on the stored state's nodes of the
+#                   drawn blocks, design notes "Datasheet runs"): the circuit, stored state
+#                   and window of `whole` with an ammeter in each block's supply and
+#                   reference pin (benches/power_blocks.py), about 10 minutes of one core
+#   make dc-gain    gain error and offset from `whole` at -0.5, 0 and +0.5 FS, every block
 #                   extracted, with the model's beside (benches/dc_gain.py), about
 #                   35 minutes of one core
 .PHONY: power-blocks dc-gain

@@ -20,7 +20,7 @@
   signoff/pending (or --pending FILE)                    why a row is open
   --budget FILE      the table that tools/error_budget.py wrote (--out)
   --power-blocks DIR the `power_blocks` run with int1 extracted (signoff sim's out folder),
-      --power-blocks-schematic DIR the same bench with int1 on its schematic
+      --power-blocks-schematic DIR the same bench on the schematics
   --dc-gain DIR      the `dc_gain` run (signoff sim's out folder)
   doc/plots/datasheet_plots.txt                         the plots' captions (`plots`)
 A figure that is not in the run is printed as "not in this run"; none is made up. A
@@ -397,15 +397,26 @@ def review_run(folder, bench, want_extracted):
     if not os.path.exists(cells):
         raise DatasheetError(f"{run}: no cells.spice: what the run simulated is unknown")
     with open(cells) as f:
-        extracted = "sahdsm_int1, extracted" in f.read(4000)
+        drawn = set(re.findall(r"^\*\s*sahdsm_(\w+), extracted", f.read(), re.M))
+    extracted = "int1" in drawn
     if extracted != want_extracted:
         raise DatasheetError(f"{run}: int1 is {'extracted' if extracted else 'its schematic'} "
                              f"there, not {'extracted' if want_extracted else 'its schematic'}")
-    return read_figures([log]), cells
+    return read_figures([log]), cells, drawn
+
+
+def netlist_words(drawn):
+    """Which blocks a review run simulated extracted, in words."""
+    if set(BLOCKS) <= drawn:
+        return "every block extracted"
+    if not drawn:
+        return "every block on its schematic"
+    return ("extracted " + ", ".join(b for b in BLOCKS if b in drawn)
+            + ", every other block on its schematic")
 
 
 def power_figures(folder, want_extracted):
-    fig, cells = review_run(folder, "power_blocks", want_extracted)
+    fig, cells, drawn = review_run(folder, "power_blocks", want_extracted)
     blocks = {k[:-3]: v for k, v in fig.items() if k.endswith("_uw")
               and k not in ("sum_uw", "power_uw")}
     missing = [n for n in ("sum_uw", "power_uw") if n not in fig] + \
@@ -415,7 +426,7 @@ def power_figures(folder, want_extracted):
     if abs(sum(blocks.values()) - fig["sum_uw"]) > 1e-4 * fig["sum_uw"] + 0.01:
         raise DatasheetError(f"{folder}: the blocks add up to {sum(blocks.values()):.6g} µW, "
                              f"the run's sum_uw is {fig['sum_uw']:.6g}")
-    return blocks, fig["sum_uw"], fig["power_uw"], cells
+    return blocks, fig["sum_uw"], fig["power_uw"], cells, drawn
 
 
 def power_section(folder, values, schematic=None, run_name=""):
@@ -423,19 +434,19 @@ def power_section(folder, values, schematic=None, run_name=""):
     whole_text = (f"{fmt(whole[0][1])} µW" if whole else NOT_IN_RUN)
     if not folder:
         return f"Power by block: {NOT_IN_RUN}. whole.power_uw at tt: {whole_text}."
-    blocks, total, sources, cells = power_figures(folder, True)
+    blocks, total, sources, cells, drawn = power_figures(folder, True)
     base = power_figures(schematic, False)[0] if schematic else None
     lines = ["At tt, DC input +0.25 FS: the circuit, stored state and window of `whole` "
              "(200 cycles after 20) with a 0 V ammeter in each block's VDD, VDDP, VDDN and "
              "VREF pin, each block's mean power a trapezoid on the simulator's points "
              "(`make power-blocks`, bench power_blocks of benches/review_extracted.toml; "
-             "int1 extracted, every other block on its schematic"
-             + ("; beside it the same run with int1 on its schematic" if base else "") + ").",
+             + netlist_words(drawn)
+             + ("; beside it the same run on the schematics" if base else "") + ").",
              ""]
-    head = "| block | µW, int1 extracted | share |"
+    head = "| block | µW, extracted | share |"
     rule = "|---|---|---|"
     if base:
-        head += " µW, int1 schematic | extracted less schematic |"
+        head += " µW, schematic | extracted less schematic |"
         rule += "---|---|"
     lines += [head, rule]
     for name in sorted(blocks, key=lambda n: list(POWER_NAMES).index(n)
@@ -453,12 +464,12 @@ def power_section(folder, values, schematic=None, run_name=""):
     lines += [tail, f"| VDD and VREF sources, as whole.power_uw takes them | {fmt(sources)} | |"
               + (" | |" if base else "")]
     lines += ["", f"The `whole` bench's power_uw at tt in the {run_name or 'sign-off run'}: "
-              f"{whole_text} (int1 extracted, the same window without the ammeters); the "
+              f"{whole_text} (the same window without the ammeters); the "
               "specification's limit is 800 µW."]
 
     # budgets
-    lines += ["", "Against the plan's budgets by block (architecture, section 5), int1 "
-              "extracted:", "", "| block | µW | budget µW |", "|---|---|---|"]
+    lines += ["", "Against the plan's budgets by block (architecture, section 5), "
+              f"{netlist_words(drawn)}:", "", "| block | µW | budget µW |", "|---|---|---|"]
     for what, names, budget in POWER_BUDGETS:
         lines.append(f"| {what} | {fmt(sum(blocks.get(n, 0.0) for n in names))} | ≤ {budget} |")
 
@@ -497,7 +508,7 @@ def dc_section(folder):
     if not folder:
         return (f"Gain error and offset: {NOT_IN_RUN} (`make dc-gain` runs them; "
                 "`make datasheet` takes them in).")
-    fig, _ = review_run(folder, "dc_gain", True)
+    fig, _, drawn = review_run(folder, "dc_gain", True)
     names = [f"{k}_{t}" for k in ("density", "corrected", "model") for t, _ in DC_INPUTS]
     names = [n if n.startswith("density") else n + "_fs" for n in names]
     names += [f"{p}{n}" for p in ("", "model_") for n in ("gain_err_pct", "offset_pct",
@@ -506,7 +517,7 @@ def dc_section(folder):
     if missing:
         raise DatasheetError(f"{folder}: the dc_gain run printed no {', '.join(missing)}")
     lines = ["At tt, `whole` at DC inputs of -0.5, 0 and +0.5 FS (`make dc-gain`, bench "
-             "dc_gain of benches/review_extracted.toml; transistors, int1 extracted): the "
+             f"dc_gain of benches/review_extracted.toml; transistors, {netlist_words(drawn)}): the "
              "state-corrected density mean(v) + (u1 at the window's end less u1 at its "
              "start) / (a1 N) over the same 200 cycles after 20, the input that the loop "
              "integrated, in FS. Beside it the model with its parameters from the same "

@@ -39,9 +39,9 @@ and dynamic range.
 
 ## Results
 
-Run: `.ci/run` on a clean clone (HOME empty) of commit d1f66d6 of 2026-12-25 (`make test`:
+Run: `.ci/run` on a clean clone (HOME empty) of commit 1e372b0 of 2026-12-25 (`make test`:
 the unit tests, `make extracted`, then `signoff run` on the six block configurations and
-on `signoff/sahdsm.toml`), 48 min on 8 cores. Every configuration ended SIGNOFF PASS:
+on `signoff/sahdsm.toml`), 54 min on 8 cores. Every configuration ended SIGNOFF PASS:
 every row of `signoff/sahdsm.toml` (22 of 22, the project's `flow_gl_reset` among them) met
 at every corner, the step rows at −40, 27 and 85 C at each; each block's own row met at
 the three corners; every planted fault caught.
@@ -107,16 +107,17 @@ row at the slow process's hot end (design notes, "int1 settled too slowly at the
 process's hot end"). `int1_step` runs at the trim code that the part holds, predicted
 inside the bench as `trim` predicts it, and prints the untrimmed figure beside it. With
 every block drawn, power at tt is 494 µW against 438 µW with int1 alone drawn (CI run of
-f39c220); the split by block was not run again. The bias now has cascodes on its pass
+f39c220); the split by block is in the review runs below. The bias now has cascodes on its pass
 device and legs, which its own 1 % row needed (design notes, "Drawing the five blocks").
 
-Review runs of the circuit of f39c220, with int1 extracted and every other block on its
-schematic (not run again on the drawn blocks):
+Review runs outside CI. Power by block and gain error at tt, every block extracted, in the
+CI clone of 1e372b0 after its run; the model check and the spectrum on the circuit of
+f39c220, with int1 extracted and every other block on its schematic:
 
 | run | result |
 |---|---|
-| power by block (`make power-blocks`) | 437.6 µW, adding up to `whole`'s figure; 398.7 µW with int1 on its schematic, the 38.9 µW between them the clock generator and DAC selects charging int1's extracted phase and select lines |
-| gain error and offset (`make dc-gain`) | +0.52 % and +0.015 % FS from `whole` at −0.5, 0, +0.5 FS; the model reads −0.005 % and +0.0003 % FS |
+| power by block (`make power-blocks`) | 493.6 µW, adding up to `whole`'s 493.9 µW; int1 232 µW against the plan's 200 (`int1_power` in `signoff/pending`), the clock generator 95.9 µW and the DAC selects 26.5 µW, together inside their 150; the same bench with the blocks on their schematics stops, since the stored state holds nodes of the drawn blocks that the schematics lack |
+| gain error and offset (`make dc-gain`) | +0.54 % and +0.014 % FS from `whole` at −0.5, 0, +0.5 FS; the model reads −0.002 % and −0.001 % FS |
 | model against transistors, cycle by cycle (`make model-check`, 1024 cycles) | not met: the residual sits 2.6 dB below the model's noise where 10 dB are asked, and int1's gain 6 dB low reads the same (model/README.md); run at ngspice's default tolerance, so the residual includes the simulator's own error in int1's charge |
 | transistor spectrum (`make spectrum`, 4096 cycles, 6.25 kHz at −6 dBFS) | SNDR 74.6 dB, HD3 −75.1 dBc, HD2 −84.2 dBc; the model on the same length 83.7 dB least and 85.9 dB mean of 8 seeds (sd 2.2 dB); run at ngspice's default tolerance, whose own error in int1's charge reads as harmonics near −80 dBc, so its HD3 and SNDR include that error |
 | int1 noise (`make review`, schematic, an estimate from `.noise`) | 11.0 µV rms at the input, flicker 7.5 µV, inverter thermal 5.3 µV against its 5 µV budget |
@@ -136,16 +137,15 @@ at reltol 1e-5.
 ![int1 gain against output](doc/plots/int1_gain.png)
 
 Plots: `make plots`, from the CI run above (every block extracted); the layout plots from
-`make layout-plot`. Bench times: `make times` on that CI run gives 190.5 bench
-core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml` 181.2,
-the six blocks' own 9.3), with a 1-minute load mean of 4.49 and a peak of 8.24 on 8 cores
-over its 45.3 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
-`signoff/pending`, with the breakdown): with every block extracted a transient of the
-whole modulator costs about 1.4 times what it did with int1 alone drawn (134.5 in the CI
-run of be29e04), and the model's distortion run adds about 10 core-minutes to the `model`
-bench and as much to its fault. On two cores the run would take about 100 to 115
-minutes, an estimate from these core-minutes and the load, not a measurement, inside
-CI's 120 but with little margin.
+`make layout-plot`. Bench times: `make times` on that CI run gives 205.9 bench
+core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml` 195.9,
+the six blocks' own 10.0), with a 1-minute load mean of 4.09 and a peak of 8.16 on 8 cores
+over its 51.6 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
+`signoff/pending`, with the breakdown). The same benches read 190.5 in the CI run of
+d1f66d6, so the figure moves with the machine by about 8 %. On two cores the run would
+take at least 106 minutes (its 212.6 minutes of user and system time over two cores, an
+estimate, not a measurement), more where the runs do not fill both cores: at CI's 120
+minutes or over it.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints. The review's findings are in `doc/design_review.rst`, one row each; their
@@ -179,7 +179,7 @@ Other targets, all outside CI unless CI's `make test` calls them:
 | `make crossings`, `make crossings-extracted` | each block's shortest bench at the crossings of the specification's ranges (schematic); `int1_step` at the held code and `int1_cm` on the extracted int1 at the two passive crossings |
 | `make settle-split CODE=13` | `int1_step` at ss, 1.7 V, 85 C on int1's schematic and on its extraction with each net group's wiring added in turn |
 | `make startup` | `startup` at the three corners and at ss, 1.7 V, 85 C |
-| `make power-blocks`, `make dc-gain` | power by block at tt (every block extracted, the schematics beside); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
+| `make power-blocks`, `make dc-gain` | power by block at tt, every block extracted (its schematic half stops on the drawn blocks' stored nodes); the modulator's gain error and offset from `whole` at −0.5, 0, +0.5 FS, with the model's |
 | `make model-check`, `make spectrum RUN=...` | the model stepped from the transistors' state over 1024 cycles of a −6 dBFS tone; a 4096-cycle transistor spectrum with the model's SNDR on that length beside it (`doc/plots/ds_spectrum_transistors.png`) |
 | `make int1-tone CORNER=...` | int1's own error on the 1 kHz, −6 dBFS tone, fitted cycle by cycle over 8 segments of the tone's period run side by side, its second and third harmonics, at reltol 1e-5 and at ngspice's default |
 | `make logic`, `make flow` | the decimator's bench and reset test (Icarus); its stock OpenROAD flow |

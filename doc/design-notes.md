@@ -592,6 +592,14 @@ The layout is `layout/sahdsm_int1.tcl` (Magic, from the kit's generators), built
   84.6 dB). Cause: the loop's tones move with any change. Fix: each term on a base with
   int1's white noise, five levels, paired seeds, and a bound where a term is not
   resolved; the white-noise term then reads 91.8 dB against 92.2 dB by formula.
+- With every block drawn, `make datasheet` stopped on the power and gain runs with "int1
+  is its schematic there, not extracted" (CI clone of 1e372b0). Cause: tools/datasheet.py
+  looked for int1's header in the first 4000 characters of the run's cells.spice, and the
+  drawn clock generator and bias now come before it; its text also named int1 alone as
+  extracted. Fix: it reads the whole file and names the blocks that the run drew.
+- `make power-blocks`' schematic half stops in the same clone: the stored state holds 52
+  nodes of the drawn blocks (the bias's first) that the schematics lack, and the bench
+  fails on them. Not mended: the datasheet's power table has no schematic column.
 
 ## Bench cost: unit devices and fingers, each its own instance
 - What: the CI run of cb591c6 spent 174.4 bench core-minutes against the budget's 90
