@@ -142,10 +142,11 @@ core-minutes over the seven configurations and the faults (`signoff/sahdsm.toml`
 the six blocks' own 10.0), with a 1-minute load mean of 4.09 and a peak of 8.16 on 8 cores
 over its 51.6 minutes of runs. That is over the plan's 130 (`ci_bench_minutes` in
 `signoff/pending`, with the breakdown). The same benches read 190.5 in the CI run of
-d1f66d6, so the figure moves with the machine by about 8 %. On two cores the run would
-take at least 106 minutes (its 212.6 minutes of user and system time over two cores, an
-estimate, not a measurement), more where the runs do not fill both cores: at CI's 120
-minutes or over it.
+d1f66d6 and 184.9 in a second clean-clone run of 429ba04 (every figure the same, 48 min),
+so the figure moves with the machine by about 11 %. On two cores the run would take at
+least 96 to 106 minutes (the two runs' 191.2 and 212.6 minutes of user and system time
+over two cores, an estimate, not a measurement), more where the runs do not fill both
+cores: near CI's 120 minutes, or over it.
 
 The open items (rows not met and parts not built yet) are listed in `signoff/pending`,
 which CI prints. The review's findings are in `doc/design_review.rst`, one row each; their
