@@ -181,7 +181,7 @@ def test_power_by_block_needs_every_block(tmp_path):
     text = (tmp_path / "ds.md").read_text()
     assert "| int1 P-half inverter (VDDP) | 150 | 60.0 % |" in text
     assert "| sum of the blocks | 250 | |" in text
-    assert "extracted int1, every other block on its schematic" in text and "361 µW" in text
+    assert "review_extracted.toml; extracted int1)" in text and "361 µW" in text
     # budgets: int1 is its three supply pins, the reference charge both DACs
     assert "| int1 | 170 | ≤ 200 |" in text
     assert "| reference charge | 20 | ≤ 40 |" in text
@@ -256,7 +256,7 @@ def test_dc_gain_section(tmp_path):
         for b in ("clkgen", "bias", "int1", "int2", "comp", "dacsel")))
     (run / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in DC_FIGS.items()))
     ds.make_md(args(out, tmp_path, dc_gain=str(tmp_path / "all")))
-    assert "transistors, every block extracted)" in (tmp_path / "ds.md").read_text()
+    assert "transistors, extracted (every block))" in (tmp_path / "ds.md").read_text()
 
 
 def test_the_template_holds_every_mark_once():

@@ -218,9 +218,13 @@ def source_of(out_dir, config, bench, where, netlist):
     cells = os.path.join(folder, "cells.spice")
     if not os.path.exists(cells):
         return "schematic (run folder not kept)"
+    return extracted_text(drawn_blocks(cells))
+
+
+def drawn_blocks(cells):
+    """The blocks that a run's cells.spice holds as extracted layouts."""
     with open(cells) as f:
-        drawn = set(re.findall(r"^\*\s*sahdsm_(\w+), extracted", f.read(), re.M))
-    return extracted_text(drawn)
+        return set(re.findall(r"^\*\s*sahdsm_(\w+), extracted", f.read(), re.M))
 
 
 def extracted_text(drawn):
@@ -396,23 +400,12 @@ def review_run(folder, bench, want_extracted):
         raise DatasheetError(f"{run}: no command.log of the {bench} run")
     if not os.path.exists(cells):
         raise DatasheetError(f"{run}: no cells.spice: what the run simulated is unknown")
-    with open(cells) as f:
-        drawn = set(re.findall(r"^\*\s*sahdsm_(\w+), extracted", f.read(), re.M))
+    drawn = drawn_blocks(cells)
     extracted = "int1" in drawn
     if extracted != want_extracted:
         raise DatasheetError(f"{run}: int1 is {'extracted' if extracted else 'its schematic'} "
                              f"there, not {'extracted' if want_extracted else 'its schematic'}")
     return read_figures([log]), cells, drawn
-
-
-def netlist_words(drawn):
-    """Which blocks a review run simulated extracted, in words."""
-    if set(BLOCKS) <= drawn:
-        return "every block extracted"
-    if not drawn:
-        return "every block on its schematic"
-    return ("extracted " + ", ".join(b for b in BLOCKS if b in drawn)
-            + ", every other block on its schematic")
 
 
 def power_figures(folder, want_extracted):
@@ -440,7 +433,7 @@ def power_section(folder, values, schematic=None, run_name=""):
              "(200 cycles after 20) with a 0 V ammeter in each block's VDD, VDDP, VDDN and "
              "VREF pin, each block's mean power a trapezoid on the simulator's points "
              "(`make power-blocks`, bench power_blocks of benches/review_extracted.toml; "
-             + netlist_words(drawn)
+             + extracted_text(drawn)
              + ("; beside it the same run on the schematics" if base else "") + ").",
              ""]
     head = "| block | µW, extracted | share |"
@@ -469,7 +462,7 @@ def power_section(folder, values, schematic=None, run_name=""):
 
     # budgets
     lines += ["", "Against the plan's budgets by block (architecture, section 5), "
-              f"{netlist_words(drawn)}:", "", "| block | µW | budget µW |", "|---|---|---|"]
+              f"{extracted_text(drawn)}:", "", "| block | µW | budget µW |", "|---|---|---|"]
     for what, names, budget in POWER_BUDGETS:
         lines.append(f"| {what} | {fmt(sum(blocks.get(n, 0.0) for n in names))} | ≤ {budget} |")
 
@@ -517,7 +510,7 @@ def dc_section(folder):
     if missing:
         raise DatasheetError(f"{folder}: the dc_gain run printed no {', '.join(missing)}")
     lines = ["At tt, `whole` at DC inputs of -0.5, 0 and +0.5 FS (`make dc-gain`, bench "
-             f"dc_gain of benches/review_extracted.toml; transistors, {netlist_words(drawn)}): the "
+             f"dc_gain of benches/review_extracted.toml; transistors, {extracted_text(drawn)}): the "
              "state-corrected density mean(v) + (u1 at the window's end less u1 at its "
              "start) / (a1 N) over the same 200 cycles after 20, the input that the loop "
              "integrated, in FS. Beside it the model with its parameters from the same "

@@ -172,7 +172,7 @@ noise alone.
 
 ## Power by block
 
-At tt, DC input +0.25 FS: the circuit, stored state and window of `whole` (200 cycles after 20) with a 0 V ammeter in each block's VDD, VDDP, VDDN and VREF pin, each block's mean power a trapezoid on the simulator's points (`make power-blocks`, bench power_blocks of benches/review_extracted.toml; every block extracted).
+At tt, DC input +0.25 FS: the circuit, stored state and window of `whole` (200 cycles after 20) with a 0 V ammeter in each block's VDD, VDDP, VDDN and VREF pin, each block's mean power a trapezoid on the simulator's points (`make power-blocks`, bench power_blocks of benches/review_extracted.toml; extracted (every block)).
 
 | block | µW, extracted | share |
 |---|---|---|
@@ -192,7 +192,7 @@ At tt, DC input +0.25 FS: the circuit, stored state and window of `whole` (200 c
 
 The `whole` bench's power_uw at tt in the CI run of 1e372b0, 2026-12-25: 493.9 µW (the same window without the ammeters); the specification's limit is 800 µW.
 
-Against the plan's budgets by block (architecture, section 5), every block extracted:
+Against the plan's budgets by block (architecture, section 5), extracted (every block):
 
 | block | µW | budget µW |
 |---|---|---|
@@ -205,7 +205,7 @@ Against the plan's budgets by block (architecture, section 5), every block extra
 
 ## Gain error and offset
 
-At tt, `whole` at DC inputs of -0.5, 0 and +0.5 FS (`make dc-gain`, bench dc_gain of benches/review_extracted.toml; transistors, every block extracted): the state-corrected density mean(v) + (u1 at the window's end less u1 at its start) / (a1 N) over the same 200 cycles after 20, the input that the loop integrated, in FS. Beside it the model with its parameters from the same corner's runs, its mean feedback 2 d - 1 over 262 144 cycles.
+At tt, `whole` at DC inputs of -0.5, 0 and +0.5 FS (`make dc-gain`, bench dc_gain of benches/review_extracted.toml; transistors, extracted (every block)): the state-corrected density mean(v) + (u1 at the window's end less u1 at its start) / (a1 N) over the same 200 cycles after 20, the input that the loop integrated, in FS. Beside it the model with its parameters from the same corner's runs, its mean feedback 2 d - 1 over 262 144 cycles.
 
 | input, FS | density of ones, transistors | state-corrected, transistors, FS | model, FS |
 |---|---|---|---|
